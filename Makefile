@@ -1,0 +1,24 @@
+# ROTAZ build. `make sim` runs one conversion at typical; `make test` runs pytest and then
+# signoff on each configuration in signoff/.
+SHELL   := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS   := rotaz_bias rotaz_ota rotaz_tg rotaz_phase rotaz_trim
+NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
+PYTHON  ?= python3
+
+.PHONY: all netlists seq sim test clean
+all: netlists seq
+
+# Each leaf cell is an xschem schematic; its SPICE netlist (a .subckt of the cell) is built here.
+netlists: $(NETLISTS)
+build/netlists/%.spice: cells/%.sch
+	@mkdir -p build/netlists $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/netlists $< >build/netlists/$*.log 2>&1 || { cat build/netlists/$*.log; exit 1; }
+	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* into $@"; exit 1; }
+
+include rtl/seq.mk
+
+clean:
+	rm -rf build spec

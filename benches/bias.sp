@@ -1,0 +1,141 @@
+* ROTAZ bias rotaz_bias: start-up after EN rising and after a supply ramp, bias current, off current
+* Row bias_start (bias.start_us <= 0.5 us at every corner); the ROTAZ plan, sections 2 to 4.
+* Prints start_us (the later of start_en_us and start_ramp_us), ibias_ua (VBN diode current, on),
+* ioff_na (the bias's own supply pin with EN low, from this transient), and diagnostics: ivdd_ua (the bias
+* pin, on: the 20 uA budget), iall_* (whole supply with the stand-in load), vds_m2_v and vsg_m3_v
+* (headroom), overshoot_pct (peak mirror current after EN rising), vx_on_uv (start-up gate once started),
+* vbn_off_uv (VBN with EN low).
+* One transient, one die:
+*   0.1 to 10.1 us  supply ramp from 0 to vdd, EN tied high (the EN source follows the supply)
+*   13 us           EN falls (1 ns edge); 15.5 to 16 us: off current, from this transient
+*   16 us           EN rises (1 ns edge) with the supply on
+*   19 us           end
+* Load: rotaz_ota does not exist yet, so VBN carries the stand-in of the brief: 22 repeated nfet_01v8
+* W=4 L=2 units (gate VBN, drain VDDA, source VSSA), ~1.5 pF of gate, plus two sense units of the same
+* size (so 24 unit gates on VBN, the plan's ~25):
+*   xsf: drain held at 0.9 V (the OTA tail's drain level): the mirror current judged for start_us;
+*   xsc: drain held at v(vbn): a copy of the VBN diode's current, printed as ibias_ua.
+* EN comes through 1 kOhm with 1 ns edges; the supply through 0.5 Ohm.
+.param vdd=1.8
+.param tr0=0.1u tr1=10.1u ten0=13u ten1=16u tend=19u
+
+vsup sup 0 pwl(0 0 {tr0} 0 {tr1} {vdd})
+rsup sup vdda 0.5
+* the bias's own supply pin, through an ammeter (its static current and its off current)
+vmb vdda vdda_b 0
+ven ens 0 pwl(0 0 {tr0} 0 {tr1} {vdd} {ten0} {vdd} {ten0+1n} 0 {ten1} 0 {ten1+1n} {vdd})
+ren ens en 1k
+
+xb vdda_b 0 en vbn rotaz_bias
+
+* sense unit with fixed drain voltage: the load mirror's current
+vsf nsf 0 0.9
+xsf nsf vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* sense unit with its drain at VBN: a copy of the diode's current (no load on VBN but its gate)
+esc nsc 0 vbn 0 1
+xsc nsc vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+
+* stand-in of the OTA's unit gates: 22 repeated units
+xl1 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl2 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl3 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl4 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl5 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl6 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl7 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl8 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl9 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl10 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl11 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl12 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl13 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl14 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl15 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl16 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl17 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl18 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl19 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl20 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl21 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xl22 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+
+.control
+set num_threads=1
+save vsf#branch esc#branch vmb#branch vsup#branch vbn en vdda xb.vpb xb.nr xb.x
+* 2 ns steps at most: the settling times below are read to that resolution
+tran 1n 19u 0 2n
+* mirror current (into the drain of the fixed-drain unit), diode copy, bias pin current
+let ia = -vsf#branch
+let ic = -esc#branch
+let ib = vmb#branch
+let iall = -vsup#branch
+* (b) supply ramp with EN high: final value over 12.8 to 13 us, judged from the end of the ramp, 10.1 us
+meas tran ifin_b avg ia from=12.8u to=13u
+* (a) EN rising at 16 us (mid-swing 16.0005 us): final value over 18.8 to 19 us
+meas tran ifin_a avg ia from=18.8u to=19u
+meas tran ib_on avg ib from=18.8u to=19u
+meas tran ic_on avg ic from=18.8u to=19u
+meas tran iall_on avg iall from=18.8u to=19u
+meas tran vbn_on avg v(vbn) from=18.8u to=19u
+meas tran vpb_on avg v(xb.vpb) from=18.8u to=19u
+meas tran vdda_on avg v(vdda) from=18.8u to=19u
+meas tran vnr_on avg v(xb.nr) from=18.8u to=19u
+* the start-up's gate X: ~0 V once started, so MS carries no current
+meas tran vx_on max v(xb.x) from=18.8u to=19u
+meas tran iapk max ia from=16u to=18.8u
+meas tran ib_off avg ib from=15.5u to=16u
+meas tran iall_off avg iall from=15.5u to=16u
+meas tran vbn_off max v(vbn) from=15.5u to=16u
+* Stays within 1%: the last sample outside the +-1% band inside each window. No sample outside the band
+* after t0 gives 0. Reading every sample of the window, a late excursion can't be missed.
+let wb = (time ge 10.1u) * (time le 12.8u)
+let outb = wb * (abs(ia - ifin_b) gt (0.01 * abs(ifin_b)))
+let tb = vecmax(outb * time)
+let sb = tb - 10.1u
+if sb lt 0
+  let sb = 0
+end
+let wa = (time ge 16.0005u) * (time le 18.8u)
+let outa = wa * (abs(ia - ifin_a) gt (0.01 * abs(ifin_a)))
+let ta = vecmax(outa * time)
+let sa = ta - 16.0005u
+if sa lt 0
+  let sa = 0
+end
+let start = sa
+if sb gt sa
+  let start = sb
+end
+let start_us = start * 1e6
+let start_en_us = sa * 1e6
+let start_ramp_us = sb * 1e6
+let ibias_ua = ic_on * 1e6
+let imirror_ua = ifin_a * 1e6
+let imirror_ramp_ua = ifin_b * 1e6
+let ivdd_ua = ib_on * 1e6
+let ioff_na = ib_off * 1e9
+let iall_on_ua = iall_on * 1e6
+let iall_off_na = iall_off * 1e9
+echo "start_us = $&start_us"
+echo "start_en_us = $&start_en_us"
+echo "start_ramp_us = $&start_ramp_us"
+echo "ibias_ua = $&ibias_ua"
+echo "imirror_ua = $&imirror_ua"
+echo "imirror_ramp_ua = $&imirror_ramp_ua"
+echo "ivdd_ua = $&ivdd_ua"
+echo "ioff_na = $&ioff_na"
+echo "iall_on_ua = $&iall_on_ua"
+echo "iall_off_na = $&iall_off_na"
+echo "vbn_v = $&vbn_on"
+let vbn_off_uv = vbn_off * 1e6
+echo "vbn_off_uv = $&vbn_off_uv"
+let vds_m2_v = vpb_on - vnr_on
+let vsg_m3_v = vdda_on - vpb_on
+let overshoot_pct = 100 * (iapk / ifin_a - 1)
+echo "vds_m2_v = $&vds_m2_v"
+echo "vsg_m3_v = $&vsg_m3_v"
+echo "overshoot_pct = $&overshoot_pct"
+let vx_on_uv = vx_on * 1e6
+echo "vx_on_uv = $&vx_on_uv"
+.endc
+.end

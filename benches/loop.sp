@@ -1,0 +1,214 @@
+* ROTAZ loop: stability of the OTA in the auto-zero and amplify loops, and its open-loop gain
+* (the ROTAZ plan, sections 3 and 4; design review R1 and R3). Bench `loop`; the row pm_az judges pm_deg.
+* Prints: pm_deg (auto-zero loop, the worse of R_src = 1 kOhm and 10 Ohm), ugf_mhz (its crossover),
+*         pm_amp_deg (amplify loop, the worse of the two R_src), gbw_mhz (OTA open loop, amplify, 1 pF),
+*         a0_035_db, a0_040_db, a0_120_db (OTA open-loop DC gain with OUT at 0.35, 0.4, 1.2 V), a0_db (least).
+* Loop gain by Tian's (Middlebrook's double-injection) method: the loop is broken at the OTA output, before
+* the X switch (auto-zero) or the Z switch (amplify), by a 0 V source (voltage injection) and a current source
+* at the OTA side (current injection); T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(out)/v(load side),
+* Ti = i(into OTA side)/i(into load side). PM = 180 deg + arg T where |T| = 1.
+* Switches are rotaz_tg units (ports A B CK VDDA VSSA, on while CK is high); capacitors are kit MIM with
+* the top plate (first terminal) at X. VBN: 10 uA into an nfet_01v8 W=4 L=2 diode (bench only).
+* Supplies through 0.5 Ohm; INP of the OTA = VCM 0.9 V through 1 kOhm; EN high.
+.param vdd=1.8
+.param rsrc=1k
+
+* ================= auto-zero loop (suffix z): AZ high, X switch on =================
+vddz vddz 0 {vdd}
+rddz vddz vdda_z 0.5
+ibz vdda_z vbn_z 10u
+xmbz vbn_z vbn_z 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+vcmz cmz 0 0.9
+rcmz cmz inp_z 1k
+xotaz vdda_z 0 inp_z x_z out_z vbn_z vdda_z vdda_z rotaz_ota
+* OUT: 1 pF MIM (the ADC) and the 4 Z-to-OUT units (off in auto-zero)
+xclz out_z 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xzo1z z_z out_z 0 vdda_z 0 rotaz_tg
+xzo2z z_z out_z 0 vdda_z 0 rotaz_tg
+xzo3z z_z out_z 0 vdda_z 0 rotaz_tg
+xzo4z z_z out_z 0 vdda_z 0 rotaz_tg
+* loop break: voltage injection in series, current injection into the OTA side
+vprz ox_z out_z dc 0 ac 0
+iinz 0 out_z dc 0 ac 0
+* X switch: 4 units (on), and its dummy: 2 units with A = B = X (off)
+xsx1z ox_z x_z vdda_z vdda_z 0 rotaz_tg
+xsx2z ox_z x_z vdda_z vdda_z 0 rotaz_tg
+xsx3z ox_z x_z vdda_z vdda_z 0 rotaz_tg
+xsx4z ox_z x_z vdda_z vdda_z 0 rotaz_tg
+xdx1z x_z x_z 0 vdda_z 0 rotaz_tg
+xdx2z x_z x_z 0 vdda_z 0 rotaz_tg
+cwxz x_z 0 20f
+* Cs = 3.44 pF; its bottom plate B through 6 units (on) and R_src to INP = 0.85 V
+xcsz x_z b_z sky130_fd_pr__cap_mim_m3_1 W=41.3 L=41.3 MF=1
+xsb1z b_z s_z vdda_z vdda_z 0 rotaz_tg
+xsb2z b_z s_z vdda_z vdda_z 0 rotaz_tg
+xsb3z b_z s_z vdda_z vdda_z 0 rotaz_tg
+xsb4z b_z s_z vdda_z vdda_z 0 rotaz_tg
+xsb5z b_z s_z vdda_z vdda_z 0 rotaz_tg
+xsb6z b_z s_z vdda_z vdda_z 0 rotaz_tg
+rsrcz vin_z s_z {rsrc}
+vinz vin_z 0 0.85
+* Cf = 0.41 pF; Z through 2 units (on) and 1 kOhm to VREF = 0.4 V
+xcfz x_z z_z sky130_fd_pr__cap_mim_m3_1 W=14.17 L=14.17 MF=1
+xzr1z z_z r_z vdda_z vdda_z 0 rotaz_tg
+xzr2z z_z r_z vdda_z vdda_z 0 rotaz_tg
+rrefz vref_z r_z 1k
+vrefz vref_z 0 0.4
+* trim bank: bridge 34 fF X-Y, 1.07 pF Y-Z; Y reset to VREF by one unit (on in auto-zero)
+xcbz x_z y_z sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xcyz y_z z_z sky130_fd_pr__cap_mim_m3_1 W=22.98 L=22.98 MF=1
+xyr1z y_z r_z vdda_z vdda_z 0 rotaz_tg
+
+* ================= amplify loop (suffix a): AZ low, X switch off, Z to OUT on =================
+vdda vdda 0 {vdd}
+rdda vdda vdda_a 0.5
+iba vdda_a vbn_a 10u
+xmba vbn_a vbn_a 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+vcma cma 0 0.9
+rcma cma inp_a 1k
+xotaa vdda_a 0 inp_a x_a out_a vbn_a vdda_a 0 rotaz_ota
+xcla out_a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+* X switch (off) and its dummy
+xsx1a out_a x_a 0 vdda_a 0 rotaz_tg
+xsx2a out_a x_a 0 vdda_a 0 rotaz_tg
+xsx3a out_a x_a 0 vdda_a 0 rotaz_tg
+xsx4a out_a x_a 0 vdda_a 0 rotaz_tg
+xdx1a x_a x_a 0 vdda_a 0 rotaz_tg
+xdx2a x_a x_a 0 vdda_a 0 rotaz_tg
+cwxa x_a 0 20f
+* loop break before the Z switch
+vpra oz_a out_a dc 0 ac 0
+iina 0 out_a dc 0 ac 0
+xzo1a z_a oz_a vdda_a vdda_a 0 rotaz_tg
+xzo2a z_a oz_a vdda_a vdda_a 0 rotaz_tg
+xzo3a z_a oz_a vdda_a vdda_a 0 rotaz_tg
+xzo4a z_a oz_a vdda_a vdda_a 0 rotaz_tg
+* X has no DC path in amplify: 1 GOhm from the load side of the break holds it (inside the broken loop;
+* its corner with Cf is ~0.4 kHz, far below the crossover)
+rdca oz_a x_a 1G
+* Cs bottom plate through 6 units (on) and R_src to the INN source 0.85 V
+xcsa x_a b_a sky130_fd_pr__cap_mim_m3_1 W=41.3 L=41.3 MF=1
+xsb1a b_a s_a vdda_a vdda_a 0 rotaz_tg
+xsb2a b_a s_a vdda_a vdda_a 0 rotaz_tg
+xsb3a b_a s_a vdda_a vdda_a 0 rotaz_tg
+xsb4a b_a s_a vdda_a vdda_a 0 rotaz_tg
+xsb5a b_a s_a vdda_a vdda_a 0 rotaz_tg
+xsb6a b_a s_a vdda_a vdda_a 0 rotaz_tg
+rsrca vin_a s_a {rsrc}
+vina vin_a 0 0.85
+* Cf, Z to VREF (off), trim bank with Y reset off
+xcfa x_a z_a sky130_fd_pr__cap_mim_m3_1 W=14.17 L=14.17 MF=1
+xzr1a z_a r_a 0 vdda_a 0 rotaz_tg
+xzr2a z_a r_a 0 vdda_a 0 rotaz_tg
+rrefa vref_a r_a 1k
+vrefa vref_a 0 0.4
+xcba x_a y_a sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xcya y_a z_a sky130_fd_pr__cap_mim_m3_1 W=22.98 L=22.98 MF=1
+xyr1a y_a r_a 0 vdda_a 0 rotaz_tg
+rdcya y_a r_a 1G
+
+* ================= OTA open loop (suffix o): AZ low, 1 pF MIM load =================
+* INP = 0.9 V through 1 kOhm carries the AC input; the DC level of OUT is forced by a very slow feedback
+* to INN (1 GOhm into 1 F: corner 0.16 nHz), so INN is AC-grounded.
+vddo vddo 0 {vdd}
+rddo vddo vdda_o 0.5
+ibo vdda_o vbn_o 10u
+xmbo vbn_o vbn_o 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+vino ino 0 dc 0.9 ac 1
+rino ino inp_o 1k
+xotao vdda_o 0 inp_o inn_o out_o vbn_o vdda_o 0 rotaz_ota
+xclo out_o 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+vlev lev 0 0.9
+bdc fb_o 0 v = 0.9 + v(out_o) - v(lev)
+rdc fb_o inn_o 1G
+cdc inn_o 0 1
+
+.control
+set num_threads=1
+* Vectors live in the plot of their analysis: scalars are carried between analyses as variables.
+
+* ---- open-loop gain at three output levels, then the open-loop crossover at OUT = 0.9 V
+alter vlev dc = 0.35
+ac dec 10 1 10
+let g = db(v(out_o) / v(inp_o))
+meas ac a0 find g at=1
+set a035 = "$&a0"
+alter vlev dc = 0.4
+ac dec 10 1 10
+let g = db(v(out_o) / v(inp_o))
+meas ac a0 find g at=1
+set a040 = "$&a0"
+alter vlev dc = 1.2
+ac dec 10 1 10
+let g = db(v(out_o) / v(inp_o))
+meas ac a0 find g at=1
+set a120 = "$&a0"
+alter vlev dc = 0.9
+ac dec 40 1k 1G
+let g = db(v(out_o) / v(inp_o))
+* GBW: the gain-bandwidth product |A| f read at 1 MHz, on the -20 dB/decade slope (second pole > 20 MHz),
+* which sets the amplify crossover (beta GBW); the unity-gain crossing is printed as information.
+let gl = mag(v(out_o) / v(inp_o)) * frequency / 1e6
+meas ac gbw find gl at=1e6
+meas ac fu when g=0 fall=1
+let ugfol = fu / 1e6
+let a0min = min(min($a035, $a040), $a120)
+echo "a0_035_db = $a035"
+echo "a0_040_db = $a040"
+echo "a0_120_db = $a120"
+echo "a0_db = $&a0min"
+echo "gbw_mhz = $&gbw"
+echo "info: open-loop unity-gain crossing $&ugfol MHz"
+
+* ---- loop gains, R_src = 1 kOhm then 10 Ohm (both loops in each pair of runs)
+set pmz = 360
+set pma = 360
+set ugfz = 0
+foreach rs 1000 10
+  alter rsrcz = $rs
+  alter rsrca = $rs
+  alter @vprz[acmag] = 1
+  alter @vpra[acmag] = 1
+  alter @iinz[acmag] = 0
+  alter @iina[acmag] = 0
+  ac dec 40 1k 1G
+  set pv = $curplot
+  alter @vprz[acmag] = 0
+  alter @vpra[acmag] = 0
+  alter @iinz[acmag] = 1
+  alter @iina[acmag] = 1
+  ac dec 40 1k 1G
+  let tvz = -{$pv}.v(out_z) / {$pv}.v(ox_z)
+  let tva = -{$pv}.v(out_a) / {$pv}.v(oz_a)
+  let tiz = (1 + i(vprz)) / (-i(vprz))
+  let tia = (1 + i(vpra)) / (-i(vpra))
+  let tz = (tvz * tiz - 1) / (tvz + tiz + 2)
+  let ta = (tva * tia - 1) / (tva + tia + 2)
+  let tzdb = db(tz)
+  let tadb = db(ta)
+  let tzph = 180 / pi * cph(tz)
+  let taph = 180 / pi * cph(ta)
+  meas ac fcz when tzdb=0 fall=1
+  meas ac phz find tzph at=fcz
+  meas ac fca when tadb=0 fall=1
+  meas ac pha find taph at=fca
+  meas ac f180z when tzph=-180 fall=1
+  meas ac gmz find tzdb at=f180z
+  let pz = 180 + phz
+  let pa = 180 + pha
+  let fczm = fcz / 1e6
+  let fcam = fca / 1e6
+  echo "info: R_src $rs: auto-zero PM $&pz deg at $&fczm MHz (|T| at -180 deg: $&gmz dB), amplify PM $&pa deg at $&fcam MHz"
+  if pz < $pmz
+    set pmz = "$&pz"
+    set ugfz = "$&fczm"
+  end
+  if pa < $pma
+    set pma = "$&pa"
+  end
+end
+echo "pm_deg = $pmz"
+echo "ugf_mhz = $ugfz"
+echo "pm_amp_deg = $pma"
+.endc
+.end

@@ -1,0 +1,82 @@
+* ROTAZ sequencer: its co-simulation and gate-level forms side by side, one conversion
+* Both forms (spice/rotaz_seq_cosim.spice: RTL in d_cosim; spice/rotaz_seq_gates.spice: the
+* synthesised kit cells at transistor level) share a 10 MHz clock with 1 ns edges through 50 Ohm,
+* RSTN released at 320 ns, EN high from 1055 ns (5 ns after an edge) to 3055 ns, TRIM = 10110.
+* Expected (the ROTAZ plan, sections 2 and 3): bias_en on the edge at 1150 ns, ph N_AZ = 8 edges
+* later (1950 ns), valid N_AMP = 5 edges after that (2450 ns).
+* Prints t_bias_cosim_ns, t_ph_cosim_ns, t_valid_cosim_ns, the same for _gates, their differences
+* dt_*_ns (gates - cosim), the trim code each form holds (trim_cosim, trim_gates: 22 expected), and
+* idd_off_gates_na: the gates form's VDDD current with EN low and the clock running, averaged over
+* 20 cycles of a transient from 3.5 us on (the flops sit behind the clock gate; R7).
+* Needs build/seq/rotaz_seq.vvp and build/seq/rotaz_seq_syn.spice (make seq).
+.include ../spice/rotaz_seq_cosim.spice
+.include ../spice/rotaz_seq_gates.spice
+
+* Separate supplies, so that the gates form's current is its own.
+vddc vdd_c 0 {vddd}
+vddg vdd_g 0 {vddd}
+
+* Shared inputs: sources with 1 ns edges through 50 Ohm.
+vclk clks 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+rclk clks clk 50
+vrst rsts 0 pwl(0 0 320n 0 321n {vddd})
+rrst rsts rstn 50
+ven ens 0 pwl(0 0 1055n 0 1056n {vddd} 3055n {vddd} 3056n 0)
+ren ens en 50
+* TRIM = 10110: TRIM4..TRIM0
+vt4 tr4 0 {vddd}
+vt3 tr3 0 0
+vt2 tr2 0 {vddd}
+vt1 tr1 0 {vddd}
+vt0 tr0 0 0
+
+xc vdd_c 0 clk rstn en tr0 tr1 tr2 tr3 tr4 bias_c ph_c valid_c tc0 tc1 tc2 tc3 tc4 rotaz_seq_cosim
+xg vdd_g 0 clk rstn en tr0 tr1 tr2 tr3 tr4 bias_g ph_g valid_g tg0 tg1 tg2 tg3 tg4 rotaz_seq_gates
+
+* Each output carries a small load, as the phase generator's and trim bank's inputs would.
+cbc bias_c 0 10f
+cpc ph_c 0 10f
+cvc valid_c 0 10f
+cbg bias_g 0 10f
+cpg ph_g 0 10f
+cvg valid_g 0 10f
+
+.tran 0.1n 5.6u
+
+.meas tran tbc when v(bias_c)={vddd/2} rise=1
+.meas tran tpc when v(ph_c)={vddd/2} rise=1
+.meas tran tvc when v(valid_c)={vddd/2} rise=1
+.meas tran tbg when v(bias_g)={vddd/2} rise=1
+.meas tran tpg when v(ph_g)={vddd/2} rise=1
+.meas tran tvg when v(valid_g)={vddd/2} rise=1
+.meas tran t_bias_cosim_ns param='tbc * 1e9'
+.meas tran t_ph_cosim_ns param='tpc * 1e9'
+.meas tran t_valid_cosim_ns param='tvc * 1e9'
+.meas tran t_bias_gates_ns param='tbg * 1e9'
+.meas tran t_ph_gates_ns param='tpg * 1e9'
+.meas tran t_valid_gates_ns param='tvg * 1e9'
+.meas tran dt_bias_ns param='(tbg - tbc) * 1e9'
+.meas tran dt_ph_ns param='(tpg - tpc) * 1e9'
+.meas tran dt_valid_ns param='(tvg - tvc) * 1e9'
+
+* Trim code held by each form, read during VALID (2.8 us).
+.meas tran c0 find v(tc0) at=2.8u
+.meas tran c1 find v(tc1) at=2.8u
+.meas tran c2 find v(tc2) at=2.8u
+.meas tran c3 find v(tc3) at=2.8u
+.meas tran c4 find v(tc4) at=2.8u
+.meas tran g0 find v(tg0) at=2.8u
+.meas tran g1 find v(tg1) at=2.8u
+.meas tran g2 find v(tg2) at=2.8u
+.meas tran g3 find v(tg3) at=2.8u
+.meas tran g4 find v(tg4) at=2.8u
+.meas tran trim_cosim param='(c0 > vddd/2) + 2*(c1 > vddd/2) + 4*(c2 > vddd/2) + 8*(c3 > vddd/2) + 16*(c4 > vddd/2)'
+.meas tran trim_gates param='(g0 > vddd/2) + 2*(g1 > vddd/2) + 4*(g2 > vddd/2) + 8*(g3 > vddd/2) + 16*(g4 > vddd/2)'
+
+* Power-down: all outputs low again, then the mean VDDD current over 20 clock cycles.
+.meas tran vb_off find v(bias_g) at=3.4u
+.meas tran vv_off find v(valid_g) at=3.4u
+.meas tran off_low_gates param='(vb_off < 0.1 * vddd) * (vv_off < 0.1 * vddd)'
+.meas tran iddg avg i(vddg) from=3.55u to=5.55u
+.meas tran idd_off_gates_na param='-iddg * 1e9'
+.end

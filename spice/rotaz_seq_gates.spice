@@ -1,0 +1,22 @@
+* ROTAZ sequencer, gate-level form: the synthesised netlist of sky130_fd_sc_hd cells at
+* transistor level (Yosys, scripts/synth_seq.ys, written to SPICE by scripts/seq_netlist.py), for
+* the power benches until the flow's routed netlist with its clock tree exists (the ROTAZ plan,
+* section 2; R7). The ungated CLK drives only the clock-gate cell sky130_fd_sc_hd__dlclkp_1.
+* Build first: make seq (rtl/seq.mk) writes build/seq/rotaz_seq_syn.spice.
+* Same ports as spice/rotaz_seq_cosim.spice, and the same output buffers.
+.include ../build/seq/rotaz_seq_syn.spice
+
+.subckt rotaz_seq_gates VDDD VSSD CLK RSTN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ BIAS_EN PH VALID T0 T1 T2 T3 T4
+xsyn VDDD VSSD CLK RSTN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ q_bias q_ph q_valid q_t0 q_t1 q_t2 q_t3 q_t4 rotaz_seq_syn
+* One sky130_fd_sc_hd__buf_2 per output (pins A VGND VNB VPB VPWR X), as in the co-simulation form.
+xbuf_bias  q_bias  VSSD VSSD VDDD VDDD BIAS_EN sky130_fd_sc_hd__buf_2
+xbuf_ph    q_ph    VSSD VSSD VDDD VDDD PH      sky130_fd_sc_hd__buf_2
+xbuf_valid q_valid VSSD VSSD VDDD VDDD VALID   sky130_fd_sc_hd__buf_2
+xbuf_t0    q_t0    VSSD VSSD VDDD VDDD T0      sky130_fd_sc_hd__buf_2
+xbuf_t1    q_t1    VSSD VSSD VDDD VDDD T1      sky130_fd_sc_hd__buf_2
+xbuf_t2    q_t2    VSSD VSSD VDDD VDDD T2      sky130_fd_sc_hd__buf_2
+xbuf_t3    q_t3    VSSD VSSD VDDD VDDD T3      sky130_fd_sc_hd__buf_2
+xbuf_t4    q_t4    VSSD VSSD VDDD VDDD T4      sky130_fd_sc_hd__buf_2
+.ends rotaz_seq_gates

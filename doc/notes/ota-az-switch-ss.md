@@ -1,0 +1,8 @@
+# OTA: Cc_AZ never joined at ss_cold
+
+- **Failure.** With S1 (the Cc_AZ switch) as a plain TG (nfet_01v8 W=2, pfet_01v8 W=4, L=0.15), the
+  open-loop crossover with AZ high was 42.9 MHz at ss_cold, the same as with AZ low (8.5 MHz at tt).
+- **Cause.** S1 sits at the first-stage output, 0.73 V at ss_cold: the plain PMOS (|Vt| ~1.1 V) is off
+  and the plain NMOS has ~0.1 V of overdrive, tens of kOhm in series with 3.4 pF.
+- **Fix.** S1 in lvt (nfet_01v8_lvt W=2 L=0.15, pfet_01v8_lvt W=4 L=0.35): crossover with AZ high
+  6.6 to 6.8 MHz at all three corners (ota bench, gbw_az_mhz).
