@@ -2,7 +2,7 @@
 * Row bias_start (bias.start_us <= 0.5 us at every corner); the ROTAZ plan, sections 2 to 4.
 * Prints start_us (the later of start_en_us and start_ramp_us), ibias_ua (VBN diode current, on),
 * ioff_na (the bias's own supply pin with EN low, from this transient), and diagnostics: ivdd_ua (the bias
-* pin, on: the 20 uA budget), iall_* (whole supply with the stand-in load), vds_m2_v and vsg_m3_v
+* pin, on: the 20 uA budget), iall_* (whole supply with the OTA load), vds_m2_v and vsg_m3_v
 * (headroom), overshoot_pct (peak mirror current after EN rising), vx_on_uv (start-up gate once started),
 * vbn_off_uv (VBN with EN low).
 * One transient, one die:
@@ -10,9 +10,8 @@
 *   13 us           EN falls (1 ns edge); 15.5 to 16 us: off current, from this transient
 *   16 us           EN rises (1 ns edge) with the supply on
 *   19 us           end
-* Load: rotaz_ota does not exist yet, so VBN carries the stand-in of the brief: 22 repeated nfet_01v8
-* W=4 L=2 units (gate VBN, drain VDDA, source VSSA), ~1.5 pF of gate, plus two sense units of the same
-* size (so 24 unit gates on VBN, the plan's ~25):
+* Load: one rotaz_ota (its mirrors load VBN with ~0.5 pF of gate), plus two sense units of the VBN unit's
+* size (nfet_01v8 W=4 L=2):
 *   xsf: drain held at 0.9 V (the OTA tail's drain level): the mirror current judged for start_us;
 *   xsc: drain held at v(vbn): a copy of the VBN diode's current, printed as ibias_ua.
 * EN comes through 1 kOhm with 1 ns edges; the supply through 0.5 Ohm.
@@ -35,29 +34,12 @@ xsf nsf vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=
 esc nsc 0 vbn 0 1
 xsc nsc vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-* stand-in of the OTA's unit gates: 22 repeated units
-xl1 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl2 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl3 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl4 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl5 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl6 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl7 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl8 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl9 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl10 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl11 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl12 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl13 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl14 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl15 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl16 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl17 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl18 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl19 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl20 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl21 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xl22 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* the load: the OTA itself, on as in auto-zero (unity gain with Cc_AZ in, AZ = EN), its non-inverting input on
+* 0.9 V through 1 kOhm and OUT on the 1 pF kit MIM of the ADC input
+vcmo cmo 0 0.9
+rcmo cmo inpo 1k
+xota vdda 0 inpo outo outo vbn en en rotaz_ota
+xclo outo 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@
 * at the OTA side (current injection); T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(out)/v(load side),
 * Ti = i(into OTA side)/i(into load side). PM = 180 deg + arg T where |T| = 1.
 * Switches are rotaz_tg units (ports A B CK VDDA VSSA, on while CK is high); capacitors are kit MIM with
-* the top plate (first terminal) at X. VBN: 10 uA into an nfet_01v8 W=4 L=2 diode (bench only).
+* the top plate (first terminal) at X. VBN: from rotaz_bias, enabled (its current follows the corner).
 * Supplies through 0.5 Ohm; INP of the OTA = VCM 0.9 V through 1 kOhm; EN high.
 .param vdd=1.8
 .param rsrc=1k
@@ -16,8 +16,7 @@
 * ================= auto-zero loop (suffix z): AZ high, X switch on =================
 vddz vddz 0 {vdd}
 rddz vddz vdda_z 0.5
-ibz vdda_z vbn_z 10u
-xmbz vbn_z vbn_z 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xbiasz vdda_z 0 vdda_z vbn_z rotaz_bias
 vcmz cmz 0 0.9
 rcmz cmz inp_z 1k
 xotaz vdda_z 0 inp_z x_z out_z vbn_z vdda_z vdda_z rotaz_ota
@@ -62,8 +61,7 @@ xyr1z y_z r_z vdda_z vdda_z 0 rotaz_tg
 * ================= amplify loop (suffix a): AZ low, X switch off, Z to OUT on =================
 vdda vdda 0 {vdd}
 rdda vdda vdda_a 0.5
-iba vdda_a vbn_a 10u
-xmba vbn_a vbn_a 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xbiasa vdda_a 0 vdda_a vbn_a rotaz_bias
 vcma cma 0 0.9
 rcma cma inp_a 1k
 xotaa vdda_a 0 inp_a x_a out_a vbn_a vdda_a 0 rotaz_ota
@@ -112,8 +110,7 @@ rdcya y_a r_a 1G
 * to INN (1 GOhm into 1 F: corner 0.16 nHz), so INN is AC-grounded.
 vddo vddo 0 {vdd}
 rddo vddo vdda_o 0.5
-ibo vdda_o vbn_o 10u
-xmbo vbn_o vbn_o 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xbiaso vdda_o 0 vdda_o vbn_o rotaz_bias
 vino ino 0 dc 0.9 ac 1
 rino ino inp_o 1k
 xotao vdda_o 0 inp_o inn_o out_o vbn_o vdda_o 0 rotaz_ota

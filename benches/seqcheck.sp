@@ -16,18 +16,19 @@
 vddc vdd_c 0 {vddd}
 vddg vdd_g 0 {vddd}
 
-* Shared inputs: sources with 1 ns edges through 50 Ohm.
-vclk clks 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+* Shared inputs from the host, at the macro's supply level vdd (vddd equals it at every corner):
+* sources with 1 ns edges through 50 Ohm.
+vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clks clk 50
-vrst rsts 0 pwl(0 0 320n 0 321n {vddd})
+vrst rsts 0 pwl(0 0 320n 0 321n {vdd})
 rrst rsts rstn 50
-ven ens 0 pwl(0 0 1055n 0 1056n {vddd} 3055n {vddd} 3056n 0)
+ven ens 0 pwl(0 0 1055n 0 1056n {vdd} 3055n {vdd} 3056n 0)
 ren ens en 50
 * TRIM = 10110: TRIM4..TRIM0
-vt4 tr4 0 {vddd}
+vt4 tr4 0 {vdd}
 vt3 tr3 0 0
-vt2 tr2 0 {vddd}
-vt1 tr1 0 {vddd}
+vt2 tr2 0 {vdd}
+vt1 tr1 0 {vdd}
 vt0 tr0 0 0
 
 xc vdd_c 0 clk rstn en tr0 tr1 tr2 tr3 tr4 bias_c ph_c valid_c tc0 tc1 tc2 tc3 tc4 rotaz_seq_cosim
@@ -41,7 +42,8 @@ cbg bias_g 0 10f
 cpg ph_g 0 10f
 cvg valid_g 0 10f
 
-.tran 0.1n 5.6u
+* 0.5 ns maximum step: crossings are interpolated; 0.1 ns took 13 min at tt for the same figures.
+.tran 0.5n 5.6u
 
 .meas tran tbc when v(bias_c)={vddd/2} rise=1
 .meas tran tpc when v(ph_c)={vddd/2} rise=1

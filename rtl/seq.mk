@@ -12,7 +12,7 @@ SEQ_KIT_V := $(SEQ_KIT)/verilog/primitives.v $(SEQ_KIT)/verilog/sky130_fd_sc_hd.
 SEQ_LIB_NAME := sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_OUT  := build/seq
 
-.PHONY: seq seq-bench
+.PHONY: seq seq-bench seq-gatesim
 seq: $(SEQ_OUT)/rotaz_seq.vvp $(SEQ_OUT)/rotaz_seq_syn.spice
 
 # The RTL with the kit's functional model of the clock-gate cell; top rotaz_seq for d_cosim.
@@ -35,5 +35,12 @@ $(SEQ_OUT)/rotaz_seq_syn.spice: $(SEQ_OUT)/rotaz_seq_syn.json scripts/seq_netlis
 
 seq-bench:
 	bash rtl/tb/run_seq_bench.sh
+
+# The same bench on the synthesised netlist (kit functional models), without the cases that force
+# registers. A design check, not a signoff row: prints its own failures and unknown_outputs.
+seq-gatesim: $(SEQ_OUT)/rotaz_seq_syn.json rtl/tb/rotaz_seq_tb.sv rtl/tb/rotaz_seq_model.sv
+	iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY= -s rotaz_seq_tb -o $(SEQ_OUT)/rotaz_seq_gatesim.vvp \
+	    $(SEQ_OUT)/rotaz_seq_syn.v rtl/tb/rotaz_seq_model.sv rtl/tb/rotaz_seq_tb.sv $(SEQ_KIT_V)
+	vvp -n $(SEQ_OUT)/rotaz_seq_gatesim.vvp | grep -v '^\$$finish\|finish called'
 
 .DEFAULT_GOAL := $(_SEQ_SAVED_GOAL)

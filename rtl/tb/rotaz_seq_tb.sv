@@ -40,13 +40,25 @@ module rotaz_seq_tb;
     wire       b_d2, p_d2, v_d2, b_m2, p_m2, v_m2, def_m2;
     wire [4:0] t_d2, t_m2;
 
+`ifndef GATES
     rotaz_seq #(.N_AZ(N_AZ), .N_AMP(N_AMP), .N_VALID(N_VALID)) dut (
         .clk, .rst_n, .en, .trim_in, .bias_en(b_d), .ph(p_d), .valid(v_d), .trim(t_d));
+`else
+    rotaz_seq dut (     // synthesised with the default (product) parameters
+        .clk, .rst_n, .en, .trim_in, .bias_en(b_d), .ph(p_d), .valid(v_d), .trim(t_d));
+`endif
     rotaz_seq_model #(.N_AZ(N_AZ), .N_AMP(N_AMP), .N_VALID(N_VALID)) model (
         .clk, .rst_n, .en, .trim_in, .bias_en(b_m), .ph(p_m), .valid(v_m), .trim(t_m),
         .defined(def_m));
+`ifndef GATES
     rotaz_seq #(.N_AZ(S_AZ), .N_AMP(S_AMP), .N_VALID(S_VALID)) dut2 (
         .clk, .rst_n, .en, .trim_in, .bias_en(b_d2), .ph(p_d2), .valid(v_d2), .trim(t_d2));
+`else
+    // Gate-level run (-DGATES, the synthesised netlist as dut): the netlist has the product
+    // parameters only, so the short design is its own model here, and the cases that force
+    // registers (illegal codes, power-up scrambles) are left to the RTL run.
+    assign {b_d2, p_d2, v_d2, t_d2} = {b_m2, p_m2, v_m2, t_m2};
+`endif
     rotaz_seq_model #(.N_AZ(S_AZ), .N_AMP(S_AMP), .N_VALID(S_VALID)) model2 (
         .clk, .rst_n, .en, .trim_in, .bias_en(b_m2), .ph(p_m2), .valid(v_m2), .trim(t_m2),
         .defined(def_m2));
@@ -89,8 +101,10 @@ module rotaz_seq_tb;
     // Power-down: EN low with the reset released, no flop may see a clock edge (R7).
     always @(posedge dut.gclk)
         if (after_reset && en === 1'b0 && dut.rst_ok === 1'b1) fail("main: flop clock edge in power-down");
+`ifndef GATES
     always @(posedge dut2.gclk)
         if (after_reset && en === 1'b0 && dut2.rst_ok === 1'b1) fail("short: flop clock edge in power-down");
+`endif
 
     // Edge times of the main design, for the directed timing checks.
     realtime t_en_rise, t_bias_rise, t_ph_rise, t_valid_rise, t_valid_fall;
@@ -123,19 +137,24 @@ module rotaz_seq_tb;
 
     // An illegal code in both designs' state registers, as a flipped or never-reset state would be.
     logic [2:0] illegal_code;
+    int n_illegal = 0;         // illegal codes forced (none in the gate-level run)
     task force_illegal(logic [2:0] code);
+`ifndef GATES
         illegal_code = code;
         force dut.state = illegal_code;
         force dut2.state = illegal_code;
         model.corrupt();
         model2.corrupt();
+        n_illegal++;
         #1;
         release dut.state;
         release dut2.state;
+`endif
     endtask
 
     // Power-up again: every flop unknown (with EN and RSTN high, as before a reset arrives).
     task scramble();
+`ifndef GATES
         force dut.state = 'x;   force dut.cnt = 'x;   force dut.rst_sync = 'x;
         force dut.bias_en = 'x; force dut.ph = 'x;    force dut.valid = 'x;  force dut.trim = 'x;
         force dut2.state = 'x;  force dut2.cnt = 'x;  force dut2.rst_sync = 'x;
@@ -145,6 +164,7 @@ module rotaz_seq_tb;
         release dut.bias_en; release dut.ph;    release dut.valid;  release dut.trim;
         release dut2.state;  release dut2.cnt;  release dut2.rst_sync;
         release dut2.bias_en; release dut2.ph;  release dut2.valid; release dut2.trim;
+`endif
     endtask
 
     // One conversion from EN rising just after an edge: checks the edge times against the plan.
@@ -163,13 +183,21 @@ module rotaz_seq_tb;
     endtask
 
     // Edges into a conversion at which the illegal code is forced: AZ (first, last), AMP, VALID.
-    int illegal_at[5] = '{1, N_AZ, N_AZ + 1, N_AZ + N_AMP + 1, N_AZ + N_AMP + 5};
+    function automatic int illegal_at(int i);
+        case (i)
+            0: return 1;
+            1: return N_AZ;
+            2: return N_AZ + 1;
+            3: return N_AZ + N_AMP + 1;
+            default: return N_AZ + N_AMP + 5;
+        endcase
+    endfunction
 
     int seed = 20240611;       // fixed seed: the random phase is the same on every run
     function automatic int rnd(int n);
         return $unsigned($random(seed)) % n;
     endfunction
-    int n_illegal = 0, n_rst = 0, n_stop = 0, n_conv = 0, n_expiry = 0;
+    int n_rst = 0, n_stop = 0, n_conv = 0, n_expiry = 0;
 
     initial begin
         // 1. Reset test at power-up, EN high and CLK running: the flops are unknown until RSTN
@@ -259,11 +287,12 @@ module rotaz_seq_tb;
         cycles(N_AMP);
         expect_outputs("restart with CLK: valid", 1, 1, 1);
 
+`ifndef GATES
         // 5. Forced illegal codes, in each legal state of the main design.
         for (int code = 5; code <= 7; code++) begin
-            foreach (illegal_at[i]) begin
+            for (int i = 0; i < 5; i++) begin
                 int after;
-                after = illegal_at[i];
+                after = illegal_at(i);
                 en = 1'b0;
                 cycles(2);
                 en = 1'b1;
@@ -276,9 +305,10 @@ module rotaz_seq_tb;
                 expect_outputs($sformatf("illegal code %0d: restart", code), 1, 0, 0);
                 cycles(N_AZ + N_AMP);
                 expect_outputs($sformatf("illegal code %0d: valid after restart", code), 1, 1, 1);
-                n_illegal++;
             end
         end
+
+`endif
 
         // 6. RSTN low mid-conversion (asynchronous: 37 ns into a cycle), EN high throughout.
         en = 1'b0;
@@ -317,9 +347,11 @@ module rotaz_seq_tb;
         expect_outputs("after the VALID window", 1, 1, 0);
         cycles(100);
         expect_outputs("after the VALID window, 100 cycles on", 1, 1, 0);
+`ifndef GATES
         force_illegal(3'd6);
         cycles(2);
         expect_outputs("illegal code in HOLD, restart", 1, 0, 0);
+`endif
         en = 1'b0;
         cycles(1);
         expect_outputs("EN low after the window", 0, 0, 0);
@@ -336,7 +368,6 @@ module rotaz_seq_tb;
             if (rnd(10) == 0) trim_in = 5'(rnd(32));
             if (r >= 990 && en && dut.rst_ok === 1'b1) begin
                 force_illegal(3'(5 + rnd(3)));
-                n_illegal++;
             end
             if (r >= 980 && r < 985) begin      // RSTN pulse, released 5..94 ns into a cycle
                 #(rnd(40) + 3);
@@ -360,9 +391,12 @@ module rotaz_seq_tb;
         en = 1'b0;
         cycles(3);
 
-        $display("coverage: %0d compares; random phase: %0d conversions, %0d illegal codes, %0d RSTN pulses, %0d clock stops, %0d short-window cycles expired",
+        $display("coverage: %0d compares; random phase: %0d conversions; %0d illegal codes in all; %0d RSTN pulses, %0d clock stops, %0d short-window cycles expired",
                  compares, n_conv, n_illegal, n_rst, n_stop, n_expiry);
-        if (compares < 10000 || n_conv < 20 || n_expiry < 10) fail("the bench covered too little");
+        if (compares < 10000 || n_conv < 20 || n_expiry < 10 || n_rst < 5 || n_stop < 5) fail("the bench covered too little");
+`ifndef GATES
+        if (n_illegal < 20) fail("the bench forced too few illegal codes");
+`endif
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

@@ -1,0 +1,131 @@
+"""ROTAZ production gain-trim procedure (the ROTAZ plan, section 3, "Gain error after trim";
+review finding R8).
+
+A die is trimmed at 27 C and 1.8 V; the code is then held over supply and temperature, as a
+tester does. The procedure knows nothing of simulators: it is given a function that makes
+conversions on the die and returns their outputs.
+
+  1. At codes 0 and 31 measure the inputs vlo = 10 mV and vhi = 90 mV, each point the mean
+     of n_avg conversions; slope G = (vout_hi - vout_lo) / (vhi - vlo).
+  2. 1/G is linear in the feedback capacitance and so in the code (a higher code adds
+     feedback capacitance through the bridge and LOWERS the gain): interpolate the code
+     at which 1/G = 1/8 and take the nearest code.
+  3. Measure that code and its two neighbours (clipped to 0..31) the same way and keep the
+     one whose slope is nearest 8.
+
+N_DEFAULT, the conversions averaged per point on silicon: the plan estimates ~100 uV rms of
+input-referred noise per conversion (model.noise_uv is not built yet, so this is the plan's
+budget, not a simulated figure). A slope from single conversions then carries
+sqrt(2) x 100 uV / 80 mV = 0.18 % rms, more than the +-0.125 % quantisation of the 0.25 %
+step. With N = 16 it carries 0.044 %, well under it. Revisit N when model.noise_uv exists.
+In simulation a conversion has no noise, so the bench calls the procedure with n_avg = 1.
+"""
+
+import dataclasses
+import math
+
+GAIN_TARGET = 8.0          # nominal gain (V/V)
+CODE_MIN, CODE_MAX = 0, 31  # 5-bit trim
+NOISE_UV_PLAN = 100.0      # input-referred rms noise per conversion assumed (uV), plan's estimate
+N_DEFAULT = 16             # conversions averaged per measured point on silicon (see above)
+
+
+@dataclasses.dataclass
+class TrimResult:
+    """What the procedure found.
+
+    code: the chosen trim code; slope: its measured slope (V/V); slopes: {code: measured
+    slope} of every code measured (the two ends and the checked codes); code_interp: the
+    interpolated (fractional) code where 1/G = 1/8; conversions: the number of conversions
+    made; step_pct: the expected gain step per code in percent of gain, from the two ends
+    (the quantisation is +-step_pct / 2); n_avg: conversions averaged per point."""
+
+    code: int
+    slope: float
+    slopes: dict
+    code_interp: float
+    conversions: int
+    step_pct: float
+    n_avg: int
+
+    @property
+    def gain_err_pct(self):
+        """Measured gain error of the chosen code, percent."""
+        return 100.0 * (self.slope / GAIN_TARGET - 1.0)
+
+
+def _check_code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not CODE_MIN <= code <= CODE_MAX:
+        raise ValueError(f"trim code {code!r} is not an integer in {CODE_MIN}..{CODE_MAX}")
+    return code
+
+
+def _slopes(convert_many, codes, n_avg, vlo, vhi):
+    """Measure each code at vlo and vhi, n_avg conversions a point, in ONE call of
+    convert_many (so a bench can put them in one transient). Returns {code: slope}."""
+    pairs = [(code, vin) for code in codes for vin in (vlo, vhi) for _ in range(n_avg)]
+    outs = list(convert_many(pairs))
+    if len(outs) != len(pairs):
+        raise ValueError(f"convert_many returned {len(outs)} outputs for {len(pairs)} conversions")
+    slopes = {}
+    for i, code in enumerate(codes):
+        block = outs[2 * i * n_avg: 2 * (i + 1) * n_avg]
+        values = [float(v) for v in block]
+        if not all(math.isfinite(v) for v in values):
+            raise ValueError(f"a conversion at code {code} returned a non-finite output")
+        lo = sum(values[:n_avg]) / n_avg
+        hi = sum(values[n_avg:]) / n_avg
+        slope = (hi - lo) / (vhi - vlo)
+        if not slope > 0:
+            raise ValueError(f"slope {slope:.6g} at code {code} has the wrong sign (the amplifier is non-inverting)")
+        slopes[code] = slope
+    return slopes
+
+
+def trim_batched(convert_many, n_avg=N_DEFAULT, vlo=0.010, vhi=0.090, codes=(CODE_MIN, CODE_MAX)):
+    """Run the trim procedure with a batch converter.
+
+    convert_many(list of (code, vin_volts)) -> list of vout_volts, one per pair, in order.
+    n_avg: conversions averaged per point; vlo, vhi: the two inputs (V); codes: the two codes
+    measured first (default 0 and 31). Two calls are made: the two end codes, then the
+    chosen code with its neighbours. Returns a TrimResult.
+    Raises ValueError on bad arguments, a slope of the wrong sign, or 1/G that does not
+    rise with the code.
+    """
+    if isinstance(n_avg, bool) or not isinstance(n_avg, int) or n_avg < 1:
+        raise ValueError(f"n_avg {n_avg!r} must be a positive integer")
+    if not (math.isfinite(vlo) and math.isfinite(vhi) and vhi > vlo):
+        raise ValueError(f"inputs vlo = {vlo}, vhi = {vhi}: need finite vlo < vhi")
+    if len(codes) != 2:
+        raise ValueError(f"codes {codes!r}: need two codes")
+    c_a, c_b = (_check_code(c) for c in codes)
+    if c_a >= c_b:
+        raise ValueError(f"codes {codes!r}: need the lower first, and two different codes")
+
+    ends = _slopes(convert_many, (c_a, c_b), n_avg, vlo, vhi)
+    inv_a, inv_b = 1.0 / ends[c_a], 1.0 / ends[c_b]
+    if not inv_b > inv_a:
+        raise ValueError(f"1/G does not rise with the code: 1/G({c_a}) = {inv_a:.6g}, 1/G({c_b}) = {inv_b:.6g} "
+                         "(a higher code adds feedback capacitance and must lower the gain)")
+    per_code = (inv_b - inv_a) / (c_b - c_a)
+    code_interp = c_a + (1.0 / GAIN_TARGET - inv_a) / per_code
+    nearest = min(CODE_MAX, max(CODE_MIN, math.floor(code_interp + 0.5)))
+    step_pct = 100.0 * GAIN_TARGET * per_code  # d(ln G)/d(code) at G = 8, in percent
+
+    checked = sorted({min(CODE_MAX, max(CODE_MIN, nearest + d)) for d in (-1, 0, 1)})
+    near = _slopes(convert_many, checked, n_avg, vlo, vhi)
+    # Nearest slope to 8; on a tie the interpolated pick, then the lower code.
+    code = min(checked, key=lambda c: (abs(near[c] - GAIN_TARGET), c != nearest, c))
+    slopes = dict(ends)
+    slopes.update(near)
+    conversions = 2 * n_avg * (2 + len(checked))
+    return TrimResult(code=code, slope=near[code], slopes=slopes, code_interp=code_interp,
+                      conversions=conversions, step_pct=step_pct, n_avg=n_avg)
+
+
+def trim(convert, n_avg=N_DEFAULT, vlo=0.010, vhi=0.090, codes=(CODE_MIN, CODE_MAX)):
+    """Run the trim procedure with a one-conversion function convert(code, vin_volts) ->
+    vout_volts (on silicon: the tester sets TRIM and the input and reads the ADC).
+    Arguments and result as trim_batched."""
+    return trim_batched(lambda pairs: [convert(code, vin) for code, vin in pairs],
+                        n_avg=n_avg, vlo=vlo, vhi=vhi, codes=codes)

@@ -1,0 +1,322 @@
+"""ROTAZ sign-off bench `trim` (a command bench: `python3 -m rotaz.trim_bench`, from the project root).
+
+signoff runs it once per corner and mismatch sample (the ROTAZ plan, sections 3 and 4):
+  a. The production trim procedure (rotaz.trim) at 27 C and 1.8 V (vdd and vddd) on this
+     corner's process and mismatch seed, each step of it one ngspice transient of the macro
+     (rotaz_cosim: the core at transistor level, the sequencer's RTL in Icarus through d_cosim).
+     A simulated conversion has no noise, so the procedure runs with n_avg = 1 (its default
+     N_DEFAULT is the silicon one).
+  b. The chosen code at this corner's own conditions: 10 and 90 mV, slope -> gain_err_pct.
+  c. Every run prints the drawn capacitance of a few MIM units (no temperature or supply
+     moves them); the bench fails unless all runs drew the same values (mm_same = 1).
+Prints: gain_err_pct code trim_temp_c trim_vdd_v trim_n_avg slope_at_code mm_same mm_fp_ff,
+and slope_trim (the chosen code's slope at 27 C, 1.8 V), slope_code0, slope_code31, trim_step_pct.
+Exits non-zero when any simulation fails, a measure is missing, VALID comes at the wrong time,
+the analysis ran at the wrong temperature, or the mismatch fingerprints differ.
+
+Environment (from signoff): SIGNOFF_HEADER (kit models of the corner, seed, .temp, .param vdd
+and the corner's params), SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (work folder),
+SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_SEED, SIGNOFF_VDDD, SIGNOFF_PROCESS;
+SPICE_USERINIT_DIR (signoff's .spiceinit) is passed on to ngspice as given.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from rotaz.measure import gain_error_pct, read_figures
+from rotaz.trim import GAIN_TARGET, trim_batched
+
+ROOT = Path(__file__).resolve().parents[1]
+
+TRIM_TEMP_C = 27.0        # trim conditions: the ROTAZ plan, section 3
+TRIM_VDD_V = 1.8
+TRIM_N_AVG = 1            # simulated conversions are noiseless (see rotaz.trim on N_DEFAULT)
+VICM = 0.8                # input common mode for the trim and the corner measurement (V)
+VLO, VHI = 0.010, 0.090   # the procedure's two inputs (V)
+
+# Timing (s). Clock: rising edges at 50 ns + k x 100 ns (benches/harness.inc); RSTN released at
+# 20 ns passes the two reset flops on the edges at 50 and 150 ns. Each EN rises 10 ns after a
+# clock edge; the first gated edge comes 90 ns later, then 8 cycles of auto-zero and 5 of
+# amplify: VALID about 1.39 us after EN. EN stays high until 110 ns after that, then is low for
+# 300 ns, during which the inputs and TRIM move (complete 200 ns before the next EN).
+T_FIRST_EN = 360e-9
+T_VALID_AFTER_EN = 1390e-9
+T_EN_HIGH = 1500e-9
+T_EN_LOW = 300e-9
+T_PERIOD_CONV = T_EN_HIGH + T_EN_LOW
+T_SETTLE_BEFORE_EN = 200e-9
+T_EDGE_DIGITAL = 1e-9
+T_EDGE_INPUT = 10e-9
+T_VALID_WINDOW = 60e-9    # VALID must rise within +-60 ns of its expected time
+
+# Drawn values that no temperature or supply moves: MIM units of Cs, Cf and the trim bridge
+# (the kit's MIM subcircuit holds one capacitor c1). Flattened ngspice names.
+FINGERPRINT = {
+    "mm_fp_cs0": "@c.xdut.xcore.xcs0.xc0.c1[capacitance]",
+    "mm_fp_cs9": "@c.xdut.xcore.xcs9.xc9.c1[capacitance]",
+    "mm_fp_cf0": "@c.xdut.xcore.xcf0.c1[capacitance]",
+    "mm_fp_cf11": "@c.xdut.xcore.xcf11.c1[capacitance]",
+    "mm_fp_cb": "@c.xdut.xcore.xtrim.xcb.c1[capacitance]",
+}
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+ERROR_LINE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                        r"timestep too small|no such command|no such vector|is not a valid .* line|"
+                        r"^undefined parameter|unable to open|cannot open|^too (few|many) parameters for subcircuit|"
+                        r"could not find", re.I)
+
+
+class BenchError(Exception):
+    """A simulation failed or gave a result that can't be trusted."""
+
+
+def _ns(seconds):
+    return f"{seconds * 1e9:.3f}n"
+
+
+def en_times(count):
+    """EN rising times (s) of count conversions in one transient."""
+    return [T_FIRST_EN + k * T_PERIOD_CONV for k in range(count)]
+
+
+def _pwl(initial, changes, edge):
+    """A PWL source text: initial value, then each (time, value) change ramps over edge from
+    time on. Values are numbers or parameter expressions such as '{vddd}'."""
+    points, last = [("0", initial)], initial
+    for time, value in changes:
+        if value != last:
+            points += [(_ns(time), last), (_ns(time + edge), value)]
+            last = value
+    body = " ".join(f"{t} {v}" for t, v in points)
+    return f"pwl({body})"
+
+
+def stimulus(conversions):
+    """The PWL sources on the harness's stimulus nodes for a list of (code, vin_volts)."""
+    starts = en_times(len(conversions))
+    en_changes = []
+    for t_en in starts:
+        en_changes += [(t_en, "{vddd}"), (t_en + T_EN_HIGH, "0")]
+    moves = [t_en - T_SETTLE_BEFORE_EN - T_EDGE_INPUT for t_en in starts]
+
+    def volts(x):
+        return f"{x:.6f}"
+
+    inp = [(t, volts(VICM + vin / 2)) for t, (_, vin) in zip(moves, conversions)]
+    inn = [(t, volts(VICM - vin / 2)) for t, (_, vin) in zip(moves, conversions)]
+    lines = ["* stimulus: EN 10 ns after a clock edge; inputs and TRIM move only while EN is low",
+             f"ven en_s 0 {_pwl('0', en_changes, T_EDGE_DIGITAL)}",
+             f"vinp inp_s 0 {_pwl(inp[0][1], inp[1:], T_EDGE_INPUT)}",
+             f"vinn inn_s 0 {_pwl(inn[0][1], inn[1:], T_EDGE_INPUT)}"]
+    for bit in range(5):
+        levels = [(t, "{vddd}" if (code >> bit) & 1 else "0") for t, (code, _) in zip(moves, conversions)]
+        lines.append(f"vt{bit} trim{bit}_s 0 {_pwl(levels[0][1], levels[1:], T_EDGE_DIGITAL)}")
+    return lines, starts[-1] + T_EN_HIGH + 50e-9
+
+
+def header_params(header_text):
+    """The header's own parameters after its .temp line ({name: text}), vdd and the corner's."""
+    lines = header_text.splitlines()
+    temps = [i for i, line in enumerate(lines) if line.lower().startswith(".temp")]
+    if not temps:
+        raise BenchError("the header sets no temperature")
+    found = {}
+    for line in lines[temps[-1] + 1:]:
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)\s*", line.strip(), re.I)
+        if match:
+            found[match[1].lower()] = match[2]
+    if "vdd" not in found:
+        raise BenchError("the header sets no vdd")
+    return found
+
+
+def deck_text(conversions, header, netlist, includes, at_trim, params):
+    """One transient of the macro for a list of (code, vin) conversions.
+
+    header, netlist: paths of signoff's header and cells; includes: further files (kit cells,
+    the harness, the macro's copy); at_trim: True for the trim conditions (27 C, vdd = vddd =
+    1.8 V after the header), False for the corner's own; params: the header's parameters,
+    re-stated at the end since the harness sets vddd too and the last .param wins."""
+    if not conversions:
+        raise BenchError("a transient needs at least one conversion")
+    for code, vin in conversions:
+        if not (isinstance(code, int) and 0 <= code <= 31):
+            raise BenchError(f"trim code {code!r} outside 0..31")
+    final = dict(params)
+    if at_trim:
+        final.update(vdd=f"{TRIM_VDD_V:g}", vddd=f"{TRIM_VDD_V:g}")
+    what = "trim conditions, 27 C and 1.8 V" if at_trim else "this corner's conditions"
+    lines = [f"* ROTAZ trim bench: {len(conversions)} conversions at {what}",
+             f".include {header}"]
+    if at_trim:
+        lines += [f".temp {TRIM_TEMP_C:g}", f".param vdd={TRIM_VDD_V:g} vddd={TRIM_VDD_V:g}"]
+    lines += [f".include {netlist}", *(f".include {path}" for path in includes),
+              "xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim"]
+    sources, t_stop = stimulus(conversions)
+    lines += sources
+    lines.append("* the last .param wins: the harness's vddd default is overridden here")
+    lines.append(".param " + " ".join(f"{name}={value}" for name, value in final.items()))
+    # signoff does the same: after a parameter defined twice, ngspice may lose one of the last ones
+    lines.append(".param " + " ".join(f"trim_spare{n}=0" for n in range(20)))
+    lines += [".save v(out) v(valid)", f".tran 1n {_ns(t_stop)}"]
+    for k in range(1, len(conversions) + 1):
+        lines.append(f".meas tran vout_{k} find v(out) when v(valid)={{vddd/2}} rise={k}")
+        lines.append(f".meas tran tvalid_{k} when v(valid)={{vddd/2}} rise={k}")
+    lines += [".control", "run"]
+    for name, device in FINGERPRINT.items():
+        lines += [f"let {name} = {device}", f"print {name}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Simulator:
+    """Runs the decks of one bench run in SIGNOFF_DIR and keeps their fingerprints."""
+
+    def __init__(self, env):
+        try:
+            self.header = Path(env["SIGNOFF_HEADER"])
+            self.netlist = Path(env["SIGNOFF_NETLIST"])
+            self.folder = Path(env["SIGNOFF_DIR"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+        self.env = dict(env)
+        self.params = header_params(self.header.read_text())
+        self.fingerprints = []
+        self.runs = 0
+        self.includes = self._prepare()
+
+    def _prepare(self):
+        """Copies of the project's SPICE levels with $ROOT filled in, the d_cosim build linked
+        here (ngspice lowers the case of a sim_args path), and the kit cells that they use."""
+        copies = self.folder / "spice"
+        copies.mkdir(parents=True, exist_ok=True)
+        for source in sorted((ROOT / "spice").glob("*.spice")):
+            text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), source.read_text())
+
+            def link(match):
+                target = Path(match[2])
+                if not target.exists():
+                    raise BenchError(f"{target} is missing: build it first (make seq)")
+                place = self.folder / f"cosim_{target.name.lower()}"
+                place.unlink(missing_ok=True)
+                place.symlink_to(target)
+                return f'{match[1]}./{place.name}"'
+
+            text = re.sub(r'(sim_args\s*=\s*\[\s*")([^"]+)"', link, text)
+            (copies / source.name).write_text(text)
+        macro = copies / "rotaz_cosim.spice"
+        harness = ROOT / "benches" / "harness.inc"
+        kit = self.folder / "kit_cells.spice"
+        kit.write_text(self._kit_cells([self.netlist, *copies.glob("*.spice"), harness]))
+        return [kit, harness, macro]
+
+    @staticmethod
+    def _kit_cells(paths):
+        """The kit's standard cells that the files instantiate and do not define."""
+        text = "\n".join(path.read_text() for path in paths)
+        used = set(re.findall(r"(?im)^x\S*\s.*?\b(sky130_fd_sc_hd__\w+)\s*$", text))
+        used |= set(re.findall(r"(?im)^x\S*\s.*?\b(sky130_fd_sc_hd__\w+)\s+\w+\s*=", text))
+        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+        wanted = sorted(name for name in used if name.lower() not in defined)
+        if not wanted:
+            return "* no kit cells needed\n"
+        library = KIT_CELLS.read_text()
+        parts = ["* kit standard cells used by the macro, from " + str(KIT_CELLS)]
+        for name in wanted:
+            match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b.*?$", library)
+            if not match:
+                raise BenchError(f"the kit has no cell {name}")
+            parts.append(match[0])
+        return "\n".join(parts) + "\n"
+
+    def run(self, conversions, at_trim):
+        """One transient; returns the outputs (V) of the conversions, in order."""
+        self.runs += 1
+        name = f"{'trim' if at_trim else 'corner'}{self.runs}"
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(deck_text(conversions, self.header, self.netlist, self.includes, at_trim, self.params))
+        command = ["ngspice", "-b", str(deck)]
+        if shutil.which("stdbuf"):  # without it a message on stderr can split a printed number
+            command = ["stdbuf", "-oL", *command]
+        with open(log, "w") as out:
+            done = subprocess.run(command, cwd=self.folder, env=self.env, stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        where = f"see {log}"
+        errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+        if errors:
+            raise BenchError(f"ngspice: {errors[0]}; {where}")
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exited with {done.returncode}; {where}")
+        temperatures = {round(float(t), 3) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+        wanted = TRIM_TEMP_C if at_trim else self.temp
+        if temperatures != {round(wanted, 3)}:
+            raise BenchError(f"the analysis ran at {sorted(temperatures)} C, not {wanted:g} C; {where}")
+        if "Transient op finished" in text:
+            print(f"note: {name}: the operating point converged only by the transient fallback", file=sys.stderr)
+        n = len(conversions)
+        names = [f"vout_{k}" for k in range(1, n + 1)] + [f"tvalid_{k}" for k in range(1, n + 1)] + list(FINGERPRINT)
+        try:
+            figures = read_figures(text, expect=names)
+        except ValueError as error:
+            raise BenchError(f"{error}; {where}") from None
+        for k, t_en in enumerate(en_times(n), start=1):
+            expected = t_en + T_VALID_AFTER_EN
+            if abs(figures[f"tvalid_{k}"] - expected) > T_VALID_WINDOW:
+                raise BenchError(f"VALID of conversion {k} rose at {figures[f'tvalid_{k}'] * 1e9:.1f} ns, "
+                                 f"expected {expected * 1e9:.1f} ns; {where}")
+        self.fingerprints.append((name, {key: figures[key] for key in FINGERPRINT}))
+        return [figures[f"vout_{k}"] for k in range(1, n + 1)]
+
+    def same_mismatch(self):
+        """True when every run drew the same fingerprint (relative 1e-9)."""
+        first = self.fingerprints[0][1]
+        for name, values in self.fingerprints[1:]:
+            for key, value in values.items():
+                if abs(value - first[key]) > 1e-9 * abs(first[key]):
+                    print(f"mismatch differs: {key} in {name} is {value:.10g} F, in "
+                          f"{self.fingerprints[0][0]} {first[key]:.10g} F", file=sys.stderr)
+                    return False
+        return True
+
+
+def main(env=None):
+    env = dict(os.environ if env is None else env)
+    sim = Simulator(env)
+    result = trim_batched(lambda pairs: sim.run(list(pairs), at_trim=True), n_avg=TRIM_N_AVG, vlo=VLO, vhi=VHI)
+    lo, hi = sim.run([(result.code, VLO), (result.code, VHI)], at_trim=False)
+    slope = (hi - lo) / (VHI - VLO)
+    if not sim.same_mismatch():
+        raise BenchError("the ngspice runs did not draw the same mismatch")
+    figures = {
+        "gain_err_pct": gain_error_pct(slope, GAIN_TARGET),
+        "code": result.code,
+        "trim_temp_c": TRIM_TEMP_C,
+        "trim_vdd_v": TRIM_VDD_V,
+        "trim_n_avg": TRIM_N_AVG,
+        "slope_at_code": slope,
+        "slope_trim": result.slope,
+        "slope_code0": result.slopes[0],
+        "slope_code31": result.slopes[31],
+        "trim_step_pct": result.step_pct,
+        "mm_same": 1,
+        "mm_fp_ff": sim.fingerprints[0][1]["mm_fp_cs0"] * 1e15,
+    }
+    print(f"trim at 27 C and 1.8 V picked code {result.code} (interpolated {result.code_interp:.2f}) "
+          f"in {result.conversions} conversions; then the corner {env.get('SIGNOFF_CORNER', '?')}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,156 @@
+"""Tests of the production trim procedure rotaz.trim (the ROTAZ plan, section 3; review
+finding R8), on synthetic dice whose gain is G(code) = Cs / (Cf0 + units(code) x step)."""
+
+import math
+
+import numpy as np
+import pytest
+
+from rotaz.trim import N_DEFAULT, NOISE_UV_PLAN, trim, trim_batched
+
+VREF = 0.4
+CF0 = 0.425e-12       # feedback capacitance at code 0 (F)
+STEP = 1.07e-15       # feedback capacitance per code (F): 0.25 % of Cf at code 16
+
+
+def linear_die(best, frac=0.3):
+    """A die whose exact gain 8 lies at code best + frac: best is the nearest code, whatever
+    side the gain error is on (frac < 0.5). best may lie outside 0..31 for the edge cases."""
+    cs = 8.0 * (CF0 + (best + frac) * STEP)
+    return lambda code: cs / (CF0 + code * STEP)
+
+
+def convert_of(gain, offset=0.2e-3):
+    """One noiseless conversion: OUT = VREF + G (vin + input offset)."""
+    return lambda code, vin: VREF + gain(code) * (vin + offset)
+
+
+def true_best(gain):
+    return min(range(32), key=lambda c: abs(gain(c) - 8.0))
+
+
+@pytest.mark.parametrize("best", [9, 16, 23])
+def test_known_best_code_both_directions(best):
+    # best 9: gain low at code 16 (fewer Cf units needed); best 23: gain high at code 16
+    gain = linear_die(best)
+    r = trim(convert_of(gain), n_avg=1)
+    assert r.code == best == true_best(gain)
+    assert r.code_interp == pytest.approx(best + 0.3, abs=1e-6)
+    assert r.slope == pytest.approx(gain(best), rel=1e-9)
+    assert r.slopes[0] > r.slopes[31]          # higher code lowers the gain
+    assert r.conversions == 2 * (2 + 3)
+    assert r.step_pct == pytest.approx(100 * STEP / (CF0 + (best + 0.3) * STEP), rel=0.02)
+
+
+@pytest.mark.parametrize("best, expected", [(-3, 0), (0, 0), (31, 31), (34, 31)])
+def test_edges(best, expected):
+    gain = linear_die(best, frac=0.2)
+    r = trim(convert_of(gain), n_avg=1)
+    assert r.code == expected == true_best(gain)
+    assert set(r.slopes) == {0, 1, 31} if expected == 0 else {0, 30, 31}
+    assert r.conversions == 2 * (2 + 2)        # only two codes at an edge
+
+
+def test_neighbour_check_moves_wrong_interpolation():
+    # The 16-unit group is 10 % large (unit mismatch), so 1/G is not linear in code and the
+    # interpolation lands on 18; code 17 is the best, and the neighbour check must find it.
+    cs, cf0, s, e = 3.4e-12, 0.405e-12, 0.425e-12 * 0.0025, 0.10
+
+    def gain(code):
+        units = sum(((code >> b) & 1) * (1 << b) * (1 + (e if b == 4 else 0)) for b in range(5))
+        return cs / (cf0 + units * s)
+
+    r = trim(convert_of(gain), n_avg=1)
+    assert math.floor(r.code_interp + 0.5) == 18
+    assert r.code == 17 == true_best(gain)
+
+
+def _table_converter(slopes):
+    """A fake die given by a table of slopes per code (not necessarily monotonic)."""
+    return lambda pairs: [VREF + slopes[code] * vin for code, vin in pairs]
+
+
+def test_neighbour_pick_both_orders():
+    base = {c: 8.0 * (1 + 0.04) / (1 + 0.0025 * c) for c in range(32)}   # interpolates near 16
+    r0 = trim_batched(_table_converter(base), n_avg=1)
+    centre = r0.code
+    up = base | {centre - 1: 8.010, centre: 8.030, centre + 1: 7.995}
+    down = base | {centre - 1: 8.005, centre: 8.030, centre + 1: 7.990}
+    assert trim_batched(_table_converter(up), n_avg=1).code == centre + 1
+    assert trim_batched(_table_converter(down), n_avg=1).code == centre - 1
+
+
+def test_batched_call_shape_and_averaging():
+    calls = []
+    gain = linear_die(12)
+
+    def convert_many(pairs):
+        calls.append(list(pairs))
+        return [VREF + gain(c) * v for c, v in pairs]
+
+    r = trim_batched(convert_many, n_avg=3)
+    assert [len(c) for c in calls] == [2 * 3 * 2, 2 * 3 * 3]     # ends, then the checked codes
+    assert {c for c, _ in calls[0]} == {0, 31}
+    assert {c for c, _ in calls[1]} == {11, 12, 13}
+    assert r.code == 12 and r.conversions == 30 and r.n_avg == 3
+
+
+def test_refuses_wrong_sign():
+    with pytest.raises(ValueError, match="wrong sign"):
+        trim(lambda code, vin: VREF - 8.0 * vin, n_avg=1)
+
+
+def test_refuses_non_monotonic_inverse_gain():
+    # gain rising with code: the bank wired the wrong way round
+    with pytest.raises(ValueError, match="does not rise"):
+        trim(lambda code, vin: VREF + (7.8 + 0.02 * code) * vin, n_avg=1)
+
+
+@pytest.mark.parametrize("kwargs", [
+    {"codes": (0, 32)}, {"codes": (-1, 31)}, {"codes": (31, 0)}, {"codes": (5, 5)},
+    {"codes": (0.0, 31)}, {"n_avg": 0}, {"n_avg": 1.5}, {"vlo": 0.09, "vhi": 0.01},
+])
+def test_refuses_bad_arguments(kwargs):
+    with pytest.raises(ValueError):
+        trim(convert_of(linear_die(16)), **({"n_avg": 1} | kwargs))
+
+
+def test_refuses_missing_or_nan_outputs():
+    with pytest.raises(ValueError):
+        trim_batched(lambda pairs: [1.0] * (len(pairs) - 1), n_avg=1)
+    with pytest.raises(ValueError):
+        trim(lambda code, vin: math.nan, n_avg=1)
+
+
+def test_r8_noise_spread_over_dice():
+    """Review finding R8: 200 dice (fixed seed), 100 uV rms input-referred Gaussian noise per
+    conversion; the spread of the TRUE gain error of the trimmed code, at n_avg = 1 and at
+    N_DEFAULT. Bar (self-made): sigma at N_DEFAULT under 0.1 %."""
+    rng = np.random.default_rng(20261225)
+    sigma_in = NOISE_UV_PLAN * 1e-6
+    dice = []
+    for _ in range(200):
+        g16 = 8.0 * (1 + rng.uniform(-0.02, 0.02))          # untrimmed gain at code 16, +-2 %
+        step = STEP * (1 + rng.normal(0, 0.05))             # step spread of 5 %
+        cs = g16 * (CF0 + 16 * STEP)
+        offset = rng.normal(0, 0.2e-3)
+        dice.append((cs, step, offset))
+
+    def spread(n_avg):
+        errors = []
+        for cs, step, offset in dice:
+            gain = lambda code, cs=cs, step=step: cs / (CF0 + code * step)
+            noisy = lambda pairs, gain=gain, offset=offset: [
+                VREF + gain(c) * (v + offset + rng.normal(0, sigma_in)) for c, v in pairs]
+            r = trim_batched(noisy, n_avg=n_avg)
+            errors.append(100 * (gain(r.code) / 8.0 - 1))
+        errors = np.array(errors)
+        return float(np.std(errors)), float(np.max(np.abs(errors)))
+
+    s1, w1 = spread(1)
+    sn, wn = spread(N_DEFAULT)
+    print(f"\nR8: trimmed gain error over 200 dice, 100 uV rms per conversion: "
+          f"n_avg = 1: sigma {s1:.3f} %, worst {w1:.3f} %; "
+          f"n_avg = {N_DEFAULT}: sigma {sn:.3f} %, worst {wn:.3f} %")
+    assert sn < 0.1
+    assert sn < s1
