@@ -7,8 +7,21 @@ CELLS   := rotaz_bias rotaz_ota rotaz_tg rotaz_phase rotaz_trim
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 PYTHON  ?= python3
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 .PHONY: all netlists seq sim test clean
 all: netlists seq
+
+# The main job: one conversion of 50 mV at typical through the wake bench; prints OUT as VALID rises
+# (vout_valid, ideally 0.4 V + 8 x 50 mV = 0.8 V) and the wake-up time from EN (wake_us).
+sim: netlists seq
+	signoff sim signoff/rotaz.toml wake --corner tt --at vid=0.05 --out build/sim
+
+# pytest, then the whole sign-off of each configuration in signoff/. Only a last line SIGNOFF PASS signs off;
+# SIGNOFF OPEN means that all that failed is on signoff/pending.
+test: netlists seq
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # Each leaf cell is an xschem schematic; its SPICE netlist (a .subckt of the cell) is built here.
 netlists: $(NETLISTS)

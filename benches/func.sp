@@ -5,9 +5,9 @@
 .include harness.inc
 .include ../spice/rotaz_cosim.spice
 xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
-* EN: conversion 1 from 310 ns (10 ns after the clock edge at 300 ns), low from 1810 ns;
-*     conversion 2 from 2110 ns, to the end.
-ven en_s 0 pwl(0 0 310n 0 311n {vddd} 1810n {vddd} 1811n 0 2110n 0 2111n {vddd})
+* EN: conversion 1 from 260 ns (10 ns after the clock edge at 250 ns), low from 1760 ns;
+*     conversion 2 from 2060 ns (10 ns after the edge at 2050 ns), to the end.
+ven en_s 0 pwl(0 0 260n 0 261n {vddd} 1760n {vddd} 1761n 0 2060n 0 2061n {vddd})
 * Inputs change only while EN is low: 0 mV, then 100 mV from 1900 ns.
 vinp inp_s 0 pwl(0 {vicm} 1900n {vicm} 1910n {vicm + 0.05})
 vinn inn_s 0 pwl(0 {vicm} 1900n {vicm} 1910n {vicm - 0.05})

@@ -7,7 +7,8 @@
 * Prints t_bias_cosim_ns, t_ph_cosim_ns, t_valid_cosim_ns, the same for _gates, their differences
 * dt_*_ns (gates - cosim), the trim code each form holds (trim_cosim, trim_gates: 22 expected), and
 * idd_off_gates_na: the gates form's VDDD current with EN low and the clock running, averaged over
-* 20 cycles of a transient from 3.5 us on (the flops sit behind the clock gate; R7).
+* 20 cycles of a transient (3.525 to 5.525 us; the flops sit behind the clock gate, R7), and
+* idd_leak_gates_na: the same with the clock stopped too (5.7 to 6 us).
 * Needs build/seq/rotaz_seq.vvp and build/seq/rotaz_seq_syn.spice (make seq).
 .include ../spice/rotaz_seq_cosim.spice
 .include ../spice/rotaz_seq_gates.spice
@@ -18,7 +19,8 @@ vddg vdd_g 0 {vddd}
 
 * Shared inputs from the host, at the macro's supply level vdd (vddd equals it at every corner):
 * sources with 1 ns edges through 50 Ohm.
-vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* 55 clock periods, then the clock stops low (at 5.5 us) for the leakage window.
+vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 55)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 320n 0 321n {vdd})
 rrst rsts rstn 50
@@ -42,8 +44,10 @@ cbg bias_g 0 10f
 cpg ph_g 0 10f
 cvg valid_g 0 10f
 
-* 0.5 ns maximum step: crossings are interpolated; 0.1 ns took 13 min at tt for the same figures.
-.tran 0.5n 5.6u
+* 0.2 ns maximum step (about 12 min a corner): edge times agreed within 0.1 ns with 0.1 and 0.5 ns
+* runs; the averaged clock-gate current read 72, 81.7 and 80.5 nA at tt with 0.1, 0.2 and 0.5 ns,
+* so take idd_off_gates_na as +-10%.
+.tran 0.2n 6u
 
 .meas tran tbc when v(bias_c)={vddd/2} rise=1
 .meas tran tpc when v(ph_c)={vddd/2} rise=1
@@ -79,6 +83,8 @@ cvg valid_g 0 10f
 .meas tran vb_off find v(bias_g) at=3.4u
 .meas tran vv_off find v(valid_g) at=3.4u
 .meas tran off_low_gates param='(vb_off < 0.1 * vddd) * (vv_off < 0.1 * vddd)'
-.meas tran iddg avg i(vddg) from=3.55u to=5.55u
+.meas tran iddg avg i(vddg) from=3.525u to=5.525u
 .meas tran idd_off_gates_na param='-iddg * 1e9'
+.meas tran iddl avg i(vddg) from=5.7u to=6u
+.meas tran idd_leak_gates_na param='-iddl * 1e9'
 .end

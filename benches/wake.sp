@@ -7,7 +7,7 @@
 .include harness.inc
 .include ../spice/rotaz_cosim.spice
 xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
-ven en_s 0 pwl(0 0 310n 0 311n {vddd})
+ven en_s 0 pwl(0 0 260n 0 261n {vddd})
 vinp inp_s 0 {vicm + vid/2}
 vinn inn_s 0 {vicm - vid/2}
 vt0 trim0_s 0 0

@@ -111,7 +111,8 @@ _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 def read_figures(text, expect=()):
     """Figures of ngspice output: the lines `name = number` (as .meas and print write them,
-    maybe followed by `at=`, `from=` ... words) as {name (lower case): float}.
+    maybe followed by `at=`, `from=` ... words) as {name (lower case): float}. A line with
+    other words after the number (ngspice's 'Stack = 0 bytes.') is no figure.
 
     A line `name = failed`, a `.meas ... name ... failed!` line, an `Error: measure name` line,
     or a value that is not a plain number (nan, inf, garbled text) raises ValueError for that
@@ -127,7 +128,9 @@ def read_figures(text, expect=()):
         match = _LINE.match(line)
         if not match:
             continue
-        name, word = match[1].lower(), match[2]
+        name, word, rest = match[1].lower(), match[2], match[3].strip()
+        if rest and not re.match(r"[A-Za-z_]\w*\s*=", rest):
+            continue  # a statistics line such as 'Stack = 0 bytes.': no figure
         if not _NUMBER.fullmatch(word):
             bad.append(f"{name} = {word}")
             continue

@@ -12,7 +12,8 @@ signoff runs it once per corner and mismatch sample (the ROTAZ plan, sections 3 
 Prints: gain_err_pct code trim_temp_c trim_vdd_v trim_n_avg slope_at_code mm_same mm_fp_ff,
 and slope_trim (the chosen code's slope at 27 C, 1.8 V), slope_code0, slope_code31, trim_step_pct.
 Exits non-zero when any simulation fails, a measure is missing, VALID comes at the wrong time,
-the analysis ran at the wrong temperature, or the mismatch fingerprints differ.
+the analysis ran at the wrong temperature or supply (v(vdda), v(vddd) are read before the first
+EN), or the mismatch fingerprints differ.
 
 Environment (from signoff): SIGNOFF_HEADER (kit models of the corner, seed, .temp, .param vdd
 and the corner's params), SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (work folder),
@@ -53,14 +54,14 @@ T_EDGE_DIGITAL = 1e-9
 T_EDGE_INPUT = 10e-9
 T_VALID_WINDOW = 60e-9    # VALID must rise within +-60 ns of its expected time
 
-# Drawn values that no temperature or supply moves: MIM units of Cs, Cf and the trim bridge
-# (the kit's MIM subcircuit holds one capacitor c1). Flattened ngspice names.
+# Drawn values that no temperature or supply moves: MIM units of Cs and Cf (the kit's MIM
+# subcircuit holds one capacitor c1), flattened ngspice names. They sit in rotaz_core, a SPICE
+# level that is never extracted, so the names hold when leaf cells are replaced by layout.
 FINGERPRINT = {
     "mm_fp_cs0": "@c.xdut.xcore.xcs0.xc0.c1[capacitance]",
     "mm_fp_cs9": "@c.xdut.xcore.xcs9.xc9.c1[capacitance]",
     "mm_fp_cf0": "@c.xdut.xcore.xcf0.c1[capacitance]",
     "mm_fp_cf11": "@c.xdut.xcore.xcf11.c1[capacitance]",
-    "mm_fp_cb": "@c.xdut.xcore.xtrim.xcb.c1[capacitance]",
 }
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -162,11 +163,15 @@ def deck_text(conversions, header, netlist, includes, at_trim, params):
     lines.append(".param " + " ".join(f"{name}={value}" for name, value in final.items()))
     # signoff does the same: after a parameter defined twice, ngspice may lose one of the last ones
     lines.append(".param " + " ".join(f"trim_spare{n}=0" for n in range(20)))
-    lines += [".save v(out) v(valid)", f".tran 1n {_ns(t_stop)}"]
+    lines += [".save v(out) v(valid) v(vdda) v(vddd)", f".tran 1n {_ns(t_stop)}"]
+    # the supplies as simulated, before the first EN: shows which vdd and vddd won
+    lines += [".meas tran supply_a_v find v(vdda) at=100n", ".meas tran supply_d_v find v(vddd) at=100n"]
     for k in range(1, len(conversions) + 1):
         lines.append(f".meas tran vout_{k} find v(out) when v(valid)={{vddd/2}} rise={k}")
         lines.append(f".meas tran tvalid_{k} when v(valid)={{vddd/2}} rise={k}")
-    lines += [".control", "run"]
+    # Printed before the batch analysis runs (a `run` here would run the transient twice, and
+    # the Icarus process of d_cosim can't be reused).
+    lines.append(".control")
     for name, device in FINGERPRINT.items():
         lines += [f"let {name} = {device}", f"print {name}"]
     lines += [".endc", ".end"]
@@ -182,6 +187,8 @@ class Simulator:
             self.netlist = Path(env["SIGNOFF_NETLIST"])
             self.folder = Path(env["SIGNOFF_DIR"])
             self.temp = float(env["SIGNOFF_TEMP"])
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.vddd = float(env.get("SIGNOFF_VDDD", self.vdd))
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set: run this bench through signoff") from None
         self.env = dict(env)
@@ -262,9 +269,13 @@ class Simulator:
         n = len(conversions)
         names = [f"vout_{k}" for k in range(1, n + 1)] + [f"tvalid_{k}" for k in range(1, n + 1)] + list(FINGERPRINT)
         try:
-            figures = read_figures(text, expect=names)
+            figures = read_figures(text, expect=names + ["supply_a_v", "supply_d_v"])
         except ValueError as error:
             raise BenchError(f"{error}; {where}") from None
+        for key, supply in (("supply_a_v", TRIM_VDD_V if at_trim else self.vdd),
+                            ("supply_d_v", TRIM_VDD_V if at_trim else self.vddd)):
+            if abs(figures[key] - supply) > 0.01:
+                raise BenchError(f"{key} = {figures[key]:.4f} V, not {supply:g} V: a .param did not win; {where}")
         for k, t_en in enumerate(en_times(n), start=1):
             expected = t_en + T_VALID_AFTER_EN
             if abs(figures[f"tvalid_{k}"] - expected) > T_VALID_WINDOW:
@@ -274,11 +285,12 @@ class Simulator:
         return [figures[f"vout_{k}"] for k in range(1, n + 1)]
 
     def same_mismatch(self):
-        """True when every run drew the same fingerprint (relative 1e-9)."""
+        """True when every run drew the same fingerprint (relative 1e-6; one MIM unit's
+        mismatch is ~0.1 %, and the values print with 7 or more digits)."""
         first = self.fingerprints[0][1]
         for name, values in self.fingerprints[1:]:
             for key, value in values.items():
-                if abs(value - first[key]) > 1e-9 * abs(first[key]):
+                if abs(value - first[key]) > 1e-6 * abs(first[key]):
                     print(f"mismatch differs: {key} in {name} is {value:.10g} F, in "
                           f"{self.fingerprints[0][0]} {first[key]:.10g} F", file=sys.stderr)
                     return False

@@ -2,8 +2,8 @@
 
 The wake bench writes wake.txt (ngspice wrdata: time and value pairs of v(out), v(en), v(valid)) into
 $SIGNOFF_DIR. Wake-up time (the ROTAZ specification, section 5) is the time from EN's mid-swing until OUT stays
-within 0.1% of its settled signal: 0.1% x 8 x 90 mV = 0.72 mV around the settled value, which is OUT at the end
-of the record (2 us after VALID, far beyond any settling).
+within 0.1% of its settled signal, 0.1% x 8 x vid (0.72 mV at the row's 90 mV), around the settled value: OUT at
+the end of the record (2 us after VALID, far beyond any settling). Also prints OUT as VALID rises.
 """
 
 import os
@@ -14,17 +14,20 @@ import numpy as np
 
 from rotaz.measure import settling_time
 
-BAND_V = 0.001 * 8 * 0.090
 
-
-def wake_time(t, out, en, vddd):
-    """Seconds from EN's first rise through vddd/2 to OUT's last exit from the band around its final value."""
-    above = np.nonzero(en >= vddd / 2)[0]
+def crossing(t, v, level):
+    """Time of the first rise of v through level, linearly interpolated; ValueError if there is none."""
+    above = np.nonzero(v >= level)[0]
     if above.size == 0 or above[0] == 0:
-        raise ValueError("EN never rises through half the digital supply inside the record")
+        raise ValueError(f"the signal never rises through {level} V inside the record")
     k = above[0]
-    t_en = t[k - 1] + (vddd / 2 - en[k - 1]) * (t[k] - t[k - 1]) / (en[k] - en[k - 1])
-    return settling_time(t, out, t_en, out[-1], BAND_V)
+    return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+
+
+def wake_time(t, out, en, vddd, vid):
+    """Seconds from EN's first rise through vddd/2 to OUT's last exit from the 0.1% band around its final value."""
+    t_en = crossing(t, en, vddd / 2)
+    return settling_time(t, out, t_en, out[-1], 0.001 * 8 * vid)
 
 
 def main():
@@ -33,7 +36,10 @@ def main():
     if data.shape[1] != 6:
         raise SystemExit(f"wake.txt has {data.shape[1]} columns, not the 6 of time-value pairs of out, en, valid")
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    print(f"wake_us = {wake_time(data[:, 0], data[:, 1], data[:, 3], vddd) * 1e6:.6f}")
+    vid = float(os.environ.get("SIGNOFF_VID", "0.09"))
+    t, out, en, valid = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    print(f"wake_us = {wake_time(t, out, en, vddd, vid) * 1e6:.6f}")
+    print(f"vout_valid = {np.interp(crossing(t, valid, vddd / 2), t, out):.6f}")
 
 
 if __name__ == "__main__":

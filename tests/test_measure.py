@@ -128,11 +128,21 @@ def test_worst_refuses():
 
 def test_read_figures_ngspice_formats():
     text = (CASES / "ngspice_meas.log").read_text()
-    got = read_figures(text, expect=["vout_1", "vout_2", "mm_fp_cs0"])
-    assert got["vout_1"] == pytest.approx(0.4805553)
-    assert got["vout_2"] == pytest.approx(1.121327)
-    assert got["mm_fp_cs0"] == pytest.approx(3.4465e-14)
-    assert "total" not in got   # 'Total analysis time (seconds) = ...' is no figure
+    got = read_figures(text, expect=["vout_1", "vout_4", "tvalid_2", "mm_fp_cs0"])
+    assert got["vout_1"] == 0.4830796
+    assert got["vout_4"] == 1.093848
+    assert got["tvalid_2"] == 3.55133e-06
+    assert got["mm_fp_cs0"] == 3.4445e-14
+    assert len(got) == 13       # 8 measures, 5 fingerprints; 'Total analysis time (seconds) = ...' is none
+
+
+def test_read_figures_log_with_a_failed_measure():
+    text = (CASES / "ngspice_meas.log").read_text().replace("vout_3              =  4.768893e-01", "vout_3 = failed")
+    with pytest.raises(ValueError, match="vout_3"):
+        read_figures(text)
+    cut = (CASES / "ngspice_meas.log").read_text().replace("vout_3              =  4.768893e-01\n", "")
+    with pytest.raises(ValueError, match="vout_3"):
+        read_figures(cut, expect=["vout_1", "vout_2", "vout_3", "vout_4"])
 
 
 def test_read_figures_plain_and_trailing_words():

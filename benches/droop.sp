@@ -1,0 +1,26 @@
+* ROTAZ droop: drift of the held output over the VALID read window (a second review of the plan, case 1)
+* In amplify X floats, so leakage at X moves OUT by I_leak / Cf. The sequencer drops VALID after N_VALID
+* cycles (100 us at 10 MHz) so that no output older than that is flagged valid. One conversion of 90 mV at
+* 0.8 V common mode, EN held high; OUT is read as VALID rises and 10 ns before it falls.
+* droop_mv is the change of OUT over the window (output-referred); droop_uv_in the same divided by 8.
+.param vdd=1.8 vicm=0.8 vid=0.09
+.include harness.inc
+.include ../spice/rotaz_cosim.spice
+xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
+ven en_s 0 pwl(0 0 260n 0 261n {vddd})
+vinp inp_s 0 {vicm + vid/2}
+vinn inn_s 0 {vicm - vid/2}
+vt0 trim0_s 0 0
+vt1 trim1_s 0 0
+vt2 trim2_s 0 0
+vt3 trim3_s 0 0
+vt4 trim4_s 0 {vddd}
+.tran 2n 102u
+.meas tran t_valid when v(valid)={vddd/2} rise=1
+.meas tran t_expire when v(valid)={vddd/2} fall=1
+.meas tran vout_start find v(out) when v(valid)={vddd/2} rise=1
+.meas tran vout_end find v(out) at=101.6u
+.meas tran window_us param='(t_expire - t_valid) * 1e6'
+.meas tran droop_mv param='(vout_end - vout_start) * 1e3'
+.meas tran droop_uv_in param='droop_mv * 1e3 / 8'
+.end

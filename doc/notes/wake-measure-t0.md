@@ -1,0 +1,10 @@
+# Wake-up time read 0.3 us short
+
+**Seen:** the first wake bench printed 0.705 us at tt, although OUT could not settle before amplify starts
+(~0.84 us after EN).
+
+**Cause:** rotaz.measure.settling_time already returns the time after t0; the wake post script subtracted EN's
+time a second time.
+
+**Fix:** the post script takes settling_time's answer as it is; wake_us is now 1.015 us at tt, which the record
+confirms (OUT settles ~100 ns after PH rises, PH rising ~0.84 us after EN).
