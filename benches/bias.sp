@@ -119,5 +119,7 @@ echo "vsg_m3_v = $&vsg_m3_v"
 echo "overshoot_pct = $&overshoot_pct"
 let vx_on_uv = vx_on * 1e6
 echo "vx_on_uv = $&vx_on_uv"
+* CPU time of this run, for the README (review finding R9)
+rusage everything
 .endc
 .end

@@ -207,5 +207,7 @@ end
 echo "pm_deg = $pmz"
 echo "ugf_mhz = $ugfz"
 echo "pm_amp_deg = $pma"
+* CPU time of this run, for the README (review finding R9)
+rusage everything
 .endc
 .end

@@ -19,5 +19,7 @@ vt4 trim4_s 0 {vddd}
 .control
 run
 wrdata wake.txt v(out) v(en) v(valid)
+* CPU time of this run, for the README (review finding R9)
+rusage everything
 .endc
 .end

@@ -24,8 +24,9 @@ are from the runs named in the README's table of results (schematic, unless it s
        (R_X ~0.5 kOhm at tt, ~1.7 kOhm at 0.9 V at ss_cold), auto-zero crossover 5 to 9 MHz, below a third of
        the X pole (~24 MHz at ss_cold).
      - Loop bench (pm_deg, row pm_az) at every corner, switches as transistors, loop broken at the OTA output
-       before the X switch, input source 1 kOhm and 10 Ohm, real bias: exists. The auto-zero transient at
-       ss_cold with a 10 mV step on VCM: not yet (listed in signoff/pending).
+       before the X switch, input source 1 kOhm and 10 Ohm, real bias: exists (66.2 to 83.0 deg). The auto-zero
+       transient with a 10 mV step on VCM (benches/azstep.sp, outside CI): run at every corner, no ringing
+       (overshoot 0 to 2.2%), recorded in doc/notes/r1-az-step.md.
    * - R2
      - Auto-zero noise is set by the Miller capacitor, ~2 gamma (1 + gm3/gm1) kT/Cc at X: over 150 uV at ff_hot
        with Cc alone.
