@@ -63,7 +63,8 @@ are from the runs named in the README's table of results (schematic, unless it s
        RSTN mid-conversion, TRIM changed while EN is high: exists. The pdn bench prints the clock-stopped
        current beside the row: exists. A gate-level macro run with EN dropped mid-amplify and the clock stopped,
        and with RSTN mid-conversion (benches/modes.sp, outside CI): run, recorded in doc/notes/r6-mode-changes.md.
-       The gate-level macro run with a supply ramp and EN high: not yet (listed).
+       The gate-level macro run with a supply ramp and EN high (benches/ramp.sp, outside CI): run at tt,
+       recorded in the same note.
    * - R7
      - Power-down judged on a netlist without the clock tree: a clock buffer and the gate's internals take most
        of the sequencer's 0.4 uA at ff_hot.

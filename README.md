@@ -28,7 +28,57 @@ unit, so the gain ratio does not move between the kit's capacitor corners.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `.ci/run` on a clean clone of commit 089144e (the CI run: `make test`, so `signoff run
+signoff/rotaz.toml`), 2026-12-25, on this 8-core machine. Every analog figure is **schematic**: xschem leaves with
+junction areas and estimated wire loads, hand-written SPICE above them, the sequencer co-simulated in Icarus
+(function benches) or as the kit's cells at transistor level (power, pdn). Nothing is extracted yet and no figure
+comes from a model. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res/cap high), ff_hot (ff, 1.98 V,
+85 C, res/cap low). Verdict of that run: **SIGNOFF OPEN** (13 of 18 rows met; the five others are not built yet
+and stand in signoff/pending).
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| wake (EN to OUT within 0.72 mV, 90 mV in) | <= 2.5 us (stretch 1.5) | 1.134 us (1.064 to 1.134) | ss_cold | schematic |
+| pm_az (auto-zero loop, 1 pF load) | >= 55 deg | 66.2 deg (66.2 to 83.0) | ff_hot | schematic |
+| offset (\|mean\| + 3 sigma, 30 samples a corner) | within +-0.6 mV | -0.153 mV (-0.153 to 0.141) | ff_hot | schematic |
+| gain_mc (after trim, 20 samples) | within +-0.2 % | -0.080 % (-0.080 to 0.065) | tt, sample 8 | schematic |
+| gain (after trim, each corner) | within +-0.5 % (stretch 0.25) | -0.014 % (-0.014 to -0.005) | ff_hot | schematic |
+| power (one conversion, sequencer included) | <= 0.8 mW | 0.180 mW | tt | schematic |
+| pdn (EN low, clock running) | <= 1 uA | 0.839 uA | ff_hot | schematic |
+| func_tt (untrimmed slope, code 16) | 7.92 to 8.08 | 7.9995 | tt | schematic |
+| func (slope at 0.2 and 1.4 V common mode) | 7.72 to 8.28 | 7.9985 (7.9985 to 7.9997) | ff_hot, 0.2 V | schematic |
+| bias_start | <= 0.5 us | 0.126 us (0.058 to 0.126) | ss_cold | schematic |
+| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | (logic) | Icarus |
+| droop (own row: OUT over the 100 us read window) | within +-0.72 mV | 0.330 mV | ff_hot | schematic |
+| noise, model | <= 150 uV, <= 0.8 mV | not measured: the model is not built | | |
+| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not measured: the flow is not built | | |
+
+Other figures, each from the run named in its note: auto-zero step at every corner, no ringing
+(doc/notes/r1-az-step.md); the auto-zero residual at ss_cold against N_AZ (doc/notes/r4-auto-zero-residual.md);
+mode changes and the supply ramp on the gate-level macro (doc/notes/r6-mode-changes.md); amplify-loop phase
+margin 60.9 to 78.0 deg and A0 79.4 to 90.5 dB (the loop bench in the CI run, figures pm_amp_deg and a0_db).
+
+**CPU time of each bench** (review finding R9), from the ngspice logs of the same CI run
+(`python3 scripts/bench_times.py build/signoff/rotaz`; each ngspice run is single-threaded, so its elapsed time is
+its CPU time). The whole run: 13 min 23 s of wall time, 75 min of CPU (user time of `.ci/run`), on 8 cores.
+
+| bench | runs | CPU (s) |
+|---|---|---|
+| trim (20 samples at tt and 3 corners; ~10 s a conversion, 12 conversions a run) | 23 | 2997 |
+| offset (30 samples at each of 3 corners) | 90 | 924 |
+| pdn | 1 | 267 |
+| droop | 1 | 239 |
+| power | 1 | 154 |
+| func | 7 | 151 |
+| wake | 3 | 97 |
+| loop | 3 | 25 |
+| bias | 3 | 8 |
+| seq (Icarus, timed apart with `time bash rtl/tb/run_seq_bench.sh` on the same clone) | 1 | 1.3 |
+| all ngspice runs | | 4861 |
+
+The two planted faults (signoff/rotaz.toml, [[fault]]) are caught in the same run: the swapped Cc_AZ switch
+makes pm_az -5.8 to 13.0 deg, and a TRIM that is not sampled at conversion start gives 59,835 seq-bench
+failures.
 
 ## Use
 

@@ -14,3 +14,17 @@ ss_cold and ff_hot.
 
 This run raised EN at 310 ns and 3.31 us, 60 ns after a clock edge. The deck now raises it 10 ns after an edge
 (260 ns and 3.26 us), as a host register would; it has not been rerun since that change.
+
+## Supply ramp with EN high
+
+Run: `signoff sim signoff/rotaz.toml ramp --corner tt -j 1` (benches/ramp.sp, the gate-level macro; VDDA and VDDD
+ramp 0 to 1.8 V over 10 us with EN tied to VDDD through 1 kOhm, RSTN held low until 11 us as the datasheet will
+require, the clock from a kit buffer on the ramping VDDD), 2026-12-25, on commit 089144e's sources.
+
+| what | figure |
+|---|---|
+| peaks while RSTN is low (0 to 11 us) | BIAS_EN 0.147 V, PH 0.058 V, VALID 0.043 V: all stay low |
+| supply current with EN high and RSTN low (10.5 to 10.95 us) | VDDA 0.005 uA, VDDD 3.70 uA (the clock gate passes the clock until the reset synchroniser is released, by design) |
+| first conversion after the release | VALID at 12.551 us, OUT then 1.1202 V (90 mV in) |
+
+Not run: the ramp with RSTN released before the supplies are up (outside the datasheet's use), and other corners.
