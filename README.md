@@ -85,6 +85,10 @@ failures.
     make sim     # one conversion of 50 mV at typical: prints OUT as VALID rises and the wake-up time
     make test    # pytest, then `signoff run` on each configuration in signoff/
 
+`make sim` on commit fb5b46a (2026-12-25, schematic, tt) printed `wake_us=1.0528, vout_valid=0.79978`: OUT
+0.79978 V for 50 mV in (ideal 0.8 V), valid 1.05 us after EN. It runs the wake bench through `signoff sim`, with
+the input set to 50 mV.
+
 `make test` needs `signoff`, the project's sign-off tool (on this kind of machine at /usr/local/bin/signoff). Only a
 last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every item that failed is on
 signoff/pending, which lists what is not met or not built yet. `.ci/run` installs what the project uses, builds
