@@ -28,7 +28,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from rotaz.measure import gain_error_pct, read_figures
+from rotaz.measure import gain_error_pct, gain_from_two, read_figures
 from rotaz.trim import GAIN_TARGET, trim_batched
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -302,7 +302,7 @@ def main(env=None):
     sim = Simulator(env)
     result = trim_batched(lambda pairs: sim.run(list(pairs), at_trim=True), n_avg=TRIM_N_AVG, vlo=VLO, vhi=VHI)
     lo, hi = sim.run([(result.code, VLO), (result.code, VHI)], at_trim=False)
-    slope = (hi - lo) / (VHI - VLO)
+    slope = gain_from_two(VLO, lo, VHI, hi)
     if not sim.same_mismatch():
         raise BenchError("the ngspice runs did not draw the same mismatch")
     figures = {

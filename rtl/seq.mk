@@ -16,9 +16,12 @@ SEQ_OUT  := build/seq
 seq: $(SEQ_OUT)/rotaz_seq.vvp $(SEQ_OUT)/rotaz_seq_syn.spice
 
 # The RTL with the kit's functional model of the clock-gate cell; top rotaz_seq for d_cosim.
+# SEQ_PARAMS may override the RTL's parameters for a variant build in a copy of the tree (scripts/r4_naz.sh),
+# e.g. SEQ_PARAMS=-Protaz_seq.N_AZ=6; empty for the product.
+SEQ_PARAMS ?=
 $(SEQ_OUT)/rotaz_seq.vvp: rtl/rotaz_seq.sv $(SEQ_KIT_V)
 	@mkdir -p $(SEQ_OUT)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s rotaz_seq -o $@ rtl/rotaz_seq.sv $(SEQ_KIT_V)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 $(SEQ_PARAMS) -s rotaz_seq -o $@ rtl/rotaz_seq.sv $(SEQ_KIT_V)
 
 # Yosys reads the Liberty through a fixed path (a .ys script expands no variables).
 $(SEQ_OUT)/$(SEQ_LIB_NAME): $(SEQ_KIT)/lib/$(SEQ_LIB_NAME)
