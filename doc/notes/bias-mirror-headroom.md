@@ -8,3 +8,5 @@
 - **Fix.** M3/M4 = pfet_01v8_lvt W=8 L=2: Vsg 0.78 V (tt) / 0.89 V (ss_cold), M2 Vds 0.93 / 0.66 V,
   M1 and M2 now within ~0.2 V of each other. Cost: lvt leakage, 2.7 nA from the bias pin with EN low
   at ff_hot (the analog power-down share is 300 nA).
+
+Source of the figures: schematic; runs of `signoff sim signoff/rotaz.toml bias` at the three corners while designing the block, 2026-12-25, with the stand-in VBN load of 22 nfet_01v8 W=4 L=2 units (the OTA did not exist yet); their run folders were scratch and are not kept.

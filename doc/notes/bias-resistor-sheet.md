@@ -9,3 +9,5 @@
 - **Fix.** R1 = res_high_po W=0.69 L=18 (~9 kOhm in circuit): 9.93 uA in the diode, 19.75 uA from the
   bias pin at tt. The wider body matches better and is less sensitive to the width bias. Near 10 uA
   the current scales as about L^-1.5 (moderate inversion), not L^-2.
+
+Source of the figures: schematic; runs of `signoff sim signoff/rotaz.toml bias` at the three corners while designing the block, 2026-12-25, with the stand-in VBN load of 22 nfet_01v8 W=4 L=2 units (the OTA did not exist yet); their run folders were scratch and are not kept.

@@ -10,3 +10,5 @@
 - **Fix.** MD W=8 L=0.5 (X falls in ~5 ns): start_us 0.042 / 0.162 / 0.153 us. The figure moves a
   lot with MD (W=6: 0.134 / 0.180 / 0.121; W=12: 0.170 / 0.046 / 0.180), because the kick ends either
   just before or just after the operating point; every choice from W=6 to 12 stays under 0.19 us.
+
+Source of the figures: schematic; runs of `signoff sim signoff/rotaz.toml bias` at the three corners while designing the block, 2026-12-25, with the stand-in VBN load of 22 nfet_01v8 W=4 L=2 units (the OTA did not exist yet); their run folders were scratch and are not kept.

@@ -11,3 +11,5 @@ resistances and so the gain, most at the lowest output level, where the NMOS sin
 **Fix:** the bench now uses the bias block (the plan's "OTA + bias + switch network"). The 0.6 dB shortfall is
 listed in signoff/pending as the project's own item; its cost in the offset budget is ~0.01 mV (0.5 V / A0 x
 C_X / Cs). Not yet mended in the OTA.
+
+Source of the figures: schematic; the loop bench as it was first written (ideal bias) in `signoff sim` runs while designing, and with the real bias in the CI run of commit 089144e (`.ci/run` on a clean clone, 2026-12-25).

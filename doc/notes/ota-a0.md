@@ -12,3 +12,5 @@
   lvt W=24 L=4; M6 L=2 at 60 uA. A0 (loop bench) 88.4 / 90.1 / 82.1 dB least over the three levels
   at tt / ss_cold / ff_hot; at ff, 85 C, 1.62 V: 81.4 dB at OUT = 1.2 V. Mirror L=3 gave only 80.0 dB
   there (79.996), and L=4 costs 5 deg of auto-zero phase margin (67.6 -> 62.5 deg at ff_hot).
+
+Source of the figures: schematic; runs of `signoff sim signoff/rotaz.toml loop` and `... ota` at tt, ss_cold and ff_hot while designing the block, 2026-12-25, with VBN from an ideal 10 uA into the unit diode (the bias block was put into the loop bench later: doc/notes/loop-ideal-bias.md); their run folders were scratch and are not kept.

@@ -8,3 +8,5 @@
   which 37 nA flows out through OUT into the hold switch (ota bench, ff_hot). 0.38 nA at tt.
   Still the larger part of the OTA's power-down current; a plain-Vt series switch in M6's source
   would remove it at the cost of OUT headroom at 1.2 V and 1.62 V.
+
+Source of the figures: schematic; runs of `signoff sim signoff/rotaz.toml loop` and `... ota` at tt, ss_cold and ff_hot while designing the block, 2026-12-25, with VBN from an ideal 10 uA into the unit diode (the bias block was put into the loop bench later: doc/notes/loop-ideal-bias.md); their run folders were scratch and are not kept.

@@ -7,3 +7,5 @@
   with its source at the tail (body effect) needs ~0.7 V of Vgs at 0.9 V common mode.
 - **Fix.** Mirror, second-stage PMOS and input pair in lvt (pfet_01v8_lvt, nfet_01v8_lvt): at ss_cold
   N1 = 0.73 V, tail = 0.27 V. Cost: M6 leakage in power-down (see ota-pdn-leakage.md).
+
+Source of the figures: schematic; runs of `signoff sim signoff/rotaz.toml loop` and `... ota` at tt, ss_cold and ff_hot while designing the block, 2026-12-25, with VBN from an ideal 10 uA into the unit diode (the bias block was put into the loop bench later: doc/notes/loop-ideal-bias.md); their run folders were scratch and are not kept.

@@ -10,3 +10,5 @@ was no slower than tt.
 **Fix:** four delay gates per segment. Gaps now 1.55 to 1.64 ns (tt), 1.19 to 1.54 ns (ss_cold), 1.13 to
 1.19 ns (ff_hot) (`signoff sim signoff/rotaz.toml phase --corner tt,ss_cold,ff_hot`). The margin at ff_hot is
 thin (1.13 ns); the crossings of the corners have not been run on this block yet.
+
+All figures schematic (kit cells and devices, no layout).

@@ -11,3 +11,5 @@ longer be what the bench's forced-illegal-code cases checked.
 **Fix:** `synth -nofsm` in scripts/synth_seq.ys: 23 flops, the hand-chosen code kept. The
 gate-level run of the bench (`make -f rtl/seq.mk seq-gatesim`) passes with 0 failures, but it
 cannot force registers in a netlist, so the illegal codes are checked on the RTL only.
+
+Source of the figures: Yosys runs of scripts/synth_seq.ys and `make -f rtl/seq.mk seq-gatesim` (Icarus), 2026-12-25.

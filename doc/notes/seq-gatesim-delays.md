@@ -10,3 +10,5 @@ which inputs and edges lie (right for the RTL, whose only cell, the clock gate, 
 **Fix:** the gate-level run compiles with `-DUNIT_DELAY=` (zero delay): 0 failures,
 0 unknown outputs. Timing belongs to the flow's STA and to benches/seqcheck.sp at transistor
 level, not to this functional check.
+
+Source of the figures: `make -f rtl/seq.mk seq-gatesim` (Icarus, on the synthesised netlist with the kit's functional models), 2026-12-25.

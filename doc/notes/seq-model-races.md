@@ -13,3 +13,5 @@ saw the old value and did not clear; nothing woke it again until the next clock 
 Mutation runs (AZ one cycle long, TRIM not held, no clear on EN, illegal code kept, no clock
 gating, gate on EN alone, one-flop synchroniser, no window expiry, VALID held in HOLD, TRIM not
 cleared) each give thousands of failures; the unmodified RTL gives 0.
+
+Source of the figures: runs of the seq bench (`signoff sim signoff/rotaz.toml seq`, Icarus) while writing the model, 2026-12-25.

@@ -11,3 +11,5 @@ agree within 0.1 ns across 0.1, 0.2 and 0.5 ns steps. The clock-running power-do
 read 72, 81.7 and 80.5 nA with 0.1, 0.2 and 0.5 ns (the 0.1 ns run also had a window 25 ns
 later): treat idd_off_gates_na as +-10%, and give the pdn bench a charge integral over whole
 clock periods with a step no coarser than 0.2 ns.
+
+Source of the figures: schematic; runs of `signoff sim signoff/rotaz.toml seqcheck` while writing the deck, 2026-12-25; their run folders were scratch and are not kept.

@@ -12,3 +12,5 @@ under L=0.35; the first try at L=0.15 failed with "could not find a valid modeln
 0.9 V and 10.6 kOhm at 0.8 V at ss_cold, 2.0 and 1.75 kOhm at tt (`signoff sim signoff/rotaz.toml tg`). The X
 switch is 4 units (~1.7 kOhm at ss_cold, pole ~24 MHz with C_X ~3.9 pF) and the OTA's auto-zero crossover was
 placed at 5 to 9 MHz to keep the pole above 3x crossover; the input switches are 6 units.
+
+All figures schematic (kit device models, no layout).
