@@ -24,6 +24,8 @@ In simulation a conversion has no noise, so the bench calls the procedure with n
 import dataclasses
 import math
 
+from rotaz.measure import gain_from_two
+
 GAIN_TARGET = 8.0          # nominal gain (V/V)
 CODE_MIN, CODE_MAX = 0, 31  # 5-bit trim
 NOISE_UV_PLAN = 100.0      # input-referred rms noise per conversion assumed (uV), plan's estimate
@@ -48,11 +50,6 @@ class TrimResult:
     step_pct: float
     n_avg: int
 
-    @property
-    def gain_err_pct(self):
-        """Measured gain error of the chosen code, percent."""
-        return 100.0 * (self.slope / GAIN_TARGET - 1.0)
-
 
 def _check_code(code):
     if isinstance(code, bool) or not isinstance(code, int) or not CODE_MIN <= code <= CODE_MAX:
@@ -75,7 +72,7 @@ def _slopes(convert_many, codes, n_avg, vlo, vhi):
             raise ValueError(f"a conversion at code {code} returned a non-finite output")
         lo = sum(values[:n_avg]) / n_avg
         hi = sum(values[n_avg:]) / n_avg
-        slope = (hi - lo) / (vhi - vlo)
+        slope = gain_from_two(vlo, lo, vhi, hi)
         if not slope > 0:
             raise ValueError(f"slope {slope:.6g} at code {code} has the wrong sign (the amplifier is non-inverting)")
         slopes[code] = slope
