@@ -1,17 +1,20 @@
 * ROTAZ pdn: supply current in power-down, EN low and the clock running, sequencer as kit cells (row pdn)
 * The macro with the synthesised sequencer at transistor level. RSTN is released at 20 ns; EN stays low.
 * idd_ua is the mean of I(VDDA) + I(VDDD) over 20 whole clock periods (2.05 to 4.05 us), from this transient
-* (an operating point would leave the flops' state to chance). The supplies are also printed apart
-* (review finding R7), and the same window with the clock stopped from 4.5 us (review finding R6) as
+* (an operating point would leave the flops' state to chance). The supplies are also printed apart,
+* ia_ua from VDDA and id_ua from VDDD, and the same window with the clock stopped from 4.5 us (review finding R6) as
 * idd_stopped_ua, which no row judges.
 .param vdd=1.8 vicm=0.8
 .include harness.inc
 .include ../spice/rotaz_gates.spice
 xdut vdda vssa vddd vssd inp inn vcm vref out clk_g rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
 * the clock stops (low) after the edge at 4.45 us: a switch-free way is a second source gating it, so the
-* macro's CLK is driven from the harness clock through a kit AND gate whose other input falls at 4.5 us
+* macro's CLK is driven from the harness clock through a kit AND gate whose other input falls at 4.5 us.
+* The gate is the host's, not the macro's: it runs on a supply and ground of its own, so that its switching
+* current is not counted in VDDD.
 vrun run_s 0 pwl(0 {vddd} 4.5u {vddd} 4.501u 0)
-xand clk run_s vssd vssd vddd vddd clk_g sky130_fd_sc_hd__and2_1
+vhost vdd_host 0 {vddd}
+xand clk run_s 0 0 vdd_host vdd_host clk_g sky130_fd_sc_hd__and2_1
 ven en_s 0 0
 vinp inp_s 0 {vicm}
 vinn inn_s 0 {vicm}
