@@ -28,11 +28,12 @@ T {P1E driver: buf_4 for a sharp X-switch edge (bottom-plate sampling opens X fi
 C {sky130_stdcells/buf_4.sym} 300 -200 0 0 {name=xbp1e VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 260 -200 0 0 {name=l6 lab=NA}
 C {lab_pin.sym} 340 -200 0 0 {name=l7 lab=P1E}
-T {Gap P1E -> P1: four kit delay gates (~0.3 to 0.4 ns each over the corners, measured by the phase bench).} 100 -130 0 0 0.2 0.2 {}
+T {Gap P1E -> P1: five kit delay gates (~0.2 to 0.4 ns each over the corners, measured by the phase bench);
+four left the gap at 0.90 ns at ss, 1.98 V, -40 C, where the slow devices are fast at the high supply.} 100 -130 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 300 -100 0 0 {name=xbp1 VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 260 -100 0 0 {name=l12 lab=DA4}
+C {lab_pin.sym} 260 -100 0 0 {name=l12 lab=DA5G}
 C {lab_pin.sym} 340 -100 0 0 {name=l13 lab=P1}
-T {Gap P1 -> P2: four more delay gates before P1's copy may release NOR B.} 100 -30 0 0 0.2 0.2 {}
+T {Gap P1 -> P2: five more delay gates before P1's copy may release NOR B.} 100 -30 0 0 0.2 0.2 {}
 T {NOR B: amplify request; high only when PH is high and P1's delayed copy has fallen.} 100 70 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 0 100 0 0 {name=xnorb VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 80 0 0 {name=l18 lab=PHB}
@@ -41,7 +42,7 @@ C {lab_pin.sym} 60 100 0 0 {name=l20 lab=NB}
 C {sky130_stdcells/buf_4.sym} 300 100 0 0 {name=xbp2 VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 260 100 0 0 {name=l21 lab=NB}
 C {lab_pin.sym} 340 100 0 0 {name=l22 lab=P2}
-T {Gap P2 -> P1E (PH falling): four delay gates before P2's copy may release NOR A.} 100 170 0 0 0.2 0.2 {}
+T {Gap P2 -> P1E (PH falling): five delay gates before P2's copy may release NOR A.} 100 170 0 0 0.2 0.2 {}
 C {capa.sym} 500 -200 0 0 {name=Cw1 m=1 value=15f}
 C {lab_pin.sym} 500 -230 0 0 {name=l27 lab=P1E}
 C {lab_pin.sym} 500 -170 0 0 {name=l28 lab=VSSA}
@@ -67,7 +68,7 @@ C {sky130_stdcells/dlygate4sd3_1.sym} 1250 -100 0 0 {name=xda4 VGND=VSSA VNB=VSS
 C {lab_pin.sym} 1210 -100 0 0 {name=lda3a lab=DA3}
 C {lab_pin.sym} 1290 -100 0 0 {name=lda3b lab=DA4}
 C {sky130_stdcells/dlygate4sd3_1.sym} 800 0 0 0 {name=xda5 VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 760 0 0 0 {name=ldb0a lab=DA4}
+C {lab_pin.sym} 760 0 0 0 {name=ldb0a lab=DA5G}
 C {lab_pin.sym} 840 0 0 0 {name=ldb0b lab=DA5}
 C {sky130_stdcells/dlygate4sd3_1.sym} 950 0 0 0 {name=xda6 VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 910 0 0 0 {name=ldb1a lab=DA5}
@@ -77,7 +78,7 @@ C {lab_pin.sym} 1060 0 0 0 {name=ldb2a lab=DA6}
 C {lab_pin.sym} 1140 0 0 0 {name=ldb2b lab=DA7}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1250 0 0 0 {name=xda8 VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1210 0 0 0 {name=ldb3a lab=DA7}
-C {lab_pin.sym} 1290 0 0 0 {name=ldb3b lab=P1FB}
+C {lab_pin.sym} 1290 0 0 0 {name=ldb3b lab=DA8}
 C {sky130_stdcells/dlygate4sd3_1.sym} 800 200 0 0 {name=xdb1 VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 760 200 0 0 {name=ldc0a lab=NB}
 C {lab_pin.sym} 840 200 0 0 {name=ldc0b lab=DB1}
@@ -89,4 +90,13 @@ C {lab_pin.sym} 1060 200 0 0 {name=ldc2a lab=DB2}
 C {lab_pin.sym} 1140 200 0 0 {name=ldc2b lab=DB3}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1250 200 0 0 {name=xdb4 VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1210 200 0 0 {name=ldc3a lab=DB3}
-C {lab_pin.sym} 1290 200 0 0 {name=ldc3b lab=P2FB}
+C {lab_pin.sym} 1290 200 0 0 {name=ldc3b lab=DB4}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1400 -100 0 0 {name=xda4b VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 -100 0 0 {name=lda4a lab=DA4}
+C {lab_pin.sym} 1440 -100 0 0 {name=lda4b lab=DA5G}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1400 0 0 0 {name=xda8b VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 0 0 0 {name=ldb4a lab=DA8}
+C {lab_pin.sym} 1440 0 0 0 {name=ldb4b lab=P1FB}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1400 200 0 0 {name=xdb4b VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 200 0 0 {name=ldc4a lab=DB4}
+C {lab_pin.sym} 1440 200 0 0 {name=ldc4b lab=P2FB}

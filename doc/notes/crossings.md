@@ -1,0 +1,57 @@
+# Crossings of the corners
+
+The locked corners are tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and
+cap low). The specification's ranges (1.62 to 1.98 V, -40 to 85 C, passives at either end) also allow these,
+defined in signoff/crossings/crossings.toml, which includes the macro's configuration and adds only corners:
+
+| corner | process | supply | temperature | res, cap | why |
+|---|---|---|---|---|---|
+| ss_cold_hiv | ss | 1.98 V | -40 C | high | slow devices at their fastest: shortest delays, most charge per edge |
+| ff_hot_lowv | ff | 1.62 V | 85 C | low | most leakage with the least headroom |
+| ss_cold_rclow | ss | 1.62 V | -40 C | low | passives against transistors: smallest MIM and R with slow devices |
+| ff_hot_rchigh | ff | 1.98 V | 85 C | high | passives against transistors: largest MIM and R with fast devices |
+| ss_hot | ss | 1.62 V | 85 C | high | slow devices with the least gm, and leakage |
+
+Each block's shortest bench is run once at each, outside CI:
+`signoff sim signoff/crossings/crossings.toml BENCH --corner NAME -j 2`. All figures below are schematic.
+
+## tg (one unit switch, on-resistance in Ohm)
+
+Run 2026-12-25 on commit 9bf911c: `signoff sim signoff/crossings/crossings.toml tg --corner
+ss_cold_hiv,ff_hot_lowv,ss_cold_rclow,ff_hot_rchigh,ss_hot,tt,ss_cold,ff_hot -j 2`.
+
+| corner | 0.2 V | 0.4 V | 0.8 V | 0.9 V | 1.2 V | 1.4 V |
+|---|---|---|---|---|---|---|
+| tt | 1028 | 1201 | 1755 | 1993 | 1995 | 1549 |
+| ss_cold | 1085 | 1437 | 10647 | 6649 | 2148 | 1558 |
+| ff_hot | 966 | 1044 | 1124 | 1161 | 1439 | 1508 |
+| ss_cold_hiv | 872 | 981 | 1591 | 1815 | 2266 | 1635 |
+| ff_hot_lowv | 1156 | 1351 | 1947 | 2228 | 1879 | 1513 |
+| ss_cold_rclow | 1085 | 1437 | 10647 | 6649 | 2148 | 1558 |
+| ff_hot_rchigh | 966 | 1044 | 1124 | 1161 | 1439 | 1508 |
+| ss_hot | 1549 | 2014 | 4290 | 4230 | 2397 | 1854 |
+
+The switch has no passive, so the rc crossings equal their locked corners. The input switches are 6 units in
+parallel (worst 10647 / 6 = 1775 Ohm at ss_cold, 715 Ohm at ss_hot: within 2 kOhm everywhere); the X switch is 4
+units (1662 Ohm at 0.9 V at ss_cold, its known worst; 1057 Ohm at ss_hot). No case fails.
+
+## phase (non-overlap gaps, ns)
+
+First run 2026-12-25 on commit 9bf911c, four delay gates a segment: `signoff sim signoff/crossings/crossings.toml
+phase --corner ss_cold_hiv,ff_hot_lowv,ss_cold_rclow,ff_hot_rchigh,ss_hot,tt,ss_cold,ff_hot -j 2`. At ss_cold_hiv
+the shortest gap (P1E to P1) was **0.90 ns**, under the 1 ns that the phase generator is designed to keep: the slow
+devices at -40 C and 1.98 V are faster than at ff_hot. Fix: five delay gates a segment (cells/rotaz_phase.sch).
+Rerun after the fix (same command, tt, ss_cold, ff_hot, ss_cold_hiv, ff_hot_lowv, ss_hot):
+
+| corner | P1E to P1 | P1 to P2 | P2 to P1E | shortest | longest |
+|---|---|---|---|---|---|
+| tt | 1.947 | 2.026 | 1.984 | 1.947 | 2.026 |
+| ss_cold | 1.696 | 1.866 | 1.796 | 1.696 | 1.866 |
+| ff_hot | 1.414 | 1.465 | 1.425 | 1.414 | 1.465 |
+| ss_cold_hiv | 1.121 | 1.203 | 1.170 | 1.121 | 1.203 |
+| ff_hot_lowv | 2.062 | 2.133 | 2.088 | 2.062 | 2.133 |
+| ss_hot | 1.899 | 2.015 | 1.959 | 1.899 | 2.015 |
+
+The phase generator has no passive, so ss_cold_rclow and ff_hot_rchigh equal ss_cold and ff_hot. The case is kept
+as two rows of the project's configuration: phase_gap (min_gap_ns >= 1 ns at every corner) and phase_gap_hiv (the
+same at ss_cold with the supply at 1.98 V).
