@@ -44,6 +44,10 @@ rcmo cmo inpo 1k
 xota vdda 0 inpo outo outo vbn en en rotaz_ota
 xclo outo 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* Gear integration: with the default trapezoidal rule the mirror current alternated by +-1.6% from one 2 ns
+* step to the next for microseconds after start-up at ss, 1.98 V, -40 C (VBN steady to 1 uV), a numerical
+* ringing that the 1% settling window read as a 0.58 us start.
+.options method=gear
 .control
 set num_threads=1
 save vsf#branch esc#branch vmb#branch vsup#branch vbn en vdda xb.vpb xb.nr xb.x

@@ -55,3 +55,25 @@ Rerun after the fix (same command, tt, ss_cold, ff_hot, ss_cold_hiv, ff_hot_lowv
 The phase generator has no passive, so ss_cold_rclow and ff_hot_rchigh equal ss_cold and ff_hot. The case is kept
 as two rows of the project's configuration: phase_gap (min_gap_ns >= 1 ns at every corner) and phase_gap_hiv (the
 same at ss_cold with the supply at 1.98 V).
+
+## bias (start-up, us; bias current of the VBN unit, uA)
+
+First run 2026-12-25 on commit 6b3317b: `signoff sim signoff/crossings/crossings.toml bias --corner
+ss_cold_hiv,ff_hot_lowv,ss_cold_rclow,ff_hot_rchigh,ss_hot,tt,ss_cold,ff_hot -j 2`. At ss_cold_hiv start_us was
+0.58 us, over the 0.5 us row: a numerical ringing of the trapezoidal rule in the measured current
+(doc/notes/bias-bench-trap-ringing.md). Fix: the bias deck integrates with Gear's method. Rerun (same command):
+
+| corner | start_us | unit current | bias pin current | off current (nA) | overshoot (%) | Vds of M2 (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.096 | 9.93 | 19.75 | 0.024 | 32 | 0.93 |
+| ss_cold | 0.120 | 6.52 | 13.05 | 0.013 | 63 | 0.66 |
+| ff_hot | 0.062 | 14.84 | 29.45 | 2.71 | 11 | 1.16 |
+| ss_cold_hiv | 0.105 | 7.06 | 14.00 | 0.016 | 148 | 1.01 |
+| ff_hot_lowv | 0.105 | 14.09 | 28.10 | 2.55 | 0 | 0.81 |
+| ss_cold_rclow | 0.064 | 10.09 | 20.24 | 0.013 | 3 | 0.60 |
+| ff_hot_rchigh | 0.104 | 9.45 | 18.68 | 2.71 | 73 | 1.26 |
+| ss_hot | 0.066 | 9.29 | 18.55 | 0.118 | 0 | 0.75 |
+
+Every crossing starts within 0.12 us. The ss_cold_hiv case is kept as the row bias_start_hiv (ss_cold at 1.98 V).
+The start-up's kick is hardest there (the mirror current peaks at 2.5 times its final value) but settles in
+0.1 us. The bias load in these runs is the OTA as of commit 6b3317b, before its noise redesign.
