@@ -11,7 +11,7 @@ Both branches carry (strong inversion) I = 2 (1 - 1/sqrt(K))^2 / (mu Cox (W/L)1 
 Start-up: MS pulls VPB low through MSEN while its gate X is high; X is precharged by MPX while EN is low and
 coupled up by C1 during a supply ramp; MD (gate VBN) discharges X once current flows, so MS is off and the
 start-up draws no current once started. EN low: MNOFF pulls VBN to VSSA, MPOFF pulls VPB to VDDA, MSEN
-cuts the start-up path: every branch is cut. Cw* are estimated wire loads.} -300 -820 0 0 0.25 0.25 {}
+cuts the start-up path: every branch is cut. Wire capacitance comes from the extracted layout.} -300 -820 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 -470 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -300 -440 0 0 {name=p3 lab=EN}
@@ -120,25 +120,3 @@ C {lab_pin.sym} 1120 -80 0 0 {name=l62 lab=ENB}
 C {lab_pin.sym} 1080 -50 0 0 {name=l63 lab=EN}
 C {lab_pin.sym} 1120 -20 0 0 {name=l64 lab=VSSA}
 C {lab_pin.sym} 1120 -50 0 0 {name=l65 lab=VSSA}
-T {Cw1..Cw6: estimated wire loads (plain capacitors: the combined kit library defines no usable
-metal-capacitance model). VPB ~30 um of met1 across the mirror and start-up; VBN inside the cell ~40 um;
-NR ~15 um; X, ENB, NSU short local nets; C1's bottom plate (met3 over substrate, ~0.04 fF/um2 x 66 um2)
-sits on VDDA, a supply, and needs no load here.} 1300 -820 0 0 0.2 0.2 {}
-C {capa.sym} 1400 -600 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 1400 -630 0 0 {name=l66 lab=VPB}
-C {lab_pin.sym} 1400 -570 0 0 {name=l67 lab=VSSA}
-C {capa.sym} 1500 -600 0 0 {name=Cw2 m=1 value=6f}
-C {lab_pin.sym} 1500 -630 0 0 {name=l68 lab=VBN}
-C {lab_pin.sym} 1500 -570 0 0 {name=l69 lab=VSSA}
-C {capa.sym} 1600 -600 0 0 {name=Cw3 m=1 value=3f}
-C {lab_pin.sym} 1600 -630 0 0 {name=l70 lab=NR}
-C {lab_pin.sym} 1600 -570 0 0 {name=l71 lab=VSSA}
-C {capa.sym} 1400 -450 0 0 {name=Cw4 m=1 value=2f}
-C {lab_pin.sym} 1400 -480 0 0 {name=l72 lab=X}
-C {lab_pin.sym} 1400 -420 0 0 {name=l73 lab=VSSA}
-C {capa.sym} 1500 -450 0 0 {name=Cw5 m=1 value=2f}
-C {lab_pin.sym} 1500 -480 0 0 {name=l74 lab=ENB}
-C {lab_pin.sym} 1500 -420 0 0 {name=l75 lab=VSSA}
-C {capa.sym} 1600 -450 0 0 {name=Cw6 m=1 value=1f}
-C {lab_pin.sym} 1600 -480 0 0 {name=l76 lab=NSU}
-C {lab_pin.sym} 1600 -420 0 0 {name=l77 lab=VSSA}
