@@ -77,3 +77,17 @@ ss_cold_hiv,ff_hot_lowv,ss_cold_rclow,ff_hot_rchigh,ss_hot,tt,ss_cold,ff_hot -j 
 Every crossing starts within 0.12 us. The ss_cold_hiv case is kept as the row bias_start_hiv (ss_cold at 1.98 V).
 The start-up's kick is hardest there (the mirror current peaks at 2.5 times its final value) but settles in
 0.1 us. The bias load in these runs is the OTA as of commit 6b3317b, before its noise redesign.
+
+The same command on commit 5fb9ce8, after the bias was drawn (the bias extracted, capacitance only; the OTA
+still schematic), 2026-12-25:
+
+| corner | start_us | unit current | off current (nA) | overshoot (%) |
+|---|---|---|---|---|
+| tt | 0.109 | 9.89 | 0.038 | 42 |
+| ss_cold | 0.129 | 6.52 | 0.016 | 80 |
+| ff_hot | 0.077 | 14.80 | 4.69 | 17 |
+| ss_cold_hiv | 0.115 | 7.03 | 0.020 | 175 |
+| ff_hot_lowv | 0.106 | 14.05 | 4.43 | 0 |
+| ss_cold_rclow | 0.099 | 10.07 | 0.016 | 16 |
+| ff_hot_rchigh | 0.116 | 9.43 | 4.69 | 84 |
+| ss_hot | 0.086 | 9.27 | 0.163 | 3 |
