@@ -4,17 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {rotaz_ota: two-stage Miller OTA of ROTAZ (the ROTAZ plan, sections 2 and 3; design review R1 to R3).
+T {rotaz_ota: two-stage Miller OTA of ROTAZ.
 NMOS input pair (each side 4 repeated units for a common-centroid layout) with cascodes, PMOS mirror, PMOS
-common-source second stage, NMOS sink, MIM Cc with a res_high_po nulling resistor, and Cc_AZ (kit MIM)
-switched in parallel with Cc while AZ is high, for the auto-zero loop, whose feedback passes the X switch and C_X.
-Bias: VBN is the gate of the bias block's diode nfet W=4 L=2 at 10 uA; every NMOS current here mirrors it at L=2.
-Currents at tt: tail 20 uA (17.5 uA in the pair, 2.5 uA in the cascode-bias diode), cascode-bias branch 2.5 uA,
-second stage 60 uA: ~92 uA from VDDA.
-EN low: VBN pulled to VSSA, first-stage output, mirror gate and PB pulled to VDDA, so no static current
-and OUT is high-impedance (both output devices off) for the core's VCM hold switch.
-Cc_AZ parking: while AZ is low its free plate NA is tied to OUT, so Cc_AZ holds no charge and adds no
-load; it leaves on the falling AZ (X already floats) without kicking OUT.} -600 -1100 0 0 0.3 0.3 {}
+common-source second stage with a power-down switch in its source, NMOS sink, MIM Cc with a res_high_po nulling
+resistor, and Cc_AZ switched in for the auto-zero loop, whose feedback passes the X switch and C_X.
+Bias: VBN is the gate of the bias block's diode nfet W=4 L=2 (10 uA at tt). The tail, the sink and the cascode-bias
+branch take VBNF instead: a copy of VBN that follows it while the OTA starts and is then held, tracking VBN only
+through a MOS resistor of 1.4 to 3.1 MOhm, so that the bias block's noise above ~0.1 to 0.2 MHz reaches neither
+the sink nor the tail (it was the larger part of the noise sampled at X).
+Currents at tt: tail 40 uA (37.5 uA in the pair), cascode-bias branch 2.5 uA, second stage 60 uA, start-up
+detector ~1 uA: ~102 uA from VDDA.
+EN low: VBN and VBNF at VSSA; N1, NM and PB at VDDA; M6's source switch off; Cc_AZ parked empty on OUT.
+No static current, and OUT is high-impedance for the core's VCM hold switch.} -600 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -700 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -600 -670 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -600 -640 0 0 {name=p3 lab=INP}
@@ -23,79 +24,80 @@ C {opin.sym} -600 -580 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -600 -550 0 0 {name=p6 lab=VBN}
 C {ipin.sym} -600 -520 0 0 {name=p7 lab=EN}
 C {ipin.sym} -600 -490 0 0 {name=p8 lab=AZ}
-T {Tail: two units equal to the bias diode (W=4 L=2), 2 x 10 uA = 20 uA;
+T {Tail: four units equal to the bias diode (W=4 L=2) on VBNF, 4 x 10 uA = 40 uA; twice the first cut's, for
+twice the pair's gm at the same noise-to-gm ratio (the amplify-phase noise scales as 1 / Cc at a fixed GBW).
 L=2 for output resistance (CMRR) with Vdsat ~0.15 V, under the ~0.27 V left at ss_cold.} -40 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l1 lab=TAIL}
-C {lab_pin.sym} -20 500 0 0 {name=l2 lab=VBN}
+C {lab_pin.sym} -20 500 0 0 {name=l2 lab=VBNF}
 C {lab_pin.sym} 20 530 0 0 {name=l3 lab=VSSA}
 C {lab_pin.sym} 20 500 0 0 {name=l4 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MT2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 470 0 0 {name=l5 lab=TAIL}
-C {lab_pin.sym} 180 500 0 0 {name=l6 lab=VBN}
+C {lab_pin.sym} 180 500 0 0 {name=l6 lab=VBNF}
 C {lab_pin.sym} 220 530 0 0 {name=l7 lab=VSSA}
 C {lab_pin.sym} 220 500 0 0 {name=l8 lab=VSSA}
-T {Input pair, INP side (drain D1, through cascode MC1 to N1): 4 lvt units W=4 L=1 (W/L 16 a side) at
-~8.75 uA: moderate inversion, gm1 ~0.18 mS (GBW = gm1 / 2 pi Cc ~45 MHz). lvt keeps the tail at >= 0.27 V
-at ss_cold; L=1 keeps ~0.1 pF of gate on X (C_X ~3.9 pF); its gds is hidden behind the cascode.} -40 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=M1A L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Input pair, INP side (drain D1, through cascode MC1 to N1): 4 lvt units W=8 L=1 (W/L 32 a side) at
+~4.7 uA each: weak-moderate inversion, gm1 ~0.36 mS a side at tt (GBW, |A| f at 1 MHz, 46 MHz with Cc 1.2 pF).
+lvt keeps the tail at >= 0.27 V at ss_cold; L=1 keeps ~0.2 pF of gate on X (C_X ~4 pF); gds hidden by the cascode.} -40 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=M1A L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l9 lab=D1}
 C {lab_pin.sym} -20 250 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 20 280 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 20 250 0 0 {name=l12 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 250 0 0 {name=M1B L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 250 0 0 {name=M1B L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 220 0 0 {name=l13 lab=D1}
 C {lab_pin.sym} 180 250 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 220 280 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 220 250 0 0 {name=l16 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 250 0 0 {name=M1C L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 250 0 0 {name=M1C L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 220 0 0 {name=l17 lab=D1}
 C {lab_pin.sym} 380 250 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 420 280 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 420 250 0 0 {name=l20 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 250 0 0 {name=M1D L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 250 0 0 {name=M1D L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l21 lab=D1}
 C {lab_pin.sym} 580 250 0 0 {name=l22 lab=INP}
 C {lab_pin.sym} 620 280 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 620 250 0 0 {name=l24 lab=VSSA}
 T {Input pair, INN side (drain D2, through cascode MC2 to the mirror diode NM): the same 4 units,
 interleaved with the INP side in the layout (ABBA BAAB).} 760 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 250 0 0 {name=M2A L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 250 0 0 {name=M2A L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 220 0 0 {name=l25 lab=D2}
 C {lab_pin.sym} 780 250 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 820 280 0 0 {name=l27 lab=TAIL}
 C {lab_pin.sym} 820 250 0 0 {name=l28 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 250 0 0 {name=M2B L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 250 0 0 {name=M2B L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 0 {name=l29 lab=D2}
 C {lab_pin.sym} 980 250 0 0 {name=l30 lab=INN}
 C {lab_pin.sym} 1020 280 0 0 {name=l31 lab=TAIL}
 C {lab_pin.sym} 1020 250 0 0 {name=l32 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 250 0 0 {name=M2C L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 250 0 0 {name=M2C L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 0 {name=l33 lab=D2}
 C {lab_pin.sym} 1180 250 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 1220 280 0 0 {name=l35 lab=TAIL}
 C {lab_pin.sym} 1220 250 0 0 {name=l36 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 250 0 0 {name=M2D L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 250 0 0 {name=M2D L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 220 0 0 {name=l37 lab=D2}
 C {lab_pin.sym} 1380 250 0 0 {name=l38 lab=INN}
 C {lab_pin.sym} 1420 280 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 1420 250 0 0 {name=l40 lab=VSSA}
-T {PMOS mirror: lvt W=24 L=4. lvt: with the plain pfet (|Vt| ~1 V) N1 fell to ~0.3 V at ss_cold.
-L=4: its gds sets the first-stage gain (~53 dB) behind the cascodes, for A0 >= 80 dB at OUT 0.35 and 1.2 V
-at ff_hot (R3); the mirror pole (~20 MHz) costs ~5 deg in the auto-zero loop. Moderate inversion
-(gm3/gm1 ~0.4) keeps the sampled-noise factor (1 + gm3/gm1) low (R2).} -40 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=M3 L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS mirror: lvt W=48 L=4 (twice the first cut's W for twice the current, same Vsg).
+lvt: with the plain pfet (|Vt| ~1 V) N1 fell to ~0.3 V at ss_cold. L=4: its gds sets the first-stage gain
+behind the cascodes, for A0 >= 78 dB at OUT 0.35 and 1.2 V at ff_hot; strong inversion keeps gm3/gm1 ~0.38,
+so the mirror adds about a third of the pair's noise power.} -40 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=M3 L=4 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 0 {name=l41 lab=VDDA}
 C {lab_pin.sym} -20 -250 0 0 {name=l42 lab=NM}
 C {lab_pin.sym} 20 -220 0 0 {name=l43 lab=NM}
 C {lab_pin.sym} 20 -250 0 0 {name=l44 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -250 0 0 {name=M4 L=4 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -250 0 0 {name=M4 L=4 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l45 lab=VDDA}
 C {lab_pin.sym} 180 -250 0 0 {name=l46 lab=NM}
 C {lab_pin.sym} 220 -220 0 0 {name=l47 lab=N1}
 C {lab_pin.sym} 220 -250 0 0 {name=l48 lab=VDDA}
-T {Power-down pull-ups (EN low): N1, NM and PB to VDDA, so M6, the mirror and the cascode-bias
-PMOS are off; minimum L, W=1: only leakage matters; they add ~2 fF each.} 360 -400 0 0 0.2 0.2 {}
+T {Power-down pull-ups (EN low): N1, NM and PB to VDDA, so the mirror and the cascode-bias PMOS are off and
+M6's gate sits at its source level; minimum L, W=1: they are on only in power-down; ~2 fF each.} 360 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l49 lab=VDDA}
 C {lab_pin.sym} 380 -250 0 0 {name=l50 lab=EN}
@@ -107,43 +109,44 @@ C {lab_pin.sym} 580 -250 0 0 {name=l54 lab=EN}
 C {lab_pin.sym} 620 -220 0 0 {name=l55 lab=NM}
 C {lab_pin.sym} 620 -250 0 0 {name=l56 lab=VDDA}
 T {Power-down pull-down of VBN (EN low, ENB high): keeps the tail and the sink off even if the
-bias block's own pull-off is slow; it only ever pulls the way the bias does.} 760 420 0 0 0.2 0.2 {}
+bias block's own pull-off is slow; it only ever pulls the way the bias does. VBNF follows through MHT.} 760 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MND1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l57 lab=VBN}
 C {lab_pin.sym} 780 500 0 0 {name=l58 lab=ENB}
 C {lab_pin.sym} 820 530 0 0 {name=l59 lab=VSSA}
 C {lab_pin.sym} 820 500 0 0 {name=l60 lab=VSSA}
-T {Second stage M6: lvt W=80 L=2 in 8 fingers, W/L 40 = 6.7x the mirror's, ~60 uA at the mirror's Vsg.
-L=2 halves its gds against L=1 (A0); its fT puts the second pole at ~20 to 30 MHz, so the open-loop
-unity-gain crossing is ~25 to 30 MHz while GBW on the -20 dB/decade slope is ~45 MHz. Both loops cross
-at 5 to 8 MHz. Vdsat ~0.24 V: OUT up to 1.2 V at 1.62 V.} 1560 -400 0 0 0.2 0.2 {}
+T {Second stage M6: lvt W=80 L=2 in 8 fingers, W/L 40 = 3.3x the mirror's, ~60 uA at the mirror's Vsg.
+L=2 halves its gds against L=1 (A0). Vdsat ~0.24 V: OUT up to 1.2 V at 1.62 V.
+MSW: its source switch, plain pfet W=40 L=0.15 in 4 fingers, on while EN is high (4 to 5 mV across it):
+with EN low it and M6 are two off devices in series between VDDA and OUT, which the core holds at VCM.} 1560 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -250 0 0 {name=M6 L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 -280 0 0 {name=l61 lab=VDDA}
+C {lab_pin.sym} 1620 -280 0 0 {name=l61 lab=S6}
 C {lab_pin.sym} 1580 -250 0 0 {name=l62 lab=N1}
 C {lab_pin.sym} 1620 -220 0 0 {name=l63 lab=OUT}
 C {lab_pin.sym} 1620 -250 0 0 {name=l64 lab=VDDA}
-T {Sink M7: 6 fingers equal to the bias diode (W=4 L=2 each), 60 uA: falling slew ~40 V/us into
-1.4 pF; Vdsat ~0.18 V, so OUT down to 0.35 V keeps A0 >= 80 dB (R3).} 1560 570 0 0 0.2 0.2 {}
+T {Sink M7: 6 fingers equal to the bias diode (W=4 L=2 each) on VBNF, 60 uA: it sets the falling slew (15 to
+20 V/us in the ota bench's follower); Vdsat ~0.18 V, so OUT down to 0.35 V keeps A0 >= 78 dB. Its channel noise, through 1/gm6 at OUT,
+is still the largest single term sampled at X.} 1560 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M7 L=2 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 0 {name=l65 lab=OUT}
-C {lab_pin.sym} 1580 500 0 0 {name=l66 lab=VBN}
+C {lab_pin.sym} 1580 500 0 0 {name=l66 lab=VBNF}
 C {lab_pin.sym} 1620 530 0 0 {name=l67 lab=VSSA}
 C {lab_pin.sym} 1620 500 0 0 {name=l68 lab=VSSA}
 T {Nulling resistor Rz: res_high_po W=0.35 L=4, ~4.6 kOhm (head ~0.7k + body ~12 sq x 325 Ohm), about
-2x 1/gm6 (~2.4 kOhm): the Miller zero goes to the left half plane, ~20 MHz with Cc + Cc_AZ, and returns
-the phase that the X pole takes in the auto-zero loop (pm_deg 62 at ff_hot, where Rz is lowest).} 1760 -600 0 0 0.2 0.2 {}
+2x 1/gm6: the zero of Cc goes to the left half plane (~50 MHz with Cc 1.2 pF) for the amplify loop.} 1760 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -450 0 0 {name=RZ W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -480 0 0 {name=l69 lab=N1}
 C {lab_pin.sym} 1800 -420 0 0 {name=l70 lab=NC}
 C {lab_pin.sym} 1780 -450 0 0 {name=l71 lab=VSSA}
-T {Cc: MIM 17 x 17 um, ~0.59 pF; top plate at NC, bottom plate (substrate parasitic) at the driven OUT.
-GBW = gm1 / 2 pi Cc ~45 MHz in amplify; SR = 17.5 uA / Cc ~30 V/us (23 to 27 V/us measured).} 1960 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -250 0 0 {name=CC model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {Cc: MIM 24.3 x 24.3 um, ~1.2 pF; top plate at NC, bottom plate (substrate parasitic) at the driven OUT.
+GBW = gm1 / 2 pi Cc ~46 MHz in amplify (twice the first cut's Cc and gm1); SR = 37.5 uA / Cc ~30 V/us.} 1960 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -250 0 0 {name=CC model=cap_mim_m3_1 W=24.3 L=24.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -280 0 0 {name=l72 lab=NC}
 C {lab_pin.sym} 2000 -220 0 0 {name=l73 lab=OUT}
-T {Cc_AZ: 4 MIM units 20.6 x 20.6 um, ~3.44 pF (~5.8x Cc) in parallel with Cc while AZ is high:
-auto-zero crossover gm1 / 2 pi (Cc + Cc_AZ) ~6 to 8 MHz, under a third of the X pole at ss_cold (R1), and
-sampled noise 2 gamma (1 + gm3/gm1) kT / Cc_AZ ~55 uV (R2). Bottom plates at OUT.} 2160 -150 0 0 0.2 0.2 {}
+T {Cc_AZ: 12 MIM units 20.6 x 20.6 um, ~10.3 pF (~8.6x Cc) from N1 through RAZ and S1 to OUT while AZ and EN
+are high. It sets the auto-zero crossover (3.3 MHz at ss_cold, where auto-zero must settle in the ~0.5 us left
+after start-up; 6 to 9 MHz at tt and ff_hot) and with it the OTA's share of the noise sampled at X. 16 units
+gave 2.8 MHz at ss_cold, too slow to settle there; 8 units left more noise. Bottom plates at OUT.} 2160 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -250 0 0 {name=CAZ1 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -280 0 0 {name=l74 lab=NA}
 C {lab_pin.sym} 2200 -220 0 0 {name=l75 lab=OUT}
@@ -156,43 +159,46 @@ C {lab_pin.sym} 2400 -220 0 0 {name=l79 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -250 0 0 {name=CAZ4 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -280 0 0 {name=l80 lab=NA}
 C {lab_pin.sym} 2500 -220 0 0 {name=l81 lab=OUT}
-T {S1: Cc_AZ switch, TG NC-NA, on while AZ is high; lvt (NMOS W=2 L=0.15, PMOS W=4 L=0.35), since NC
-sits at 0.73 V at ss_cold, where a plain TG was off and Cc_AZ never joined. ~1 kOhm in series with
-Cc_AZ only.} 2360 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 250 0 0 {name=MS1N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 220 0 0 {name=l82 lab=NC}
-C {lab_pin.sym} 2380 250 0 0 {name=l83 lab=AZ}
+T {S1: Cc_AZ switch, TG NS-NA, on while AZE (AZ and EN) is high. NMOS lvt W=4 L=0.15: N1 sits at ~0.77 V at
+ss_cold, where only it conducts; PMOS plain W=8 L=0.35 (an lvt PMOS leaked ~0.6 uA from N1 at VDDA to OUT in
+power-down at ff_hot). RAZ (res_high_po W=0.35 L=1, ~1 kOhm) plus S1 (2 kOhm at ss_cold, 5 kOhm at tt,
+1.6 kOhm at ff_hot: N1 sits mid-supply, where neither device is fully on) put the zero of Cc_AZ near the
+auto-zero crossover: pm_az 63 to 71 deg with the X pole.} 2360 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 250 0 0 {name=MS1N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 220 0 0 {name=l82 lab=NS}
+C {lab_pin.sym} 2380 250 0 0 {name=l83 lab=AZE}
 C {lab_pin.sym} 2420 280 0 0 {name=l84 lab=NA}
 C {lab_pin.sym} 2420 250 0 0 {name=l85 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 250 0 0 {name=MS1P L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2620 220 0 0 {name=l86 lab=NC}
-C {lab_pin.sym} 2580 250 0 0 {name=l87 lab=AZB}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 0 {name=MS1P L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 220 0 0 {name=l86 lab=NS}
+C {lab_pin.sym} 2580 250 0 0 {name=l87 lab=AZEB}
 C {lab_pin.sym} 2620 280 0 0 {name=l88 lab=NA}
 C {lab_pin.sym} 2620 250 0 0 {name=l89 lab=VDDA}
-T {S2: parks NA on OUT while AZ is low (plain TG, NMOS W=1, PMOS W=2, L=0.15): Cc_AZ then holds no
-charge and loads nothing; at the falling AZ its charge goes back between its own plates, not onto OUT or
-N1. Plain devices: an lvt S2 leaked ~0.45 uA from N1 (at VDDA) to OUT in power-down at ff_hot; the park
-is not timing-critical.} 2760 100 0 0 0.2 0.2 {}
+T {S2: parks NA on OUT while AZE is low (plain TG, NMOS W=1, PMOS W=2, L=0.15): in amplify Cc_AZ holds no
+charge and loads nothing; in power-down it stays empty, so when EN rises and S1 joins it, N1 (at VDDA) shares
+its charge with ~10 pF at OUT's level and lands near its operating level: no long slew of N1 through Cc_AZ
+(which made OUT dive at ss_cold). Plain devices: leakage in power-down.} 2760 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=MS2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 220 0 0 {name=l90 lab=NA}
-C {lab_pin.sym} 2780 250 0 0 {name=l91 lab=AZB}
+C {lab_pin.sym} 2780 250 0 0 {name=l91 lab=AZEB}
 C {lab_pin.sym} 2820 280 0 0 {name=l92 lab=OUT}
 C {lab_pin.sym} 2820 250 0 0 {name=l93 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 250 0 0 {name=MS2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 220 0 0 {name=l94 lab=NA}
-C {lab_pin.sym} 2980 250 0 0 {name=l95 lab=AZ}
+C {lab_pin.sym} 2980 250 0 0 {name=l95 lab=AZE}
 C {lab_pin.sym} 3020 280 0 0 {name=l96 lab=OUT}
 C {lab_pin.sym} 3020 250 0 0 {name=l97 lab=VDDA}
-T {Inverters for AZB and ENB: minimum sizes; each drives under 10 fF of gates.} 2360 420 0 0 0.2 0.2 {}
+T {AZE = AZ and EN: NAND (minimum devices) and inverter; ENB: inverter. Minimum NMOS; the PMOS whose gate is
+high in power-down (MIAP) is L=0.35: at L=0.15 it leaked 37 nA at ff_hot.} 2360 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MIAN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 0 {name=l98 lab=AZB}
-C {lab_pin.sym} 2380 600 0 0 {name=l99 lab=AZ}
+C {lab_pin.sym} 2420 570 0 0 {name=l98 lab=AZE}
+C {lab_pin.sym} 2380 600 0 0 {name=l99 lab=AZEB}
 C {lab_pin.sym} 2420 630 0 0 {name=l100 lab=VSSA}
 C {lab_pin.sym} 2420 600 0 0 {name=l101 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 600 0 0 {name=MIAP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 600 0 0 {name=MIAP L=0.35 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 570 0 0 {name=l102 lab=VDDA}
-C {lab_pin.sym} 2580 600 0 0 {name=l103 lab=AZ}
-C {lab_pin.sym} 2620 630 0 0 {name=l104 lab=AZB}
+C {lab_pin.sym} 2580 600 0 0 {name=l103 lab=AZEB}
+C {lab_pin.sym} 2620 630 0 0 {name=l104 lab=AZE}
 C {lab_pin.sym} 2620 600 0 0 {name=l105 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MIEN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 0 {name=l106 lab=ENB}
@@ -204,9 +210,9 @@ C {lab_pin.sym} 3020 570 0 0 {name=l110 lab=VDDA}
 C {lab_pin.sym} 2980 600 0 0 {name=l111 lab=EN}
 C {lab_pin.sym} 3020 630 0 0 {name=l112 lab=ENB}
 C {lab_pin.sym} 3020 600 0 0 {name=l113 lab=VDDA}
-T {Cw1 to Cw9: estimated wire loads (plain capacitors: the combined kit library has no usable
-metal-capacitance model). Cw4 on OUT holds the substrate parasitic of the MIM bottom plates
-(~1900 um2 of met3, ~40 fF) plus the OUT wire; the rest are a few um of met1/met2 each.} 3360 -150 0 0 0.2 0.2 {}
+T {Cw*: estimated wire loads (plain capacitors: the combined kit library has no usable metal-capacitance
+model). Cw4 on OUT holds the substrate parasitic of the MIM bottom plates (~5700 um2 of met3, ~115 fF) plus the
+OUT wire; Cw6 on NA spans the Cc_AZ array; the rest are a few um of met1/met2 each.} 3360 -150 0 0 0.2 0.2 {}
 C {capa.sym} 3400 0 0 0 {name=Cw1 m=1 value=5f}
 C {lab_pin.sym} 3400 -30 0 0 {name=l114 lab=N1}
 C {lab_pin.sym} 3400 30 0 0 {name=l115 lab=VSSA}
@@ -216,13 +222,13 @@ C {lab_pin.sym} 3500 30 0 0 {name=l117 lab=VSSA}
 C {capa.sym} 3600 0 0 0 {name=Cw3 m=1 value=4f}
 C {lab_pin.sym} 3600 -30 0 0 {name=l118 lab=TAIL}
 C {lab_pin.sym} 3600 30 0 0 {name=l119 lab=VSSA}
-C {capa.sym} 3700 0 0 0 {name=Cw4 m=1 value=45f}
+C {capa.sym} 3700 0 0 0 {name=Cw4 m=1 value=125f}
 C {lab_pin.sym} 3700 -30 0 0 {name=l120 lab=OUT}
 C {lab_pin.sym} 3700 30 0 0 {name=l121 lab=VSSA}
 C {capa.sym} 3800 0 0 0 {name=Cw5 m=1 value=3f}
 C {lab_pin.sym} 3800 -30 0 0 {name=l122 lab=NC}
 C {lab_pin.sym} 3800 30 0 0 {name=l123 lab=VSSA}
-C {capa.sym} 3900 0 0 0 {name=Cw6 m=1 value=8f}
+C {capa.sym} 3900 0 0 0 {name=Cw6 m=1 value=15f}
 C {lab_pin.sym} 3900 -30 0 0 {name=l124 lab=NA}
 C {lab_pin.sym} 3900 30 0 0 {name=l125 lab=VSSA}
 C {capa.sym} 4000 0 0 0 {name=Cw7 m=1 value=3f}
@@ -234,24 +240,23 @@ C {lab_pin.sym} 4100 30 0 0 {name=l129 lab=VSSA}
 C {capa.sym} 4200 0 0 0 {name=Cw9 m=1 value=3f}
 C {lab_pin.sym} 4200 -30 0 0 {name=l130 lab=VBN}
 C {lab_pin.sym} 4200 30 0 0 {name=l131 lab=VSSA}
-T {Cascodes of the input pair (lvt, W=8 L=0.5, ~9 uA, weak inversion): they lift the first stage's
-output resistance to that of the mirror (A0 >= 80 dB over OUT 0.35 to 1.2 V, R3, which the plain pair
-misses by ~8 dB: lvt pair and mirror give gm/gds ~100). Their gates share VC; their drains stay >= 0.15 V
-above their sources at ss_cold (N1 ~0.75 V).} -40 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MC1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Cascodes of the input pair (lvt, W=16 L=0.5, ~19 uA, weak inversion): they lift the first stage's
+output resistance to that of the mirror (A0 >= 78 dB over OUT 0.35 to 1.2 V, which the plain pair misses by ~8 dB:
+lvt pair and mirror give gm/gds ~100). Gates share VC; drains stay >= 0.15 V above sources at ss_cold.} -40 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MC1 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=lc1_0 lab=N1}
 C {lab_pin.sym} -20 0 0 0 {name=lc1_1 lab=VC}
 C {lab_pin.sym} 20 30 0 0 {name=lc1_2 lab=D1}
 C {lab_pin.sym} 20 0 0 0 {name=lc1_3 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MC2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MC2 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=lc2_0 lab=NM}
 C {lab_pin.sym} 780 0 0 0 {name=lc2_1 lab=VC}
 C {lab_pin.sym} 820 30 0 0 {name=lc2_2 lab=D2}
 C {lab_pin.sym} 820 0 0 0 {name=lc2_3 lab=VSSA}
 T {Cascode bias: VC = TAIL + Vgs of a long lvt diode (W=0.42 L=4, ~2.5 uA, strong inversion), so the
 input devices keep Vds ~0.2 V at every corner and VC tracks the tail and input common mode.
-Its current comes from a PMOS mirror of a VBN branch (never zero, so no zero-current state),
-and leaves the pair ~17.5 uA of the tail's 20 uA.} 960 -140 0 0 0.2 0.2 {}
+Its current comes from a PMOS mirror of a VBNF branch (never zero, so no zero-current state),
+and leaves the pair ~37.5 uA of the tail's 40 uA.} 960 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=MCB L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=lcb_0 lab=VC}
 C {lab_pin.sym} 980 0 0 0 {name=lcb_1 lab=VC}
@@ -259,7 +264,7 @@ C {lab_pin.sym} 1020 30 0 0 {name=lcb_2 lab=TAIL}
 C {lab_pin.sym} 1020 0 0 0 {name=lcb_3 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MBN L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=lbn_0 lab=PB}
-C {lab_pin.sym} 1180 500 0 0 {name=lbn_1 lab=VBN}
+C {lab_pin.sym} 1180 500 0 0 {name=lbn_1 lab=VBNF}
 C {lab_pin.sym} 1220 530 0 0 {name=lbn_2 lab=VSSA}
 C {lab_pin.sym} 1220 500 0 0 {name=lbn_3 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -250 0 0 {name=MBD L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -289,3 +294,167 @@ C {lab_pin.sym} 4500 30 0 0 {name=lw12b lab=VSSA}
 C {capa.sym} 4600 0 0 0 {name=Cw13 m=1 value=2f}
 C {lab_pin.sym} 4600 -30 0 0 {name=lw13a lab=PB}
 C {lab_pin.sym} 4600 30 0 0 {name=lw13b lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MT3 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 470 0 0 {name=ln1 lab=TAIL}
+C {lab_pin.sym} 380 500 0 0 {name=ln2 lab=VBNF}
+C {lab_pin.sym} 420 530 0 0 {name=ln3 lab=VSSA}
+C {lab_pin.sym} 420 500 0 0 {name=ln4 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MT4 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=ln5 lab=TAIL}
+C {lab_pin.sym} 580 500 0 0 {name=ln6 lab=VBNF}
+C {lab_pin.sym} 620 530 0 0 {name=ln7 lab=VSSA}
+C {lab_pin.sym} 620 500 0 0 {name=ln8 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -250 0 0 {name=MSW L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -280 0 0 {name=ln9 lab=VDDA}
+C {lab_pin.sym} 1780 -250 0 0 {name=ln10 lab=ENB}
+C {lab_pin.sym} 1820 -220 0 0 {name=ln11 lab=S6}
+C {lab_pin.sym} 1820 -250 0 0 {name=ln12 lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -250 0 0 {name=CAZ5 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -280 0 0 {name=ln13 lab=NA}
+C {lab_pin.sym} 2600 -220 0 0 {name=ln14 lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -250 0 0 {name=CAZ6 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 -280 0 0 {name=ln15 lab=NA}
+C {lab_pin.sym} 2700 -220 0 0 {name=ln16 lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -250 0 0 {name=CAZ7 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -280 0 0 {name=ln17 lab=NA}
+C {lab_pin.sym} 2800 -220 0 0 {name=ln18 lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -250 0 0 {name=CAZ8 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2900 -280 0 0 {name=ln19 lab=NA}
+C {lab_pin.sym} 2900 -220 0 0 {name=ln20 lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -250 0 0 {name=CAZ9 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -280 0 0 {name=ln21 lab=NA}
+C {lab_pin.sym} 3000 -220 0 0 {name=ln22 lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -250 0 0 {name=CAZ10 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3100 -280 0 0 {name=ln23 lab=NA}
+C {lab_pin.sym} 3100 -220 0 0 {name=ln24 lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -250 0 0 {name=CAZ11 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 -280 0 0 {name=ln25 lab=NA}
+C {lab_pin.sym} 3200 -220 0 0 {name=ln26 lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -250 0 0 {name=CAZ12 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -280 0 0 {name=ln27 lab=NA}
+C {lab_pin.sym} 3300 -220 0 0 {name=ln28 lab=OUT}
+C {sky130_fd_pr/res_high_po.sym} 2200 100 0 0 {name=RAZ W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 70 0 0 {name=ln29 lab=NS}
+C {lab_pin.sym} 2200 130 0 0 {name=ln30 lab=N1}
+C {lab_pin.sym} 2180 100 0 0 {name=ln31 lab=VSSA}
+T {NAND of AZ and EN (AZEB); MIAN/MIAP above invert it to AZE.} 2360 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=MNA1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 0 {name=ln32 lab=AZEB}
+C {lab_pin.sym} 2380 800 0 0 {name=ln33 lab=AZ}
+C {lab_pin.sym} 2420 830 0 0 {name=ln34 lab=NX}
+C {lab_pin.sym} 2420 800 0 0 {name=ln35 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MNA2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 0 {name=ln36 lab=NX}
+C {lab_pin.sym} 2380 900 0 0 {name=ln37 lab=EN}
+C {lab_pin.sym} 2420 930 0 0 {name=ln38 lab=VSSA}
+C {lab_pin.sym} 2420 900 0 0 {name=ln39 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 800 0 0 {name=MPA1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 770 0 0 {name=ln40 lab=VDDA}
+C {lab_pin.sym} 2580 800 0 0 {name=ln41 lab=AZ}
+C {lab_pin.sym} 2620 830 0 0 {name=ln42 lab=AZEB}
+C {lab_pin.sym} 2620 800 0 0 {name=ln43 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 800 0 0 {name=MPA2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 770 0 0 {name=ln44 lab=VDDA}
+C {lab_pin.sym} 2780 800 0 0 {name=ln45 lab=EN}
+C {lab_pin.sym} 2820 830 0 0 {name=ln46 lab=AZEB}
+C {lab_pin.sym} 2820 800 0 0 {name=ln47 lab=VDDA}
+T {VBNF hold. MHT (lvt W=1 L=0.15) ties VBNF to VBN while ST is high: in power-down and for ~0.4 to 0.5 us after EN
+rises, so the tail and the sink start with the bias. Then VBNF holds; MRF1..4 (lvt W=0.42 L=20 in series, gates at
+VDDA, 1.4 to 3.1 MOhm) keep it on VBN at DC and, with the ~0.5 pF of gates on VBNF, filter the bias noise above
+~0.1 to 0.2 MHz. Held noise is a constant offset of the OTA over one conversion, which auto-zero removes; the hold
+error left at ST's fall (1 to 3 mV) decays through the MOS resistor in 0.7 to 1.6 us.} -40 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MHT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=ln48 lab=VBN}
+C {lab_pin.sym} -20 1100 0 0 {name=ln49 lab=ST}
+C {lab_pin.sym} 20 1130 0 0 {name=ln50 lab=VBNF}
+C {lab_pin.sym} 20 1100 0 0 {name=ln51 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1100 0 0 {name=MRF1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 0 {name=ln52 lab=VBN}
+C {lab_pin.sym} 180 1100 0 0 {name=ln53 lab=VDDA}
+C {lab_pin.sym} 220 1130 0 0 {name=ln54 lab=RF1}
+C {lab_pin.sym} 220 1100 0 0 {name=ln55 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1100 0 0 {name=MRF2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 0 {name=ln56 lab=RF1}
+C {lab_pin.sym} 380 1100 0 0 {name=ln57 lab=VDDA}
+C {lab_pin.sym} 420 1130 0 0 {name=ln58 lab=RF2}
+C {lab_pin.sym} 420 1100 0 0 {name=ln59 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1100 0 0 {name=MRF3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 0 {name=ln60 lab=RF2}
+C {lab_pin.sym} 580 1100 0 0 {name=ln61 lab=VDDA}
+C {lab_pin.sym} 620 1130 0 0 {name=ln62 lab=RF3}
+C {lab_pin.sym} 620 1100 0 0 {name=ln63 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1100 0 0 {name=MRF4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 1070 0 0 {name=ln64 lab=RF3}
+C {lab_pin.sym} 780 1100 0 0 {name=ln65 lab=VDDA}
+C {lab_pin.sym} 820 1130 0 0 {name=ln66 lab=VBNF}
+C {lab_pin.sym} 820 1100 0 0 {name=ln67 lab=VSSA}
+T {Start-up timer, ST high for 0.27 to 0.53 us after EN rises (ff_hot to ss_cold; the bias settles in 0.2 to 0.3 us).
+MSTC (lvt W=0.42 L=20, on while EN is high) charges the MOS capacitor MCD (pfet W=6.5 L=6.5, ~0.36 pF) on D;
+MIDN/MIDP (L=1) give ST = not D. MSTR empties D in power-down. An L=20 device with its gate at VSSA moves
+less over the corners than the bias current does (2.3x), so ST falls near the end of the bias's start and
+>= 0.35 us before auto-zero ends. MLU/MLD: while VBNF is below ~0.5 V (bias not started, or a supply ramp
+with EN high) LOWB is high and MSTR2 keeps D empty, so VBNF is never held before the bias runs; ~1 uA while EN is high.} 1160 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1100 0 0 {name=MSTC L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 0 {name=ln68 lab=VDDA}
+C {lab_pin.sym} 1180 1100 0 0 {name=ln69 lab=ENB}
+C {lab_pin.sym} 1220 1130 0 0 {name=ln70 lab=D}
+C {lab_pin.sym} 1220 1100 0 0 {name=ln71 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1100 0 0 {name=MCD L=6.5 W=6.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1070 0 0 {name=ln72 lab=VDDA}
+C {lab_pin.sym} 1380 1100 0 0 {name=ln73 lab=D}
+C {lab_pin.sym} 1420 1130 0 0 {name=ln74 lab=VDDA}
+C {lab_pin.sym} 1420 1100 0 0 {name=ln75 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MSTR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1070 0 0 {name=ln76 lab=D}
+C {lab_pin.sym} 1580 1100 0 0 {name=ln77 lab=ENB}
+C {lab_pin.sym} 1620 1130 0 0 {name=ln78 lab=VSSA}
+C {lab_pin.sym} 1620 1100 0 0 {name=ln79 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=MSTR2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1070 0 0 {name=ln80 lab=D}
+C {lab_pin.sym} 1780 1100 0 0 {name=ln81 lab=LOWB}
+C {lab_pin.sym} 1820 1130 0 0 {name=ln82 lab=VSSA}
+C {lab_pin.sym} 1820 1100 0 0 {name=ln83 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1100 0 0 {name=MIDN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1070 0 0 {name=ln84 lab=ST}
+C {lab_pin.sym} 1980 1100 0 0 {name=ln85 lab=D}
+C {lab_pin.sym} 2020 1130 0 0 {name=ln86 lab=VSSA}
+C {lab_pin.sym} 2020 1100 0 0 {name=ln87 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1100 0 0 {name=MIDP L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1070 0 0 {name=ln88 lab=VDDA}
+C {lab_pin.sym} 2180 1100 0 0 {name=ln89 lab=D}
+C {lab_pin.sym} 2220 1130 0 0 {name=ln90 lab=ST}
+C {lab_pin.sym} 2220 1100 0 0 {name=ln91 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1100 0 0 {name=MLU L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 1070 0 0 {name=ln92 lab=VDDA}
+C {lab_pin.sym} 2380 1100 0 0 {name=ln93 lab=ENB}
+C {lab_pin.sym} 2420 1130 0 0 {name=ln94 lab=LOWB}
+C {lab_pin.sym} 2420 1100 0 0 {name=ln95 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1100 0 0 {name=MLD L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1070 0 0 {name=ln96 lab=LOWB}
+C {lab_pin.sym} 2580 1100 0 0 {name=ln97 lab=VBNF}
+C {lab_pin.sym} 2620 1130 0 0 {name=ln98 lab=VSSA}
+C {lab_pin.sym} 2620 1100 0 0 {name=ln99 lab=VSSA}
+C {capa.sym} 4700 0 0 0 {name=Cw14 m=1 value=2f}
+C {lab_pin.sym} 4700 -30 0 0 {name=ln100 lab=D}
+C {lab_pin.sym} 4700 30 0 0 {name=ln101 lab=VSSA}
+C {capa.sym} 4800 0 0 0 {name=Cw15 m=1 value=2f}
+C {lab_pin.sym} 4800 -30 0 0 {name=ln102 lab=ST}
+C {lab_pin.sym} 4800 30 0 0 {name=ln103 lab=VSSA}
+C {capa.sym} 4900 0 0 0 {name=Cw16 m=1 value=3f}
+C {lab_pin.sym} 4900 -30 0 0 {name=ln104 lab=VBNF}
+C {lab_pin.sym} 4900 30 0 0 {name=ln105 lab=VSSA}
+C {capa.sym} 5000 0 0 0 {name=Cw17 m=1 value=5f}
+C {lab_pin.sym} 5000 -30 0 0 {name=ln106 lab=S6}
+C {lab_pin.sym} 5000 30 0 0 {name=ln107 lab=VSSA}
+C {capa.sym} 5100 0 0 0 {name=Cw18 m=1 value=1f}
+C {lab_pin.sym} 5100 -30 0 0 {name=ln108 lab=LOWB}
+C {lab_pin.sym} 5100 30 0 0 {name=ln109 lab=VSSA}
+C {capa.sym} 5200 0 0 0 {name=Cw19 m=1 value=1f}
+C {lab_pin.sym} 5200 -30 0 0 {name=ln110 lab=RF1}
+C {lab_pin.sym} 5200 30 0 0 {name=ln111 lab=VSSA}
+C {capa.sym} 5300 0 0 0 {name=Cw20 m=1 value=1f}
+C {lab_pin.sym} 5300 -30 0 0 {name=ln112 lab=RF2}
+C {lab_pin.sym} 5300 30 0 0 {name=ln113 lab=VSSA}
+C {capa.sym} 5400 0 0 0 {name=Cw21 m=1 value=1f}
+C {lab_pin.sym} 5400 -30 0 0 {name=ln114 lab=RF3}
+C {lab_pin.sym} 5400 30 0 0 {name=ln115 lab=VSSA}

@@ -29,14 +29,15 @@ C {lab_pin.sym} 420 -230 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 380 -200 0 0 {name=l6 lab=CKB}
 C {lab_pin.sym} 420 -170 0 0 {name=l7 lab=B}
 C {lab_pin.sym} 420 -200 0 0 {name=l8 lab=VDDA}
-T {Clock inverter: minimum sizes; it drives only the unit's PMOS gate (~3 fF), so its edge
-stays within ~0.1 ns of CK and the NMOS and PMOS turn off together.} 0 -100 0 0 0.2 0.2 {}
+T {Clock inverter: it drives only the unit's PMOS gate (~12 fF), so its edge stays within ~0.1 ns of CK
+and the NMOS and PMOS turn off together. NMOS minimum; PMOS L=0.35 W=1.26: at L=0.15 the off PMOS of an on
+unit (CK high) leaked 37 nA at ff_hot, and 14 units are on in power-down; at L=0.35 it leaks a few pA.} 0 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l9 lab=CKB}
 C {lab_pin.sym} 80 0 0 0 {name=l10 lab=CK}
 C {lab_pin.sym} 120 30 0 0 {name=l11 lab=VSSA}
 C {lab_pin.sym} 120 0 0 0 {name=l12 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPI L=0.35 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} 380 0 0 0 {name=l14 lab=CK}
 C {lab_pin.sym} 420 30 0 0 {name=l15 lab=CKB}
