@@ -83,6 +83,32 @@ between 3 and 9 MHz from corner to corner. At ff_hot the charge noise at P1E is 
 (~35 uV), the channel noise of the second stage at OUT, which reaches X through 1/gm6 over the OUT node's band;
 then the input pair (8 x ~16 uV) and S1's PMOS.
 
+### The other rows on the committed design
+
+Same runs (`signoff sim signoff/rotaz.toml BENCH --corner C`, 2026-12-25, schematic; offset 30 samples a corner,
+trim 20 samples at each corner).
+
+| row (figure) | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| wake (wake_us) | 1.041 | 1.146 | 1.025 | <= 2.5 |
+| pm_az (loop.pm_deg) | 65.4 | 70.6 | 62.6 | >= 55 |
+| amplify phase margin (pm_amp_deg) | 71.1 | 81.4 | 65.6 | (plan: >= 55) |
+| A0, least of OUT 0.35 / 0.4 / 1.2 V (a0_db) | 88.4 | 90.5 | 79.2 | (plan: >= 78) |
+| GBW, abs(A) f at 1 MHz (gbw_mhz) | 46.2 | 33.0 | 64.3 | (plan: 40 to 60) |
+| offset, mean -+ 3 sigma (mV) | -0.169 / 0.137 | -0.188 / 0.078 | -0.145 / 0.217 | within +-0.6 |
+| trim, gain_err_pct over 20 samples | -0.122 to 0.124 | -0.112 to 0.111 | -0.146 to 0.104 | +-0.2 (tt), +-0.5 |
+| trim, nominal die (gain_err_pct, code) | 0.076, 16 | 0.092, 16 | 0.055, 16 | |
+| func (gain_raw, code 16) | 8.0061 | 8.0074 | 8.0044 | 7.72 to 8.28 |
+| bias_start (start_us) | 0.246 | 0.341 | 0.211 | <= 0.5 |
+| power (active_mw) | 0.208 | | | <= 0.8 |
+| pdn (idd_ua; VDDA / VDDD) | | | 0.116 (0.013 / 0.103) | <= 1 |
+| droop (droop_mv) | | | 0.375 | within +-0.72 |
+| phase gaps (min / max, ns) | 1.57 / 1.68 | 1.37 / 1.61 | 1.14 / 1.23 | (plan: 1 to 5) |
+| ota bench, falling slew (sr_fall_vus) | 17.3 | 14.8 | 20.4 | (plan: >= 20) |
+
+The planted fault (Cc_AZ switch gates swapped, its patch redone for the AZE gates) gives pm_az 4.9, 19.8 and 0.1
+deg at tt, ss_cold and ff_hot (loop bench on the patched netlist).
+
 ## Attempt 3: class-AB output (M7's gate AC-coupled to N1)
 
 What changed from attempt 2: M7's gate on its own node G7, held like VBNF, fed from VBNF through 200 kOhm of
