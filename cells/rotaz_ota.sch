@@ -393,7 +393,9 @@ MSTC (lvt W=0.42 L=20, on while EN is high) charges the MOS capacitor MCD (pfet 
 MIDN/MIDP (L=1) give ST = not D. MSTR empties D in power-down. An L=20 device with its gate at VSSA moves
 less over the corners than the bias current does (2.3x), so ST falls near the end of the bias's start and
 >= 0.35 us before auto-zero ends. MLU/MLD: while VBNF is below ~0.5 V (bias not started, or a supply ramp
-with EN high) LOWB is high and MSTR2 keeps D empty, so VBNF is never held before the bias runs; ~1 uA while EN is high.} 1160 1000 0 0 0.2 0.2 {}
+with EN high) LOWB is high and MSTR2 keeps D empty, so VBNF is never held before the bias runs; ~1 uA while EN is high.
+MLD lvt W=0.84: a plain W=0.42 MLD (Vt ~0.8 V at ss, -40 C) could not hold LOWB low against MLU at 1.98 V with VBNF
+at its normal 0.77 V, so the timer restarted 0.35 us after a supply ramp and VBNF stayed unfiltered.} 1160 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1100 0 0 {name=MSTC L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 0 {name=ln68 lab=VDDA}
 C {lab_pin.sym} 1180 1100 0 0 {name=ln69 lab=ENB}
@@ -429,7 +431,7 @@ C {lab_pin.sym} 2420 1070 0 0 {name=ln92 lab=VDDA}
 C {lab_pin.sym} 2380 1100 0 0 {name=ln93 lab=ENB}
 C {lab_pin.sym} 2420 1130 0 0 {name=ln94 lab=LOWB}
 C {lab_pin.sym} 2420 1100 0 0 {name=ln95 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1100 0 0 {name=MLD L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 1100 0 0 {name=MLD L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 1070 0 0 {name=ln96 lab=LOWB}
 C {lab_pin.sym} 2580 1100 0 0 {name=ln97 lab=VBNF}
 C {lab_pin.sym} 2620 1130 0 0 {name=ln98 lab=VSSA}
