@@ -91,3 +91,18 @@ still schematic), 2026-12-25:
 | ss_cold_rclow | 0.099 | 10.07 | 0.016 | 16 |
 | ff_hot_rchigh | 0.116 | 9.43 | 4.69 | 84 |
 | ss_hot | 0.086 | 9.27 | 0.163 | 3 |
+
+After the OTA's noise redesign (its VBN hold loads VBN during start-up), the row bias_start_hiv failed at 0.527 us:
+the OTA's start-up detector misread VBNF at that crossing (doc/notes/ota-lowb-detector-ss-hiv.md). After its fix,
+commit d3f852e, the same command (bias extracted, OTA schematic), 2026-12-25:
+
+| corner | start_us | EN part | ramp part | unit current | overshoot (%) |
+|---|---|---|---|---|---|
+| tt | 0.236 | 0.236 | 0 | 9.89 | 3 |
+| ss_cold | 0.313 | 0.313 | 0 | 6.52 | 43 |
+| ff_hot | 0.197 | 0.197 | 0 | 14.80 | 0 |
+| ss_cold_hiv | 0.242 | 0.242 | 0.021 | 7.03 | 102 |
+| ff_hot_lowv | 0.242 | 0.242 | 0 | 14.05 | 0 |
+| ss_cold_rclow | 0.294 | 0.294 | 0 | 10.07 | 0 |
+| ff_hot_rchigh | 0.200 | 0.200 | 0.003 | 9.43 | 34 |
+| ss_hot | 0.368 | 0.368 | 0 | 9.27 | 0 |

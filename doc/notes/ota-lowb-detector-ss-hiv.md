@@ -2,7 +2,7 @@
 
 **Seen:** the crossing row bias_start_hiv (bias bench at ss_cold with the supply at 1.98 V) failed at 0.527 us,
 against 0.5 us, once the OTA with its VBN hold was merged (`signoff sim signoff/rotaz.toml bias phase --corner
-tt,ss_cold,ff_hot -j 3`, 2026-12-25, commit d3e4a0f-era main after the merge of the OTA's noise work; schematic OTA,
+tt,ss_cold,ff_hot -j 3`, 2026-12-25, the merge of the OTA's noise work, 2892ebf; schematic OTA,
 extracted bias). The late part was the supply ramp with EN high (start_ramp_us 0.527, start_en_us 0.203).
 
 **Cause:** the detector MLU/MLD that keeps the OTA's start-up timer reset while VBNF is low. With VBNF at its normal
