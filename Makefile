@@ -6,9 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS   := rotaz_bias rotaz_ota rotaz_tg rotaz_phase rotaz_trim
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
-# Drawn blocks: each has a Magic script layout/NAME.tcl that writes build/layout/NAME.gds.
-DRAWN   := rotaz_bias
+# Drawn blocks: each has a Magic script layout/NAME.tcl that writes build/layout/NAME.gds, and its extracted
+# netlist (capacitance only) in build/extracted/NAME.spice, which the benches of its neighbours include.
+DRAWN   := rotaz_bias rotaz_ota
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
+EXTRACTED := $(patsubst %,build/extracted/%.spice,$(DRAWN))
 PYTHON  ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -37,16 +39,23 @@ build/netlists/%.spice: cells/%.sch
 
 # Each drawn block's GDS from its Magic script (Magic's sky130 device generators, explicit wiring). Magic
 # goes on after a Tcl error and exits 0, so the rule judges by the script's last line and a fresh GDS.
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(EXTRACTED)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@grep -q '^$*: wrote $@' build/layout/$*.log && test -s $@ || { cat build/layout/$*.log; echo "Magic did not finish $@"; exit 1; }
 
+# Each drawn block's extracted netlist: signoff's extraction after its LVS match (it writes nothing and exits 1
+# on a mismatch).
+build/extracted/%.spice: build/layout/%.gds build/netlists/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	@test -s $@ || { echo "signoff wrote no $@"; exit 1; }
+
 # The committed picture of each drawn block (doc/layout_NAME.png), drawn by KLayout from the GDS.
 layout-png: $(LAYOUTS)
 	klayout -zz -r layout/plot_rotaz_bias.py
+	klayout -zz -r layout/plot_rotaz_ota.py
 
 include rtl/seq.mk
 

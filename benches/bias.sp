@@ -16,9 +16,10 @@
 *   xsc: drain held at v(vbn): a copy of the VBN diode's current, printed as ibias_ua.
 * EN comes through 1 kOhm with 1 ns edges; the supply through 0.5 Ohm.
 .param vdd=1.8
-* The load, the OTA, from its own netlist: signoff supplies it itself in rotaz.toml (and drops this copy); in
-* rotaz_bias.toml, where the bias is the only cell, the deck brings it.
-.include ../build/netlists/rotaz_ota.spice
+* The load, the OTA: signoff supplies it itself in rotaz.toml (and drops this copy); in rotaz_bias.toml, where the
+* bias is the only cell, the deck brings it, as extracted from its layout (`make layout` writes it; signoff fails
+* the run if the file is missing).
+.include ../build/extracted/rotaz_ota.spice
 .param tr0=0.1u tr1=10.1u ten0=13u ten1=16u tend=19u
 
 vsup sup 0 pwl(0 0 {tr0} 0 {tr1} {vdd})

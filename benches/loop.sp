@@ -12,9 +12,10 @@
 * Supplies through 0.5 Ohm; INP of the OTA = VCM 0.9 V through 1 kOhm; EN high.
 .param vdd=1.8
 .param rsrc=1k
-* Neighbours of the OTA from their own netlists: signoff supplies them itself in rotaz.toml (and drops these
-* copies); in rotaz_ota.toml, where the OTA is the only cell, the deck brings them.
-.include ../build/netlists/rotaz_bias.spice
+* Neighbours of the OTA: signoff supplies them itself in rotaz.toml (and drops these copies); in rotaz_ota.toml,
+* where the OTA is the only cell, the deck brings them: the bias as extracted from its layout (`make layout`
+* writes it; signoff fails the run if the file is missing), the switches from their schematic.
+.include ../build/extracted/rotaz_bias.spice
 .include ../build/netlists/rotaz_tg.spice
 
 * ================= auto-zero loop (suffix z): AZ high, X switch on =================

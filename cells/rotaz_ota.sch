@@ -210,36 +210,6 @@ C {lab_pin.sym} 3020 570 0 0 {name=l110 lab=VDDA}
 C {lab_pin.sym} 2980 600 0 0 {name=l111 lab=EN}
 C {lab_pin.sym} 3020 630 0 0 {name=l112 lab=ENB}
 C {lab_pin.sym} 3020 600 0 0 {name=l113 lab=VDDA}
-T {Cw*: estimated wire loads (plain capacitors: the combined kit library has no usable metal-capacitance
-model). Cw4 on OUT holds the substrate parasitic of the MIM bottom plates (~5700 um2 of met3, ~115 fF) plus the
-OUT wire; Cw6 on NA spans the Cc_AZ array; the rest are a few um of met1/met2 each.} 3360 -150 0 0 0.2 0.2 {}
-C {capa.sym} 3400 0 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 3400 -30 0 0 {name=l114 lab=N1}
-C {lab_pin.sym} 3400 30 0 0 {name=l115 lab=VSSA}
-C {capa.sym} 3500 0 0 0 {name=Cw2 m=1 value=4f}
-C {lab_pin.sym} 3500 -30 0 0 {name=l116 lab=NM}
-C {lab_pin.sym} 3500 30 0 0 {name=l117 lab=VSSA}
-C {capa.sym} 3600 0 0 0 {name=Cw3 m=1 value=4f}
-C {lab_pin.sym} 3600 -30 0 0 {name=l118 lab=TAIL}
-C {lab_pin.sym} 3600 30 0 0 {name=l119 lab=VSSA}
-C {capa.sym} 3700 0 0 0 {name=Cw4 m=1 value=125f}
-C {lab_pin.sym} 3700 -30 0 0 {name=l120 lab=OUT}
-C {lab_pin.sym} 3700 30 0 0 {name=l121 lab=VSSA}
-C {capa.sym} 3800 0 0 0 {name=Cw5 m=1 value=3f}
-C {lab_pin.sym} 3800 -30 0 0 {name=l122 lab=NC}
-C {lab_pin.sym} 3800 30 0 0 {name=l123 lab=VSSA}
-C {capa.sym} 3900 0 0 0 {name=Cw6 m=1 value=15f}
-C {lab_pin.sym} 3900 -30 0 0 {name=l124 lab=NA}
-C {lab_pin.sym} 3900 30 0 0 {name=l125 lab=VSSA}
-C {capa.sym} 4000 0 0 0 {name=Cw7 m=1 value=3f}
-C {lab_pin.sym} 4000 -30 0 0 {name=l126 lab=INN}
-C {lab_pin.sym} 4000 30 0 0 {name=l127 lab=VSSA}
-C {capa.sym} 4100 0 0 0 {name=Cw8 m=1 value=3f}
-C {lab_pin.sym} 4100 -30 0 0 {name=l128 lab=INP}
-C {lab_pin.sym} 4100 30 0 0 {name=l129 lab=VSSA}
-C {capa.sym} 4200 0 0 0 {name=Cw9 m=1 value=3f}
-C {lab_pin.sym} 4200 -30 0 0 {name=l130 lab=VBN}
-C {lab_pin.sym} 4200 30 0 0 {name=l131 lab=VSSA}
 T {Cascodes of the input pair (lvt, W=16 L=0.5, ~19 uA, weak inversion): they lift the first stage's
 output resistance to that of the mirror (A0 >= 78 dB over OUT 0.35 to 1.2 V, which the plain pair misses by ~8 dB:
 lvt pair and mirror give gm/gds ~100). Gates share VC; drains stay >= 0.15 V above sources at ss_cold.} -40 -140 0 0 0.2 0.2 {}
@@ -282,18 +252,6 @@ C {lab_pin.sym} 1420 -280 0 0 {name=lpd3_0 lab=VDDA}
 C {lab_pin.sym} 1380 -250 0 0 {name=lpd3_1 lab=EN}
 C {lab_pin.sym} 1420 -220 0 0 {name=lpd3_2 lab=PB}
 C {lab_pin.sym} 1420 -250 0 0 {name=lpd3_3 lab=VDDA}
-C {capa.sym} 4300 0 0 0 {name=Cw10 m=1 value=3f}
-C {lab_pin.sym} 4300 -30 0 0 {name=lw10a lab=VC}
-C {lab_pin.sym} 4300 30 0 0 {name=lw10b lab=VSSA}
-C {capa.sym} 4400 0 0 0 {name=Cw11 m=1 value=2f}
-C {lab_pin.sym} 4400 -30 0 0 {name=lw11a lab=D1}
-C {lab_pin.sym} 4400 30 0 0 {name=lw11b lab=VSSA}
-C {capa.sym} 4500 0 0 0 {name=Cw12 m=1 value=2f}
-C {lab_pin.sym} 4500 -30 0 0 {name=lw12a lab=D2}
-C {lab_pin.sym} 4500 30 0 0 {name=lw12b lab=VSSA}
-C {capa.sym} 4600 0 0 0 {name=Cw13 m=1 value=2f}
-C {lab_pin.sym} 4600 -30 0 0 {name=lw13a lab=PB}
-C {lab_pin.sym} 4600 30 0 0 {name=lw13b lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MT3 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=ln1 lab=TAIL}
 C {lab_pin.sym} 380 500 0 0 {name=ln2 lab=VBNF}
@@ -436,27 +394,3 @@ C {lab_pin.sym} 2620 1070 0 0 {name=ln96 lab=LOWB}
 C {lab_pin.sym} 2580 1100 0 0 {name=ln97 lab=VBNF}
 C {lab_pin.sym} 2620 1130 0 0 {name=ln98 lab=VSSA}
 C {lab_pin.sym} 2620 1100 0 0 {name=ln99 lab=VSSA}
-C {capa.sym} 4700 0 0 0 {name=Cw14 m=1 value=2f}
-C {lab_pin.sym} 4700 -30 0 0 {name=ln100 lab=D}
-C {lab_pin.sym} 4700 30 0 0 {name=ln101 lab=VSSA}
-C {capa.sym} 4800 0 0 0 {name=Cw15 m=1 value=2f}
-C {lab_pin.sym} 4800 -30 0 0 {name=ln102 lab=ST}
-C {lab_pin.sym} 4800 30 0 0 {name=ln103 lab=VSSA}
-C {capa.sym} 4900 0 0 0 {name=Cw16 m=1 value=3f}
-C {lab_pin.sym} 4900 -30 0 0 {name=ln104 lab=VBNF}
-C {lab_pin.sym} 4900 30 0 0 {name=ln105 lab=VSSA}
-C {capa.sym} 5000 0 0 0 {name=Cw17 m=1 value=5f}
-C {lab_pin.sym} 5000 -30 0 0 {name=ln106 lab=S6}
-C {lab_pin.sym} 5000 30 0 0 {name=ln107 lab=VSSA}
-C {capa.sym} 5100 0 0 0 {name=Cw18 m=1 value=1f}
-C {lab_pin.sym} 5100 -30 0 0 {name=ln108 lab=LOWB}
-C {lab_pin.sym} 5100 30 0 0 {name=ln109 lab=VSSA}
-C {capa.sym} 5200 0 0 0 {name=Cw19 m=1 value=1f}
-C {lab_pin.sym} 5200 -30 0 0 {name=ln110 lab=RF1}
-C {lab_pin.sym} 5200 30 0 0 {name=ln111 lab=VSSA}
-C {capa.sym} 5300 0 0 0 {name=Cw20 m=1 value=1f}
-C {lab_pin.sym} 5300 -30 0 0 {name=ln112 lab=RF2}
-C {lab_pin.sym} 5300 30 0 0 {name=ln113 lab=VSSA}
-C {capa.sym} 5400 0 0 0 {name=Cw21 m=1 value=1f}
-C {lab_pin.sym} 5400 -30 0 0 {name=ln114 lab=RF3}
-C {lab_pin.sym} 5400 30 0 0 {name=ln115 lab=VSSA}
