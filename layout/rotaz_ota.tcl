@@ -311,58 +311,79 @@ rect m1 20.37 45.8 20.63 50.60
 # x -0.48..0.48, y 4.005..4.235. Cascode unit (lvt W=8 L=0.5): strips x -+(0.28..0.51), pad x -0.23..0.23.
 # Row 1: MC1 dummy M1 M2 M2 M1 dummy MC2; row 2: MC1 dummy M2 M1 M1 M2 dummy MC2 (ABBA over BAAB).
 # MC1 and MC2 are each two W=8 units, one at each end of each row, beside their side's pair units.
+# Row 2 is row 1's cell flipped top to bottom (the current still flows from the left strip to the right), so
+# that both rows' gate pads face one channel between them. There INN runs on met1 under a wide INP met2
+# strip, and the OUT plate above sees INP, never INN: a capacitance from INN (the summing node X) to OUT lies
+# across Cf and carries the auto-zero level into the output (4.5 fF, with INN drawn on met2 under the plate,
+# moved the offset by 0.6 mV).
 set xpu {21.0 23.0 25.0 27.0 29.0 31.0}
 set xc1 19.1; set xc2 32.9
 set prow(1) {DA1 M1A M2A M2B M1B DA2}
 set prow(2) {DB1 M2C M1C M1D M2D DB2}
-set yr(1) 12.0; set yr(2) 22.0
+set yr(1) 12.0; set yr(2) 21.4
+set ych 16.7
 foreach r {1 2} {
     set y $yr($r)
-    foreach name $prow($r) x $xpu { dev_place $name $c_pair $x $y n 8 1 top }
-    dev_place MC1$r $c_casc $xc1 $y n 8 0.5 top
-    dev_place MC2$r $c_casc $xc2 $y n 8 0.5 top
-    # tracks: TAIL y-3.3, D1 y-1.8, D2 y-0.3, N1 (left) / NM (right) y+1.2; gate lines INP y+4.12 (on the
-    # pads), INN y+4.75, VC y+5.4
-    set yt [expr {$y-3.3}]; set yd1 [expr {$y-1.8}]; set yd2 [expr {$y-0.3}]; set yn [expr {$y+1.2}]
-    set yip [expr {$y+4.12}]; set yin [expr {$y+4.75}]; set yvc [expr {$y+5.4}]
+    if {$r == 1} { set pad top; set turn 0; set sg 1 } else { set pad bottom; set turn v; set sg -1 }
+    foreach name $prow($r) x $xpu { dev_place $name $c_pair $x $y n 8 1 $pad $turn }
+    dev_place MC1$r $c_casc $xc1 $y n 8 0.5 $pad $turn
+    dev_place MC2$r $c_casc $xc2 $y n 8 0.5 $pad $turn
+    # tracks over the row, measured from the row's pad side: TAIL 3.3, D1 1.8, D2 0.3 on the far side of the
+    # centre, N1 (left) / NM (right) 1.2 on the near side
+    set yt [expr {$y-$sg*3.3}]; set yd1 [expr {$y-$sg*1.8}]; set yd2 [expr {$y-$sg*0.3}]; set yn [expr {$y+$sg*1.2}]
     foreach name $prow($r) {
         strip_to $name s $yt
         set kind [string range $name 0 1]
+        set x $D($name,px); set py $D($name,py)
         if {$kind eq "M1"} {
             strip_to $name d $yd1
-            via1 $D($name,px) $yip h
+            via1 $x $py h
         } elseif {$kind eq "M2"} {
             strip_to $name d $yd2
-            pad_to $name $yin
+            rect m1 [expr {$x-0.13}] [expr {min($py,$ych)-0.13}] [expr {$x+0.13}] [expr {max($py,$ych)+0.13}]
         } else {
+            # dummy: gate tied to its left strip; both strips TAIL
             strip_to $name d $yt
-            set x $D($name,px)
-            rect m1 [expr {$x-0.76}] [expr {$y+3.70}] [expr {$x-0.30}] [expr {$y+4.235}]
+            if {$r == 1} {
+                rect m1 [expr {$x-0.76}] [expr {$y+3.70}] [expr {$x-0.30}] [expr {$y+4.235}]
+            } else {
+                rect m1 [expr {$x-0.76}] [expr {$y-4.235}] [expr {$x-0.30}] [expr {$y-3.70}]
+            }
         }
     }
     strip_to MC1$r s $yd1
     strip_to MC1$r d $yn
-    pad_to MC1$r $yvc
     strip_to MC2$r s $yd2
     strip_to MC2$r d $yn
-    pad_to MC2$r $yvc
-    hm2 $yt [expr {$r == 1 ? 13.3 : 16.3}] [expr {$r == 1 ? 40.855 : 31.645}]
-    hm2 $yd1 17.7 33.3
-    hm2 $yd2 18.6 34.1
+    # TAIL, D1 and D2 1.2 wide and INP over the rest of the units (below): the plate sees almost no INN gate
+    hm2 $yt [expr {$r == 1 ? 13.3 : 16.3}] [expr {$r == 1 ? 40.855 : 31.645}] 1.2
+    hm2 $yd1 17.0 33.3 1.2
+    hm2 $yd2 18.6 34.8 1.2
     hm2 $yn [expr {$r == 1 ? 15.6 : 14.0}] $D(MC1$r,xd)
     hm2 $yn $D(MC2$r,xd) [expr {$r == 1 ? 36.2 : 38.0}]
-    hm2 $yip [expr {$r == 1 ? 17.0 : 0.3}] 29.0
-    hm2 $yin [expr {$r == 1 ? 22.5 : 0.3}] 34.8
-    hm2 $yvc $xc1 [expr {$r == 1 ? 35.5 : 39.4}]
 }
-# side links (met1) joining the rows: left N1 15.6, TAIL 16.3, INP 17.0, D1 17.7; right D2 34.1, INN 34.8,
-# VC 35.5, NM 36.2
-foreach {x off} {15.6 1.2 16.3 -3.3 17.0 4.12 17.7 -1.8 34.1 -0.3 34.8 4.75 35.5 5.4 36.2 1.2} {
-    set ya [expr {$yr(1)+$off}]; set yb [expr {$yr(2)+$off}]
-    via1 $x $ya; via1 $x $yb
+# the channel: INN (met1) joins the M2 pads of both rows; INP (met2 strip) over it joins the M1 pads and runs
+# to the left edge; the cascode pads of the two rows are joined across it (VC).
+rect m1 22.87 [expr {$ych-0.13}] 29.13 [expr {$ych+0.13}]
+rect m2 16.84 15.96 32.50 17.56
+rect m2 20.00 12.60 32.00 20.80
+hm2 $ych 0.3 17.0
+foreach x [list $xc1 $xc2] { rect m1 [expr {$x-0.13}] 16.005 [expr {$x+0.13}] 17.395 }
+# VC: MC1 left to its link (17.7), MC2 right on met2 to its link (35.5); both links up to the VC line over
+# row 2 (26.2), which runs out to the right
+rect m1 17.57 [expr {$ych-0.13}] [expr {$xc1+0.13}] [expr {$ych+0.13}]
+via1 $xc2 $ych h
+hm2 $ych $xc2 35.5
+hm2 26.2 17.7 39.4
+# side links (met1) joining the rows: left N1 15.6, TAIL 16.3, D1 17.0, VC 17.7; right D2 34.8, VC 35.5,
+# NM 36.2
+foreach {x ya yb} [list 15.6 13.2 20.2  16.3 8.7 24.7  17.0 10.2 23.2  17.7 $ych 26.2 \
+                        34.8 11.7 21.7  35.5 $ych 26.2  36.2 13.2 20.2] {
+    if {$x != 17.7} { via1 $x $ya }
+    via1 $x $yb
     vm1 $x $ya $yb
 }
-ring psd psc 14.80 7.20 36.90 28.10
+ring psd psc 14.80 7.20 36.90 27.30
 
 # ---- tail (MT1..MT4) and sink (M7, six units) row: nfet W=4 L=2, gate bar VBNF -------------------------
 # Unit: diffusion x -1.29..1.29, y -2.155..1.845; strips x -+(1.03..1.26); pad x -0.98..0.98, y 2.005..2.235.
@@ -397,9 +418,9 @@ dev_place MCB $c_mcb 43.0 10.0 n 0.42 4 top
 strip_to MCB s 8.7
 rect m1 44.90 9.90 45.26 10.445
 # VC from the pair's right side (39.4) down to MCB's pad and to MBP's line
-via1 39.4 27.4; via1 39.4 23.2
+via1 39.4 26.2; via1 39.4 23.2
 rect m1 39.27 10.215 41.10 10.445
-rect m1 39.27 10.215 39.53 27.56
+rect m1 39.27 10.215 39.53 26.36
 # MBN nfet W=1 L=2, pad below (VBNF): drain PB up to the island, source to a p-tap.
 dev_place MBN $c_mbn 43.0 14.0 n 1 2 bottom
 rect m1 47.67 6.005 47.93 13.495
@@ -437,13 +458,13 @@ via1 48.3 42.6
 rect m1 48.17 20.245 48.43 42.6
 rect m1 $D(MPD3,px) 20.245 48.43 20.475
 # NM from the pair's right side up to MPD2's line and the mirror's gate bar
-via1 38.0 23.2; via1 38.0 44.6; via1 38.0 50.17
-vm1 38.0 23.2 50.17
+via1 38.0 20.2; via1 38.0 44.6; via1 38.0 50.17
+vm1 38.0 20.2 50.17
 vm2 38.0 50.17 51.36
 via1 38.0 51.36 h
 # N1 from the pair's left side up to MPD1's line, the N1 line (41.9) and the mirror's N1 track
-via1 14.0 23.2; via1 14.0 41.9; via1 14.0 45.2; via1 14.0 50.17
-vm1 14.0 23.2 50.17
+via1 14.0 20.2; via1 14.0 41.9; via1 14.0 45.2; via1 14.0 50.17
+vm1 14.0 20.2 50.17
 vm2 14.0 50.17 52.7
 
 # ======================================================================================================
@@ -541,7 +562,7 @@ tapbar psd psc 50.50 0.20 84.60 0.37
 via1 84.5 5.2; via1 84.5 7.3
 rect m1 84.37 0.20 84.63 7.46
 # VBN port: the VBN line down to the cell's bottom edge
-vm2 52.0 0.10 1.6
+vm2 52.0 0.26 1.6
 
 # ======================================================================================================
 # Free corner (x > 90.7, y < 39.5): S1, S2, the AZE and ENB gates, RAZ, Rz; met3 links up and down
@@ -648,8 +669,8 @@ rect m1 78.34 41.04 78.60 52.30
 # ---- ports (on metal, where no contact lies under the label) --------------------------------------------
 port_label VDDA 0.25 62.3 metal2 1
 port_label VSSA 0.25 5.2 metal2 2
-port_label INP 0.25 26.12 metal2 3
-port_label INN 0.25 26.75 metal2 4
+port_label INP 0.25 16.7 metal2 3
+port_label INN 26.0 16.7 metal1 4
 port_label OUT 44.8 22.7 metal3 5
 port_label VBN 52.0 0.25 metal2 6
 port_label EN 117.0 14.8 metal2 7
