@@ -15,6 +15,11 @@ vt1 trim1_s 0 0
 vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
+* ngspice puts gmin (default 1e-12 S) across every pn junction: each NMOS junction on X then carries 0.9 pA
+* out of X and each PMOS junction (VDD - 0.9) pA into it, which stop cancelling below 1.8 V; at 1.62 V that
+* was as much as the kit's own junction model gives at 85 C (about 0.6 pA a transmission-gate unit on X) and
+* read as droop. 1e-15 S leaves the leakage to the kit's junction model.
+.options gmin=1e-15
 .tran 2n 102u
 .meas tran t_valid when v(valid)={vddd/2} rise=1
 .meas tran t_expire when v(valid)={vddd/2} fall=1

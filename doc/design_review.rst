@@ -3,9 +3,15 @@ ROTAZ design review
 
 The plan of ROTAZ (the ROTAZ plan) was reviewed before design work, in one round, by reviewers who had no part
 in it and read only the ROTAZ specification, its limits and the plan. Their findings R1 to R10 were fixed in the
-plan before design work. A second review of the plan (a person's reading, nothing simulated) added one more case,
-S1. This table keeps each finding with the test or run that covers it, and whether that test exists now. Figures
-are from the runs named in the README's table of results (schematic, unless it says otherwise).
+plan before design work. A second reading of the plan (nothing simulated) added one more case, S1. A second round,
+by one reviewer who had the plan's section 5 and the first circuit's figures, added R11 to R15. The cases D1 to D9
+were found in design work on this circuit, by its own benches; each has a note in doc/notes/.
+
+This table keeps each case with the test or run that covers it, and whether that test exists now. Unless a row
+says otherwise, its figures come from one set of runs, on commit d0ecd83 (the OTA and the bias extracted,
+capacitance only; the other cells schematic), 2026-12-25, with the commands of doc/notes/layout-ota.md:
+``signoff sim signoff/rotaz.toml BENCH --corner tt,ss_cold,ff_hot --samples 0``, the offset bench with
+``--samples 10`` at ss_cold and ff_hot. Figures at the crossings of the corners come from doc/notes/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -17,69 +23,70 @@ are from the runs named in the README's table of results (schematic, unless it s
      - Fix (as built)
      - Test or run, and whether it exists
    * - R1
-     - Auto-zero loop: the X switch and the summing-node capacitance C_X (~3.9 pF) put a pole inside the
+     - Auto-zero loop: the X switch and the summing-node capacitance C_X (~4 pF) put a pole inside the
        unity-gain loop; a minimum switch gives 22 to 33 deg of phase margin.
      - Fatal
-     - Cc_AZ = 3.44 pF (5.8 x Cc) switched in by AZ = P1 inside the OTA; X switch of 4 low-Vt unit TGs
-       (R_X ~0.5 kOhm at tt, ~1.7 kOhm at 0.9 V at ss_cold), auto-zero crossover 5 to 9 MHz, below a third of
-       the X pole (~24 MHz at ss_cold).
+     - Cc_AZ (12 MIM units, ~10.3 pF, ~8.6 x Cc) joins N1 through its own resistor and switch while AZ and EN
+       are high; X switch of 4 low-Vt unit TGs (~1.7 kOhm at 0.9 V at ss_cold); auto-zero crossover 3.2 to
+       7.8 MHz at the three corners (3.4 to 9.4 MHz at the crossings).
      - Loop bench (pm_deg, row pm_az) at every corner, switches as transistors, loop broken at the OTA output
-       before the X switch, input source 1 kOhm and 10 Ohm, real bias: exists (66.2 to 83.0 deg). The auto-zero
-       transient with a 10 mV step on VCM (benches/azstep.sp, outside CI): run at every corner, no ringing
-       (overshoot 0 to 2.2%), recorded in doc/notes/r1-az-step.md.
+       before the X switch, real bias: exists (62.8 to 71.1 deg; 58.6 deg at the crossing ss_cold_rclow).
+       The auto-zero step transient (benches/azstep.sp, outside CI) was run on the first circuit only
+       (doc/notes/r1-az-step.md); not rerun on the redesigned OTA.
    * - R2
      - Auto-zero noise is set by the Miller capacitor, ~2 gamma (1 + gm3/gm1) kT/Cc at X: over 150 uV at ff_hot
        with Cc alone.
      - Fatal at ff_hot
-     - Cc_AZ of R1 (3.44 pF) during auto-zero.
-     - model.noise_uv at every corner, with the integrated auto-zero term beside 2 gamma (1 + gm3/gm1) kT/Cc_AZ,
-       and a unit test that kT/C of 1 pF at 300 K is 64.4 uV: not yet (the model is not built; listed).
+     - Cc_AZ of R1 during auto-zero; R11's redesign.
+     - The noise bench (.noise of each phase's connection) at every corner: exists (see R11). model.noise_uv
+       with the unit test of kT/C: not yet (the model is not built; listed in signoff/pending).
    * - R3
      - Offset: X frozen with OUT at 0.9 V and read with OUT at 0.4 V moves by 0.5 V / A0, x C_X / Cs at the
        input: 0.117 mV at 74 dB.
      - Serious
-     - A0 >= 80 dB over OUT 0.35 to 1.2 V (two-stage OTA with a cascoded input pair).
-     - Loop bench prints A0 at OUT = 0.35, 0.4 and 1.2 V at every corner: exists. With the real bias, A0 at
-       0.35 V is 79.4 dB at ff_hot (listed as unmet). The offset row, 30 seeds at every corner: exists.
+     - A0 >= 78 dB over OUT 0.35 to 1.2 V (two-stage OTA with a cascoded input pair; restated by R14).
+     - Loop bench prints A0 at OUT = 0.35, 0.4 and 1.2 V at every corner: exists (79.3 dB at ff_hot, the
+       lowest; 78.1 dB at the crossing ff_hot_lowv). The offset row at every corner: exists (the worst of mean
+       -+ 3 sigma 0.237 mV, 10 samples at ff_hot; CI runs 30).
    * - R4
      - Offset: the auto-zero settling residual enters the offset 1:1 (x 1.17); the wake budget let it be 0.1 mV.
      - Serious
-     - N_AZ = 8 cycles (800 ns) at 10 MHz; auto-zero starts from the VCM-held state (R5).
-     - Offset at ss_cold with N_AZ = 6, 8 and 10, outside CI (scripts/r4_naz.sh): run, recorded in
-       doc/notes/r4-auto-zero-residual.md. N_AZ = 6 misses the offset row (0.71 mV); see the note for 8 and 10.
+     - N_AZ = 8 cycles (800 ns) at 10 MHz; auto-zero starts from the VCM-held state (R5); the OTA's start no
+       longer dives (doc/notes/ota-startup-dive-ccaz.md, ota-az-settling-ss.md).
+     - Offset at ss_cold with N_AZ = 6, 8 and 10, outside CI (scripts/r4_naz.sh): run on the first circuit,
+       recorded in doc/notes/r4-auto-zero-residual.md; not rerun on the redesigned OTA. The offset row at
+       ss_cold: exists (-0.16 to -0.02 mV over 10 samples).
    * - R5
      - Wake-up: OUT pulled to VSSA in power-down makes auto-zero slew 0.9 V at the reduced auto-zero slew rate.
      - Minor
      - OUT and X held at VCM by one unit switch each while BIAS_EN is low.
-     - Wake bench from the VCM-held start at every corner: exists (1.01 to 1.08 us). The OTA still dives to
-       ~0.3 V for a moment as it turns on at ss_cold (see R4's note).
+     - Wake bench from the VCM-held start at every corner: exists (1.039 to 1.141 us; 1.011 to 1.097 us at the
+       crossings).
    * - R6
      - Sequencer: power-down and restart needed a clock edge; the power-up state was undefined.
      - Serious
      - State and outputs clear asynchronously while EN or the synchronised reset is low; RSTN released through
        two flops; illegal codes to OFF; TRIM sampled at conversion start; clock gate (kit cell) on
        EN or an unreleased reset.
-     - Seq bench (rows seq_bench, seq_reset) with EN low and the clock stopped, restart, forced illegal codes,
-       RSTN mid-conversion, TRIM changed while EN is high: exists. The pdn bench prints the clock-stopped
-       current beside the row: exists. A gate-level macro run with EN dropped mid-amplify and the clock stopped,
-       and with RSTN mid-conversion (benches/modes.sp, outside CI): run, recorded in doc/notes/r6-mode-changes.md.
-       The gate-level macro run with a supply ramp and EN high (benches/ramp.sp, outside CI): run at tt,
-       recorded in the same note.
+     - Seq bench (rows seq_bench, seq_reset): exists. The pdn bench prints the clock-stopped current beside the
+       row: exists. Gate-level macro runs with EN dropped mid-amplify, RSTN mid-conversion and a supply ramp
+       (benches/modes.sp, benches/ramp.sp, outside CI): run on the first circuit, recorded in
+       doc/notes/r6-mode-changes.md; not rerun on the redesigned OTA.
    * - R7
      - Power-down judged on a netlist without the clock tree: a clock buffer and the gate's internals take most
        of the sequencer's 0.4 uA at ff_hot.
      - Serious
      - The ungated clock drives only the clock-gate cell (scripts/seq_netlist.py refuses any other load);
        power and pdn move to the routed netlist once the flow exists.
-     - pdn at ff_hot with VDDA and VDDD printed apart: exists, on the synthesised netlist. On the routed
-       netlist with its clock tree: not yet (the flow is not built; listed).
+     - pdn at ff_hot with VDDA and VDDD printed apart: exists, on the synthesised netlist (0.016 / 0.103 uA).
+       On the routed netlist with its clock tree: not yet (the flow is not built; listed).
    * - R8
      - Trim procedure: one conversion per point moves the slope by ~0.18% on silicon; simulation is noiseless.
      - Serious (product)
      - Each point averages N conversions (a parameter of the procedure); the chosen code and its neighbours are
        measured.
      - Python test of the procedure over many synthetic dice with Gaussian noise, at N = 1 and the default N:
-       see the README (tests/test_trim.py).
+       exists (tests/test_trim.py).
    * - R9
      - CI time: trim searches were counted as one run each; ~24 min before power, pdn and the flow.
      - Serious
@@ -96,5 +103,107 @@ are from the runs named in the README's table of results (schematic, unless it s
      - Serious (product)
      - The sequencer drops VALID after N_VALID = 1000 cycles (100 us at 10 MHz) in a state that keeps the
        output but flags it stale; the datasheet states the read window.
-     - Droop bench at ff_hot (a row of the project's own configuration, droop within +-0.72 mV over the
-       window): exists; the seq bench checks the window's expiry: exists.
+     - Droop bench at ff_hot (row droop, the project's own, +-0.72 mV over the window): exists (0.629 mV, the
+       worst of the three corners and five crossings; see D9); the seq bench checks the window's expiry:
+       exists.
+   * - R11
+     - Sampled noise at X about twice the noise row: 243 uV at X at ff_hot on the first circuit, about 275 uV at
+       the input against 150 uV; the bias's noise reaches OUT through the sink.
+     - Fatal for the noise row
+     - VBN held inside the OTA (VBNF: a start-up switch, then a 1.4 to 3.1 MOhm MOS resistor) for the tail,
+       sink and cascode bias; twice the input pair and Cc; auto-zero crossover 3.2 to 7.8 MHz
+       (doc/notes/noise-redesign.md, ota-vbn-hold-startup.md).
+     - The noise bench at every corner: exists. total_uv 150.0 / 121.3 / 168.8 uV (tt / ss_cold / ff_hot)
+       against the plan's aim of 120 uV, after three recorded attempts; it stays listed (noise_total). The
+       noise row itself waits for the model (listed).
+   * - R12
+     - The model's offset needs the net charge of the X switch and its dummy (~14 fC would stay on X without
+       the dummy; the window is 0.34 fC).
+     - Serious (model row)
+     - A block run of the X switch, its dummy and C_X on real edges, read by the model.
+     - Not yet: the model is not built (listed).
+   * - R13
+     - Power-down has no room for a clock port buffer; the pdn bench powered its own clock-stopping AND gate
+       from the macro's VDDD.
+     - Serious (pdn)
+     - VDDA brought to 0.016 uA at ff_hot (D4); the bench's AND gate on its own supply (vdd_host); the
+       ungated clock stays bare (the netlist writer refuses a load on it).
+     - pdn with VDDA and VDDD apart: exists (0.016 / 0.103 uA, total 0.119 uA at ff_hot). The flow bench that
+       fails on a cell on the ungated clock: not yet (the flow is not built; listed).
+   * - R14
+     - A0 >= 78 dB costs 0.071 mV of offset and 0.117% of gain.
+     - Minor
+     - Budgets restated in the plan.
+     - The offset and gain rows at every corner: exist.
+   * - R15
+     - The CI-time count was short by half (trim 276 conversions, droop one 100 us transient, the flow).
+     - Minor
+     - Restated in the plan.
+     - The README's CPU table from the CI run: exists.
+   * - D1
+     - Phase generator: gaps of 0.58 to 0.88 ns with two delay gates a segment; 0.90 ns at the crossing of slow
+       devices, -40 C and 1.98 V with four.
+     - Serious
+     - Five delay gates a segment (doc/notes/phase-gaps.md, crossings.md).
+     - Rows phase_gap (every corner) and phase_gap_hiv (ss_cold at 1.98 V): exist (1.12 ns at the crossing).
+   * - D2
+     - Bias bench: the trapezoidal rule's point-to-point ringing read as a 0.58 us start at ss, 1.98 V, -40 C.
+     - Bench fault
+     - The bias deck integrates with Gear's method (doc/notes/bias-bench-trap-ringing.md).
+     - Row bias_start_hiv (ss_cold at 1.98 V): exists (0.260 us).
+   * - D3
+     - The OTA's start-up detector could not hold LOWB low at ss, -40 C, 1.98 V: the timer restarted after a
+       supply ramp and VBNF stayed unfiltered (bias_start_hiv 0.527 us).
+     - Serious
+     - Detector MLD as nfet_01v8_lvt W=0.84 (doc/notes/ota-lowb-detector-ss-hiv.md).
+     - Row bias_start_hiv: exists.
+   * - D4
+     - Power-down: 14 switch units are on with EN low, and each clock inverter's PMOS leaked 37 nA at ff_hot
+       (VDDA 0.595 uA).
+     - Serious (pdn)
+     - Clock-inverter PMOS at L=0.35 W=1.26 in rotaz_tg (doc/notes/pdn-switch-leakage.md).
+     - Row pdn at ff_hot with VDDA printed apart: exists (0.016 uA).
+   * - D5
+     - Layout: INN (the summing node) ran under the OUT plate of Cc and Cc_AZ: 4.49 fF across Cf moved the
+       offset by 0.6 mV (0.99 mV at ff_hot) and the gain by 1 %.
+     - Serious
+     - INN kept in the channel between the pair's rows under an INP strip: 0.13 fF
+       (doc/notes/ota-layout-inn-out.md).
+     - The offset and func rows with the OTA extracted: exist (0.237 mV; gain 8.009 to 8.017 at code 16).
+   * - D6
+     - Noise bench: total_uv, the plan's sum, counts the INP connection's noise in the auto-zero noise at X
+       (times C_X/Cs) and again as its kT/C, and the INN connection's in the amplify noise and again as its
+       kT/C; the charge that X holds when P1E opens counts each once (doc/notes/noise-redesign.md).
+     - Open question for the model
+     - The bench prints both sums: total_uv (the plan's) and total_q_uv (charge-referred), 103.5 / 69.9 /
+       124.6 uV.
+     - The noise bench: exists. Which sum the model's noise row takes is for the model's issue (listed).
+   * - D7
+     - OTA start-up: with the larger Cc_AZ, OUT dived to 0.25 V at ss_cold after EN.
+     - Serious
+     - Cc_AZ joins only while AZ and EN are high; parked empty on OUT in power-down
+       (doc/notes/ota-startup-dive-ccaz.md).
+     - Wake bench at every corner: exists.
+   * - D8
+     - Auto-zero too slow at ss_cold with Cc_AZ at 16 units (offset 0.41 mV over 10 samples).
+     - Serious
+     - Cc_AZ at 12 units through its own resistor (doc/notes/ota-az-settling-ss.md).
+     - The offset row at ss_cold: exists.
+   * - D9
+     - Droop bench: ngspice's gmin across each junction on X read as leakage, 1.07 mV at ff, 1.62 V, 85 C.
+     - Bench fault
+     - ``.options gmin=1e-15`` in the droop deck; what is left is the kit's junction leakage and the VBNF
+       hold's settling (doc/notes/droop-gmin.md).
+     - Row droop (ff_hot): exists (0.629 mV); the crossings were run once outside CI (0.564 mV at
+       ff_hot_rchigh, the worst of them; doc/notes/droop-gmin.md).
+   * - D10
+     - The sink M7's gate is the held VBNF, and M7's gate-drain capacitance couples about 1 % of OUT's movement
+       into it: after the start-up and after the phase transition VBNF settles through the MOS resistor
+       (~1 us) across the end of auto-zero and into the read window. At ff, 1.98 V, 85 C with resistors and
+       capacitors high the offset misses: 0.617 mV (5 samples) against 0.6 mV.
+     - Serious (offset at a crossing)
+     - Not fixed. Trials of the sink on VBN (offset mended, noise 349 uV) and on its own RC (the bias did not
+       start) are recorded in doc/notes/ota-vbnf-sink-coupling.md; a cascoded sink or a larger held
+       capacitance is the next attempt.
+     - The crossings' offset run (outside CI; doc/notes/crossings.md): run, missed; listed in signoff/pending
+       as offset_rchigh. The locked corners meet the offset row (0.237 mV at ff_hot).
