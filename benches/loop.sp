@@ -198,6 +198,14 @@ foreach rs 1000 10
   meas ac gmz find tzdb at=f180z
   let pz = 180 + phz
   let pa = 180 + pha
+  * a phase margin lies within (-180, 180] deg: since the OTA's VBNF resistor went to 7 to 98 MOhm, the
+  * continuous phase of the amplify loop comes out 360 deg high at ss_cold (pha 259.7 deg, pm_amp_deg 360)
+  if pz > 180
+    let pz = pz - 360
+  end
+  if pa > 180
+    let pa = pa - 360
+  end
   let fczm = fcz / 1e6
   let fcam = fca / 1e6
   echo "info: R_src $rs: auto-zero PM $&pz deg at $&fczm MHz (|T| at -180 deg: $&gmz dB), amplify PM $&pa deg at $&fcam MHz"

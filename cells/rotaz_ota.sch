@@ -10,8 +10,8 @@ common-source second stage with a power-down switch in its source, NMOS sink, MI
 resistor, and Cc_AZ switched in for the auto-zero loop, whose feedback passes the X switch and C_X.
 Bias: VBN is the gate of the bias block's diode nfet W=4 L=2 (10 uA at tt). The tail, the sink and the cascode-bias
 branch take VBNF instead: a copy of VBN that follows it while the OTA starts and is then held, tracking VBN only
-through a MOS resistor of 1.4 to 3.1 MOhm, so that the bias block's noise above ~0.1 to 0.2 MHz reaches neither
-the sink nor the tail (it was the larger part of the noise sampled at X).
+through a MOS resistor of 7 to 98 MOhm, so that the bias block's noise above ~3 to 40 kHz reaches neither the
+sink nor the tail (it was the larger part of the noise sampled at X).
 Currents at tt: tail 40 uA (37.5 uA in the pair), cascode-bias branch 2.5 uA, second stage 60 uA, start-up
 detector ~1 uA: ~102 uA from VDDA.
 EN low: VBN and VBNF at VSSA; N1, NM and PB at VDDA; M6's source switch off; Cc_AZ parked empty on OUT.
@@ -316,36 +316,30 @@ C {lab_pin.sym} 2820 770 0 0 {name=ln44 lab=VDDA}
 C {lab_pin.sym} 2780 800 0 0 {name=ln45 lab=EN}
 C {lab_pin.sym} 2820 830 0 0 {name=ln46 lab=AZEB}
 C {lab_pin.sym} 2820 800 0 0 {name=ln47 lab=VDDA}
-T {VBNF hold. MHT (lvt W=1 L=0.15) ties VBNF to VBN while ST is high: in power-down and for ~0.4 to 0.5 us after EN
-rises, so the tail and the sink start with the bias. Then VBNF holds; MRF1..4 (lvt W=0.42 L=20 in series, gates at
-VDDA, 1.4 to 3.1 MOhm) keep it on VBN at DC and, with the ~0.5 pF of gates on VBNF, filter the bias noise above
-~0.1 to 0.2 MHz. Held noise is a constant offset of the OTA over one conversion, which auto-zero removes; the hold
-error left at ST's fall (1 to 3 mV) decays through the MOS resistor in 0.7 to 1.6 us.} -40 1000 0 0 0.2 0.2 {}
+T {VBNF hold. MHT (lvt W=1 L=0.15) ties VBNF to VBN while ST is high: in power-down and for ~0.3 to 0.5 us after EN
+rises, so the tail and the sink start with the bias. Then VBNF holds; MRF1, MRF2 (PMOS lvt W=0.42 L=20 in series,
+gates at VSSA, 7 to 98 MOhm over the corners) keep it on VBN at DC and, with the ~0.6 pF of gates on VBNF, filter
+the bias noise above ~3 to 40 kHz. Held noise is a constant offset of the OTA over one conversion, which auto-zero
+removes. The hold error left at ST's fall, and the ~1 % of OUT's start-up excursion that the sink's gate-drain
+capacitance brings, now decay over 4 to 60 us, so that VBNF is still when auto-zero ends. The first cut's NMOS
+resistor (1.4 to 3.1 MOhm, gates at VDDA) let it settle in ~1 us, across the end of auto-zero, and the Miller
+current that the drift asked of the first stage left X up to 0.4 mV off at ff with high resistors. Two devices,
+not four: a longer chain's own channel capacitance lags and drags VBNF after ST falls.} -40 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MHT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=ln48 lab=VBN}
 C {lab_pin.sym} -20 1100 0 0 {name=ln49 lab=ST}
 C {lab_pin.sym} 20 1130 0 0 {name=ln50 lab=VBNF}
 C {lab_pin.sym} 20 1100 0 0 {name=ln51 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1100 0 0 {name=MRF1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1100 0 0 {name=MRF1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1070 0 0 {name=ln52 lab=VBN}
-C {lab_pin.sym} 180 1100 0 0 {name=ln53 lab=VDDA}
+C {lab_pin.sym} 180 1100 0 0 {name=ln53 lab=VSSA}
 C {lab_pin.sym} 220 1130 0 0 {name=ln54 lab=RF1}
-C {lab_pin.sym} 220 1100 0 0 {name=ln55 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1100 0 0 {name=MRF2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1100 0 0 {name=ln55 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1100 0 0 {name=MRF2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 0 {name=ln56 lab=RF1}
-C {lab_pin.sym} 380 1100 0 0 {name=ln57 lab=VDDA}
-C {lab_pin.sym} 420 1130 0 0 {name=ln58 lab=RF2}
-C {lab_pin.sym} 420 1100 0 0 {name=ln59 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1100 0 0 {name=MRF3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1070 0 0 {name=ln60 lab=RF2}
-C {lab_pin.sym} 580 1100 0 0 {name=ln61 lab=VDDA}
-C {lab_pin.sym} 620 1130 0 0 {name=ln62 lab=RF3}
-C {lab_pin.sym} 620 1100 0 0 {name=ln63 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1100 0 0 {name=MRF4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 1070 0 0 {name=ln64 lab=RF3}
-C {lab_pin.sym} 780 1100 0 0 {name=ln65 lab=VDDA}
-C {lab_pin.sym} 820 1130 0 0 {name=ln66 lab=VBNF}
-C {lab_pin.sym} 820 1100 0 0 {name=ln67 lab=VSSA}
+C {lab_pin.sym} 380 1100 0 0 {name=ln57 lab=VSSA}
+C {lab_pin.sym} 420 1130 0 0 {name=ln58 lab=VBNF}
+C {lab_pin.sym} 420 1100 0 0 {name=ln59 lab=VDDA}
 T {Start-up timer, ST high for 0.27 to 0.53 us after EN rises (ff_hot to ss_cold; the bias settles in 0.2 to 0.3 us).
 MSTC (lvt W=0.42 L=20, on while EN is high) charges the MOS capacitor MCD (pfet W=6.5 L=6.5, ~0.36 pF) on D;
 MIDN/MIDP (L=1) give ST = not D. MSTR empties D in power-down. An L=20 device with its gate at VSSA moves

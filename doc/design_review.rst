@@ -110,7 +110,7 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Sampled noise at X about twice the noise row: 243 uV at X at ff_hot on the first circuit, about 275 uV at
        the input against 150 uV; the bias's noise reaches OUT through the sink.
      - Fatal for the noise row
-     - VBN held inside the OTA (VBNF: a start-up switch, then a 1.4 to 3.1 MOhm MOS resistor) for the tail,
+     - VBN held inside the OTA (VBNF: a start-up switch, then a 7 to 98 MOhm MOS resistor, D10) for the tail,
        sink and cascode bias; twice the input pair and Cc; auto-zero crossover 3.2 to 7.8 MHz
        (doc/notes/noise-redesign.md, ota-vbn-hold-startup.md).
      - The noise bench at every corner: exists. total_uv 150.0 / 121.3 / 168.8 uV (tt / ss_cold / ff_hot)

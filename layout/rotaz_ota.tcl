@@ -470,30 +470,27 @@ vm2 14.0 50.17 52.7
 # ======================================================================================================
 # VBN hold and start-up timer (under the array's columns 2 and 3, lower half)
 # ======================================================================================================
-# ---- MRF1..4: lvt W=0.42 L=20 in series from VBN to VBNF, gates VDDA, stacked at a 1.4 um pitch ----------
-# Unit: diffusion x -10.29..10.29, y -0.365..0.055; strips x -+(10.03..10.26); gate bar y 0.215..0.445,
-# x -9.98..9.98. The joints between units run 0.14 clear of the bars' ends.
+# ---- MRF1, MRF2: PMOS lvt W=0.42 L=20 in series from VBN to VBNF, gates VSSA, in an n-well (VDDA) ----------
+# Unit: diffusion x -10.29..10.29, y -0.39..0.03; strips x -+(10.03..10.26); gate pad y 0.235..0.465,
+# x -9.98..9.98. The joint between the units runs 0.14 clear of the pads' ends. The n-well joins the timer's
+# above it (its n-tap at y 13.1).
+rect nwell 50.30 2.00 71.75 9.60
 set i 0
-foreach name {MRF1 MRF2 MRF3 MRF4} {
-    dev_place $name $c_lrn 61.0 [expr {3.0 + 1.4 * $i}] n 0.42 20 top
+foreach name {MRF1 MRF2} {
+    dev_place $name $c_lrp 61.0 [expr {3.0 + 1.4 * $i}] p 0.42 20 top
     incr i
 }
+# RF1: the right strips joined
 rect m1 71.12 2.70 71.38 4.40
-rect m1 50.62 4.10 50.88 5.80
-rect m1 71.12 5.50 71.38 7.20
-# gates joined (VDDA), and out to the right to the timer's n-tap
-rect m1 60.87 3.215 61.13 7.645
-rect m1 70.90 7.415 72.43 7.645
-rect m1 72.17 7.415 72.43 13.30
-# VBN: MRF1's left strip down to the VBN line (1.6); VBNF: MRF4's left strip out to the left, joining the
+# gates joined (VSSA), and down to the p-tap along the bottom
+rect m1 60.87 0.20 61.13 4.865
+# VBN: MRF1's left strip down to the VBN line (1.6); VBNF: MRF2's left strip out to the left, joining the
 # VBNF line (4.0, through x 50.0) and the tail's gate bar (through x 47.8)
 strip_to MRF1 s 1.6
-rect m1 50.40 6.835 50.97 7.255
-rect m1 50.40 6.835 50.66 8.73
-rect m1 47.67 8.47 50.66 8.73
 via1 50.0 4.0
+rect m1 49.87 4.05 50.97 4.40
 rect m1 49.87 3.84 50.13 8.73
-rect m1 49.87 8.47 50.66 8.73
+rect m1 47.67 8.47 50.66 8.73
 
 # ---- MSTC (D) and MLU (LOWB): lvt PMOS W=0.42 L=20, gates ENB, sources VDDA; n-well with the timer's PMOS --
 rect nwell 50.30 9.60 89.80 21.50

@@ -24,7 +24,7 @@ Floorplan (doc/layout_rotaz_ota.png, drawn by layout/plot_rotaz_ota.py from the 
 | upper left | the PMOS mirror, lvt W=12 L=4 units in an n-tap ring (VDDA): dummy A B B A A B B A dummy at a 5.0 um pitch |
 | upper middle | M6 (W=80 L=2, 8 fingers) and its source switch MSW (W=40 L=0.15, 4 fingers), the power-down pull-ups |
 | lower middle | the tail (MT1..MT4) and sink (M7, six units) row of W=4 L=2 NMOS on one gate bar, VBNF; the cascode-bias branch |
-| lower right | the VBNF hold: MRF1..4 (L=20 in series), the start-up timer (MSTC, MCD, MLU, MLD, MHT, MSTR, MSTR2, MIDN, MIDP), the AZ/EN gates and switches S1, S2 |
+| lower right | the VBNF hold: MRF1, MRF2 (PMOS L=20 in series, in the timer's n-well extended down), the start-up timer (MSTC, MCD, MLU, MLD, MHT, MSTR, MSTR2, MIDN, MIDP), the AZ/EN gates and switches S1, S2 |
 | over the cell | Cc (24.3 x 24.3 um) and Cc_AZ (12 units of 20.6 x 20.6 um) as MIM: top plates on NC and NA, bottom plates (met3) on OUT |
 
 The schematic's estimated wire loads (Cw1..Cw21) were removed when the cell was drawn: the extracted netlist now

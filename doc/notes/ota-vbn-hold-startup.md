@@ -23,3 +23,7 @@ A class-AB variant (M7's gate AC-coupled to N1, its DC from VBN through 200 kOhm
 slewed, the coupling capacitor pulled VBN itself down through the resistor and the tail current fell away. Its DC
 must come from the OTA's own held node or a local replica, never from VBN directly (doc/notes/noise-redesign.md,
 attempt 3).
+
+Later: the NMOS resistor let VBNF settle in ~1 us, across the end of auto-zero, and the offset missed at the
+crossing ff_hot_rchigh; it is now two PMOS lvt W=0.42 L=20 with gates at VSSA, 7 to 98 MOhm
+(doc/notes/ota-vbnf-sink-coupling.md).
