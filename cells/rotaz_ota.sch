@@ -340,12 +340,15 @@ C {lab_pin.sym} 420 1070 0 0 {name=ln56 lab=RF1}
 C {lab_pin.sym} 380 1100 0 0 {name=ln57 lab=VSSA}
 C {lab_pin.sym} 420 1130 0 0 {name=ln58 lab=VBNF}
 C {lab_pin.sym} 420 1100 0 0 {name=ln59 lab=VDDA}
-T {Start-up timer, ST high for 0.27 to 0.53 us after EN rises (ff_hot to ss_cold; the bias settles in 0.2 to 0.3 us).
-MSTC (lvt W=0.42 L=20, on while EN is high) charges the MOS capacitor MCD (pfet W=6.5 L=6.5, ~0.36 pF) on D;
-MIDN/MIDP (L=1) give ST = not D. MSTR empties D in power-down. An L=20 device with its gate at VSSA moves
-less over the corners than the bias current does (2.3x), so ST falls near the end of the bias's start and
->= 0.35 us before auto-zero ends. MLU/MLD: while VBNF is below ~0.5 V (bias not started, or a supply ramp
-with EN high) LOWB is high and MSTR2 keeps D empty, so VBNF is never held before the bias runs; ~1 uA while EN is high.
+T {Start-up timer, ST high for 0.34 to 0.61 us after EN rises (ff_hot to ss_hot; the bias settles in 0.2 to 0.4 us).
+MSTC (lvt W=0.42 L=20, on while EN is high) charges the MOS capacitors MCD and MCD2 (pfet W=L=6.5 and W=L=4.9,
+~0.56 pF) on D; MIDN/MIDP (L=1) give ST = not D. MSTR empties D in power-down. An L=20 device with its gate at
+VSSA moves less over the corners than the bias current does (2.3x), so ST falls after the bias's start and
+>= 0.28 us before auto-zero ends. With MCD alone (0.26 us at ff) ST fell while VBN still rose and OUT still came back
+from its start-up excursion, which M7's gate-drain capacitance brings into VBNF: held 6 mV short, VBNF then moved
+OUT in the read window (droop 0.79 mV at ff, 1.98 V, 85 C, resistors high). MLU/MLD: while VBNF is below ~0.5 V
+(bias not started, or a supply ramp with EN high) LOWB is high and MSTR2 keeps D empty, so VBNF is never held
+before the bias runs; ~1 uA while EN is high.
 MLD lvt W=0.84: a plain W=0.42 MLD (Vt ~0.8 V at ss, -40 C) could not hold LOWB low against MLU at 1.98 V with VBNF
 at its normal 0.77 V, so the timer restarted 0.35 us after a supply ramp and VBNF stayed unfiltered.} 1160 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1100 0 0 {name=MSTC L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -358,6 +361,11 @@ C {lab_pin.sym} 1420 1070 0 0 {name=ln72 lab=VDDA}
 C {lab_pin.sym} 1380 1100 0 0 {name=ln73 lab=D}
 C {lab_pin.sym} 1420 1130 0 0 {name=ln74 lab=VDDA}
 C {lab_pin.sym} 1420 1100 0 0 {name=ln75 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1250 0 0 {name=MCD2 L=4.9 W=4.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1220 0 0 {name=ln100 lab=VDDA}
+C {lab_pin.sym} 1380 1250 0 0 {name=ln101 lab=D}
+C {lab_pin.sym} 1420 1280 0 0 {name=ln102 lab=VDDA}
+C {lab_pin.sym} 1420 1250 0 0 {name=ln103 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MSTR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1070 0 0 {name=ln76 lab=D}
 C {lab_pin.sym} 1580 1100 0 0 {name=ln77 lab=ENB}

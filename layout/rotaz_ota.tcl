@@ -156,6 +156,7 @@ set c_midn  [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 1 
 set c_mld   [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.5 nf 1 guard 0 topc 1 botc 0]
 set c_midp  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 1 nf 1 guard 0 topc 0 botc 1]
 set c_mcd   [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 6.5 l 6.5 nf 1 guard 0 topc 0 botc 1]
+set c_mcd2  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.9 l 4.9 nf 1 guard 0 topc 0 botc 1]
 set c_ms1n  [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 nf 1 guard 0 topc 1 botc 0]
 set c_ms1p  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.35 nf 4 guard 0 topc 0 botc 1]
 set c_ms2p  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1]
@@ -539,7 +540,7 @@ foreach {x ya yb} {73.4 2.2 11.82  75.5 4.0 9.6  78.6 2.8 8.9  81.6 3.4 10.3} {
     via1 $x $ya; via1 $x $yb
     vm1 $x $ya $yb
 }
-# ---- timer PMOS: MIDP (ST, pad below on D) and MCD (the timer capacitor, gate D, the rest VDDA) --------
+# ---- timer PMOS: MIDP (ST, pad below on D) and MCD, MCD2 (the timer capacitors, gate D, the rest VDDA) --
 dev_place MIDP $c_midp 80.0 14.5 p 0.84 1 bottom
 dev_place MCD $c_mcd 86.0 17.0 p 6.5 6.5 bottom
 pad_to MIDP 10.3
@@ -551,6 +552,12 @@ via1 82.0 16.0; via1 82.0 8.9
 vm1 82.0 8.9 16.0
 strip_to MCD s 21.0
 strip_to MCD d 21.0
+# MCD2 (W=L=4.9), the second timer capacitor, in the free n-well left of MIDP: gate pad down to D (10.3),
+# strips up to VDDA (21.0)
+dev_place MCD2 $c_mcd2 74.0 17.0 p 4.9 4.9 bottom
+pad_to MCD2 10.3
+strip_to MCD2 s 21.0
+strip_to MCD2 d 21.0
 hm2 21.0 50.3 89.9
 # an n-tap over MCD (its far strip is over 15 um from the MSTC/MLU tap: LU.3), joining its VDDA strips
 tapbar nsd nsc 82.40 21.10 89.60 21.27
