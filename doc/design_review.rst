@@ -8,10 +8,10 @@ by one reviewer who had the plan's section 5 and the first circuit's figures, ad
 were found in design work on this circuit, by its own benches; each has a note in doc/notes/.
 
 This table keeps each case with the test or run that covers it, and whether that test exists now. Unless a row
-says otherwise, its figures come from one set of runs, on commit d0ecd83 (the OTA and the bias extracted,
+says otherwise, its figures come from one set of runs, on commit 306d236 (the OTA and the bias extracted,
 capacitance only; the other cells schematic), 2026-12-25, with the commands of doc/notes/layout-ota.md:
 ``signoff sim signoff/rotaz.toml BENCH --corner tt,ss_cold,ff_hot --samples 0``, the offset bench with
-``--samples 10`` at ss_cold and ff_hot. Figures at the crossings of the corners come from doc/notes/crossings.md.
+``--samples 10``. Figures at the crossings of the corners come from doc/notes/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        are high; X switch of 4 low-Vt unit TGs (~1.7 kOhm at 0.9 V at ss_cold); auto-zero crossover 3.2 to
        7.8 MHz at the three corners (3.4 to 9.4 MHz at the crossings).
      - Loop bench (pm_deg, row pm_az) at every corner, switches as transistors, loop broken at the OTA output
-       before the X switch, real bias: exists (62.8 to 71.1 deg; 58.6 deg at the crossing ss_cold_rclow).
+       before the X switch, real bias: exists (62.9 to 71.2 deg; 58.7 deg at the crossing ss_cold_rclow).
        The auto-zero step transient (benches/azstep.sp, outside CI) was run on the first circuit only
        (doc/notes/r1-az-step.md); not rerun on the redesigned OTA.
    * - R2
@@ -45,9 +45,9 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        input: 0.117 mV at 74 dB.
      - Serious
      - A0 >= 78 dB over OUT 0.35 to 1.2 V (two-stage OTA with a cascoded input pair; restated by R14).
-     - Loop bench prints A0 at OUT = 0.35, 0.4 and 1.2 V at every corner: exists (79.3 dB at ff_hot, the
-       lowest; 78.1 dB at the crossing ff_hot_lowv). The offset row at every corner: exists (the worst of mean
-       -+ 3 sigma 0.237 mV, 10 samples at ff_hot; CI runs 30).
+     - Loop bench prints A0 at OUT = 0.35, 0.4 and 1.2 V at every corner: exists (79.2 dB at ff_hot, the
+       lowest; 78.1 dB at 1.2 V at the crossing ff_hot_lowv). The offset row at every corner: exists (the worst of mean
+       -+ 3 sigma 0.398 mV, 10 samples at ff_hot; CI runs 30).
    * - R4
      - Offset: the auto-zero settling residual enters the offset 1:1 (x 1.17); the wake budget let it be 0.1 mV.
      - Serious
@@ -55,12 +55,12 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        longer dives (doc/notes/ota-startup-dive-ccaz.md, ota-az-settling-ss.md).
      - Offset at ss_cold with N_AZ = 6, 8 and 10, outside CI (scripts/r4_naz.sh): run on the first circuit,
        recorded in doc/notes/r4-auto-zero-residual.md; not rerun on the redesigned OTA. The offset row at
-       ss_cold: exists (-0.16 to -0.02 mV over 10 samples).
+       ss_cold: exists (mean -0.208 mV, sigma 0.046 mV over 10 samples).
    * - R5
      - Wake-up: OUT pulled to VSSA in power-down makes auto-zero slew 0.9 V at the reduced auto-zero slew rate.
      - Minor
      - OUT and X held at VCM by one unit switch each while BIAS_EN is low.
-     - Wake bench from the VCM-held start at every corner: exists (1.039 to 1.141 us; 1.011 to 1.097 us at the
+     - Wake bench from the VCM-held start at every corner: exists (1.038 to 1.151 us; 1.011 to 1.104 us at the
        crossings).
    * - R6
      - Sequencer: power-down and restart needed a clock edge; the power-up state was undefined.
@@ -103,8 +103,8 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Serious (product)
      - The sequencer drops VALID after N_VALID = 1000 cycles (100 us at 10 MHz) in a state that keeps the
        output but flags it stale; the datasheet states the read window.
-     - Droop bench at ff_hot (row droop, the project's own, +-0.72 mV over the window): exists (0.629 mV, the
-       worst of the three corners and five crossings; see D9); the seq bench checks the window's expiry:
+     - Droop bench at ff_hot (row droop, the project's own, +-0.72 mV over the window): exists (0.433 mV;
+       -0.504 mV at the crossing ss_cold_rclow, the worst; see D9); the seq bench checks the window's expiry:
        exists.
    * - R11
      - Sampled noise at X about twice the noise row: 243 uV at X at ff_hot on the first circuit, about 275 uV at
@@ -113,7 +113,7 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - VBN held inside the OTA (VBNF: a start-up switch, then a 7 to 98 MOhm MOS resistor, D10) for the tail,
        sink and cascode bias; twice the input pair and Cc; auto-zero crossover 3.2 to 7.8 MHz
        (doc/notes/noise-redesign.md, ota-vbn-hold-startup.md).
-     - The noise bench at every corner: exists. total_uv 150.0 / 121.3 / 168.8 uV (tt / ss_cold / ff_hot)
+     - The noise bench at every corner: exists. total_uv 148.6 / 119.4 / 165.8 uV (tt / ss_cold / ff_hot)
        against the plan's aim of 120 uV, after three recorded attempts; it stays listed (noise_total). The
        noise row itself waits for the model (listed).
    * - R12
@@ -150,7 +150,7 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Bias bench: the trapezoidal rule's point-to-point ringing read as a 0.58 us start at ss, 1.98 V, -40 C.
      - Bench fault
      - The bias deck integrates with Gear's method (doc/notes/bias-bench-trap-ringing.md).
-     - Row bias_start_hiv (ss_cold at 1.98 V): exists (0.260 us).
+     - Row bias_start_hiv (ss_cold at 1.98 V): exists (0.381 us).
    * - D3
      - The OTA's start-up detector could not hold LOWB low at ss, -40 C, 1.98 V: the timer restarted after a
        supply ramp and VBNF stayed unfiltered (bias_start_hiv 0.527 us).
@@ -169,14 +169,14 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Serious
      - INN kept in the channel between the pair's rows under an INP strip: 0.13 fF
        (doc/notes/ota-layout-inn-out.md).
-     - The offset and func rows with the OTA extracted: exist (0.237 mV; gain 8.009 to 8.017 at code 16).
+     - The offset and func rows with the OTA extracted: exist (0.398 mV; gain 8.017 to 8.024 at code 16).
    * - D6
      - Noise bench: total_uv, the plan's sum, counts the INP connection's noise in the auto-zero noise at X
        (times C_X/Cs) and again as its kT/C, and the INN connection's in the amplify noise and again as its
        kT/C; the charge that X holds when P1E opens counts each once (doc/notes/noise-redesign.md).
      - Open question for the model
-     - The bench prints both sums: total_uv (the plan's) and total_q_uv (charge-referred), 103.5 / 69.9 /
-       124.6 uV.
+     - The bench prints both sums: total_uv (the plan's) and total_q_uv (charge-referred), 101.1 / 68.0 /
+       120.5 uV.
      - The noise bench: exists. Which sum the model's noise row takes is for the model's issue (listed).
    * - D7
      - OTA start-up: with the larger Cc_AZ, OUT dived to 0.25 V at ss_cold after EN.
@@ -194,16 +194,15 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Bench fault
      - ``.options gmin=1e-15`` in the droop deck; what is left is the kit's junction leakage and the VBNF
        hold's settling (doc/notes/droop-gmin.md).
-     - Row droop (ff_hot): exists (0.629 mV); the crossings were run once outside CI (0.564 mV at
-       ff_hot_rchigh, the worst of them; doc/notes/droop-gmin.md).
+     - Row droop (ff_hot): exists (0.433 mV); the crossings were run once outside CI (-0.504 mV at
+       ss_cold_rclow, the worst of them; doc/notes/droop-gmin.md).
    * - D10
-     - The sink M7's gate is the held VBNF, and M7's gate-drain capacitance couples about 1 % of OUT's movement
-       into it: after the start-up and after the phase transition VBNF settles through the MOS resistor
-       (~1 us) across the end of auto-zero and into the read window. At ff, 1.98 V, 85 C with resistors and
-       capacitors high the offset misses: 0.617 mV (5 samples) against 0.6 mV.
+     - VBNF, the OTA's held bias for its tail and sink, still settled through its MOS resistor (~1 us) when
+       auto-zero ended; its drift asked a Miller current of the first stage and froze X up to 0.4 mV off. At ff,
+       1.98 V, 85 C with resistors and capacitors high the offset missed: 0.617 mV (5 samples) against 0.6 mV.
      - Serious (offset at a crossing)
-     - Not fixed. Trials of the sink on VBN (offset mended, noise 349 uV) and on its own RC (the bias did not
-       start) are recorded in doc/notes/ota-vbnf-sink-coupling.md; a cascoded sink or a larger held
-       capacitance is the next attempt.
-     - The crossings' offset run (outside CI; doc/notes/crossings.md): run, missed; listed in signoff/pending
-       as offset_rchigh. The locked corners meet the offset row (0.237 mV at ff_hot).
+     - VBNF's resistor as two PMOS lvt W=0.42 L=20 with gates at VSSA (7 to 98 MOhm), and a longer start-up
+       timer (a second MOS capacitor), so that VBNF is held after the bias and OUT have settled and then stays
+       still (doc/notes/ota-vbnf-sink-coupling.md, with the trials and the droop miss on the way).
+     - The crossings' offset and droop runs (outside CI; doc/notes/crossings.md): run, met (offset 0.281 mV and
+       droop 0.225 mV at ff_hot_rchigh). The offset row at the locked corners: exists (0.398 mV at ff_hot).

@@ -109,67 +109,80 @@ commit d3f852e, the same command (bias extracted, OTA schematic), 2026-12-25:
 | ss_hot | 0.368 | 0.368 | 0 | 9.27 | 0 |
 
 With both the OTA and the bias extracted (main after the merge of the drawn OTA, 1ee413b, 2026-12-25), the same
-command at the five crossings:
+command at the five crossings first gave start_us 0.260 / 0.254 / 0.333 / 0.214 / 0.394 us (ss_cold_hiv,
+ff_hot_lowv, ss_cold_rclow, ff_hot_rchigh, ss_hot). With the committed OTA (branch v7, 306d236: the VBNF
+resistor and the longer start-up timer of doc/notes/ota-vbnf-sink-coupling.md):
 
 | corner | start_us | EN part | ramp part | unit current (uA) | overshoot (%) |
 |---|---|---|---|---|---|
-| ss_cold_hiv | 0.260 | 0.260 | 0.021 | 7.10 | 95 |
-| ff_hot_lowv | 0.254 | 0.254 | 0 | 14.14 | 0 |
-| ss_cold_rclow | 0.333 | 0.333 | 0 | 10.14 | 0 |
-| ff_hot_rchigh | 0.214 | 0.214 | 0.003 | 9.52 | 31 |
-| ss_hot | **0.394** | 0.394 | 0 | 9.34 | 0 |
+| ss_cold_hiv | **0.381** | 0.381 | 0 | 7.10 | 132 |
+| ff_hot_lowv | 0.204 | 0.204 | 0 | 14.14 | 0 |
+| ss_cold_rclow | 0.115 | 0.115 | 0 | 10.14 | 5 |
+| ff_hot_rchigh | 0.275 | 0.275 | 0 | 9.52 | 53 |
+| ss_hot | 0.159 | 0.159 | 0 | 9.34 | 0 |
 
-Every crossing starts within the row's 0.5 us; ss_hot is the slowest (the OTA's start-up load on VBN at the
-slow devices' least gm).
+Every crossing starts within the row's 0.5 us; ss_cold_hiv (the row bias_start_hiv) is the slowest.
 
 ## The macro's benches at the crossings (OTA and bias extracted)
 
-Run 2026-12-25 on main after the merge of the drawn OTA (1ee413b, with the droop deck's gmin repair of
-doc/notes/droop-gmin.md), 4 ngspice runs at a time:
+Final run 2026-12-25 on branch v7 at 306d236 (the committed OTA), 3 ngspice runs at a time:
 `signoff sim signoff/crossings/crossings.toml BENCH --corner ss_cold_hiv,ff_hot_lowv,ss_cold_rclow,ff_hot_rchigh,ss_hot
---samples 0 -j 4` for loop, wake, func, noise, trim and droop, and `--samples 5` for offset. The rows' limits
-are the macro's; none of these runs is in CI.
+--samples 0 -j 3` for loop, wake, func, noise, trim and droop, and `--samples 5` for offset; the locked corners'
+rows beside them from `signoff sim signoff/rotaz.toml BENCH --corner tt,ss_cold,ff_hot` on the same commit. None of
+the crossing runs is in CI.
 
 | corner | pm_az (deg) | pm_amp (deg) | A0 at 0.35 / 0.4 / 1.2 V (dB) | GBW (MHz) | AZ crossover (MHz) |
 |---|---|---|---|---|---|
-| ss_cold_hiv | 81.6 | 75.7 | 91.1 / 91.8 / 93.7 | 33.3 | 4.0 |
-| ff_hot_lowv | 62.5 | 64.1 | 79.3 / 82.3 / **78.1** | 58.2 | 9.4 |
-| ss_cold_rclow | **58.6** | 74.2 | 90.1 / 91.0 / 90.3 | 56.7 | 5.3 |
-| ff_hot_rchigh | 65.0 | 70.7 | 82.3 / 84.3 / 88.8 | 33.4 | 3.4 |
-| ss_hot | 58.7 | 73.9 | 86.0 / 87.9 / 86.3 | 32.9 | 7.6 |
+| tt | 68.8 | 69.4 | 88.5 / 89.9 / 92.3 | 43.4 | 7.8 |
+| ss_cold | 71.2 | 79.7 | 90.5 / 91.2 / 90.9 | 31.3 | 3.2 |
+| ff_hot | 62.9 | 63.8 | 79.2 / 82.4 / 88.9 | 60.2 | 6.1 |
+| ss_cold_hiv | 81.5 | 75.8 | 91.1 / 91.8 / 93.7 | 33.9 | 4.1 |
+| ff_hot_lowv | 62.5 | 64.1 | 79.3 / 82.3 / **78.1** | 58.1 | 9.4 |
+| ss_cold_rclow | **58.7** | 74.2 | 90.1 / 91.0 / 90.3 | 56.7 | 5.3 |
+| ff_hot_rchigh | 65.3 | 70.7 | 82.3 / 84.3 / 88.8 | 33.3 | 3.4 |
+| ss_hot | 58.8 | 73.9 | 85.9 / 87.9 / 86.3 | 32.9 | 7.6 |
 
 | corner | wake_us | OUT at VALID, 90 mV in (V) | gain at code 16 (0.8 / 0.2 / 1.4 V common mode) | OUT at 0 V in (V) | gain after trim (%), code |
 |---|---|---|---|---|---|
-| ss_cold_hiv | 1.075 | 1.1206 | 8.0124 / 8.0123 / 8.0123 | 0.39950 | -0.094, 17 |
-| ff_hot_lowv | 1.048 | 1.1219 | 8.0165 / 8.0166 / 8.0130 | 0.40035 | -0.039, 17 |
-| ss_cold_rclow | 1.011 | 1.1205 | 8.0191 / 8.0189 / 8.0189 | 0.39878 | -0.013, 17 |
-| ff_hot_rchigh | **1.097** | 1.1245 | 8.0105 / 8.0105 / 8.0105 | **0.40367** | **-0.114**, 17 |
-| ss_hot | 1.074 | 1.1219 | 8.0152 / 8.0153 / 8.0152 | 0.40053 | -0.060, 17 |
+| tt | 1.073 | 1.1201 | 8.0213 / 8.0212 / 8.0213 | 0.39821 | 0.015, 17 |
+| ss_cold | **1.151** | 1.1203 | 8.0235 / 8.0236 / 8.0236 | 0.39824 | 0.042, 17 |
+| ff_hot | 1.038 | 1.1200 | 8.0169 / 8.0169 / 8.0169 | 0.39848 | -0.041, 17 |
+| ss_cold_hiv | 1.088 | 1.1204 | 8.0232 / 8.0231 / 8.0231 | 0.39827 | 0.041, 17 |
+| ff_hot_lowv | 1.050 | 1.1210 | 8.0218 / 8.0219 / 8.0183 | 0.39896 | 0.025, 17 |
+| ss_cold_rclow | 1.011 | 1.1203 | **8.0272** / 8.0270 / 8.0271 | 0.39782 | **0.086**, 17 |
+| ff_hot_rchigh | 1.104 | 1.1201 | 8.0163 / 8.0162 / 8.0163 | 0.39868 | -0.048, 17 |
+| ss_hot | 1.074 | 1.1204 | 8.0200 / 8.0201 / 8.0200 | 0.39864 | 0.001, 17 |
 
 | corner | az_x | az_in | amp_in | ktc_inp = ktc_inn | total_uv | az_q_in | total_q_uv |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hiv | 93.5 | 109.1 | 37.5 | 28.3 | 122.1 | 70.6 | 79.9 |
-| ff_hot_lowv | 131.2 | 153.6 | 58.3 | 41.1 | **174.3** | 109.5 | **124.1** |
-| ss_cold_rclow | 101.4 | 118.4 | 30.7 | 33.2 | 131.0 | 70.8 | 77.2 |
-| ff_hot_rchigh | 117.5 | 137.1 | 49.7 | 35.1 | 154.1 | 99.9 | 111.6 |
-| ss_hot | 126.0 | 146.9 | 49.3 | 35.1 | 162.7 | 92.4 | 104.8 |
+| tt | 112.0 | 131.8 | 47.9 | 34.7 | 148.6 | 89.1 | 101.1 |
+| ss_cold | 92.0 | 106.3 | 36.7 | 28.3 | 119.4 | 57.2 | 68.0 |
+| ff_hot | 122.0 | 143.9 | 58.5 | 41.1 | 165.8 | 105.4 | 120.5 |
+| ss_cold_hiv | 90.2 | 105.3 | 37.4 | 28.3 | 118.7 | 64.8 | 74.9 |
+| ff_hot_lowv | 130.2 | 152.9 | 58.2 | 41.1 | **173.6** | 108.1 | **122.8** |
+| ss_cold_rclow | 98.8 | 115.2 | 43.6 | 33.2 | 131.8 | 68.3 | 81.1 |
+| ff_hot_rchigh | 112.5 | 131.4 | 49.5 | 35.1 | 148.9 | 91.9 | 104.4 |
+| ss_hot | 125.1 | 146.3 | 49.2 | 35.1 | 162.1 | 91.0 | 103.5 |
 
-Noise in uV rms (the noise bench's terms, doc/notes/noise-redesign.md). No crossing is worse than ff_hot
-(168.8 / 124.6 uV extracted).
+Noise in uV rms (the noise bench's terms, doc/notes/noise-redesign.md). ff_hot_lowv is 8 uV over ff_hot; the noise
+row itself waits for the model (signoff/pending).
 
-| corner | offset vos_mv over 5 samples: mean, sigma | worst of mean -+ 3 sigma (mV) | droop_mv (100 us window) |
+| corner | offset over the samples: mean, sigma (mV) | worst of mean -+ 3 sigma (mV) | droop_mv (100 us window) |
 |---|---|---|---|
-| ss_cold_hiv | -0.057, 0.026 | 0.136 | -0.355 |
-| ff_hot_lowv | 0.037, 0.064 | 0.230 | 0.207 |
-| ss_cold_rclow | -0.153, 0.050 | 0.302 | -0.217 |
-| ff_hot_rchigh | 0.472, 0.048 | **0.617, missed** | 0.564 |
-| ss_hot | 0.088, 0.095 | 0.371 | 0.326 |
+| tt (10 samples) | -0.207, 0.061 | 0.392 | -0.484 |
+| ss_cold (10) | -0.208, 0.046 | 0.346 | -0.258 |
+| ff_hot (10) | -0.165, 0.078 | **0.398** | 0.433 |
+| ss_cold_hiv (5) | -0.222, 0.026 | 0.298 | -0.118 |
+| ff_hot_lowv (5) | -0.080, 0.065 | 0.276 | -0.279 |
+| ss_cold_rclow (5) | -0.252, 0.044 | 0.382 | **-0.504** |
+| ff_hot_rchigh (5) | -0.136, 0.048 | 0.281 | 0.225 |
+| ss_hot (5) | -0.120, 0.049 | 0.266 | 0.068 |
 
-The offset at ff_hot_rchigh misses the row's 0.6 mV. Its cause is the OTA's sink gate, held on VBNF, which
-moves with OUT through M7's gate-drain capacitance and is still settling when auto-zero ends at that crossing
-(doc/notes/ota-vbnf-sink-coupling.md, with the trials). The figure is the mean, 0.472 mV, plus 3 sigma of 0.145 mV over these
-5 samples. It is listed in signoff/pending (offset_rchigh). No row of the
-locked configuration can hold this case: `at` moves supply and temperature, not the resistor and capacitor
-corner. Every other figure is met at every crossing, though with thin margins in places: pm_az 58.6 deg at
-ss_cold_rclow (limit 55), A0 78.1 dB at 1.2 V at ff_hot_lowv (plan 78 dB), droop 0.564 mV at ff_hot_rchigh
-(limit 0.72 mV; the locked ff_hot is worse, 0.629 mV).
+Every row is met at every crossing. On the way, two crossings missed with the first drawn OTA and were mended in
+the OTA (doc/notes/ota-vbnf-sink-coupling.md): the offset at ff_hot_rchigh (0.617 mV over 5 samples, 1ee413b),
+whose VBNF hold still settled when auto-zero ended, and then, with a slower hold, the droop there (0.793 mV,
+18ebce1), which the longer start-up timer mended. The thin margins left: pm_az 58.7 deg at ss_cold_rclow (limit
+55), A0 78.1 dB at 1.2 V at ff_hot_lowv (plan 78 dB), bias_start_hiv 0.381 us (limit 0.5), droop -0.504 mV at
+ss_cold_rclow (limit 0.72 mV), and the offset's mean of about -0.2 mV, which leaves 0.2 mV for 3 sigma of mismatch.
+No row of the locked configuration can hold the rc crossings: `at` moves supply and temperature, not the resistor
+and capacitor corner.

@@ -35,22 +35,24 @@ integrates a leakage over tens of microseconds; over a conversion (about 1.5 us)
 Both runs: `signoff sim signoff/crossings/crossings.toml droop --corner ss_hot,ff_hot_lowv -j 2`, 2026-12-25,
 schematic OTA, extracted bias.
 
-With both blocks extracted and the repaired deck (main after the merge of the drawn OTA, 2026-12-25,
-`signoff sim signoff/rotaz.toml droop --corner tt,ss_cold,ff_hot` and the crossings' command):
+With both blocks extracted and the repaired deck, the first drawn OTA (main at 1ee413b) and the committed OTA
+(branch v7 at 306d236, doc/notes/ota-vbnf-sink-coupling.md), 2026-12-25, `signoff sim signoff/rotaz.toml droop
+--corner tt,ss_cold,ff_hot` and the crossings' command:
 
-| corner | droop_mv |
-|---|---|
-| tt | -0.262 |
-| ss_cold | -0.299 |
-| ff_hot (ff, 1.98 V, 85 C) | **0.629** |
-| ss_cold_hiv | -0.355 |
-| ff_hot_lowv | 0.207 |
-| ss_cold_rclow | -0.217 |
-| ff_hot_rchigh | 0.564 |
-| ss_hot | 0.326 |
+| corner | droop_mv, first drawn OTA | droop_mv, committed OTA |
+|---|---|---|
+| tt | -0.262 | -0.484 |
+| ss_cold | -0.299 | -0.258 |
+| ff_hot (ff, 1.98 V, 85 C) | 0.629 | 0.433 |
+| ss_cold_hiv | -0.355 | -0.118 |
+| ff_hot_lowv | 0.207 | -0.279 |
+| ss_cold_rclow | -0.217 | **-0.504** |
+| ff_hot_rchigh | 0.564 | 0.225 |
+| ss_hot | 0.326 | 0.068 |
 
-The worst case is the locked ff_hot (the row droop), 13 % inside its limit. With gmin repaired the low supply
-is no longer the worst: the kit's junctions leak more at 1.98 V. What is left is real: about 2.8 pA of junction
-leakage on X at 85 C, and at every corner the settling of the OTA's VBNF hold after the OUT step of the amplify
-phase (-0.30 mV at ss_cold, where nothing leaks; doc/notes/ota-vbnf-sink-coupling.md). A smaller X switch or a
-sink gate that does not move with OUT would give the window more margin; neither was tried here.
+With gmin repaired the low supply is no longer the worst for leakage: the kit's junctions leak on balance more at
+1.98 V. What is left is real: about 2.8 pA of junction leakage on X at 85 C (+0.65 mV over the window), and the
+settling of the OTA's VBNF hold in the window, which with the committed OTA's slow hold is negative at every
+corner (-0.48 mV at tt, where nothing leaks; doc/notes/ota-vbnf-sink-coupling.md). Every corner and crossing is
+inside the row's 0.72 mV; the least margin is at ss_cold_rclow. A smaller X switch, or a hold that is still
+when VALID rises, would give the window more margin; neither was tried here.

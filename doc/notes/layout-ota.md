@@ -11,8 +11,8 @@ bench simulates in place of the schematic (signoff/rotaz.toml lists the cell wit
 | item | value |
 |---|---|
 | size | 117.16 x 65.53 um, 7676.9 um2 (signoff figure rotaz_ota.area_um2, the GDS bounding box) |
-| wiring capacitance | 1412 fF (signoff figure rotaz_ota.wiring_fF, capacitance only); most of it is the bottom plates of Cc and Cc_AZ (met3 over the cell) to the substrate and to the wiring under them |
-| devices in the extracted netlist | 99 (parallel units and fingers merged by the LVS) |
+| wiring capacitance | 1426 fF (signoff figure rotaz_ota.wiring_fF, capacitance only); most of it is the bottom plates of Cc and Cc_AZ (met3 over the cell) to the substrate and to the wiring under them |
+| devices in the extracted netlist | 98 (parallel units and fingers merged by the LVS) |
 | ports | VDDA, VSSA, INP, INN, OUT, VBN, EN, AZ on metal, labelled in the top cell |
 | checks | DRC 0 in the kit's KLayout deck and in Magic's full rules; LVS match (`signoff run signoff/rotaz_ota.toml`, 2026-12-25) |
 
@@ -42,26 +42,30 @@ schematic, so that the faulty copy still passes DRC and LVS and is caught by the
 
 ## Figures with the OTA and the bias extracted
 
-Runs of 2026-12-25 on the branch otalay (the commit that adds this note), `signoff sim signoff/rotaz.toml BENCH
---corner tt,ss_cold,ff_hot --samples 0 -j 3 --out /tmp/ol/BENCH` (pdn at ff_hot, power at tt, offset with
-`--samples 10` at ss_cold and ff_hot), and `signoff run signoff/rotaz_ota.toml` for the loop rows. The schematic
-column is the last run of the schematic OTA with the extracted bias (doc/notes/noise-redesign.md and the merge
-of the OTA redesign, same benches).
+Three columns: the last run of the schematic OTA with the extracted bias (doc/notes/noise-redesign.md and the
+merge of the OTA redesign); the first drawn OTA (branch otalay, d0ecd83); and the committed OTA after the VBNF
+resistor and start-up timer changes of doc/notes/ota-vbnf-sink-coupling.md (branch v7, 306d236). The extracted
+runs, 2026-12-25: `signoff sim signoff/rotaz.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 3` (pdn at
+ff_hot, power at tt, offset with `--samples 10`, droop with the deck's gmin repair of doc/notes/droop-gmin.md).
 
-| figure | row limit | schematic tt / ss_cold / ff_hot | extracted tt / ss_cold / ff_hot |
-|---|---|---|---|
-| pm_az (deg) | >= 55 | 65.4 / 70.6 / 62.6 | 68.7 / 71.1 / 62.8 |
-| pm_amp (deg) | | 71.1 / 81.4 / 65.6 | 69.4 / 79.7 / 63.8 |
-| a0_db (dB, at 0.35 V out) | | 88.4 / 90.5 / 79.2 | 88.5 / 90.5 / 79.3 |
-| gbw_mhz | | | 43.4 / 31.2 / 60.2 |
-| wake_us | <= 2.5 (wake_stretch <= 1.5) | 1.040 / 1.156 / 1.026 | 1.083 / 1.141 / 1.039 |
-| func gain at code 16 | 7.92 to 8.08 (tt) | 8.006 / 8.007 / 8.004 | 8.012 / 8.017 / 8.009 |
-| noise total_uv (uV, bench of the project's own) | plan 120 | 156.0 / 128.1 / 174.7 | 150.0 / 121.3 / 168.8 |
-| noise total_q_uv (uV, charge-referred) | | 106.0 / 72.5 / 127.5 | 103.5 / 69.9 / 124.6 |
-| offset, worst of mean -+ 3 sigma (mV, 10 samples) | +-0.6 | -0.19 / 0.22 (30 samples, ss_cold / ff_hot) | ss_cold -0.16..-0.02 mV (sigma 0.042), ff_hot -0.08..0.17 mV (sigma 0.07); row 0.237 mV |
-| power (mW, tt) | <= 0.8 | 0.208 | 0.209 |
-| pdn at ff_hot: VDDA / VDDD / total (uA) | total <= 1 | 0.013 / 0.103 / 0.116 | 0.016 / 0.103 / 0.119 |
-| bias_start (us), bias_start_hiv | <= 0.5 | 0.246 / 0.341 / 0.211 | 0.251 / 0.337 / 0.207; at 1.98 V 0.228 / 0.260 / 0.207 |
+| figure | row limit | schematic tt / ss_cold / ff_hot | first drawn, extracted | committed, extracted |
+|---|---|---|---|---|
+| pm_az (deg) | >= 55 | 65.4 / 70.6 / 62.6 | 68.7 / 71.1 / 62.8 | 68.8 / 71.2 / 62.9 |
+| pm_amp (deg) | | 71.1 / 81.4 / 65.6 | 69.4 / 79.7 / 63.8 | 69.4 / 79.7 / 63.8 |
+| a0_db (dB, at 0.35 V out) | | 88.4 / 90.5 / 79.2 | 88.5 / 90.5 / 79.3 | 88.5 / 90.5 / 79.2 |
+| gbw_mhz | | | 43.4 / 31.2 / 60.2 | 43.4 / 31.3 / 60.2 |
+| wake_us | <= 2.5 (wake_stretch <= 1.5) | 1.040 / 1.156 / 1.026 | 1.083 / 1.141 / 1.039 | 1.073 / 1.151 / 1.038 |
+| func gain at code 16 | 7.92 to 8.08 (tt) | 8.006 / 8.007 / 8.004 | 8.012 / 8.017 / 8.009 | 8.021 / 8.024 / 8.017 |
+| gain after trim (%), code 17 | +-0.5 (stretch 0.25) | | | 0.015 / 0.042 / -0.041 |
+| noise total_uv (uV, bench of the project's own) | plan 120 | 156.0 / 128.1 / 174.7 | 150.0 / 121.3 / 168.8 | 148.6 / 119.4 / 165.8 |
+| noise total_q_uv (uV, charge-referred) | | 106.0 / 72.5 / 127.5 | 103.5 / 69.9 / 124.6 | 101.1 / 68.0 / 120.5 |
+| offset: mean, sigma; worst of mean -+ 3 sigma (mV, 10 samples) | +-0.6 | 30 samples: worst -0.19 (ss_cold), 0.22 (ff_hot) | ss_cold, ff_hot only; worst 0.237 (ff_hot) | -0.207, 0.061; -0.208, 0.046; -0.165, 0.078; worst 0.398 (ff_hot) |
+| droop_mv over the 100 us window | +-0.72 | | not run | -0.484 / -0.258 / 0.433 |
+| power (mW, tt) | <= 0.8 | 0.208 | 0.209 | 0.216 |
+| pdn at ff_hot: VDDA / VDDD / total (uA) | total <= 1 | 0.013 / 0.103 / 0.116 | 0.016 / 0.103 / 0.119 | 0.016 / 0.103 / 0.119 |
+| bias_start (us); at 1.98 V (bias_start_hiv) | <= 0.5 | 0.246 / 0.341 / 0.211 | 0.251 / 0.337 / 0.207; 0.228 / 0.260 / 0.207 | 0.095 / 0.139 / 0.270; 0.319 / 0.381 / 0.270 |
 
-Every row is met with both blocks extracted at the three corners. The droop row was not run here on the old
-droop bench, which read ngspice's gmin as leakage (doc/notes/droop-gmin.md); it is run after the merge.
+Every row is met with both blocks extracted at the three corners. The committed OTA's input offset has a mean of
+-0.17 to -0.21 mV: the X switch's charge, which in the first drawn OTA the drift of VBNF at the end of
+auto-zero happened to offset at some corners (doc/notes/ota-vbnf-sink-coupling.md). Its longer start-up timer
+holds VBNF later, and the bias's start at 1.98 V is now slower (0.381 us at ss_cold against the row's 0.5 us).

@@ -48,5 +48,21 @@ and filters the bias's noise from ~3 to 40 kHz up. The probe gives input offsets
 ss_cold, ff_hot, ss_hot and ff_hot_rchigh with no mismatch (the X switch's charge, which the creeping X used to
 offset at some corners), and X still to 1 to 16 uV over the last 50 ns of auto-zero.
 
-The figures with the new OTA drawn and extracted at the three corners and the five crossings are in
+**Then the droop.** With the slow hold drawn and extracted, every offset and every other row was met at the three
+corners and five crossings, but the droop at ff_hot_rchigh read 0.793 mV against 0.72 mV (`signoff sim
+signoff/crossings/crossings.toml droop --corner NAME`, 2026-12-25, branch v7 at 18ebce1). What ST's fall leaves on
+VBNF (6 mV there: VBN still rising, OUT still coming back) now settles over 4 to 10 us at the hot corners, inside
+the read window, and moves OUT through the small DC sensitivity above. Fix: the start-up timer gets a second MOS
+capacitor (MCD2, pfet W=L=4.9 beside MCD's 6.5), so that ST falls 0.34 to 0.61 us after EN instead of 0.26 to
+0.53 us: after the bias has settled and OUT is back, and still 0.28 us before auto-zero ends. With the probe, VBNF
+is then 1 to 2.5 mV from VBN at P1E instead of 1 to 6 mV, and X still to 6 uV at ss_hot, whose ST falls last. A
+single capacitor of twice MCD's area (ST to ~0.75 us at ss_hot) left X moving by 23 uV in the last 50 ns there.
+
+**What it costs.** The input offset now has a mean of -0.17 to -0.21 mV at the three corners (10 samples; it was
+-0.05 to +0.05): the X switch's net charge, which the drift of VBNF used to offset at some corners. The droop's
+part that is not leakage is now negative at the cold and typical corners (-0.48 mV at tt) and adds to the leakage
+at none. The bias's start at 1.98 V is slower, since the OTA's VBNF is held later: bias_start_hiv 0.381 us at
+ss_cold against the row's 0.5 us (was 0.258 us). Noise is 1 to 3 uV lower, from the slower filter.
+
+The figures with the committed OTA drawn and extracted at the three corners and the five crossings are in
 doc/notes/layout-ota.md and doc/notes/crossings.md.
