@@ -156,6 +156,7 @@ set c_midn  [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 1 
 set c_mld   [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 0.84 l 0.5 nf 1 guard 0 topc 1 botc 0]
 set c_midp  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 1 nf 1 guard 0 topc 0 botc 1]
 set c_mcd   [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 6.5 l 6.5 nf 1 guard 0 topc 0 botc 1]
+set c_mcd2  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.9 l 4.9 nf 1 guard 0 topc 0 botc 1]
 set c_ms1n  [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 nf 1 guard 0 topc 1 botc 0]
 set c_ms1p  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.35 nf 4 guard 0 topc 0 botc 1]
 set c_ms2p  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1]
@@ -470,30 +471,27 @@ vm2 14.0 50.17 52.7
 # ======================================================================================================
 # VBN hold and start-up timer (under the array's columns 2 and 3, lower half)
 # ======================================================================================================
-# ---- MRF1..4: lvt W=0.42 L=20 in series from VBN to VBNF, gates VDDA, stacked at a 1.4 um pitch ----------
-# Unit: diffusion x -10.29..10.29, y -0.365..0.055; strips x -+(10.03..10.26); gate bar y 0.215..0.445,
-# x -9.98..9.98. The joints between units run 0.14 clear of the bars' ends.
+# ---- MRF1, MRF2: PMOS lvt W=0.42 L=20 in series from VBN to VBNF, gates VSSA, in an n-well (VDDA) ----------
+# Unit: diffusion x -10.29..10.29, y -0.39..0.03; strips x -+(10.03..10.26); gate pad y 0.235..0.465,
+# x -9.98..9.98. The joint between the units runs 0.14 clear of the pads' ends. The n-well joins the timer's
+# above it (its n-tap at y 13.1).
+rect nwell 50.30 2.00 71.75 9.60
 set i 0
-foreach name {MRF1 MRF2 MRF3 MRF4} {
-    dev_place $name $c_lrn 61.0 [expr {3.0 + 1.4 * $i}] n 0.42 20 top
+foreach name {MRF1 MRF2} {
+    dev_place $name $c_lrp 61.0 [expr {3.0 + 1.4 * $i}] p 0.42 20 top
     incr i
 }
+# RF1: the right strips joined
 rect m1 71.12 2.70 71.38 4.40
-rect m1 50.62 4.10 50.88 5.80
-rect m1 71.12 5.50 71.38 7.20
-# gates joined (VDDA), and out to the right to the timer's n-tap
-rect m1 60.87 3.215 61.13 7.645
-rect m1 70.90 7.415 72.43 7.645
-rect m1 72.17 7.415 72.43 13.30
-# VBN: MRF1's left strip down to the VBN line (1.6); VBNF: MRF4's left strip out to the left, joining the
+# gates joined (VSSA), and down to the p-tap along the bottom
+rect m1 60.87 0.20 61.13 4.865
+# VBN: MRF1's left strip down to the VBN line (1.6); VBNF: MRF2's left strip out to the left, joining the
 # VBNF line (4.0, through x 50.0) and the tail's gate bar (through x 47.8)
 strip_to MRF1 s 1.6
-rect m1 50.40 6.835 50.97 7.255
-rect m1 50.40 6.835 50.66 8.73
-rect m1 47.67 8.47 50.66 8.73
 via1 50.0 4.0
+rect m1 49.87 4.05 50.97 4.40
 rect m1 49.87 3.84 50.13 8.73
-rect m1 49.87 8.47 50.66 8.73
+rect m1 47.67 8.47 50.66 8.73
 
 # ---- MSTC (D) and MLU (LOWB): lvt PMOS W=0.42 L=20, gates ENB, sources VDDA; n-well with the timer's PMOS --
 rect nwell 50.30 9.60 89.80 21.50
@@ -542,7 +540,7 @@ foreach {x ya yb} {73.4 2.2 11.82  75.5 4.0 9.6  78.6 2.8 8.9  81.6 3.4 10.3} {
     via1 $x $ya; via1 $x $yb
     vm1 $x $ya $yb
 }
-# ---- timer PMOS: MIDP (ST, pad below on D) and MCD (the timer capacitor, gate D, the rest VDDA) --------
+# ---- timer PMOS: MIDP (ST, pad below on D) and MCD, MCD2 (the timer capacitors, gate D, the rest VDDA) --
 dev_place MIDP $c_midp 80.0 14.5 p 0.84 1 bottom
 dev_place MCD $c_mcd 86.0 17.0 p 6.5 6.5 bottom
 pad_to MIDP 10.3
@@ -554,6 +552,12 @@ via1 82.0 16.0; via1 82.0 8.9
 vm1 82.0 8.9 16.0
 strip_to MCD s 21.0
 strip_to MCD d 21.0
+# MCD2 (W=L=4.9), the second timer capacitor, in the free n-well left of MIDP: gate pad down to D (10.3),
+# strips up to VDDA (21.0)
+dev_place MCD2 $c_mcd2 74.0 17.0 p 4.9 4.9 bottom
+pad_to MCD2 10.3
+strip_to MCD2 s 21.0
+strip_to MCD2 d 21.0
 hm2 21.0 50.3 89.9
 # an n-tap over MCD (its far strip is over 15 um from the MSTC/MLU tap: LU.3), joining its VDDA strips
 tapbar nsd nsc 82.40 21.10 89.60 21.27
