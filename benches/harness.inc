@@ -5,6 +5,10 @@
 * and may move the parameters below. Clock: 10 MHz, rising edges at 50 ns + k x 100 ns, 1 ns edges.
 * RSTN is released at 20 ns; a conversion's EN should rise 10 ns after a clock edge, as a host's register would.
 .param vddd=1.8 vcm_v=0.9 vref_v=0.4
+* KLU as the linear solver for these transients: with the OTA and the bias extracted a trim deck ran in 55 s under
+* Sparse 1.3 and in 25 s under KLU, with the same measures to 7 digits (corner3 of the trim bench at tt). The
+* noise bench, whose .noise KLU gets wrong, does not include this harness.
+.options klu
 * supplies and grounds through 0.5 Ohm
 vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5
