@@ -147,7 +147,6 @@ set c_mpdb  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 1 l 0.15 
 set c_mbd   [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 2 l 2 nf 1 guard 0 topc 0 botc 1]
 set c_mcb   [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 0.42 l 4 nf 1 guard 0 topc 1 botc 0]
 set c_mbn   [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 2 nf 1 guard 0 topc 0 botc 1]
-set c_lrn   [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 0.42 l 20 nf 1 guard 0 topc 1 botc 0]
 set c_lrp   [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 0.42 l 20 nf 1 guard 0 topc 1 botc 0]
 set c_n1    [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 1 botc 0]
 set c_n1l   [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15 nf 1 guard 0 topc 1 botc 0]
@@ -491,7 +490,7 @@ strip_to MRF1 s 1.6
 via1 50.0 4.0
 rect m1 49.87 4.05 50.97 4.40
 rect m1 49.87 3.84 50.13 8.73
-rect m1 47.67 8.47 50.66 8.73
+rect m1 47.67 8.47 50.13 8.73
 
 # ---- MSTC (D) and MLU (LOWB): lvt PMOS W=0.42 L=20, gates ENB, sources VDDA; n-well with the timer's PMOS --
 rect nwell 50.30 9.60 89.80 21.50
