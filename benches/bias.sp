@@ -1,25 +1,15 @@
-* ROTAZ bias rotaz_bias: start-up after EN rising and after a supply ramp, bias current, off current
-* Row bias_start (bias.start_us <= 0.5 us at every corner); the ROTAZ plan, sections 2 to 4.
-* Prints start_us (the later of start_en_us and start_ramp_us), ibias_ua (VBN diode current, on),
-* ioff_na (the bias's own supply pin with EN low, from this transient), and diagnostics: ivdd_ua (the bias
-* pin, on: the 20 uA budget), iall_* (whole supply with the OTA load), vds_m2_v and vsg_m3_v
-* (headroom), overshoot_pct (peak mirror current after EN rising), vx_on_uv (start-up gate once started),
-* vbn_off_uv (VBN with EN low).
-* One transient, one die:
-*   0.1 to 10.1 us  supply ramp from 0 to vdd, EN tied high (the EN source follows the supply)
-*   13 us           EN falls (1 ns edge); 15.5 to 16 us: off current, from this transient
-*   16 us           EN rises (1 ns edge) with the supply on
-*   19 us           end
-* Load: one rotaz_ota (its mirrors load VBN with ~0.5 pF of gate), plus two sense units of the VBN unit's
-* size (nfet_01v8 W=4 L=2):
-*   xsf: drain held at 0.9 V (the OTA tail's drain level): the mirror current judged for start_us;
-*   xsc: drain held at v(vbn): a copy of the VBN diode's current, printed as ibias_ua.
-* EN comes through 1 kOhm with 1 ns edges; the supply through 0.5 Ohm.
+* ROTAZ bias start-up
 .param vdd=1.8
 * The load, the OTA: signoff supplies it itself in rotaz.toml (and drops this copy); in rotaz_bias.toml, where the
 * bias is the only cell, the deck brings it, as extracted from its layout (`make layout` writes it; signoff fails
 * the run if the file is missing).
 .include ../build/extracted/rotaz_ota.spice
+* One transient, one die:
+*   0.1 to 10.1 us  supply ramp from 0 to vdd, EN tied high (the EN source follows the supply)
+*   13 us           EN falls (1 ns edge); 15.5 to 16 us: off current, from this transient
+*   16 us           EN rises (1 ns edge) with the supply on
+*   19 us           end
+* EN comes through 1 kOhm with 1 ns edges; the supply through 0.5 Ohm.
 .param tr0=0.1u tr1=10.1u ten0=13u ten1=16u tend=19u
 
 vsup sup 0 pwl(0 0 {tr0} 0 {tr1} {vdd})
@@ -31,6 +21,9 @@ ren ens en 1k
 
 xb vdda_b 0 en vbn rotaz_bias
 
+* Two sense units of the VBN unit's size (nfet_01v8 W=4 L=2) beside the OTA's load (its mirrors load VBN with
+* ~0.5 pF of gate): xsf, its drain at the OTA tail's level, gives the mirror current that start_us judges (row
+* bias_start, <= 0.5 us); xsc, its drain at VBN, a copy of the diode's current, printed as ibias_ua.
 * sense unit with fixed drain voltage: the load mirror's current
 vsf nsf 0 0.9
 xsf nsf vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
@@ -96,6 +89,10 @@ let start = sa
 if sb gt sa
   let start = sb
 end
+* start_us is the later of start_en_us and start_ramp_us. Besides it: ibias_ua (VBN diode current, on),
+* ioff_na (the bias's own supply pin with EN low), ivdd_ua (the bias pin, on: the 20 uA budget), iall_* (whole
+* supply with the OTA load), vds_m2_v and vsg_m3_v (headroom), overshoot_pct (peak mirror current after EN
+* rising), vx_on_uv (start-up gate once started), vbn_off_uv (VBN with EN low).
 let start_us = start * 1e6
 let start_en_us = sa * 1e6
 let start_ramp_us = sb * 1e6
@@ -127,7 +124,7 @@ echo "vsg_m3_v = $&vsg_m3_v"
 echo "overshoot_pct = $&overshoot_pct"
 let vx_on_uv = vx_on * 1e6
 echo "vx_on_uv = $&vx_on_uv"
-* CPU time of this run, for the README (review finding R9)
+* CPU time of this run, for the README's table of CI time
 rusage everything
 .endc
 .end

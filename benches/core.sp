@@ -1,8 +1,7 @@
-* ROTAZ core alone: one conversion with BIAS_EN and PH from kit buffers (development bench, no row)
-* INP/INN through 1 kOhm, VCM and VREF through 1 kOhm, supplies through 0.5 Ohm, OUT on a 1 pF kit MIM.
-* BIAS_EN rises at 100 ns (as the sequencer's first clock edge), PH at 900 ns (8 cycles of auto-zero);
-* OUT is read at 1400 ns (5 cycles of amplify). Input: {vid} differential at {vicm} common mode.
+* ROTAZ core alone
 .param vdd=1.8 vid=0.09 vicm=0.8 code=16
+* A development bench (no row): one conversion with BIAS_EN and PH from kit buffers. INP/INN, VCM and VREF
+* through 1 kOhm, supplies through 0.5 Ohm, OUT on a 1 pF kit MIM.
 vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5
 vssa vssa 0 0
@@ -14,6 +13,7 @@ vcm vcm_s 0 0.9
 rcm vcm_s vcm 1k
 vref vref_s 0 0.4
 rref vref_s vref 1k
+* BIAS_EN rises at 100 ns (as the sequencer's first clock edge), PH at 900 ns (8 cycles of auto-zero).
 ven en_s 0 pulse(0 {vdd} 100n 1n 1n 10u 20u)
 ren en_s en_b 50
 xben en_b 0 0 vdda vdda bias_en sky130_fd_sc_hd__buf_2
@@ -30,6 +30,7 @@ xdut vdda vssa inp inn vcm vref out bias_en ph t0 t1 t2 t3 t4 rotaz_core
 xcl out vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .include ../spice/rotaz_core.spice
 .tran 1n 1500n
+* OUT read at 1400 ns (5 cycles of amplify); input {vid} differential at {vicm} common mode.
 .meas tran vout find v(out) at=1400n
 .meas tran vx_az find v(xdut.x) at=880n
 .meas tran gain param='(vout - 0.4) / vid'

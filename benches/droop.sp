@@ -1,12 +1,11 @@
-* ROTAZ droop: drift of the held output over the VALID read window (a second review of the plan, case 1)
-* In amplify X floats, so leakage at X moves OUT by I_leak / Cf. The sequencer drops VALID after N_VALID
-* cycles (100 us at 10 MHz) so that no output older than that is flagged valid. One conversion of 90 mV at
-* 0.8 V common mode, EN held high; OUT is read as VALID rises and 10 ns before it falls.
-* droop_mv is the change of OUT over the window (output-referred); droop_uv_in the same divided by 8.
+* ROTAZ droop over the read window
 .param vdd=1.8 vicm=0.8 vid=0.09
 .include harness.inc
 .include ../spice/rotaz_cosim.spice
 xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
+* One conversion of 90 mV at 0.8 V common mode, EN held high. In amplify X floats, so leakage at X moves OUT
+* by I_leak / Cf; the sequencer drops VALID after N_VALID cycles (100 us at 10 MHz), so that no output older
+* than that is flagged valid.
 ven en_s 0 pwl(0 0 260n 0 261n {vddd})
 vinp inp_s 0 {vicm + vid/2}
 vinn inn_s 0 {vicm - vid/2}
@@ -21,6 +20,8 @@ vt4 trim4_s 0 {vddd}
 * read as droop. 1e-15 S leaves the leakage to the kit's junction model.
 .options gmin=1e-15
 .tran 2n 102u
+* OUT is read as VALID rises and 10 ns before it falls: droop_mv is the change over the window at OUT,
+* droop_uv_in the same divided by 8.
 .meas tran t_valid when v(valid)={vddd/2} rise=1
 .meas tran t_expire when v(valid)={vddd/2} fall=1
 .meas tran vout_start find v(out) when v(valid)={vddd/2} rise=1

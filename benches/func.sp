@@ -1,9 +1,9 @@
-* ROTAZ func: untrimmed conversion slope at trim code 16 (rows func_tt and func)
-* Two conversions in one transient, 0 mV then 100 mV differential at {vicm} common mode; OUT is read as
-* VALID rises. gain_raw = (OUT(100 mV) - OUT(0 mV)) / 100 mV. Macro with the sequencer co-simulated.
+* ROTAZ untrimmed gain
 .param vdd=1.8 vicm=0.8
 .include harness.inc
 .include ../spice/rotaz_cosim.spice
+* Two conversions in one transient, 0 mV then 100 mV differential at {vicm} common mode, code 16; the macro
+* with the sequencer co-simulated.
 xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
 * EN: conversion 1 from 260 ns (10 ns after the clock edge at 250 ns), low from 1760 ns;
 *     conversion 2 from 2060 ns (10 ns after the edge at 2050 ns), to the end.
@@ -18,6 +18,7 @@ vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
 .tran 1n 3700n
+* OUT read as VALID rises; gain_raw = (OUT(100 mV) - OUT(0 mV)) / 100 mV (rows func_tt and func).
 .meas tran vout0 find v(out) when v(valid)={vddd/2} rise=1
 .meas tran vout100 find v(out) when v(valid)={vddd/2} rise=2
 .meas tran gain_raw param='(vout100 - vout0) / 0.1'

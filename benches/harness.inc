@@ -1,9 +1,8 @@
-* ROTAZ bench harness: supplies, references, source impedances, clock, reset and the ADC load around the
-* macro instance xdut (the ROTAZ plan, section 4). The including deck instantiates xdut (rotaz_cosim or
-* rotaz_gates, ports as in spice/rotaz_cosim.spice) and defines the stimulus sources on the nodes
-*   en_s (EN), inp_s and inn_s (inputs), trim0_s .. trim4_s (TRIM bits),
-* and may move the parameters below. Clock: 10 MHz, rising edges at 50 ns + k x 100 ns, 1 ns edges.
-* RSTN is released at 20 ns; a conversion's EN should rise 10 ns after a clock edge, as a host's register would.
+* ROTAZ bench harness
+* Supplies, references, source impedances, clock, reset and the ADC load around the macro instance xdut. The
+* including deck instantiates xdut (rotaz_cosim or rotaz_gates, ports as in spice/rotaz_cosim.spice), defines
+* the stimulus sources on the nodes en_s (EN), inp_s and inn_s (inputs), trim0_s .. trim4_s (TRIM bits), and may
+* move these parameters.
 .param vddd=1.8 vcm_v=0.9 vref_v=0.4
 * KLU as the linear solver for these transients: with the OTA and the bias extracted a trim deck ran in 55 s under
 * Sparse 1.3 and in 25 s under KLU, with the same measures to 7 digits (corner3 of the trim bench at tt). The
@@ -26,6 +25,8 @@ rcm vcm_s vcm 1k
 vref vref_s 0 {vref_v}
 rref vref_s vref 1k
 * digital inputs: clock through 50 Ohm with 1 ns edges; the rest through 1 kOhm
+* Clock 10 MHz, rising edges at 50 ns + k x 100 ns. RSTN is released at 20 ns; a conversion's EN should rise
+* 10 ns after a clock edge, as a host's register would.
 vclk clk_s 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 20n 0 21n {vddd})

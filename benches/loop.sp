@@ -220,7 +220,7 @@ end
 echo "pm_deg = $pmz"
 echo "ugf_mhz = $ugfz"
 echo "pm_amp_deg = $pma"
-* CPU time of this run, for the README (review finding R9)
+* CPU time of this run, for the README's table of CI time
 rusage everything
 .endc
 .end

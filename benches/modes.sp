@@ -1,14 +1,13 @@
-* ROTAZ mode changes (review finding R6): a macro run, sequencer as kit cells, recorded outside CI.
-* Case A: EN drops mid-amplify (1300 ns) and the host stops the clock at the same time (low from 1305 ns):
-*   the sequencer must clear bias_en, PH and VALID with no clock edge, and the macro fall to power-down current.
-* Case B: the clock restarts at 3.0 us, EN rises at 3.26 us: a whole new conversion (auto-zero first).
-*   RSTN is pulled low for 200 ns at 3.8 us (mid auto-zero) and released: the conversion restarts.
-* Prints VALID's peak while EN is low (valid_max_off_v), the supply currents with the clock stopped
-* (ia_stop_ua, id_stop_ua), the time VALID rises in case B (t_valid_b_us) and OUT then (vout_b, 90 mV in).
+* ROTAZ mode changes
 .param vdd=1.8 vicm=0.8 vid=0.09
 .include harness.inc
 .include ../spice/rotaz_gates.spice
 xdut vdda vssa vddd vssd inp inn vcm vref out clk_g rstn_m en trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
+* Recorded outside CI, sequencer as kit cells. Case A: EN drops mid-amplify (1300 ns) and the host stops the
+* clock at the same time (low from 1305 ns): the sequencer must clear BIAS_EN, PH and VALID with no clock edge,
+* and the macro fall to power-down current. Case B: the clock restarts at 3.0 us, EN rises at 3.26 us: a whole
+* new conversion, auto-zero first; RSTN is pulled low for 200 ns at 3.8 us (mid auto-zero) and released, and the
+* conversion restarts.
 vrun run_s 0 pwl(0 {vddd} 1305n {vddd} 1306n 0 3.0u 0 3.001u {vddd})
 xand clk run_s vssd vssd vddd vddd clk_g sky130_fd_sc_hd__and2_1
 vrstm rstm_s 0 pwl(0 0 20n 0 21n {vddd} 3.8u {vddd} 3.801u 0 4.0u 0 4.001u {vddd})
@@ -22,6 +21,8 @@ vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
 .tran 1n 6.5u
+* VALID's peak while EN is low (valid_max_off_v), the supply currents with the clock stopped (ia_stop_ua,
+* id_stop_ua), the time VALID rises in case B (t_valid_b_us) and OUT then (vout_b, 90 mV in).
 .meas tran valid_max_off_v max v(valid) from=1.35u to=3.3u
 .meas tran ph_max_off_v max v(xdut.ph) from=1.35u to=3.0u
 .meas tran ia_stop_ua avg par('-i(vdda) * 1e6') from=2.0u to=2.9u

@@ -1,15 +1,7 @@
-* ROTAZ OTA rotaz_ota: characterisation (bench `ota`, no row judges it)
-* Prints, at the corner that signoff supplies:
-*   a0_db, gbw_mhz (|A| f on the -20 dB/decade slope), ugf_ol_mhz and pm_ol_deg (unity-gain crossing of the
-*   open loop and its phase margin; no loop of ROTAZ runs the OTA at unity gain without Cc_AZ),
-*   all open loop, amplify, 1 pF MIM, OUT at 0.9 V; gbw_az_mhz (the same with AZ high),
-*   sr_rise_vus, sr_fall_vus, sr_vus (inverting unity gain, 0.4 <-> 1.2 V output step),
-*   idd_on_ua (OTA supply at rest, unity gain), idd_off_na and iout_off_na (EN low, OUT held at 0.9 V),
-*   noise_uv (output noise of the unity-gain follower, 1 Hz to 1 GHz, amplify), noise_hf_uv (the same from
-*   10 kHz: auto-zero, a correlated double sample at ~1 MHz, removes most of the 1/f part below that) and
-*   noise_az_uv (AZ high, 1 Hz to 1 GHz). .noise only: ngspice devices are silent in transient.
-* Each test has its own OTA, supply source (0.5 Ohm) and bias diode, so the tests do not load each other.
-* VBN in every test: 10 uA into an nfet_01v8 W=4 L=2 diode, as the bias block's output device (bench only).
+* ROTAZ OTA characterisation
+* Bench `ota`, no row judges it. Each test has its own OTA, supply source (0.5 Ohm) and bias diode, so the
+* tests do not load each other. VBN in every test: 10 uA into an nfet_01v8 W=4 L=2 diode, as the bias block's
+* output device (bench only).
 .param vdd=1.8
 
 * ---- open loop (o): INP = 0.9 V through 1 kOhm with the AC input; the DC level of OUT is set by a
@@ -76,6 +68,14 @@ rsrcm srcm inp_m 1k
 xm vdda_m 0 inp_m out_m out_m vbn_m vddm vddm rotaz_ota
 xclm out_m 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
+* Prints, at the corner that signoff supplies: a0_db, gbw_mhz (|A| f on the -20 dB/decade slope), ugf_ol_mhz
+* and pm_ol_deg (unity-gain crossing of the open loop and its phase margin; no loop of ROTAZ runs the OTA at
+* unity gain without Cc_AZ), all open loop, amplify, 1 pF MIM, OUT at 0.9 V; gbw_az_mhz (the same with AZ high);
+* sr_rise_vus, sr_fall_vus, sr_vus (inverting unity gain, 0.4 <-> 1.2 V output step); idd_on_ua (OTA supply at
+* rest, unity gain), idd_off_na and iout_off_na (EN low, OUT held at 0.9 V); noise_uv (output noise of the
+* unity-gain follower, 1 Hz to 1 GHz, amplify), noise_hf_uv (the same from 10 kHz: auto-zero, a correlated
+* double sample at ~1 MHz, removes most of the 1/f part below that) and noise_az_uv (AZ high, 1 Hz to 1 GHz).
+* .noise only: ngspice devices are silent in transient.
 .control
 set num_threads=1
 op

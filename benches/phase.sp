@@ -1,16 +1,14 @@
-* ROTAZ phase generator: order and gaps of P1E, P1, P2 in both directions
-* PH comes from a 1 ns-edge pulse through 50 Ohm and a kit buffer, as from the sequencer's output buffer.
-* Each phase line carries the rotaz_tg units that the core hangs on it: P1E 5 (X switch, Y reset),
-* P1 8 (input and Z-to-VREF switches) plus the OTA's AZ pin (~5 fF), P2 12 (input, Z-to-OUT, dummy).
-* Gaps are between 50% crossings. Prints gap_p1e_p1_ns, gap_p1_p2_ns (PH rising),
-* gap_p2_p1e_ns, gap_p1e_p1r_ns (PH falling), min_gap_ns, max_gap_ns.
+* ROTAZ phase generator gaps
 .param vdd=1.8
 vdd vdda 0 {vdd}
+* PH comes from a 1 ns-edge pulse through 50 Ohm and a kit buffer, as from the sequencer's output buffer.
 vph phs 0 pulse(0 {vdd} 20n 1n 1n 200n 400n)
 rph phs phb 50
 xbuf phb 0 0 vdda vdda ph sky130_fd_sc_hd__buf_2
 xdut ph vdda 0 p1e p1 p2 rotaz_phase
 vsig sig 0 0.9
+* Each phase line carries the rotaz_tg units that the core hangs on it: P1E 5 (X switch, Y reset),
+* P1 8 (input and Z-to-VREF switches) plus the OTA's AZ pin (~5 fF), P2 12 (input, Z-to-OUT, dummy).
 xl1e1 sig n1e p1e vdda 0 rotaz_tg
 xl1e2 sig n1e p1e vdda 0 rotaz_tg
 xl1e3 sig n1e p1e vdda 0 rotaz_tg
@@ -40,6 +38,8 @@ xl212 sig n2 p2 vdda 0 rotaz_tg
 cn1e n1e 0 100f
 cn1 n1 0 100f
 cn2 n2 0 100f
+* Gaps between 50% crossings: gap_p1e_p1_ns, gap_p1_p2_ns (PH rising), gap_p2_p1e_ns, gap_p1e_p1r_ns (PH
+* falling), min_gap_ns, max_gap_ns.
 .tran 0.02n 420n
 .meas tran t1 when v(p1e)={vdd/2} fall=1
 .meas tran t2 when v(p1)={vdd/2} fall=1

@@ -1,5 +1,4 @@
-* ROTAZ unit switch rotaz_tg: on-resistance over the signal range, and off leakage
-* Characterisation bench (no row); prints ron_MV (ohm) for one unit at 200 to 1400 mV.
+* ROTAZ unit switch resistance
 .param vdd=1.8
 vdd vdda 0 {vdd}
 vck ck 0 {vdd}
@@ -7,6 +6,7 @@ vck ck 0 {vdd}
 xu a b ck vdda 0 rotaz_tg
 va a 0 0.9
 vb b 0 0.89
+* Characterisation (no row): prints ron_MV (ohm) for one unit at 200 to 1400 mV.
 .control
 set num_threads=1
 foreach mv 200 400 800 900 1200 1400

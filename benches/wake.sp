@@ -1,12 +1,10 @@
-* ROTAZ wake: EN rising to OUT within 0.1% (0.72 mV) of its settled value, 90 mV input (row wake)
-* The macro starts powered down (OUT and X held at VCM, review finding R5); EN rises 10 ns after a clock edge.
-* 90 mV at 0.8 V common mode, code 16. The deck writes OUT and EN to wake.txt; rotaz.wake (the post script)
-* takes the settled value as OUT at the end of the record (2 us after VALID) and prints wake_us, the time from
-* EN's mid-swing to the last exit of OUT from the +-0.72 mV band.
+* ROTAZ wake-up
 .param vdd=1.8 vicm=0.8 vid=0.09
 .include harness.inc
 .include ../spice/rotaz_cosim.spice
 xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
+* The macro starts powered down (OUT and X held at VCM); EN rises 10 ns after a clock edge. 90 mV at 0.8 V
+* common mode, code 16.
 ven en_s 0 pwl(0 0 260n 0 261n {vddd})
 vinp inp_s 0 {vicm + vid/2}
 vinn inn_s 0 {vicm - vid/2}
@@ -16,10 +14,13 @@ vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
 .tran 0.5n 3700n
+* The deck writes OUT, EN and VALID to wake.txt; rotaz.wake (the post script) takes the settled value as OUT
+* at the end of the record (2 us after VALID) and prints wake_us, the time from EN's mid-swing to the last exit
+* of OUT from the band of 0.1% of the settled signal (0.72 mV at 90 mV; row wake).
 .control
 run
 wrdata wake.txt v(out) v(en) v(valid)
-* CPU time of this run, for the README (review finding R9)
+* CPU time of this run, for the README's table of CI time
 rusage everything
 .endc
 .end

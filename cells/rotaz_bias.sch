@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rotaz_bias: the bias generator of ROTAZ (the ROTAZ plan, sections 2 and 3).
+T {rotaz_bias: the bias generator of ROTAZ.
 Beta multiplier (constant gm): M1, the VBN diode (nfet_01v8 W=4 L=2, one device), against M2A..M2D
 (K = 4 repeated units of M1) with R1 (res_high_po) in their source; PMOS mirror M3 (diode) / M4 (1:1).
 Both branches carry (strong inversion) I = 2 (1 - 1/sqrt(K))^2 / (mu Cox (W/L)1 R^2): 10 uA each at tt, 20 uA in all.

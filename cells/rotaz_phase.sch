@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rotaz_phase: non-overlapping phases of ROTAZ from the sequencer's PH (the ROTAZ plan, sections 1 and 2).
+T {rotaz_phase: non-overlapping phases of ROTAZ from the sequencer's PH.
 PH low: auto-zero, P1E = P1 = 1, P2 = 0. PH rising: P1E falls, then P1, then P2 rises.
 PH falling: P2 falls, then P1E and P1 rise. Each gap comes from kit delay gates in the cross-coupled
 NOR pair's feedback, not from clock half-cycles (a gap leaves the OTA open-loop, so it is kept short).

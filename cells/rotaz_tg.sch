@@ -6,9 +6,9 @@ S {}
 E {}
 T {rotaz_tg: unit transmission gate of ROTAZ, with its own clock inverter.
 Conducts A-B while CK is high. Every switch of the core is a number of these units in parallel
-(repeated instances, no m=): xschem writes no parameters on a top-level .subckt line, so the
-widths of the plan ("widths as parameters") are set by the count of units instead.
-Unit Ron (PMOS lvt + NMOS in parallel), from the ss_cold sizing sums in the ROTAZ plan, section 2:
+(repeated instances, no m=): xschem writes no parameters on a top-level .subckt line, so a
+switch's width is set by its count of units.
+Unit Ron (PMOS lvt + NMOS in parallel), sized at ss_cold, where it is highest:
 ~1.9 kOhm at 0.8 V, ~3 kOhm at 0.9 V (PMOS alone); 4 units make the X switch (R_X <= 1.5 kOhm).} -300 -420 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=A}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=B}

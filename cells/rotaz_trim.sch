@@ -4,11 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {rotaz_trim: 5-bit binary gain trim of ROTAZ, in parallel with the main feedback capacitor Cf
-(the ROTAZ specification, section 3; the ROTAZ plan, sections 1 and 2).
+T {rotaz_trim: 5-bit binary gain trim of ROTAZ, in parallel with the main feedback capacitor Cf.
 X -- Cb -- Y -- 31 units Cu in groups 1, 2, 4, 8, 16 -- G0..G4 -- Z (bit 1) or VREF (bit 0).
 Capacitance from X to Z: Cb n Cu / (Cb + 31 Cu + C_Y), n = code; with Cb = Cu = 34.4 fF (4 x 4 um, the least
-unit the specification allows) one step is ~1.07 fF, 0.25% of Cf(code 16) ~ 0.43 pF.
+unit the bank may use) one step is ~1.07 fF, 0.25% of Cf(code 16) ~ 0.43 pF.
 Top plates on the floating nodes (X for Cb, Y for the units); bottom plates (met3, substrate parasitic) on
 driven nodes. Y is reset to VREF while RST (= P1E) is high, so it starts every conversion at the same charge.
 Switches are static: low-Vt so that Z's 0.4 to 1.2 V reaches the plates at ss_cold, minimum size since they

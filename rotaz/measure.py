@@ -1,9 +1,4 @@
-"""ROTAZ measurement functions: small, plain functions on numbers and arrays.
-
-Units are SI throughout (seconds, volts) unless a name says otherwise (_pct: percent).
-Every function refuses input that it cannot measure (ValueError) rather than returning a
-guess: a figure that is silently zero or NaN would pass a limit it never met.
-"""
+"""ROTAZ measurement functions."""
 
 import math
 import re
@@ -11,6 +6,9 @@ import re
 import numpy as np
 
 
+# Units are SI (seconds, volts) unless a name says otherwise (_pct: percent). Every function
+# refuses input that it cannot measure (ValueError) rather than returning a guess: a figure that
+# is silently zero or NaN would pass a limit it never met.
 def _finite(name, value):
     value = float(value)
     if not math.isfinite(value):

@@ -1,25 +1,4 @@
-"""ROTAZ sign-off bench `trim` (a command bench: `python3 -m rotaz.trim_bench`, from the project root).
-
-signoff runs it once per corner and mismatch sample (the ROTAZ plan, sections 3 and 4):
-  a. The production trim procedure (rotaz.trim) at 27 C and 1.8 V (vdd and vddd) on this
-     corner's process and mismatch seed, each step of it one ngspice transient of the macro
-     (rotaz_cosim: the core at transistor level, the sequencer's RTL in Icarus through d_cosim).
-     A simulated conversion has no noise, so the procedure runs with n_avg = 1 (its default
-     N_DEFAULT is the silicon one).
-  b. The chosen code at this corner's own conditions: 10 and 90 mV, slope -> gain_err_pct.
-  c. Every run prints the drawn capacitance of a few MIM units (no temperature or supply
-     moves them); the bench fails unless all runs drew the same values (mm_same = 1).
-Prints: gain_err_pct code trim_temp_c trim_vdd_v trim_n_avg slope_at_code mm_same mm_fp_ff,
-and slope_trim (the chosen code's slope at 27 C, 1.8 V), slope_code0, slope_code31, trim_step_pct.
-Exits non-zero when any simulation fails, a measure is missing, VALID comes at the wrong time,
-the analysis ran at the wrong temperature or supply (v(vdda), v(vddd) are read before the first
-EN), or the mismatch fingerprints differ.
-
-Environment (from signoff): SIGNOFF_HEADER (kit models of the corner, seed, .temp, .param vdd
-and the corner's params), SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (work folder),
-SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_SEED, SIGNOFF_VDDD, SIGNOFF_PROCESS;
-SPICE_USERINIT_DIR (signoff's .spiceinit) is passed on to ngspice as given.
-"""
+"""ROTAZ trim bench."""
 
 import os
 import re
@@ -33,7 +12,7 @@ from rotaz.trim import GAIN_TARGET, trim_batched
 
 ROOT = Path(__file__).resolve().parents[1]
 
-TRIM_TEMP_C = 27.0        # trim conditions: the ROTAZ plan, section 3
+TRIM_TEMP_C = 27.0        # a tester trims at room temperature and nominal supply
 TRIM_VDD_V = 1.8
 TRIM_N_AVG = 1            # simulated conversions are noiseless (see rotaz.trim on N_DEFAULT)
 VICM = 0.8                # input common mode for the trim and the corner measurement (V)
@@ -298,6 +277,21 @@ class Simulator:
 
 
 def main(env=None):
+    """Bench `trim` (python3 -m rotaz.trim_bench, from the project root), once per corner and mismatch sample.
+
+    a. The production trim procedure (rotaz.trim) at 27 C and 1.8 V (vdd and vddd) on this corner's process and
+       mismatch seed, each step of it one ngspice transient of the macro (rotaz_cosim: the core at transistor
+       level, the sequencer's RTL in Icarus through d_cosim), with n_avg = 1: a simulated conversion has no noise.
+    b. The chosen code at this corner's own conditions: 10 and 90 mV, slope -> gain_err_pct.
+    c. Every run prints the drawn capacitance of a few MIM units (no temperature or supply moves them); the
+       bench fails unless all runs drew the same values (mm_same = 1).
+    Prints gain_err_pct code trim_temp_c trim_vdd_v trim_n_avg slope_at_code mm_same mm_fp_ff, slope_trim (the
+    chosen code's slope at 27 C, 1.8 V), slope_code0, slope_code31, trim_step_pct. Exits non-zero when any
+    simulation fails, a measure is missing, VALID comes at the wrong time, the analysis ran at the wrong
+    temperature or supply (v(vdda), v(vddd) are read before the first EN), or the mismatch fingerprints differ.
+    Reads SIGNOFF_HEADER (the corner's models, seed, .temp, vdd and params), SIGNOFF_NETLIST, SIGNOFF_DIR,
+    SIGNOFF_CORNER, _VDD, _TEMP, _SEED, _VDDD, _PROCESS; passes SPICE_USERINIT_DIR on to ngspice as given.
+    """
     env = dict(os.environ if env is None else env)
     sim = Simulator(env)
     result = trim_batched(lambda pairs: sim.run(list(pairs), at_trim=True), n_avg=TRIM_N_AVG, vlo=VLO, vhi=VHI)

@@ -1,10 +1,4 @@
-"""Wake-up time of ROTAZ from a transient record (post script of the wake bench).
-
-The wake bench writes wake.txt (ngspice wrdata: time and value pairs of v(out), v(en), v(valid)) into
-$SIGNOFF_DIR. Wake-up time (the ROTAZ specification, section 5) is the time from EN's mid-swing until OUT stays
-within 0.1% of its settled signal, 0.1% x 8 x vid (0.72 mV at the row's 90 mV), around the settled value: OUT at
-the end of the record (2 us after VALID, far beyond any settling). Also prints OUT as VALID rises.
-"""
+"""ROTAZ wake-up time."""
 
 import os
 import sys
@@ -25,12 +19,16 @@ def crossing(t, v, level):
 
 
 def wake_time(t, out, en, vddd, vid):
-    """Seconds from EN's first rise through vddd/2 to OUT's last exit from the 0.1% band around its final value."""
+    """Seconds from EN's first rise through vddd/2 to OUT's last exit from the band of 0.1% of its settled
+    signal (0.1% x 8 x vid, 0.72 mV at 90 mV) around its final value: OUT at the end of the record, 2 us after
+    VALID, far beyond any settling."""
     t_en = crossing(t, en, vddd / 2)
     return settling_time(t, out, t_en, out[-1], 0.001 * 8 * vid)
 
 
 def main():
+    """Post script of the wake bench: reads wake.txt (wrdata time-value pairs of v(out), v(en), v(valid)) in
+    $SIGNOFF_DIR, prints wake_us and OUT as VALID rises."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     data = np.loadtxt(folder / "wake.txt", ndmin=2)
     if data.shape[1] != 6:

@@ -1,34 +1,16 @@
-// ROTAZ sequencer: wakes the auto-zeroed amplifier from power-down and flags its output valid.
-//
-// The ROTAZ plan, section 2, and review findings R6 and R7:
-//   OFF -> AZ (N_AZ cycles: bias_en = 1, ph = 0) -> AMP (N_AMP cycles: ph = 1) -> VALID (valid = 1)
-//   -> HOLD after N_VALID cycles in VALID (valid = 0, ph = 1, bias_en = 1) until en falls.
-//   The VALID read window is bounded because the held output droops through leakage at X
-//   (a second review of the plan, case 1): 1000 cycles = 100 us at 10 MHz.
-// - State and outputs clear asynchronously while en or the synchronised reset is low, so the host
-//   may stop CLK with EN low (R6). en is synchronous to clk; its release is timed as an input.
-// - rst_n asserts asynchronously and is released through two flops.
-// - Illegal state codes go to OFF at the next edge; the outputs are separate flops, so an illegal
-//   code never reaches them (they hold for that cycle, then clear).
-// - trim is trim_in sampled at OFF -> AZ and held: a change while en is high waits for the next
-//   conversion.
-// - Clock gating (R7): the ungated clk drives only the kit's clock-gate cell; every flop is on
-//   gclk. Gate enable = en | ~rst_ok: after RSTN rises the synchroniser still sees edges with EN
-//   low, and in power-down (EN low, reset released) no flop toggles. The cell's latch is
-//   transparent while clk is low, so EN rising just after an edge lets the next rising edge
-//   through, which moves OFF -> AZ (EN to first edge <= 100 ns, the ROTAZ plan, section 3).
+// ROTAZ sequencer
 `timescale 1ns/1ps
 `default_nettype none
 
 module rotaz_seq #(
-    parameter int N_AZ    = 8,     // auto-zero cycles (800 ns at 10 MHz, the ROTAZ plan, section 3)
-    parameter int N_AMP   = 5,     // amplify cycles before VALID rises (500 ns)
-    parameter int N_VALID = 1000   // cycles VALID stays high (100 us read window)
+    parameter int N_AZ    = 8,     // auto-zero cycles: 800 ns at 10 MHz, bias within 1% by 500 ns, then the loop
+    parameter int N_AMP   = 5,     // amplify cycles: 500 ns, after OUT is within 0.1% of its settled value
+    parameter int N_VALID = 1000   // cycles VALID stays high: 100 us, while X's leakage droops OUT < 0.72 mV
 ) (
     input  wire       clk,         // 10 MHz, ungated: reaches the clock-gate cell only
-    input  wire       rst_n,       // asynchronous, active low
-    input  wire       en,          // synchronous to clk
-    input  wire [4:0] trim_in,
+    input  wire       rst_n,       // asserts asynchronously, released through two flops
+    input  wire       en,          // synchronous to clk; its release is timed as an input
+    input  wire [4:0] trim_in,     // sampled at OFF -> AZ and held: a change while en is high waits
     output logic      bias_en,
     output logic      ph,
     output logic      valid,
@@ -39,7 +21,10 @@ module rotaz_seq #(
                                            : ((N_AZ > N_AMP) ? N_AZ : N_AMP);
     localparam int CW = (NMAX > 1) ? $clog2(NMAX) : 1;
 
-    // State codes; 5, 6 and 7 are illegal and go to OFF.
+    // OFF -> AZ (N_AZ cycles: bias_en = 1, ph = 0) -> AMP (N_AMP cycles: ph = 1) -> VALID (valid = 1)
+    // -> HOLD after N_VALID cycles (valid = 0, ph = 1, bias_en = 1) until en falls. Codes 5, 6 and 7 are
+    // illegal and go to OFF at the next edge; the outputs are separate flops, so an illegal code never
+    // reaches them (they hold for that cycle, then clear).
     localparam logic [2:0] OFF   = 3'd0,
                            AZ    = 3'd1,
                            AMP   = 3'd2,
@@ -52,13 +37,18 @@ module rotaz_seq #(
     wire        cg_en   = en | ~rst_ok;
     wire        gclk;
 
+    // The ungated clk drives only this cell and every flop is on gclk, so that in power-down (EN low,
+    // reset released) nothing toggles. cg_en holds the gate open after RSTN rises until the synchroniser
+    // has seen its two edges. The cell's latch is transparent while clk is low, so EN rising just after an
+    // edge lets the next rising edge through: EN to the first state change takes at most one period.
     sky130_fd_sc_hd__dlclkp_1 u_cg (.GCLK(gclk), .GATE(cg_en), .CLK(clk));
 
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) rst_sync <= 2'b00;
         else        rst_sync <= {rst_sync[0], 1'b1};
 
-    // The FSM and its outputs are held clear while en is low or the reset is not released.
+    // The FSM and its outputs clear asynchronously while en is low or the reset is not released, so the
+    // host may stop CLK with EN low.
     wire run_n = en & rst_ok;
 
     // ---- state machine ----------------------------------------------------------------------

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""CPU time of each bench of a signoff run (review finding R9), from the ngspice logs in its folder.
-
-Usage: python3 scripts/bench_times.py [build/signoff/rotaz]
-Each ngspice run here is single-threaded, so its 'Total elapsed time' is its CPU time to within the machine's
-load; the script sums them per bench over every corner and sample (trim's several decks a run included) and prints
-a Markdown table for the README. A bench folder without any such line (the seq bench runs Icarus, not ngspice) is
-listed with its count of runs and no time, never as zero.
-"""
+"""CPU time of each bench of a signoff run."""
 
 import re
 import sys
@@ -16,11 +9,15 @@ TIME = re.compile(r"Total elapsed time \(seconds\) = ([0-9.]+)")
 
 
 def main(folder):
+    """python3 scripts/bench_times.py [build/signoff/rotaz]: a Markdown table for the README. Each ngspice run
+    here is single-threaded, so its 'Total elapsed time' is its CPU time to within the machine's load; the times
+    are summed per bench over every corner and sample (trim's several decks a run included)."""
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise SystemExit(f"{spec} is not there: run `signoff run signoff/rotaz.toml` first")
     print("| bench | runs | ngspice CPU time (s) |\n|---|---|---|")
     total = 0.0
+    # A bench without any such line (the seq bench runs Icarus, not ngspice) shows its runs and no time, never 0.
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         runs = [p for p in bench.iterdir() if p.is_dir()]
         times = [float(m) for run in runs for log in run.glob("*.log") for m in TIME.findall(log.read_text(errors="replace"))]

@@ -1,14 +1,13 @@
 #!/usr/bin/env bash
-# Review finding R4, outside CI: the auto-zero settling residual at ss_cold, read as the change of the offset
-# between numbers of auto-zero cycles (N_AZ) on the same mismatch samples (same seeds, same netlist).
-# Each variant runs in its own copy of the tree under build/r4/ (the d_cosim model card names one Icarus build,
-# so a variant must never be built in the shared build folder). Figures go to build/r4/nazN.txt; they are
-# recorded in doc/notes/r4-auto-zero-residual.md.
-# Usage: [NAZ_LIST="6 8 10"] bash scripts/r4_naz.sh [SAMPLES]   (NAZ_LIST defaults to "6 8")
+# ROTAZ auto-zero residual against N_AZ
+# Usage: [NAZ_LIST="6 8 10"] bash scripts/r4_naz.sh [SAMPLES], outside CI. The residual at ss_cold is read as
+# the change of the offset between numbers of auto-zero cycles on the same mismatch samples (same seeds, same
+# netlist); figures go to build/r4/nazN.txt.
 set -euo pipefail
 samples=${1:-10}
 root=$(pwd)
 for naz in ${NAZ_LIST:-6 8}; do
+    # Each variant in its own copy of the tree: the d_cosim model card names one Icarus build.
     tree=build/r4/tree$naz
     rm -rf "$tree"; mkdir -p "$tree"
     rsync -a --exclude build --exclude spec --exclude .git ./ "$tree/"

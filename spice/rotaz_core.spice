@@ -1,14 +1,5 @@
-* ROTAZ core: the switched-capacitor gain-8 stage around the OTA (hand-written SPICE).
-* The ROTAZ plan, sections 1 and 2. Leaves (xschem): rotaz_bias, rotaz_ota, rotaz_tg, rotaz_phase, rotaz_trim.
-*
-* Auto-zero (PH = 0: P1E = P1 = 1): OTA in unity gain through the X switch (X = OUT = VCM + Vos),
-*   B (bottom of Cs) on INP, Z (bottom of Cf) and the trim bank on VREF, Y of the bank on VREF.
-* Transition: P1E opens X first (bottom-plate sampling), then P1 opens B and Z and removes Cc_AZ,
-*   then P2 closes B to INN and Z to OUT.
-* Amplify (PH = 1: P2 = 1): OUT = VREF + (Cs / Cf) (INP - INN), Cs / Cf = 8 at trim code 16.
-* Power-down (BIAS_EN = 0): bias and OTA off; PH = 0 keeps the switches in the auto-zero position and PD holds
-*   OUT and X at VCM, so that auto-zero starts near its final state (review finding R5).
-*
+* ROTAZ core
+
 * Capacitors: every sampling, feedback and trim capacitor is the same 4 x 4 um cap_mim_m3_1 unit (~34.4 fF).
 * The kit's MIM model adds dw (0.15 um, and 0.095 um more or less at the high and low cap corners) to each side,
 * so capacitors of different shapes change ratio between cap corners (a 41 um Cs against a 14 um Cf moves the
@@ -16,7 +7,6 @@
 *   Cs = 100 units = 3.44 pF; Cf = 12 units = 0.413 pF; trim bank at code 16 adds 16 Cb Cu / (Cb + 31 Cu + C_Y)
 *   ~ 17 fF, so Cf(16) ~ 0.430 pF and Cs / Cf(16) ~ 8.0. One trim step ~ 1.07 fF = 0.25% of the gain.
 * Top plates (first terminal) on X; bottom plates (met3, substrate parasitic) on the driven nodes B and Z.
-
 * Ten Cs units: a regular block, repeated ten times below (repeated instances, never m=).
 .subckt rotaz_cs10 top bot
 xc0 top bot sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -31,6 +21,15 @@ xc8 top bot sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc9 top bot sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends rotaz_cs10
 
+* The switched-capacitor gain-8 stage around the OTA (hand-written SPICE; leaves from xschem: rotaz_bias,
+* rotaz_ota, rotaz_tg, rotaz_phase, rotaz_trim).
+* Auto-zero (PH = 0: P1E = P1 = 1): OTA in unity gain through the X switch (X = OUT = VCM + Vos),
+*   B (bottom of Cs) on INP, Z (bottom of Cf) and the trim bank on VREF, Y of the bank on VREF.
+* Transition: P1E opens X first (bottom-plate sampling), then P1 opens B and Z and removes Cc_AZ,
+*   then P2 closes B to INN and Z to OUT.
+* Amplify (PH = 1: P2 = 1): OUT = VREF + (Cs / Cf) (INP - INN), Cs / Cf = 8 at trim code 16.
+* Power-down (BIAS_EN = 0): bias and OTA off; PH = 0 keeps the switches in the auto-zero position and PD holds
+*   OUT and X at VCM, so that auto-zero starts near its final state.
 .subckt rotaz_core VDDA VSSA INP INN VCM VREF OUT BIAS_EN PH T0 T1 T2 T3 T4
 * -- bias, OTA, phases ----------------------------------------------------------------------
 xbias VDDA VSSA BIAS_EN VBN rotaz_bias

@@ -1,9 +1,8 @@
-* ROTAZ sequencer, co-simulation form: the RTL (rtl/rotaz_seq.sv, with the kit's functional model
-* of its clock-gate cell) runs in Icarus inside d_cosim. For the function benches of the macro
-* (the ROTAZ plan, section 2). Build first: make seq (rtl/seq.mk) writes build/seq/rotaz_seq.vvp.
-* Inputs enter through adc_bridges at half of vddd; each output leaves through a dac_bridge with
-* 0.2 ns edges and then a kit buffer at transistor level, so no ideal element reaches the core.
-* Same ports as spice/rotaz_seq_gates.spice.
+* ROTAZ sequencer, co-simulation form
+* The RTL (rtl/rotaz_seq.sv, with the kit's functional model of its clock-gate cell) runs in Icarus inside
+* d_cosim; make seq writes build/seq/rotaz_seq.vvp. Inputs enter through adc_bridges at half of vddd; each output
+* leaves through a dac_bridge with 0.2 ns edges and then a kit buffer at transistor level, so no ideal element
+* reaches the core. Same ports as spice/rotaz_seq_gates.spice.
 .subckt rotaz_seq_cosim VDDD VSSD CLK RSTN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + BIAS_EN PH VALID T0 T1 T2 T3 T4
 

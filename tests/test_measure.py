@@ -1,6 +1,7 @@
-"""Tests of rotaz.measure (the ROTAZ specification, section 7): signals with known answers,
-tight enough to catch a factor of 2 or a swapped edge or sign; unequal values in both orders
-where a worst is picked; missing or garbled input, which must fail."""
+"""Tests of rotaz.measure."""
+
+# Signals with known answers, tight enough to catch a factor of 2 or a swapped edge or sign; unequal
+# values in both orders where a worst is picked; missing or garbled input, which must fail.
 
 import math
 from pathlib import Path

@@ -1,5 +1,6 @@
-"""Tests of the trim bench's deck writer and checks (rotaz.trim_bench) that need no ngspice.
-The bench itself runs only through signoff (`signoff sim signoff/rotaz.toml trim`)."""
+"""Tests of the trim bench's deck writer."""
+
+# Only the parts that need no ngspice; the bench itself runs through signoff (signoff sim ... trim).
 
 import re
 

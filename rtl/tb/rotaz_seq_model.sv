@@ -1,15 +1,9 @@
-// Reference model of the ROTAZ sequencer, cycle-level, written from the plan's words rather than
-// from the RTL's state machine (the ROTAZ plan, section 2; review finding R6):
-//   k counts the clock edges of the current conversion (0 = off).
-//   bias_en = k >= 1;  ph = k > N_AZ;  valid = N_AZ + N_AMP < k <= N_AZ + N_AMP + N_VALID;
-//   trim = trim_in taken on the edge that starts the conversion (k: 0 -> 1), 0 while off.
-//   k is 0 while en is low or the reset is not released (no edge needed); the reset is
-//   released on the second edge after rst_n rises.
-// The clock gate is not modelled: it only stops edges that would change nothing.
-// corrupt() stands for an illegal state code in the design: the outputs are then not defined
-// until the next edge, which goes to off (k = 0), and the edge after that starts a conversion.
+// ROTAZ sequencer reference model
 `timescale 1ns/1ps
 
+// Cycle-level, written from the sequencer's intended behaviour rather than from the RTL's state
+// machine, so that a slip in the state machine shows as a mismatch. The clock gate is not modelled:
+// it only stops edges that would change nothing.
 module rotaz_seq_model #(parameter int N_AZ = 8, N_AMP = 5, N_VALID = 1000) (
     input  wire       clk, rst_n, en,
     input  wire [4:0] trim_in,
@@ -19,8 +13,9 @@ module rotaz_seq_model #(parameter int N_AZ = 8, N_AMP = 5, N_VALID = 1000) (
 );
     localparam int K_END = N_AZ + N_AMP + N_VALID + 1;   // k saturates here: window expired
 
-    int        k;          // edges into the conversion
-    int        edges;      // edges since rst_n rose, up to 2
+    int        k;          // clock edges into the current conversion (0 = off); 0 while en is low or
+                           // the reset is not released, with no edge needed
+    int        edges;      // edges since rst_n rose, up to 2: the reset is released on the second
     logic      illegal;
     logic [4:0] trim_held;
 
@@ -39,14 +34,17 @@ module rotaz_seq_model #(parameter int N_AZ = 8, N_AMP = 5, N_VALID = 1000) (
             k         <= 0;            // an illegal code goes to off
             illegal   <= 1'b0;
         end else begin
-            if (k == 0) trim_held <= trim_in;
+            if (k == 0) trim_held <= trim_in;   // taken on the edge that starts the conversion
             if (k < K_END) k <= k + 1;
         end
 
+    // An illegal state code in the design: its outputs are not defined until the next edge, which goes
+    // to off (k = 0), and the edge after that starts a conversion.
     task automatic corrupt();
         illegal = 1'b1;
     endtask
 
+    // bias_en = k >= 1; ph = k > N_AZ; valid = N_AZ + N_AMP < k <= N_AZ + N_AMP + N_VALID; trim 0 while off.
     assign bias_en = (k >= 1);
     assign ph      = (k > N_AZ);
     assign valid   = (k > N_AZ + N_AMP) && (k <= N_AZ + N_AMP + N_VALID);

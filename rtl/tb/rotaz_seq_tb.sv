@@ -1,18 +1,15 @@
-// Self-checking bench of the ROTAZ sequencer (row seq_bench: failures; row seq_reset:
-// unknown_outputs). Two designs run side by side on the same inputs, each against its own
-// reference model: the product parameters (8, 5, 1000) and a short set (2, 1, 3) on which the
-// random phase also reaches the end of the VALID window.
-//
-// Directed cases (the ROTAZ plan, section 2; review finding R6; a second review, case 1):
-//   reset at power-up with EN high, and with EN low; normal conversion with its edge times;
-//   EN low with the clock stopped; restart; forced illegal state codes; RSTN low
-//   mid-conversion; TRIM changed while EN is high; VALID window expiry. Then a fixed-seed random
-//   phase. Outputs are compared with the models every 5 ns (0.5 ns after the 1 ns grid on which
-//   every input and clock edge lies), and every flop-clock edge in power-down is a failure.
-// Prints `failures = N` and `unknown_outputs = N` as its last two lines.
+// ROTAZ sequencer bench
 `timescale 1ns/1ps
 `default_nettype none
 
+// Two designs run side by side on the same inputs, each against its own reference model: the product
+// parameters (8, 5, 1000) and a short set (2, 1, 3) on which the random phase also reaches the end of the
+// VALID window. Directed cases first: reset at power-up with EN high and with EN low; a normal conversion
+// with its edge times; EN low with the clock stopped; restart; forced illegal state codes; RSTN low
+// mid-conversion; TRIM changed while EN is high; VALID window expiry. Then a fixed-seed random phase.
+// Outputs are compared with the models every 5 ns (0.5 ns after the 1 ns grid on which every input and
+// clock edge lies), and every flop-clock edge in power-down is a failure. The last two lines printed are
+// `failures = N` (row seq_bench) and `unknown_outputs = N` (row seq_reset).
 module rotaz_seq_tb;
     localparam int T       = 100;                 // 10 MHz
     localparam int N_AZ    = 8,  N_AMP  = 5, N_VALID  = 1000;
@@ -29,7 +26,7 @@ module rotaz_seq_tb;
     logic       clk = 1'b0;
     bit         clk_run = 1'b1;
     logic       rst_n = 1'b1;  // power-up: the flops start unknown, RSTN not yet low
-    logic       en = 1'b1;     // and EN high (the supply-ramp case of R6)
+    logic       en = 1'b1;     // and EN high, as when the supply ramps with EN tied high
     logic [4:0] trim_in = 5'b01001;
 
     always #(T/2) if (clk_run) clk = ~clk;
@@ -167,7 +164,7 @@ module rotaz_seq_tb;
 `endif
     endtask
 
-    // One conversion from EN rising just after an edge: checks the edge times against the plan.
+    // One conversion from EN rising just after an edge: checks the edge times (EN to BIAS_EN <= 100 ns).
     task automatic conversion(string what, logic [4:0] code);
         trim_in = code;
         en = 1'b1;
@@ -264,7 +261,7 @@ module rotaz_seq_tb;
         // 4. Restart: N_AZ cycles of auto-zero before VALID.
         en = 1'b0;
         conversion("restart", 5'b00101);
-        // R6's case: EN falls while CLK is stopped, rises again, and CLK restarts with EN high:
+        // EN falls while CLK is stopped, rises again, and CLK restarts with EN high:
         // the conversion starts from auto-zero, never with a stale VALID.
         stop_clock();
         #7;

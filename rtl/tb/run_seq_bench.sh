@@ -1,9 +1,7 @@
 #!/usr/bin/env bash
-# ROTAZ sequencer bench (signoff bench `seq`, rows seq_bench and seq_reset), run from the
-# project root. Compiles the RTL, the reference model and the bench with the kit's Verilog model
-# of the clock-gate cell in Icarus, runs them, and prints the bench's `failures = N` and
-# `unknown_outputs = N` as its last lines. Exits non-zero when the simulation could not run
-# (missing tool, compile error, no figures): a check that can't run never prints zeros.
+# ROTAZ sequencer bench run
+# Exits non-zero when the simulation could not run (missing tool, compile error, no figures): a check that
+# can't run never prints zeros.
 set -u -o pipefail
 cd "$(dirname "$0")/../.."
 
