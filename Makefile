@@ -15,7 +15,7 @@ PYTHON  ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists seq layout layout-png sim test clean
+.PHONY: all netlists seq layout layout-png sim test datasheet-plots clean
 all: netlists seq layout
 
 # The main job: one conversion of 50 mV at typical through the wake bench; prints OUT as VALID rises
@@ -56,6 +56,23 @@ build/extracted/%.spice: build/layout/%.gds build/netlists/%.spice signoff/%.tom
 layout-png: $(LAYOUTS)
 	klayout -zz -r layout/plot_rotaz_bias.py
 	klayout -zz -r layout/plot_rotaz_ota.py
+
+# The datasheet's plots, doc/plot_NAME.png: the wake bench at three corners and the loop bench at tt run into
+# build/plots/ (each folder's run.txt names the commit and the day, for the plot's title), then
+# scripts/datasheet_plots.py draws them and the model's from build/model/*.csv. PLOTS picks some of
+# wake loop trim source; the benches run only for the first two. Any missing or garbled input fails the target.
+PLOTS ?= wake loop trim source
+RUN_NAME = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes'), $$(date -u +%F)
+datasheet-plots: netlists seq layout
+	@if [ -n "$(filter wake,$(PLOTS))" ]; then \
+	    rm -rf build/plots/wake && \
+	    signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot -j 2 --out build/plots/wake && \
+	    echo "$(RUN_NAME)" >build/plots/wake/run.txt || exit 1; fi
+	@if [ -n "$(filter loop,$(PLOTS))" ]; then \
+	    rm -rf build/plots/loop && \
+	    signoff sim signoff/rotaz.toml loop --corner tt --out build/plots/loop && \
+	    echo "$(RUN_NAME)" >build/plots/loop/run.txt || exit 1; fi
+	$(PYTHON) scripts/datasheet_plots.py --runs build/plots --model build/model --out doc $(PLOTS)
 
 include rtl/seq.mk
 

@@ -1,15 +1,4 @@
-* ROTAZ loop: stability of the OTA in the auto-zero and amplify loops, and its open-loop gain
-* (the ROTAZ plan, sections 3 and 4; design review R1 and R3). Bench `loop`; the row pm_az judges pm_deg.
-* Prints: pm_deg (auto-zero loop, the worse of R_src = 1 kOhm and 10 Ohm), ugf_mhz (its crossover),
-*         pm_amp_deg (amplify loop, the worse of the two R_src), gbw_mhz (OTA open loop, amplify, 1 pF),
-*         a0_035_db, a0_040_db, a0_120_db (OTA open-loop DC gain with OUT at 0.35, 0.4, 1.2 V), a0_db (least).
-* Loop gain by Tian's (Middlebrook's double-injection) method: the loop is broken at the OTA output, before
-* the X switch (auto-zero) or the Z switch (amplify), by a 0 V source (voltage injection) and a current source
-* at the OTA side (current injection); T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(out)/v(load side),
-* Ti = i(into OTA side)/i(into load side). PM = 180 deg + arg T where |T| = 1.
-* Switches are rotaz_tg units (ports A B CK VDDA VSSA, on while CK is high); capacitors are kit MIM with
-* the top plate (first terminal) at X. VBN: from rotaz_bias, enabled (its current follows the corner).
-* Supplies through 0.5 Ohm; INP of the OTA = VCM 0.9 V through 1 kOhm; EN high.
+* ROTAZ loop: stability of the auto-zero and amplify loops
 .param vdd=1.8
 .param rsrc=1k
 * Neighbours of the OTA: signoff supplies them itself in rotaz.toml (and drops these copies); in rotaz_ota.toml,
@@ -19,6 +8,9 @@
 .include ../build/netlists/rotaz_tg.spice
 
 * ================= auto-zero loop (suffix z): AZ high, X switch on =================
+* Switches are rotaz_tg units (ports A B CK VDDA VSSA, on while CK is high); capacitors are kit MIM with the
+* top plate (first terminal) at X. Supplies through 0.5 Ohm; INP of the OTA = VCM 0.9 V through 1 kOhm; VBN
+* from rotaz_bias, enabled, so that the bias current follows the corner.
 vddz vddz 0 {vdd}
 rddz vddz vdda_z 0.5
 xbiasz vdda_z 0 vdda_z vbn_z rotaz_bias
@@ -130,6 +122,8 @@ set num_threads=1
 * Vectors live in the plot of their analysis: scalars are carried between analyses as variables.
 
 * ---- open-loop gain at three output levels, then the open-loop crossover at OUT = 0.9 V
+* prints a0_035_db, a0_040_db, a0_120_db (open-loop DC gain with OUT at 0.35, 0.4, 1.2 V), a0_db (the least)
+* and gbw_mhz (open loop in amplify, 1 pF load)
 alter vlev dc = 0.35
 ac dec 10 1 10
 let g = db(v(out_o) / v(inp_o))
@@ -163,6 +157,10 @@ echo "gbw_mhz = $&gbw"
 echo "info: open-loop unity-gain crossing $&ugfol MHz"
 
 * ---- loop gains, R_src = 1 kOhm then 10 Ohm (both loops in each pair of runs)
+* Tian's (Middlebrook's double-injection) method, the loop broken at the OTA output: T = (Tv Ti - 1) /
+* (Tv + Ti + 2), Tv = -v(out)/v(load side), Ti = i(into OTA side)/i(into load side); PM = 180 deg + arg T
+* where |T| = 1. Prints pm_deg (auto-zero loop, the worse of the two R_src; the row pm_az judges it), ugf_mhz
+* (its crossover) and pm_amp_deg (amplify loop, the worse of the two R_src).
 set pmz = 360
 set pma = 360
 set ugfz = 0
@@ -190,6 +188,14 @@ foreach rs 1000 10
   let tadb = db(ta)
   let tzph = 180 / pi * cph(tz)
   let taph = 180 / pi * cph(ta)
+  * both loop gains at each R_src for the datasheet's plot: frequency and value pairs of |T| (dB) and the
+  * continuous phase of T (deg), auto-zero then amplify
+  if $rs = 1000
+    wrdata loop_gain_1k.txt tzdb tzph tadb taph
+  end
+  if $rs = 10
+    wrdata loop_gain_10.txt tzdb tzph tadb taph
+  end
   meas ac fcz when tzdb=0 fall=1
   meas ac phz find tzph at=fcz
   meas ac fca when tadb=0 fall=1
@@ -220,7 +226,7 @@ end
 echo "pm_deg = $pmz"
 echo "ugf_mhz = $ugfz"
 echo "pm_amp_deg = $pma"
-* CPU time of this run, for the README (review finding R9)
+* CPU time of this run, for the table of each bench's CPU time
 rusage everything
 .endc
 .end
