@@ -1,0 +1,303 @@
+# ROTAZ datasheet
+
+ROTAZ is a SKY130 hard macro: a rapid-on, auto-zeroed, trimmed switched-capacitor amplifier of fixed gain 8. You
+give it a 0 to 100 mV differential voltage (a shunt or a sense voltage) at 0.2 to 1.4 V common mode, raise EN, and
+about 1.4 us later it raises VALID with OUT = VREF + 8 (INP - INN), 0.4 to 1.2 V, driving the 1 pF input of your
+on-chip ADC. Between readings it has no static current path: it draws 0.12 uA at the fast corner and 85 C, most of
+it the clock into its clock gate, and 0.03 uA with the clock stopped.
+
+Use it where a diagnostic voltage is polled: in a laser-driver or transimpedance chip, for instance, where an
+amplifier kept biased all the time would waste power, and one that settles slowly after wake-up would turn its
+settling into a monitoring error. Its OTA is auto-zeroed at every conversion, so its offset needs no trim; its gain
+is trimmed once per die at test, in steps of about 0.25 %, through five TRIM pins.
+
+Every figure below names the run that made it (see [Runs](#runs)) and whether it comes from the schematic, from
+the macro with its OTA and bias extracted from their layout, or from the behavioural model.
+
+## Block diagram
+
+```
+            P1 +--------+        Cf (12 units) + trim bank (bridge Cb, groups 1..16)
+ INP --o/ o----+        |      +------||------+---------- Z --o/ o-- VREF   (P1)
+               |  Cs    |  X   |               |              o/ o-- OUT    (P2)
+ INN --o/ o----+--||----+------+--o/ o--+      |
+            P2    B  (100 units)|   P1E  |      |     X switch: 4 low-Vt transmission
+                                |  OTA   |      |     gates, 2-unit dummy on X
+                         VCM ---+ +\     |      |
+                                  | >----+------+--- OUT --> your ADC (1 pF)
+                            X ----+ -/   Cc always; Cc_AZ added during auto-zero
+ EN, CLK, RSTN --> sequencer --> BIAS_EN, PH --> phase generator --> P1E, P1, P2 (non-overlapping)
+ TRIM[4:0] ------> sequencer (sampled as a conversion starts) --> trim bank
+                                               bias (beta multiplier) --> VBN --> OTA
+```
+
+| phase | what happens |
+|---|---|
+| power-down (EN low) | bias and OTA off, no static current; OUT and the summing node X held at VCM |
+| auto-zero (8 cycles) | the OTA in unity gain through the X switch stores its offset on Cs while Cs takes INP; Cf and the trim bank are reset to VREF |
+| transition | P1E opens X first (bottom-plate sampling), then P1, then P2 closes, each gap at least 1.1 ns long (the phase generator's non-overlap) |
+| amplify (5 cycles, then the read window) | Cs switches to INN: OUT = VREF + (Cs / Cf(code)) (INP - INN), the stored offset cancels |
+
+Every sampling, feedback and trim capacitor is the same 4 x 4 um cap_mim_m3_1 unit, so the gain does not move
+between the kit's capacitor corners.
+
+## Pins
+
+| pin | direction | what it is | what you connect |
+|---|---|---|---|
+| VDDA, VSSA | supply | analog supply and ground: bias, OTA, switches, phase generator | 1.62 to 1.98 V |
+| VDDD, VSSD | supply | digital supply and ground of the sequencer (the kit's standard cells) | the same level as VDDA |
+| INP | analog input | sampled onto Cs during auto-zero; held from the end of auto-zero | the positive side of your sense voltage |
+| INN | analog input | connected to Cs from the end of auto-zero until EN falls: OUT follows it | the negative side |
+| VCM | analog reference | the OTA's input common mode; OUT and X rest on it in power-down | 0.9 V |
+| VREF | analog reference | the output's zero level; Cf and the trim bank are reset to it in auto-zero | 0.4 V |
+| OUT | analog output | VREF + 8 (INP - INN), valid while VALID is high | your ADC's input, 1 pF |
+| CLK | digital input | the sequencer's clock, 10 MHz; it may stop (low) while EN is low | your 10 MHz clock |
+| RSTN | digital input | asynchronous reset, active low, released through two flops | low until VDDA and VDDD are up |
+| EN | digital input | starts a conversion when it rises, powers down when it falls; synchronous to CLK | a register clocked by CLK |
+| TRIM0..TRIM4 | digital input | the gain code, TRIM0 the least significant bit; sampled as a conversion starts | the code that the production trim procedure picked |
+| VALID | digital output | high during the read window | your ADC's sample request |
+
+## Operating conditions
+
+These are the conditions that the sign-off benches cover; outside them nothing was run.
+
+| parameter | range | how the benches cover it |
+|---|---|---|
+| VDDA = VDDD | 1.62 to 1.98 V | corners tt (1.8 V), ss_cold (1.62 V), ff_hot (1.98 V); supplies through 0.5 Ohm |
+| temperature | -40 to 85 C | tt 27 C, ss_cold -40 C, ff_hot 85 C |
+| process | ss to ff | ss_cold: ss devices, resistors and capacitors high; ff_hot: ff, resistors and capacitors low |
+| INP - INN | 0 to 100 mV | trim at 10 and 90 mV, function at 0 and 100 mV, wake-up at 90 mV, offset at 0 mV |
+| input common mode | 0.2 to 1.4 V | the function rows at 0.2, 0.8 and 1.4 V; every other bench at 0.8 V |
+| source impedance of INP, INN | 1 kOhm each | every transient bench; the loop bench also at 10 Ohm |
+| VCM, VREF | 0.9 V, 0.4 V | voltage sources through 1 kOhm each |
+| OUT load | 1 pF | a kit MIM capacitor on OUT |
+| CLK | 10 MHz, 1 ns edges | through 50 Ohm |
+| EN | rising 10 ns after a CLK rising edge | as a register clocked by CLK drives it; low for at least 300 ns between conversions |
+| VALID load | 10 fF | an estimate of your flop's input and wire |
+
+The corners also run where the ranges cross (slow devices at 1.98 V and -40 C, fast devices at 1.62 V and 85 C,
+resistors and capacitors against the devices, slow devices at 85 C): every row is met there too, with its figures
+in the design note *Crossings of the corners*. Those runs are outside CI.
+
+## Electrical characteristics
+
+Worst is over the three corners tt, ss_cold and ff_hot (the corner in brackets); typical is tt. The source is the
+circuit that the figure comes from:
+
+- **extracted**: the whole macro at transistor level, the OTA and the bias extracted from their layout
+  (capacitance only), the switches, phase generator and trim bank as schematics with junction areas and estimated
+  wire loads, and the sequencer co-simulated (or, for power, as the kit's cells at transistor level);
+- **schematic**: a block simulated from its schematic alone;
+- **model**: the behavioural model, whose parameters come from block runs at the same corner.
+
+| parameter | conditions | limit | worst | typical (tt) | source | run |
+|---|---|---|---|---|---|---|
+| wake-up time | EN rising to OUT within 0.1 % (0.72 mV) of its settled value, 90 mV in, 0.8 V common mode, code 16 | at most 2.5 us (stretch 1.5 us) | 1.151 us (ss_cold) | 1.073 us | extracted | CI-11ff4f9 |
+| EN to VALID | EN rising 10 ns after a CLK edge, 10 MHz | none: 14 CLK edges after the one that launched EN | 1.391 us (every corner) | 1.391 us | extracted | CI-11ff4f9 |
+| OUT as VALID rises | 90 mV in, code 16 (untrimmed; ideal 1.12 V) | none | 1.1203 V (ss_cold) | 1.1201 V | extracted | CI-11ff4f9 |
+| phase margin, auto-zero loop | unity gain through the X switch, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | at least 55 deg | 62.93 deg (ff_hot) | 68.80 deg | extracted | CI-11ff4f9 |
+| phase margin, amplify loop | feedback factor ~0.11, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | none (designed for 55 deg) | 63.81 deg (ff_hot) | 69.37 deg | extracted | CI-11ff4f9 |
+| auto-zero loop crossover | as above, at the worse R_src | none | least 3.16 MHz (ss_cold) | 7.78 MHz | extracted | CI-11ff4f9 |
+| OTA open-loop DC gain | OUT at 0.35, 0.4 and 1.2 V, the least | none (designed for 78 dB) | 79.25 dB (ff_hot) | 88.47 dB | extracted | CI-11ff4f9 |
+| OTA gain x frequency at 1 MHz | amplify, 1 pF | none (designed for 40 to 60 MHz) | 31.3 MHz (ss_cold), 60.2 MHz (ff_hot) | 43.4 MHz | extracted | CI-11ff4f9 |
+| residual offset, input-referred | after auto-zero, never trimmed, 0 mV at 0.8 V common mode; \|mean\| + 3 sigma of 30 mismatch samples a corner | within +-0.6 mV | 0.382 mV (tt) | 0.382 mV (mean -0.224, sigma 0.053 mV) | extracted | CI-11ff4f9 |
+| gain error after trim, each corner | 10 to 90 mV slope against 8, with the code that the trim procedure picked at 27 C and 1.8 V | within +-0.5 % (stretch +-0.25 %) | +0.042 % (ss_cold) | +0.015 % | extracted | CI-11ff4f9 |
+| gain error after trim, mismatch | as above, 20 mismatch samples at tt, each trimmed on its own | within +-0.2 % | +0.087 % (sample 12) | -0.042 to +0.087 % (the 20 samples) | extracted | CI-11ff4f9 |
+| trim code picked | trim at 27 C and 1.8 V | none | 17 (every corner and sample) | 17 | extracted | CI-11ff4f9 |
+| gain at codes 0 and 31 | 10 to 90 mV slope at 27 C and 1.8 V on each corner's process: the trim range | none | 8.354 and 7.730 (ss_cold) | 8.355 and 7.732 | extracted | CI-11ff4f9 |
+| trim step | gain change per code, from codes 0 and 31 | none (designed for 0.20 to 0.25 %) | 0.2492 % (ss_cold) | 0.2488 % | extracted | CI-11ff4f9 |
+| gain at code 16 | 0 to 100 mV slope at 0.8 V common mode, untrimmed | 7.92 to 8.08 (tt) | | 8.0213 | extracted | CI-11ff4f9 |
+| gain at code 16 over common mode | 0 to 100 mV slope at 0.2 and 1.4 V common mode, untrimmed | 7.72 to 8.28 | 8.0236 (ss_cold, 1.4 V); least 8.0169 (ff_hot, 0.2 V) | 8.0212 (0.2 V), 8.0213 (1.4 V) | extracted | CI-11ff4f9 |
+| linearity | OUT less its best straight line over 0 to 100 mV, at 0.2, 0.8 and 1.4 V common mode | none | TODO(lead) | TODO(lead) | model | MODEL |
+| gain error against source impedance | INP and INN through 10 Ohm to 10 kOhm each, ss_cold | none | TODO(lead) | | model | MODEL |
+| noise, input-referred, per sample | an estimate: kT/C and .noise of each phase's connection | at most 150 uV rms | TODO(lead) | TODO(lead) | model | MODEL |
+| model agreement | model less transistors at OUT, 50 mV in | at most 0.8 mV | TODO(lead) | TODO(lead) | model and extracted | MODEL |
+| active power | one conversion, all supply pins, sequencer included | at most 0.8 mW (tt) | | 0.2164 mW (VDDA 115.8 uA, VDDD 4.48 uA) | extracted, sequencer as kit cells | CI-11ff4f9 |
+| power-down current | EN low, CLK running, all supply pins | at most 1 uA (ff_hot) | 0.119 uA (ff_hot: VDDA 0.016, VDDD 0.103 uA) | | extracted, sequencer as kit cells | CI-11ff4f9 |
+| power-down current, clock stopped | EN low, CLK held low | none | 0.028 uA (ff_hot) | | extracted, sequencer as kit cells | CI-11ff4f9 |
+| bias start-up | bias current within 1 % of its final value after EN, and after a 10 us supply ramp with EN high | at most 0.5 us | 0.270 us (ff_hot); 0.381 us at ss_cold and 1.98 V | 0.095 us | extracted | CI-11ff4f9 |
+| droop over the read window | change of OUT from VALID's rise to 10 ns before its fall (100 us), 90 mV in | within +-0.72 mV (the row judges ff_hot) | -0.483 mV (tt); +0.433 mV at ff_hot, the row | -0.483 mV | extracted | DROOP-908404d (tt, ss_cold), CI-11ff4f9 (ff_hot) |
+| non-overlap gap of the phases | the shortest of P1E to P1, P1 to P2, P2 to P1E, each loaded by its switches | at least 1 ns | 1.415 ns (ff_hot); 1.122 ns at ss_cold and 1.98 V | 1.948 ns | schematic | CI-11ff4f9 |
+| sequencer against its model | self-checking bench of the RTL | 0 failures | 0 | | RTL (Icarus) | CI-11ff4f9 |
+| unknown outputs after reset | reset test | 0 | 0 | | RTL (Icarus) | CI-11ff4f9 |
+| setup slack, hold slack | the sequencer through the kit's OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | TODO(lead) | | routed netlist | FLOW |
+| route violations | the same flow, detailed routing | 0 | TODO(lead) | | routed netlist | FLOW |
+
+The noise bench (no row: the model's noise row will use it) gives these estimates of the input-referred noise per
+sample, in uV rms, with the OTA and bias extracted (run NOISE-306d236). ngspice has no periodic noise analysis, so
+each phase is frozen in its connection and its .noise integrated; the sum below counts the INP and INN
+connections' kT/C in both the auto-zero term and their own, and counted once it is the charge-referred total.
+
+| corner | auto-zero, at the input | amplify, / 8 | kT/C of INP and of INN, each | sum | charge-referred total |
+|---|---|---|---|---|---|
+| tt | 131.8 | 47.9 | 34.7 | 148.6 | 101.1 |
+| ss_cold | 106.3 | 36.7 | 28.3 | 119.4 | 68.0 |
+| ff_hot | 143.9 | 58.5 | 41.1 | 165.8 | 120.5 |
+
+### Runs
+
+| run | what was run | date |
+|---|---|---|
+| CI-11ff4f9 | `.ci/run` on a clean clone of commit 11ff4f9: `make all`, then `make test` (pytest, then `signoff run` on signoff/rotaz.toml, rotaz_ota.toml and rotaz_bias.toml), on an 8-core machine; the design is unchanged since but for a layout clean-up of the OTA that left its extracted netlist the same to 0.01 fF | 2026-12-25 |
+| SHEET-b5f39ff | `make datasheet-plots PLOTS="wake loop"` on commit b5f39ff (908404d with the loop bench also writing its loop gains; its printed figures at tt are the same as without): `signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot -j 2` and `signoff sim signoff/rotaz.toml loop --corner tt`; wake-up 1.0735 / 1.1508 / 1.0384 us and pm_deg 68.80 deg at tt, as in CI-11ff4f9 | 2026-12-26 |
+| DROOP-908404d | `signoff sim signoff/rotaz.toml droop --corner tt,ss_cold -j 1` on commit 908404d (the row itself is judged at ff_hot only) | 2026-12-26 |
+| NOISE-306d236 | `signoff sim signoff/rotaz.toml noise --corner tt,ss_cold,ff_hot` on commit 306d236 (the same OTA and bias as 11ff4f9; the noise bench does not use the bench harness that 11ff4f9 changed) | 2026-12-25 |
+| MODES-tt | `signoff sim signoff/rotaz.toml modes --corner tt -j 1` and `signoff sim signoff/rotaz.toml ramp --corner tt -j 1`, the macro with the sequencer as the kit's cells, schematic (the design note on mode changes on the gate-level macro) | 2026-12-25 |
+| MODEL | TODO(lead) | TODO(lead) |
+| FLOW | TODO(lead) | TODO(lead) |
+
+## Timing
+
+The sequencer counts cycles of CLK: N_AZ = 8 cycles of auto-zero, N_AMP = 5 of amplify before VALID, and
+N_VALID = 1000 cycles of VALID (parameters of the sequencer, fixed in the macro). At 10 MHz:
+
+```
+CLK edge   E0   E1                        E9              E14                      E1014
+CLK       _/\_/\_/\_/\_/\_/\_/\_/\_/\_/\_/\_/\_/\_/\_/\_/\_/\_ ... _/\_/\_/\_/\_/\_/\_/\_/\_
+EN        __/--------------------------------------------------- ... --------------------\___
+BIAS_EN   _______/---------------------------------------------- ... --------------------\___
+PH        ___________________________________/------------------ ... --------------------\___
+VALID     ___________________________________________________/-- ... ---------\_____________
+OUT       VCM (held)  | VCM + offset |  -> VREF + 8 (INP - INN)  | held: read it here | held
+TRIM      ==stable===X    free (a new code waits for the next conversion)
+INP       ==========steady until E9 (sampled)==X  free
+INN                           steady from E9 until you have read OUT
+          |<- 90 ns->|<----- 800 ns ------>|<----- 500 ns ---->|<------- 100 us ------->|
+```
+
+| event | when | what you do |
+|---|---|---|
+| EN rises | just after a CLK rising edge (E0): drive EN from a register clocked by CLK | set TRIM and the inputs first |
+| E1: the first edge after EN | the next CLK rising edge, 90 ns after EN in the benches; the clock gate lets it through | TRIM is sampled here: hold it steady through E1 |
+| auto-zero | E1 to E9, 800 ns; the bias starts within 0.1 to 0.27 us (0.38 us at ss_cold and 1.98 V) | hold INP steady: Cs takes it until E9 |
+| amplify | from E9 (890 ns after EN): Cs switches from INP to INN | hold INN steady: OUT follows it, with gain -8, until EN falls |
+| OUT settled | 1.04 to 1.15 us after EN at the three corners (the wake-up row) | nothing |
+| VALID rises | E14, 1.391 us after EN in the benches | sample OUT |
+| VALID falls | E1014, 100 us after it rose | read OUT before this; after it OUT is still driven, but not characterised |
+| EN falls | any time: VALID, PH and BIAS_EN clear at once, without a clock edge; OUT returns to VCM | keep EN low 300 ns or more before the next conversion (the shortest the benches ran) |
+
+### The read window
+
+VALID stays high for 1000 cycles (100 us at 10 MHz). During the window the summing node X floats, and leakage
+into it moves OUT by I / Cf; the sequencer drops VALID so that no reading older than the window is flagged valid.
+The droop bench reads OUT as VALID rises and 10 ns before it falls, 90 mV in:
+
+| corner | change of OUT over the window | input-referred | source | run |
+|---|---|---|---|---|
+| tt | -0.483 mV | -60.4 uV | extracted | DROOP-908404d |
+| ss_cold | -0.257 mV | -32.2 uV | extracted | DROOP-908404d |
+| ff_hot (the row: within +-0.72 mV) | +0.433 mV | +54.2 uV | extracted | CI-11ff4f9 |
+
+At ff_hot about 2.8 pA of junction leakage at 85 C drives the change upwards; at tt, where nothing leaks, the OTA's
+internal bias hold still settles in the first 10 us of the window and moves OUT downwards, so the largest change is
+at tt (design note *droop: the bench read ngspice's gmin as leakage at X*). Every corner stays inside the 0.72 mV
+band of a 90 mV reading; read OUT early in the window if you can.
+
+### RSTN
+
+RSTN clears the sequencer asynchronously while it is low and is released through two flops clocked by CLK.
+
+| case | what happens | what you do |
+|---|---|---|
+| power-up | with RSTN low the outputs stay low and no bias flows, even with EN high (a 10 us supply ramp with EN tied high and RSTN held low until 1 us after it: BIAS_EN peaked at 0.147 V, VDDA drew 0.005 uA, run MODES-tt) | hold RSTN low until VDDA and VDDD are both up |
+| release | two CLK rising edges after RSTN rises the reset is released; with EN high a conversion starts at the third | keep CLK running while you release RSTN; raise EN after those two edges, or expect the conversion to start late |
+| RSTN low mid-conversion | the conversion is dropped; if EN stays high a new one starts after the release, with a whole auto-zero (VALID 1.55 us after the release, OUT then 1.1202 V for 90 mV, run MODES-tt) | read nothing from the dropped conversion |
+
+### CLK
+
+| case | what happens |
+|---|---|
+| EN high | CLK must run at 10 MHz: every time above is a count of its cycles; no other frequency was run |
+| EN low | CLK may run or stop (low). The sequencer's clock is gated, so with the reset released no flop toggles; the clock into the gate cell costs 0.09 uA at ff_hot (0.119 uA running, 0.028 uA stopped, run CI-11ff4f9) |
+| restart | with CLK stopped, EN may rise before the clock restarts; the conversion then starts with a whole auto-zero, never with a stale VALID (sequencer bench, run CI-11ff4f9) |
+
+### TRIM
+
+The sequencer copies TRIM[4:0] at E1, the first clock edge of a conversion, and holds the copy until EN falls;
+in power-down the bank sits at code 0. A change of TRIM while EN is high takes effect at the next conversion
+(sequencer bench). In the benches TRIM moves only while EN is low, settled 200 ns before EN rises. The code
+comes from the production trim procedure below; the gain rows show that one code, picked at 27 C and 1.8 V, holds
+the gain within 0.042 % of 8 over the three corners, and within 0.087 % over 20 mismatch samples at tt.
+
+## Production trim procedure
+
+The procedure is product Python (module `rotaz.trim`). It knows nothing of simulators: your tester gives it a
+function that sets TRIM and the input, makes conversions (EN up, OUT read by the ADC while VALID is high, EN down)
+and returns OUT. Run it once per die at 27 C and 1.8 V, and store the code it returns; ROTAZ then holds it over
+supply and temperature.
+
+| step | what the procedure does |
+|---|---|
+| 1 | at codes 0 and 31, convert 10 mV and 90 mV (0.8 V common mode in the benches), each point the mean of N conversions; slope G = (OUT(90 mV) - OUT(10 mV)) / 80 mV |
+| 2 | 1/G is linear in the code (a higher code adds feedback capacitance and lowers the gain): interpolate the code where 1/G = 1/8 and take the nearest |
+| 3 | measure that code and its two neighbours (clipped to 0..31) the same way, and keep the one whose slope is nearest 8 |
+| result | the code, its slope, the interpolated code and the step per code; it fails if a slope has the wrong sign or 1/G does not rise with the code |
+
+| parameter | value |
+|---|---|
+| N, conversions averaged per measured point | TODO(lead) |
+| conversions per die | 10 N (8 N when the code picked is 0 or 31) |
+| quantisation | +-half a step: +-0.125 % with the 0.249 % step |
+| codes picked in the sign-off runs | 17 at every corner and for every one of 20 mismatch samples (run CI-11ff4f9) |
+
+In simulation a conversion has no noise, so the sign-off bench runs the procedure with one conversion a point; on
+silicon each point carries the noise of its N conversions (see the noise row).
+
+## Limits of use
+
+| limit | what holds | what was not run |
+|---|---|---|
+| input common mode | 0.2 to 1.4 V: the untrimmed gain at code 16 is 8.0169 to 8.0236 at 0.2 and 1.4 V over the corners, against 8.0213 at 0.8 V (run CI-11ff4f9) | offset, trim, wake-up and droop only at 0.8 V |
+| differential input | 0 to 100 mV, INP above INN: OUT 0.4 to 1.2 V | negative inputs, inputs over 100 mV (OUT leaves the range where the OTA's gain was checked, 0.35 to 1.2 V) |
+| source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; the gain error against source impedance, 10 Ohm to 10 kOhm at ss_cold, from the model: TODO(lead) | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
+| references | VCM and VREF from 1 kOhm | their currents were not characterised; treat them as loads that take charge at every phase change |
+| read window | 100 us from VALID's rise; OUT moves by at most 0.483 mV (tt) over it at the three corners, against the 0.72 mV of the 0.1 % band (runs DROOP-908404d, CI-11ff4f9) | OUT after VALID falls (EN still high) |
+| supply and temperature | 1.62 to 1.98 V, -40 to 85 C: the three corners, and the crossings outside CI | VDDA and VDDD at different levels; supply ramps other than 10 us at tt with RSTN low |
+| clock | 10 MHz, EN launched from a CLK register | other frequencies; EN rising at other points of the cycle in the analog benches (the sequencer bench covers 2 ns after an edge) |
+| noise | an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so every transient figure is noiseless and the noise figures come from .noise of each phase's connection and kT/C | a periodic noise analysis; noise on silicon |
+| mismatch | offset over 30 samples at each corner, gain after trim over 20 samples at tt | mismatch at the other rows |
+| layout | the OTA and the bias are drawn and extracted with capacitance only; the switches, phase generator, trim bank and the capacitor arrays are schematics with estimated wire loads | wire resistance; the capacitor arrays' own layout; the macro's top level |
+
+## Curves
+
+![Wake-up at three corners](plot_wake.png)
+
+*Wake-up:* OUT against the time from EN at tt, ss_cold and ff_hot, 90 mV in; below, OUT less its settled value
+with the 0.72 mV band, VALID's rise (dashed) and the last exit from the band (dotted). Run SHEET-b5f39ff,
+extracted.
+
+![Loop gain of both phases](plot_loop.png)
+
+*Loop gain:* magnitude and phase of the auto-zero and amplify loops at tt, the input source at 1 kOhm and at 10 Ohm,
+with each crossover and phase margin (the row takes the worse source). Run SHEET-b5f39ff, extracted.
+
+![Gain against trim code, and linearity](plot_trim.png)
+
+*Gain against trim code and linearity:* the model's gain at each code 0..31, and OUT less its best straight line
+over 0 to 100 mV at 0.2, 0.8 and 1.4 V common mode. TODO(lead): draw with `make datasheet-plots PLOTS="trim"` once
+the model's build/model/gain_code.csv and linearity.csv exist; model, run MODEL.
+
+![Gain error against source impedance](plot_source.png)
+
+*Gain error against source impedance:* the model's gain error at ss_cold with INP and INN each through 10 Ohm to
+10 kOhm. TODO(lead): draw with `make datasheet-plots PLOTS="source"` once build/model/source.csv exists; model, run
+MODEL.
+
+`make datasheet-plots` runs the two benches into build/plots/ and draws the four plots with
+scripts/datasheet_plots.py (matplotlib); a missing or garbled input fails it, and no plot is drawn from it.
+
+## Layouts
+
+The OTA and the bias are drawn, each by a short Magic script that places the kit's device generators and wires
+them; both pass DRC and LVS (run CI-11ff4f9) and every bench simulates them extracted. The pictures are drawn from
+the GDS (`make layout-png`).
+
+| block | size | wiring (extracted) | how it is drawn |
+|---|---|---|---|
+| OTA | 117.2 x 65.5 um (7677 um2) | 1426 fF | input pair A B B A / B A A B with its cascodes in a p-tap ring; PMOS mirror dummy A B B A A B B A dummy in an n-tap ring; Cc and Cc_AZ as MIM over the cell |
+| bias | 35.5 x 14.6 um (517 um2) | 88 fF | the matched NMOS row, A B B A PMOS mirror, dummies at both ends |
+
+![OTA layout](layout_rotaz_ota.png)
+
+![Bias layout](layout_rotaz_bias.png)
