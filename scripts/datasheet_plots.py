@@ -235,12 +235,12 @@ def source_record(path):
     return out
 
 
-def file_run(path):
-    """A model CSV's run: the file, the commit checked out when it is drawn, and the file's date."""
+def file_run(*paths):
+    """The model's run: its CSV files with their day, and the commit checked out when they are drawn."""
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True).stdout.strip() or "no commit"
-    day = datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
-    return f"model, {path.name} of {day}, commit {commit}"
+    files = " and ".join(f"{p.name} of {datetime.date.fromtimestamp(p.stat().st_mtime).isoformat()}" for p in paths)
+    return f"model: {files}, commit {commit}"
 
 
 # ---- drawing ---------------------------------------------------------------------------------------
@@ -325,7 +325,7 @@ def draw_trim(gains, linearity, run, path):
     right.legend(fontsize=6, ncol=3)
     for ax in (left, right):
         ax.grid(True, lw=0.3)
-    fig.suptitle(f"Gain against trim code, and linearity over 0 to 100 mV ({run})", fontsize=8)
+    fig.suptitle(f"Gain against trim code, and linearity over 0 to 100 mV\n({run})", fontsize=8)
     save(plt, fig, path)
 
 
@@ -368,7 +368,7 @@ def main(argv=None):
         if "trim" in args.plots:
             gains = gain_code_record(args.model / "gain_code.csv")
             linearity = linearity_record(args.model / "linearity.csv")
-            trim_run = f"{file_run(args.model / 'gain_code.csv')}; {args.model.name}/linearity.csv"
+            trim_run = file_run(args.model / "gain_code.csv", args.model / "linearity.csv")
             jobs.append(lambda: draw_trim(gains, linearity, trim_run, args.out / "plot_trim.png"))
         if "source" in args.plots:
             sources = source_record(args.model / "source.csv")
