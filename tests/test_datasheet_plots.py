@@ -219,7 +219,6 @@ def test_main_fails_without_the_run_name(tmp_path, capsys):
 
 
 def test_main_draws_a_small_png_from_good_records(tmp_path):
-    pytest.importorskip("matplotlib")
     for corner in plots.CORNERS:
         _write_wake(tmp_path / "wake/spec/wake" / corner)
     (tmp_path / "wake/run.txt").write_text("commit 0000000, 2026-12-26\n")
