@@ -1,25 +1,4 @@
-"""ROTAZ production gain-trim procedure (the ROTAZ plan, section 3, "Gain error after trim";
-review finding R8).
-
-A die is trimmed at 27 C and 1.8 V; the code is then held over supply and temperature, as a
-tester does. The procedure knows nothing of simulators: it is given a function that makes
-conversions on the die and returns their outputs.
-
-  1. At codes 0 and 31 measure the inputs vlo = 10 mV and vhi = 90 mV, each point the mean
-     of n_avg conversions; slope G = (vout_hi - vout_lo) / (vhi - vlo).
-  2. 1/G is linear in the feedback capacitance and so in the code (a higher code adds
-     feedback capacitance through the bridge and LOWERS the gain): interpolate the code
-     at which 1/G = 1/8 and take the nearest code.
-  3. Measure that code and its two neighbours (clipped to 0..31) the same way and keep the
-     one whose slope is nearest 8.
-
-N_DEFAULT, the conversions averaged per point on silicon: the plan estimates ~100 uV rms of
-input-referred noise per conversion (model.noise_uv is not built yet, so this is the plan's
-budget, not a simulated figure). A slope from single conversions then carries
-sqrt(2) x 100 uV / 80 mV = 0.18 % rms, more than the +-0.125 % quantisation of the 0.25 %
-step. With N = 16 it carries 0.044 %, well under it. Revisit N when model.noise_uv exists.
-In simulation a conversion has no noise, so the bench calls the procedure with n_avg = 1.
-"""
+"""ROTAZ production gain trim."""
 
 import dataclasses
 import math
@@ -28,8 +7,15 @@ from rotaz.measure import gain_from_two
 
 GAIN_TARGET = 8.0          # nominal gain (V/V)
 CODE_MIN, CODE_MAX = 0, 31  # 5-bit trim
-NOISE_UV_PLAN = 100.0      # input-referred rms noise per conversion assumed (uV), plan's estimate
-N_DEFAULT = 16             # conversions averaged per measured point on silicon (see above)
+STEP_PCT = 0.25            # the bank's step in percent of gain; the quantisation is half of it either way
+# Input-referred rms noise of one conversion (uV): the model's noise at its worst corner (model.noise_uv at
+# ff_hot, `signoff sim signoff/rotaz.toml model --corner ff_hot`, 2026-12-26, OTA and bias extracted; an
+# estimate from .noise and kT/C). On silicon each conversion carries it; in simulation a conversion has none.
+NOISE_UV_MODEL = 121.5
+# Conversions averaged per measured point on silicon: the least power of two for which three sigma of the
+# slope's noise stays within half a trim step (n_avg_for_noise); the trim-over-dice run of the model (make
+# model-trim) shows the spread of the trimmed gain at N = 1 and at this N.
+N_DEFAULT = 32
 
 
 @dataclasses.dataclass
@@ -49,6 +35,21 @@ class TrimResult:
     conversions: int
     step_pct: float
     n_avg: int
+
+
+def n_avg_for_noise(noise_uv, vlo=0.010, vhi=0.090, step_pct=STEP_PCT, k_sigma=3.0):
+    """The least power of two N of conversions averaged per point for which k_sigma times the rms noise of the
+    slope, sqrt(2) noise / (sqrt(N) (vhi - vlo)) in percent of the gain, stays within half a trim step: the
+    noise then moves the chosen code by no more than the quantisation does. noise_uv: input-referred rms noise
+    of one conversion (uV); vlo, vhi: the two inputs (V)."""
+    noise = float(noise_uv)
+    if not (math.isfinite(noise) and noise >= 0) or not vhi > vlo or not step_pct > 0 or not k_sigma > 0:
+        raise ValueError(f"n_avg_for_noise: noise {noise_uv!r} uV, inputs {vlo}..{vhi} V, step {step_pct} %")
+    sigma_one_pct = 100 * math.sqrt(2) * noise * 1e-6 / (vhi - vlo)   # slope noise over the slope, one conversion
+    n = 1
+    while k_sigma * sigma_one_pct / math.sqrt(n) > step_pct / 2:
+        n *= 2
+    return n
 
 
 def _check_code(code):
@@ -80,7 +81,12 @@ def _slopes(convert_many, codes, n_avg, vlo, vhi):
 
 
 def trim_batched(convert_many, n_avg=N_DEFAULT, vlo=0.010, vhi=0.090, codes=(CODE_MIN, CODE_MAX)):
-    """Run the trim procedure with a batch converter.
+    """Run the trim procedure with a batch converter. A die is trimmed at 27 C and 1.8 V and the code is then
+    held over supply and temperature, as a tester does:
+      1. at codes 0 and 31 measure vlo and vhi, each point the mean of n_avg conversions;
+      2. interpolate the code at which 1/G = 1/8 (1/G is linear in the feedback capacitance, so in the code;
+         a higher code adds feedback capacitance through the bridge and lowers the gain), take the nearest;
+      3. measure that code and its neighbours (clipped to 0..31) the same way, keep the slope nearest 8.
 
     convert_many(list of (code, vin_volts)) -> list of vout_volts, one per pair, in order.
     n_avg: conversions averaged per point; vlo, vhi: the two inputs (V); codes: the two codes

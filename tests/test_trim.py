@@ -1,12 +1,12 @@
-"""Tests of the production trim procedure rotaz.trim (the ROTAZ plan, section 3; review
-finding R8), on synthetic dice whose gain is G(code) = Cs / (Cf0 + units(code) x step)."""
+"""Tests of the production trim procedure rotaz.trim, on synthetic dice whose gain is
+G(code) = Cs / (Cf0 + units(code) x step)."""
 
 import math
 
 import numpy as np
 import pytest
 
-from rotaz.trim import N_DEFAULT, NOISE_UV_PLAN, trim, trim_batched
+from rotaz.trim import N_DEFAULT, NOISE_UV_MODEL, n_avg_for_noise, trim, trim_batched
 
 VREF = 0.4
 CF0 = 0.425e-12       # feedback capacitance at code 0 (F)
@@ -123,11 +123,11 @@ def test_refuses_missing_or_nan_outputs():
 
 
 def test_r8_noise_spread_over_dice():
-    """Review finding R8: 200 dice (fixed seed), 100 uV rms input-referred Gaussian noise per
-    conversion; the spread of the TRUE gain error of the trimmed code, at n_avg = 1 and at
-    N_DEFAULT. Bar (self-made): sigma at N_DEFAULT under 0.1 %."""
+    """200 dice (fixed seed), the model's noise per conversion (input-referred Gaussian); the spread
+    of the TRUE gain error of the trimmed code, at n_avg = 1 and at N_DEFAULT. Bar (self-made):
+    sigma at N_DEFAULT under 0.1 %."""
     rng = np.random.default_rng(20261225)
-    sigma_in = NOISE_UV_PLAN * 1e-6
+    sigma_in = NOISE_UV_MODEL * 1e-6
     dice = []
     for _ in range(200):
         g16 = 8.0 * (1 + rng.uniform(-0.02, 0.02))          # untrimmed gain at code 16, +-2 %
@@ -149,8 +149,29 @@ def test_r8_noise_spread_over_dice():
 
     s1, w1 = spread(1)
     sn, wn = spread(N_DEFAULT)
-    print(f"\nR8: trimmed gain error over 200 dice, 100 uV rms per conversion: "
+    print(f"\ntrimmed gain error over 200 dice, {NOISE_UV_MODEL} uV rms per conversion: "
           f"n_avg = 1: sigma {s1:.3f} %, worst {w1:.3f} %; "
           f"n_avg = {N_DEFAULT}: sigma {sn:.3f} %, worst {wn:.3f} %")
     assert sn < 0.1
     assert sn < s1
+
+
+@pytest.mark.parametrize("noise_uv, expected", [(0.0, 1), (20.0, 1), (30.0, 2), (100.0, 32), (121.5, 32), (200.0, 128)])
+def test_n_avg_for_noise_known(noise_uv, expected):
+    # one conversion's slope noise: sqrt(2) noise / 80 mV; three sigma of it over sqrt(N) within 0.125 %
+    assert n_avg_for_noise(noise_uv) == expected
+    n = n_avg_for_noise(noise_uv)
+    sigma = 100 * math.sqrt(2) * noise_uv * 1e-6 / 0.08
+    assert 3 * sigma / math.sqrt(n) <= 0.125
+    if n > 1:
+        assert 3 * sigma / math.sqrt(n / 2) > 0.125
+
+
+def test_n_default_follows_the_models_noise():
+    assert N_DEFAULT == n_avg_for_noise(NOISE_UV_MODEL)
+
+
+@pytest.mark.parametrize("bad", [math.nan, -1.0])
+def test_n_avg_for_noise_refuses_nonsense(bad):
+    with pytest.raises(ValueError):
+        n_avg_for_noise(bad)

@@ -1,0 +1,26 @@
+* ROTAZ model: the macro at 50 mV, the comparison (one conversion of one corner)
+* A template: rotaz.model_bench fills the marked fields and runs it in $SIGNOFF_DIR. The harness (sources through
+* their impedances, the ADC's 1 pF, the clock), the macro with its sequencer co-simulated, trim code 16, 50 mV
+* differential at 0.8 V common mode; OUT is read as VALID rises, as the offset and func benches read it.
+.include @HEADER@
+.include @NETLIST@
+.include @KIT@
+.include @HARNESS@
+.include @MACRO@
+xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
+ven en_s 0 pwl(0 0 260n 0 261n {vddd})
+vinp inp_s 0 {@VICM@ + @VID@ / 2}
+vinn inn_s 0 {@VICM@ - @VID@ / 2}
+@TRIMLINES@
+* the last .param wins: the harness's vddd default is overridden here
+@PARAMS@
+* The harness's KLU, with the tolerances of the charge transient: at the default reltol (1e-3) and chgtol
+* (1e-14 C) OUT of a conversion comes out ~0.2 mV high at tt, a quarter of the model row's window.
+.options reltol=1e-4 abstol=1e-14 chgtol=1e-18 vntol=1e-8
+.save v(out) v(valid) v(vdda) v(vddd)
+.tran 1n 1800n
+.meas tran supply_a_v find v(vdda) at=100n
+.meas tran supply_d_v find v(vddd) at=100n
+.meas tran mac_out_v find v(out) when v(valid)={vddd/2} rise=1
+.meas tran mac_tvalid_s when v(valid)={vddd/2} rise=1
+.end

@@ -1,0 +1,445 @@
+"""ROTAZ conversion model.
+
+The conversion as its equations. Auto-zero leaves on the summing node X the charge
+
+    Q_az = Cs (X_az - INP) + Cf (X_az - VREF) + C_XO (X_az - OUT_az) + C_p X_az
+
+with the OTA in unity gain (X_az = OUT_az). P1E opens the X switch first, so that from then on X gains or loses
+charge only through the X switch and its dummy (net dq). In amplify, B takes INN and Z takes OUT:
+
+    Q_amp = Cs (X' - INN) + Cf (X' - OUT) + C_XO (X' - OUT) + C_p X' = Q_az + dq
+
+where X' = X_ss - (OUT - OUT_az) / A0 is the level that the OTA's inverting input needs for OUT, X_ss the level
+that auto-zero was settling to (X_az = X_ss + delta, delta the residual at P1E), and C_XO the capacitance that X
+sees to OUT through the OTA at the conversion's time scale (below). With vin = INP - INN, u = OUT - VREF,
+C_X = Cs + Cf + C_XO + C_p (all that hangs on X at the sampling instant) and Cf_e = Cf(code) + C_XO:
+
+    OUT = VREF + G (vin + vos)
+    G   = (Cs / Cf_e) / (1 + 1 / (A0 beta)),       beta = Cf_e / C_X
+    vos = vos_charge + vos_kick + vos_level + vos_held + vos_az
+        vos_charge = -dq / Cs                       the X switch's and its dummy's net charge
+        vos_kick   = -dq_kick / Cs                  what the OTA's input gives back to X over the phase change
+                                                    beyond C_XO's part: its held nodes kicked by the edges
+        vos_level  = (OUT_az - VREF) C_X / (A0 Cs)  the OTA's input moves 1/A0 of OUT's step from OUT_az
+        vos_held   = (OUT_az - VREF) C_XO / Cs      the charge C_XO takes as OUT steps from OUT_az
+        vos_az     = C_X tau_az (dX/dt) / Cs        what auto-zero had still to settle at P1E (-delta)
+
+A0 is the OTA's static gain between the auto-zero level and OUT (a secant through its input offset at each
+output level), so the equations are solved for OUT by iteration; its change over the output range is the
+model's non-linearity. OUT is then read at VALID, t_amp after P2, less what the amplify loop has not settled:
+slewing at the OTA's tail current into Cc, then a single pole at the closed loop's -3 dB frequency; a source
+impedance adds the pole of the bottom plate B (R_source + R_on) C_B in each phase.
+
+C_XO: the OTA holds its own copy of the bias, VBNF, on a node that tracks the bias only through tens of MOhm.
+OUT drags VBNF through their coupling (a few % of OUT's movement), the tail current follows VBNF, the tail node
+moves, and the input pair's gate capacitance on X takes charge: X sees a negative capacitance of about 1 fF to
+OUT, which raises the gain by ~0.25 % and shifts the offset. It relaxes with the hold's time constant tau_hold,
+long against a conversion (C_XO(t) = C_XO exp(-t / tau_hold)). The phase edges kick the same held nodes: the
+charge transient reads the charge that X takes through the OTA's input between P1E and VALID (dq_ota, with OUT
+stepping to OUT_chg), and dq_kick = dq_ota - C_XO(t) (OUT_chg - OUT_az) is what the edges left.
+
+Noise per sample (an estimate: ngspice has no periodic noise analysis, so each phase is frozen in its own
+connection and its .noise integrated). A conversion samples twice: P1E freezes the charge on X, and the ADC
+reads OUT in amplify. Between P1E and the ADC's sample X changes charge only through the X switch, so what
+auto-zero leaves is the charge noise at X when P1E opens: the current through the X switch over j 2 pi f,
+integrated, over Cs at the input (az_q_in). It holds the kT/C of the INP connection once: the INP source and
+the B switches move X and B together through Cs and leave no charge on X, which is why the plan's sum, which
+adds the noise voltage at X times C_X/Cs and then kT/Cs of INP again, counts that connection twice. The second
+sample is the amplify connection's noise at OUT over G (amp_in), which holds the INN connection's kT/C once;
+adding kT/Cs of INN again is the plan's second double count. The bank's node Y is frozen at P1E too: its kT/C
+reaches the input through the bridge as sqrt(kT / C_Y) Cb / Cs (ktc_y_in). These three are independent, so
+
+    noise = sqrt(az_q_in^2 + amp_in^2 + ktc_y_in^2)
+
+The auto-zero term is also given as the voltage at X (az_x) beside the textbook estimate for a Miller OTA in
+unity gain, 2 gamma (1 + gm3/gm1) kT / C_miller with C_miller = Cc + Cc_AZ (gamma = 2/3), which leaves out the
+bias's noise, the loop's peaking and the X switch.
+
+Units are in the names (_f farad, _v volt, _s second, _hz hertz, _c coulomb, _k kelvin, _uv microvolt).
+No simulator is called here: rotaz.model_bench makes the block runs and builds Params from their figures.
+"""
+
+import dataclasses
+import math
+
+K_BOLTZMANN = 1.380649e-23   # J/K
+GAMMA_CHANNEL = 2.0 / 3.0    # channel-noise factor of a long-channel MOSFET in saturation
+CODE_MIN, CODE_MAX = 0, 31
+
+
+def _finite(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} = {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is {value}, not a finite number")
+    return value
+
+
+def _positive(name, value):
+    value = _finite(name, value)
+    if not value > 0:
+        raise ValueError(f"{name} = {value} must be positive")
+    return value
+
+
+def ktc_noise_v(c_f, temp_k):
+    """rms voltage (V) of kT/C: sqrt(k T / C), C in farad, T in kelvin."""
+    return math.sqrt(K_BOLTZMANN * _positive("temp_k", temp_k) / _positive("c_f", c_f))
+
+
+def single_pole_residual(t_s, tau_s):
+    """Fraction of a step still to go after t_s on a single pole of time constant tau_s: exp(-t / tau)."""
+    return math.exp(-_finite("t_s", t_s) / _positive("tau_s", tau_s))
+
+
+def two_pole_residual(t_s, tau1_s, tau2_s):
+    """Fraction of a step still to go after t_s through two real poles in cascade (time constants tau1, tau2):
+    (tau1 exp(-t/tau1) - tau2 exp(-t/tau2)) / (tau1 - tau2), and (1 + t/tau) exp(-t/tau) when they are equal."""
+    t, a, b = _finite("t_s", t_s), _positive("tau1_s", tau1_s), _positive("tau2_s", tau2_s)
+    if abs(a - b) <= 1e-9 * max(a, b):
+        return (1 + t / a) * math.exp(-t / a)
+    return (a * math.exp(-t / a) - b * math.exp(-t / b)) / (a - b)
+
+
+def slewed_residual_v(step_v, t_s, tau_s, slew_v_per_s):
+    """What a step of step_v (V, either sign) still lacks after t_s: slewing at slew_v_per_s while the step
+    asks more than the linear slope step / tau can give, then the single pole tau_s on the rest."""
+    step, sr, tau = _finite("step_v", step_v), _positive("slew_v_per_s", slew_v_per_s), _positive("tau_s", tau_s)
+    linear = sr * tau                      # the largest step that a single pole follows without slewing
+    if abs(step) <= linear:
+        return step * single_pole_residual(t_s, tau)
+    t_slew = (abs(step) - linear) / sr
+    if t_slew >= t_s:
+        return math.copysign(abs(step) - sr * t_s, step)
+    return math.copysign(linear, step) * single_pole_residual(t_s - t_slew, tau)
+
+
+def closed_loop_gain(cs_f, cf_f, cx_f, a0):
+    """G = (Cs / Cf) / (1 + 1 / (A0 beta)), beta = Cf / C_X: the charge gain less the OTA's finite gain."""
+    cs, cf, cx, a0 = (_positive(n, v) for n, v in (("cs_f", cs_f), ("cf_f", cf_f), ("cx_f", cx_f), ("a0", a0)))
+    beta = cf / cx
+    return (cs / cf) / (1 + 1 / (a0 * beta))
+
+
+def secant_a0(levels, out_az_v, out_v):
+    """The OTA's static gain between OUT = out_az_v and OUT = out_v: (out - out_az) / (v_off(out) - v_off(out_az)),
+    v_off(level) being its input offset (INP - INN, V) interpolated in levels, a tuple of (out_v, offset_v)
+    sorted by level (extended linearly beyond its ends). At out_v = out_az_v the local slope is taken."""
+    if abs(out_v - out_az_v) < 1e-3:
+        lo, hi = out_az_v - 0.05, out_az_v + 0.05
+        return (hi - lo) / (input_offset_v(levels, hi) - input_offset_v(levels, lo))
+    d_off = input_offset_v(levels, out_v) - input_offset_v(levels, out_az_v)
+    if d_off == 0:
+        raise ValueError("the OTA's input offset does not change with its output level: no finite A0")
+    a0 = (out_v - out_az_v) / d_off
+    if not a0 > 0:
+        raise ValueError(f"the OTA's gain between {out_az_v:.3f} V and {out_v:.3f} V is {a0:.4g}, not positive")
+    return a0
+
+
+def input_offset_v(levels, out_v):
+    """The OTA's input offset (V) at output level out_v, linearly interpolated in levels ((out_v, offset_v), ...)."""
+    pts = sorted(levels)
+    if len(pts) < 2:
+        raise ValueError("the OTA's input offset needs at least two output levels")
+    out_v = _finite("out_v", out_v)
+    for k in range(len(pts) - 1):
+        (x0, y0), (x1, y1) = pts[k], pts[k + 1]
+        if out_v <= x1 or k == len(pts) - 2:
+            if out_v < x0 and k > 0:
+                continue
+            return y0 + (y1 - y0) * (out_v - x0) / (x1 - x0)
+    raise AssertionError("unreachable")
+
+
+@dataclasses.dataclass(frozen=True)
+class Params:
+    """One corner's model parameters, each from a block run at that corner (rotaz.model_bench)."""
+
+    corner: str
+    temp_k: float               # the corner's temperature
+    vref_v: float               # output zero level
+    c_unit_f: float             # one 4 x 4 um MIM unit (the sampling, feedback and trim unit; Cb)
+    cs_f: float                 # Cs at the sampling instant (AC)
+    cx_f: float                 # all of X at the sampling instant (AC)
+    cf_main_f: float            # Cf's own units
+    bank_f: tuple               # the trim bank's X-to-Z capacitance at codes 0..31 (AC)
+    cxo_f: float                # X to OUT through the OTA, at the conversion's time scale (AC, above the hold corner)
+    tau_hold_s: float           # relaxation of the held bias node (from C_XO at two frequencies)
+    levels: tuple               # the OTA's static input offset at output levels: ((out_v, offset_v), ...)
+    out_az_v: float             # OUT (= X) in auto-zero
+    dq_c: float                 # net charge that the X switch and its dummy deliver into X (transient)
+    dq_ota_c: float             # net charge that the OTA's input delivers into X over the same window (transient)
+    out_chg_v: float            # OUT at the end of that window (the transient's own input, 0 V)
+    dxdt_az_v_per_s: float      # X's slope just before P1E (transient)
+    f_az_hz: float              # auto-zero loop: -3 dB frequency of X following VCM
+    f_amp_hz: float             # amplify loop: -3 dB frequency of OUT against the INN source
+    t_amp_s: float              # from P2 to VALID
+    slew_v_per_s: float         # tail current / Cc
+    c_b_f: float                # the bottom plate B: Cs (X held by the loop) and B's own wiring
+    r_on_in_ohm: float          # the input switches' on-resistance at the input common mode (DC)
+    az_q_c: float               # rms charge noise at X when P1E opens (.noise)
+    az_x_v: float               # rms noise voltage at X in auto-zero (.noise)
+    amp_out_v: float            # rms noise at OUT in amplify (.noise)
+    gm1_s: float                # one side of the input pair
+    gm3_s: float                # the mirror's diode side
+    c_miller_az_f: float        # Cc + Cc_AZ (auto-zero)
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if field.name == "corner":
+                if not isinstance(value, str) or not value:
+                    raise ValueError("corner must be a name")
+            elif field.name == "bank_f":
+                if len(value) != CODE_MAX + 1:
+                    raise ValueError(f"bank_f has {len(value)} codes, not {CODE_MAX + 1}")
+                for code, c in enumerate(value):
+                    _positive(f"bank_f[{code}]", c) if code else _finite("bank_f[0]", c)
+            elif field.name == "levels":
+                if len(value) < 2:
+                    raise ValueError("levels needs at least two output levels")
+                for out, off in value:
+                    _finite("levels out_v", out)
+                    _finite("levels offset_v", off)
+            elif field.name in ("dq_c", "dq_ota_c", "out_chg_v", "dxdt_az_v_per_s", "cxo_f", "out_az_v", "vref_v"):
+                _finite(field.name, value)
+            else:
+                _positive(field.name, value)
+
+    def cf_f(self, code):
+        """Cf(code) = Cf's own units + the bank's bridge at that code."""
+        if isinstance(code, bool) or not isinstance(code, int) or not CODE_MIN <= code <= CODE_MAX:
+            raise ValueError(f"trim code {code!r} is not an integer in 0..31")
+        return self.cf_main_f + self.bank_f[code]
+
+    @property
+    def c_y_f(self):
+        """All that hangs on the bank's node Y: Cb n Cu / C_Y is the bank at code n, so C_Y = Cb 16 Cu / bank(16)."""
+        return self.c_unit_f * 16 * self.c_unit_f / self.bank_f[16]
+
+    @property
+    def tau_az_s(self):
+        return 1 / (2 * math.pi * self.f_az_hz)
+
+    @property
+    def tau_amp_s(self):
+        return 1 / (2 * math.pi * self.f_amp_hz)
+
+
+@dataclasses.dataclass(frozen=True)
+class Conversion:
+    """One conversion by the model: OUT at VALID and the terms that make it (volts unless named)."""
+
+    out_v: float
+    out_final_v: float
+    gain: float
+    a0: float
+    vos_v: float
+    vos_charge_v: float
+    vos_kick_v: float
+    vos_level_v: float
+    vos_held_v: float
+    vos_az_v: float
+    settle_v: float
+
+
+def cxo_at_valid_f(p):
+    """C_XO as the conversion reads it: the held bias node has relaxed by exp(-t_amp / tau_hold)."""
+    return p.cxo_f * math.exp(-p.t_amp_s / p.tau_hold_s)
+
+
+def kick_charge_c(p):
+    """dq_kick = dq_ota - C_XO(t) (OUT_chg - OUT_az): the OTA input's charge into X over the phase change that
+    is not C_XO's answer to OUT's own step in the transient."""
+    return p.dq_ota_c - cxo_at_valid_f(p) * (p.out_chg_v - p.out_az_v)
+
+
+def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
+    """OUT (V) at VALID for a differential input vin_v (V) at trim code code.
+
+    r_source_ohm: the input source impedance of each input; None is the harness's 1 kOhm, which the amplify
+    connection's -3 dB frequency already holds. Returns a Conversion."""
+    vin = _finite("vin_v", vin_v)
+    cxo = cxo_at_valid_f(p)
+    cf_e = p.cf_f(code) + cxo
+    if not cf_e > 0:
+        raise ValueError(f"the effective feedback capacitance {cf_e:.4g} F is not positive")
+    cx = p.cx_f
+    vos_charge = -p.dq_c / p.cs_f
+    vos_kick = -kick_charge_c(p) / p.cs_f
+    vos_held = (p.out_az_v - p.vref_v) * cxo / p.cs_f
+    vos_az = cx * p.tau_az_s * p.dxdt_az_v_per_s / p.cs_f
+    out = p.vref_v + (p.cs_f / cf_e) * vin
+    for _ in range(iterations):
+        a0 = secant_a0(p.levels, p.out_az_v, out)
+        gain = closed_loop_gain(p.cs_f, cf_e, cx, a0)
+        vos_level = (p.out_az_v - p.vref_v) * cx / (a0 * p.cs_f)
+        vos = vos_charge + vos_kick + vos_level + vos_held + vos_az
+        out = p.vref_v + gain * (vin + vos)
+    # settling at VALID: the loop's step from OUT_az, and the input's part through B's pole in cascade
+    t = p.t_amp_s
+    step = out - p.out_az_v
+    loop_part = slewed_residual_v(step, t, p.tau_amp_s, p.slew_v_per_s)
+    settle = loop_part
+    if r_source_ohm is not None:
+        tau_b = tau_b_for_source_s(p, r_source_ohm)
+        signal = gain * vin
+        # the input's share settles through B and the loop in cascade, instead of the loop alone
+        settle += signal * (two_pole_residual(t, tau_b, p.tau_amp_s) - single_pole_residual(t, p.tau_amp_s))
+        # B starts a conversion at INN (back-to-back conversions) and must reach INP within auto-zero
+        settle += signal * single_pole_residual(auto_zero_time_s(p), tau_b)
+    return Conversion(out_v=out - settle, out_final_v=out, gain=gain, a0=a0, vos_v=vos,
+                      vos_charge_v=vos_charge, vos_kick_v=vos_kick, vos_level_v=vos_level, vos_held_v=vos_held, vos_az_v=vos_az,
+                      settle_v=settle)
+
+
+N_AZ_CYCLES = 8              # the sequencer's auto-zero cycles
+T_CLOCK_S = 100e-9           # 10 MHz
+
+
+def auto_zero_time_s(p):
+    """Time that B has to reach INP in auto-zero: the sequencer's N_AZ cycles."""
+    return N_AZ_CYCLES * T_CLOCK_S
+
+
+def tau_b_for_source_s(p, r_source_ohm):
+    """B's time constant with a source of r_source_ohm: (R_source + R_on) C_B; the loop holds X, so B sees Cs."""
+    return (_positive("r_source_ohm", r_source_ohm) + p.r_on_in_ohm) * p.c_b_f
+
+
+def gain_at(p, code=16, r_source_ohm=None, vlo_v=0.010, vhi_v=0.090):
+    """The conversion slope (V/V) between vlo_v and vhi_v, as the trim procedure measures it."""
+    lo = convert(p, vlo_v, code, r_source_ohm).out_v
+    hi = convert(p, vhi_v, code, r_source_ohm).out_v
+    return (hi - lo) / (vhi_v - vlo_v)
+
+
+@dataclasses.dataclass(frozen=True)
+class Noise:
+    """Noise per sample, input-referred rms (uV), term by term; total_uv is the model's noise."""
+
+    az_q_in_uv: float
+    amp_in_uv: float
+    ktc_y_in_uv: float
+    total_uv: float
+    az_x_uv: float
+    az_in_uv: float
+    ktc_inp_uv: float
+    ktc_inn_uv: float
+    plan_total_uv: float
+    az_formula_uv: float
+
+
+def noise(p, gain):
+    """The noise terms for a conversion of gain gain (see the module's text for which sum and why)."""
+    g = _positive("gain", gain)
+    az_q_in = p.az_q_c / p.cs_f
+    amp_in = p.amp_out_v / g
+    ktc_y_in = ktc_noise_v(p.c_y_f, p.temp_k) * p.c_unit_f / p.cs_f
+    total = math.sqrt(az_q_in ** 2 + amp_in ** 2 + ktc_y_in ** 2)
+    az_in = p.az_x_v * p.cx_f / p.cs_f
+    ktc_s = ktc_noise_v(p.cs_f, p.temp_k)
+    plan = math.sqrt(az_in ** 2 + amp_in ** 2 + 2 * ktc_s ** 2)
+    formula = math.sqrt(2 * GAMMA_CHANNEL * (1 + p.gm3_s / p.gm1_s) * K_BOLTZMANN * p.temp_k / p.c_miller_az_f)
+    uv = 1e6
+    return Noise(az_q_in_uv=az_q_in * uv, amp_in_uv=amp_in * uv, ktc_y_in_uv=ktc_y_in * uv, total_uv=total * uv,
+                 az_x_uv=p.az_x_v * uv, az_in_uv=az_in * uv, ktc_inp_uv=ktc_s * uv, ktc_inn_uv=ktc_s * uv,
+                 plan_total_uv=plan * uv, az_formula_uv=formula * uv)
+
+
+def worst(values, key=abs):
+    """The value of the largest key (default: magnitude); the first on a tie. ValueError when empty."""
+    values = list(values)
+    if not values:
+        raise ValueError("worst: no values")
+    best = values[0]
+    for value in values[1:]:
+        if key(value) > key(best):
+            best = value
+    return best
+
+
+def straight_line_error(xs, ys):
+    """Residuals of ys from their least-squares straight line over xs (same units as ys)."""
+    xs, ys = [_finite("x", x) for x in xs], [_finite("y", y) for y in ys]
+    if len(xs) != len(ys) or len(xs) < 3:
+        raise ValueError("a straight-line fit needs at least three points, as many ys as xs")
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    if sxx == 0:
+        raise ValueError("a straight-line fit needs two different xs")
+    slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    return [y - (my + slope * (x - mx)) for x, y in zip(xs, ys)]
+
+
+BANK_CODES = (1, 16, 31)     # codes at which the block runs measure the bank
+BANK_LINEARITY = 0.005       # each measured code within 0.5 % of the straight line through zero
+
+
+def bank_by_code(measured):
+    """The bank's X-to-Z capacitance at every code from a few measured codes ({code: farad}). Every unit of the
+    bank sits between Y and Z or Y and VREF whatever the code, so Y carries the same capacitance C_Y at each code
+    and the bank is Cb Cu n / C_Y: a straight line through zero in the code n, fitted by least squares. A
+    measured code off that line by more than BANK_LINEARITY raises ValueError."""
+    if len(measured) < 2 or any(code <= 0 for code in measured):
+        raise ValueError("the bank needs at least two measured codes above 0")
+    values = {code: _positive(f"bank at code {code}", c) for code, c in measured.items()}
+    per_code = sum(code * c for code, c in values.items()) / sum(code * code for code in values)
+    for code, c in values.items():
+        if abs(c / (per_code * code) - 1) > BANK_LINEARITY:
+            raise ValueError(f"the bank at code {code} is {c:.4g} F, off the line {per_code:.4g} F per code")
+    return tuple(per_code * code for code in range(CODE_MAX + 1))
+
+
+# Figures of the block runs that make a Params, by the name each deck prints (rotaz.model_bench).
+LEVELS_V = (0.35, 0.4, 0.6, 0.8, 0.9, 1.0, 1.2, 1.25)
+
+
+def level_name(level_v):
+    return f"blk_off_{round(level_v * 1000):04d}mv"
+
+
+def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
+    """Params from the figures (dicts name -> float) of the block deck (blk) and the charge transient (chg).
+    A missing figure, or one that is not a finite number, raises ValueError: a model with a silent zero in it
+    would agree with anything."""
+
+    def need(source, name):
+        if name not in source:
+            raise ValueError(f"the block runs printed no {name}")
+        return _finite(name, source[name])
+
+    c_unit = need(blk, "blk_c_unit_f")
+    bank = bank_by_code({code: need(blk, f"blk_bank_{code:02d}_f") for code in BANK_CODES})
+    cxo_hi, cxo_lo = need(blk, "blk_cxo_hi_f"), need(blk, "blk_cxo_lo_f")
+    tau_hold = hold_time_constant_s(cxo_lo, cxo_hi, need(blk, "blk_f_cxo_lo_hz"))
+    cx = need(blk, "blk_cx_f")
+    cs = cx / need(blk, "blk_cx_over_cs")
+    levels = tuple((lv, need(blk, level_name(lv))) for lv in LEVELS_V)
+    i_tail = need(blk, "blk_i_tail_a")
+    cc = need(blk, "blk_cc_f")
+    t_amp = _positive("t_valid_after_ph_s", t_valid_after_ph_s) - need(chg, "chg_ph_to_p2_s")
+    return Params(
+        corner=corner, temp_k=need(blk, "blk_temp_k"), vref_v=vref_v, c_unit_f=c_unit, cs_f=cs, cx_f=cx,
+        cf_main_f=need(blk, "blk_n_cf_units") * c_unit, bank_f=bank, cxo_f=cxo_hi, tau_hold_s=tau_hold,
+        levels=levels, out_az_v=need(blk, "blk_out_az_v"), dq_c=need(chg, "chg_dq_c"),
+        dq_ota_c=need(chg, "chg_dq_ota_c"), out_chg_v=need(chg, "chg_out_read_v"),
+        dxdt_az_v_per_s=need(chg, "chg_dxdt_v_per_s"), f_az_hz=need(blk, "blk_f_az_hz"),
+        f_amp_hz=need(blk, "blk_f_amp_hz"), t_amp_s=t_amp, slew_v_per_s=abs(i_tail) / cc,
+        c_b_f=cs + need(blk, "blk_c_b_wire_f"), r_on_in_ohm=need(blk, "blk_r_on_in_ohm"), az_q_c=need(blk, "blk_az_q_c"), az_x_v=need(blk, "blk_az_x_v"),
+        amp_out_v=need(blk, "blk_amp_out_v"), gm1_s=need(blk, "blk_gm1_s"), gm3_s=need(blk, "blk_gm3_s"),
+        c_miller_az_f=cc + need(blk, "blk_ccaz_f"))
+
+
+def hold_time_constant_s(c_lo, c_hi, f_lo_hz):
+    """Time constant of a first-order high-pass from its value c_lo at f_lo_hz and c_hi far above its corner:
+    c_lo / c_hi = x^2 / (1 + x^2) for the in-phase part, x = 2 pi f tau."""
+    rho = _finite("c_lo", c_lo) / _finite("c_hi", c_hi)
+    if not 0 < rho < 1:
+        raise ValueError(f"C_XO at the low frequency is {rho:.4g} of its high-frequency value: no high-pass corner")
+    x = math.sqrt(rho / (1 - rho))
+    return x / (2 * math.pi * _positive("f_lo_hz", f_lo_hz))

@@ -1,0 +1,419 @@
+"""ROTAZ sign-off bench `model`.
+
+A command bench (`python3 -m rotaz.model_bench`, from the project's root), run by signoff once per corner. Three
+ngspice runs, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, nothing shared with other benches or cached:
+  1. benches/model_blocks.sp: AC, .noise and operating points of the blocks in each phase's connection;
+  2. benches/model_charge.sp: the X switch's net charge on real P1E and P2 edges, the transistor OTA on OUT;
+  3. benches/model_macro.sp: the macro at 50 mV, the comparison, never an input of the model.
+The model (rotaz.model) takes its parameters from runs 1 and 2 alone and prints model.err_mv, |model -
+transistors| at OUT, and model.noise_uv, with every term by name. It also writes model_params.json into
+$SIGNOFF_DIR, for the make targets that use the model (rotaz.model_uses). Exits non-zero when a run fails or a
+figure is missing.
+"""
+
+import dataclasses
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from rotaz import model
+from rotaz.measure import read_figures
+from rotaz.trim_bench import ERROR_LINE, BenchError, Simulator
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CORE = ROOT / "spice" / "rotaz_core.spice"
+
+VID_V = 0.050             # the comparison's differential input
+VICM_V = 0.8              # its common mode, unless the run sets vicm
+CODE = 16                 # trim code of the comparison
+N_AMP_CYCLES = 5          # the sequencer's amplify cycles before VALID
+T_CLOCK_S = 100e-9
+T_VALID_AFTER_PH_S = N_AMP_CYCLES * T_CLOCK_S
+F_CXO_HI_HZ = 500e3       # C_XO read here: above the held node's corner, at the conversion's time scale
+F_CXO_LO_HZ = 30e3        # and here, for the hold's time constant
+T_EN_MACRO_S = 260e-9     # EN of the comparison, 10 ns after a clock edge
+T_VALID_MACRO_S = T_EN_MACRO_S + 90e-9 + 800e-9 + 500e-9
+T_VALID_WINDOW_S = 60e-9
+
+_X_SWITCH = re.compile(r"^(x\S+)\s+OUT\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tg)\s*$", re.I)
+_DUMMY = re.compile(r"^(x\S+)\s+X\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tg)\s*$", re.I)
+_PHASE = re.compile(r"^x\S+\s+PH\s+VDDA\s+VSSA\s+P1E\s+P1\s+P2\s+rotaz_phase\s*$", re.I)
+_UNIT = re.compile(r"^x\S+\s+X\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=4\s+l=4\s*$", re.I)
+_BLOCK10 = re.compile(r"^x\S+\s+X\s+B\s+rotaz_cs10\s*$", re.I)
+_OTA = re.compile(r"^(x\S+\s+VDDA\s+VSSA\s+\S+\s+)X(\s+OUT\s+.*\brotaz_ota)\s*$", re.I)
+_B_WIRE = re.compile(r"^c\S*\s+B\s+VSSA\s+(\S+)\s*$", re.I)
+
+
+def _spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnumk]?)\w*", text.strip(), re.I)
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * scale.get(match[2].lower(), 1.0)
+
+
+def derive_core(text):
+    """The core of spice/rotaz_core.spice as two derived subcircuits, and what was found in it.
+
+    rotaz_core_s: the phase generator taken out and P1E, P1, P2 made ports (held at a phase's levels), the X
+    switch's and its dummy's X ends through 0 V sources whose current is QX (1 V per A), X a port.
+    rotaz_core_q: the same sensing with the phase generator in place; X, P1E and P2 ports.
+    Raises BenchError when the core does not have the expected X switch, dummy, phase generator or capacitors."""
+    match = re.search(r"(?ims)^\.subckt\s+rotaz_core\s+(.*?)$(.*?)^\.ends\b.*?$", text)
+    if not match:
+        raise BenchError(f"{CORE} defines no rotaz_core")
+    ports, body = match[1].split(), match[2].splitlines()
+    info = {"ota": 0, "x_switch_units": 0, "dummy_units": 0, "cs_units": 0, "cf_units": 0, "c_b_wire_f": 0.0}
+    static, edges = [], []
+    for line in body:
+        stripped = line.strip()
+        if _PHASE.match(stripped):
+            edges.append(stripped)
+            continue
+        sw, dummy, ota = _X_SWITCH.match(stripped), _DUMMY.match(stripped), _OTA.match(stripped)
+        if ota:
+            info["ota"] += 1
+            stripped = f"{ota[1]}XI{ota[2]}"
+        elif sw:
+            info["x_switch_units"] += 1
+            stripped = f"{sw[1]} OUT XS {sw[2]} {sw[3]}"
+        elif dummy:
+            info["dummy_units"] += 1
+            stripped = f"{dummy[1]} XD XD {dummy[2]} {dummy[3]}"
+        if _BLOCK10.match(stripped):
+            info["cs_units"] += 10
+        unit = _UNIT.match(stripped)
+        if unit and unit[1].upper() == "Z":
+            info["cf_units"] += 1
+        wire = _B_WIRE.match(stripped)
+        if wire:
+            info["c_b_wire_f"] += _spice_number(wire[1])
+        static.append(stripped)
+        edges.append(stripped)
+    if len([line for line in edges if _PHASE.match(line)]) != 1:
+        raise BenchError("the core has no phase generator (rotaz_phase on PH, P1E, P1, P2)")
+    if info["ota"] != 1:
+        raise BenchError(f"the core's OTA with its inverting input on X was not found once: {info}")
+    if not info["x_switch_units"] or not info["dummy_units"]:
+        raise BenchError(f"the core's X switch or its dummy was not found: {info}")
+    if not info["cs_units"] or not info["cf_units"]:
+        raise BenchError(f"the core's Cs or Cf units were not found: {info}")
+    sense = ["* the X switch's and its dummy's X ends through 0 V sources; QX = their current into X (1 V per A)",
+             "vsxm XS X 0", "vsdm XD X 0", "hsxm QX QM vsxm 1", "hsdm QM VSSA vsdm 1",
+             "* the OTA's inverting input through a 0 V source; QO = the current into the OTA's input (1 V per A)",
+             "vsin X XI 0", "hsin QO VSSA vsin 1"]
+    out = ["* derived by rotaz.model_bench from rotaz_core (spice/rotaz_core.spice); written for one run",
+           f".subckt rotaz_core_s {' '.join(ports)} P1E P1 P2 QX X", *static, *sense, ".ends rotaz_core_s",
+           f".subckt rotaz_core_q {' '.join(ports)} QX X P1E P2 QO", *edges, *sense, ".ends rotaz_core_q"]
+    return "\n".join(out) + "\n", info
+
+
+def ota_devices(netlist_text):
+    """Instance names of the OTA's devices that the model reads at its operating point, and its MIM sizes:
+    {'pair': [(name, model)], 'mirror': [...], 'tail': [...], 'cc': [(w, l)], 'ccaz': [(w, l)]}.
+    The inverting input's pair units (gate INN), the mirror's diode units (gate = drain = NM), the tail units
+    (drain TAIL, gate VBNF); Cc (NC to OUT) and Cc_AZ (NA to OUT). Names as in the netlist (schematic or
+    extracted, whose nets keep the schematic's names)."""
+    match = re.search(r"(?ims)^\.subckt\s+rotaz_ota\b.*?$(.*?)^\.ends\b", netlist_text)
+    if not match:
+        raise BenchError("the netlist has no rotaz_ota")
+    lines, joined = match[1].splitlines(), []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    found = {"pair": [], "mirror": [], "tail": [], "cc": [], "ccaz": []}
+    for line in joined:
+        words = line.split()
+        name = words[0].lower()
+        if len(words) >= 6 and "fet" in words[5]:
+            d, g, s, b, dev = (w.lower() for w in words[1:6])
+            if g == "inn" and "nfet" in dev:
+                found["pair"].append((name, dev))
+            elif d == g == "nm" and "pfet" in dev:
+                found["mirror"].append((name, dev))
+            elif d == "tail" and g == "vbnf" and "nfet" in dev:
+                found["tail"].append((name, dev))
+        elif len(words) >= 4 and words[3].lower() == "sky130_fd_pr__cap_mim_m3_1":
+            size = dict(re.findall(r"(?i)\b([wl])\s*=\s*([\d.]+)", line))
+            size = {k.lower(): float(v) for k, v in size.items()}
+            ends = {words[1].lower(), words[2].lower()}
+            key = "cc" if ends == {"nc", "out"} else "ccaz" if ends == {"na", "out"} else None
+            if key:
+                found[key].append((size["w"], size["l"]))
+    for key, items in found.items():
+        if not items:
+            raise BenchError(f"the OTA's {key} devices were not found in the netlist")
+    return found
+
+
+def block_deck(sim, core_file, ota, vicm, code=CODE, x_az_v=None):
+    """The block decks: benches/model_blocks.sp (the core in each phase's connection) when x_az_v is None,
+    else benches/model_parts.sp (the OTA, the bank, the switches and MIM units alone), which pins the OTA's
+    input at x_az_v, the level of X in auto-zero from the first."""
+    text = (BENCHES / ("model_blocks.sp" if x_az_v is None else "model_parts.sp")).read_text()
+
+    def tpins(node):
+        return " ".join(node if (code >> bit) & 1 else "0" for bit in range(5))
+
+    def device(path, name, dev, what):
+        return f"@m.{path}.{name}.m{dev}[{what}]"
+
+    op = []
+    for key, what, figure in (("pair", "gm", "gm1_s"), ("mirror", "gm", "gm3_s"), ("tail", "id", "i_tail_a")):
+        terms = " + ".join(device("xcz.xota", n, d, what) for n, d in ota[key])
+        op += [f"let {key}_v = {terms}", f'echo "blk_{figure} = $&{key}_v"']
+    mims, mimlines = ["xmu mu 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1", "rmu mu 0 1"], []
+    mimlines.append('let cu = @c.xmu.c1[capacitance]')
+    mimlines.append('echo "blk_c_unit_f = $&cu"')
+    for key in ("cc", "ccaz"):
+        parts = []
+        for k, (w, l) in enumerate(ota[key]):
+            mims += [f"xm{key}{k} m{key}{k} 0 sky130_fd_pr__cap_mim_m3_1 W={w:g} L={l:g} MF=1", f"rm{key}{k} m{key}{k} 0 1"]
+            parts.append(f"@c.xm{key}{k}.c1[capacitance]")
+        mimlines += [f"let {key} = {' + '.join(parts)}", f'echo "blk_{key}_f = $&{key}"']
+    bank = []
+    for c in model.BANK_CODES:
+        for bit in range(5):
+            bank.append(f"alter vt{bit}t dc = {sim.vdd:g}" if (c >> bit) & 1 else f"alter vt{bit}t dc = 0")
+        bank += ["ac lin 1 100k 100k", "let cb = imag(i(vxt)) / (2 * pi * frequency)",
+                 f'echo "blk_bank_{c:02d}_f = $&cb"']
+    levels = []
+    for lv in model.LEVELS_V:
+        levels += [f"alter vlev dc = {lv:g}", "op", "let off = v(inp_o) - v(inn_o)",
+                   f'echo "{model.level_name(lv)} = $&off"']
+    fields = {"HEADER": str(sim.header), "NETLIST": str(sim.netlist), "KIT": str(sim.includes[0]),
+              "CORE": str(core_file), "VICM": f"{vicm:g}", "TZ": tpins("vdda_z"), "TA": tpins("vdda_a"),
+              "TC": tpins("vdda_c"), "OPLINES": "\n".join(op), "MIMS": "\n".join(mims),
+              "MIMLINES": "\n".join(mimlines), "BANKLINES": "\n".join(bank), "LEVELLINES": "\n".join(levels),
+              "FQHI": f"{F_CXO_HI_HZ:g}", "FQLO": f"{F_CXO_LO_HZ:g}", "XAZ": f"{x_az_v or 0:.9g}"}
+    return _fill(text, fields)
+
+
+def charge_deck(sim, core_file, vicm, code=CODE):
+    """The X switch's charge transient, from benches/model_charge.sp: BIAS_EN at 100 ns (power-down before,
+    from the operating point), PH N_AZ cycles later, run to 490 ns after PH."""
+    t_ben, t_ph = 100e-9, 100e-9 + model.N_AZ_CYCLES * T_CLOCK_S
+    fields = {"HEADER": str(sim.header), "NETLIST": str(sim.netlist), "KIT": str(sim.includes[0]),
+              "CORE": str(core_file), "VICM": f"{vicm:g}", "TBEN": _ns(t_ben), "TBEN2": _ns(t_ben + 0.2e-9),
+              "TPH": _ns(t_ph), "TPH2": _ns(t_ph + 0.2e-9), "TREAD": f"{T_VALID_AFTER_PH_S - 10e-9:g}",
+              "TSTOP": _ns(t_ph + T_VALID_AFTER_PH_S),
+              "VHALF": f"{sim.vdd / 2:g}", "VDHALF": f"{sim.vddd / 2:g}",
+              "TQ": " ".join("vddd" if (code >> bit) & 1 else "0" for bit in range(5))}
+    return _fill((BENCHES / "model_charge.sp").read_text(), fields)
+
+
+def macro_deck(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0):
+    """The comparison, from benches/model_macro.sp. r_extra_ohm adds a resistor in series with each input
+    source (on top of the harness's 1 kOhm), for the source-impedance check of rotaz.model_uses."""
+    kit, harness, macro = sim.includes
+    trims = [f"vt{bit} trim{bit}_s 0 {'{vddd}' if (code >> bit) & 1 else '0'}" for bit in range(5)]
+    params = ".param " + " ".join(f"{k}={v}" for k, v in sim.params.items())
+    params += "\n.param " + " ".join(f"model_spare{n}=0" for n in range(20))
+    text = _fill((BENCHES / "model_macro.sp").read_text(),
+                 {"HEADER": str(sim.header), "NETLIST": str(sim.netlist), "KIT": str(kit), "HARNESS": str(harness),
+                  "MACRO": str(macro), "VICM": f"{vicm:g}", "VID": f"{vid:g}", "TRIMLINES": "\n".join(trims),
+                  "PARAMS": params})
+    if r_extra_ohm:
+        text = text.replace("vinp inp_s 0", "rxp inp_s inp_x {:g}\nvinp inp_x 0".format(r_extra_ohm))
+        text = text.replace("vinn inn_s 0", "rxn inn_s inn_x {:g}\nvinn inn_x 0".format(r_extra_ohm))
+    return text
+
+
+def _ns(seconds):
+    return f"{seconds * 1e9:.3f}n"
+
+
+def _fill(text, fields):
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z0-9]+@", text)
+    if left:
+        raise BenchError(f"template fields not filled: {sorted(set(left))}")
+    return text
+
+
+def run_deck(sim, name, text, expect, temp_c):
+    """Run one deck in SIGNOFF_DIR; returns (figures, cpu seconds). Fails on any ngspice error, a wrong
+    temperature or a missing figure."""
+    deck, log = sim.folder / f"{name}.sp", sim.folder / f"{name}.log"
+    deck.write_text(text)
+    command = ["ngspice", "-b", str(deck)]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", *command]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        done = subprocess.run(command, cwd=sim.folder, env=sim.env, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    where = f"see {log}"
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise BenchError(f"ngspice ({name}): {errors[0]}; {where}")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice ({name}) exited with {done.returncode}; {where}")
+    temperatures = {round(float(t), 3) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if temperatures != {round(temp_c, 3)}:
+        raise BenchError(f"{name} ran at {sorted(temperatures)} C, not {temp_c:g} C; {where}")
+    try:
+        figures = read_figures(text, expect=expect)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}; {where}") from None
+    return figures, cpu
+
+
+BLOCK_NAMES = ["blk_temp_k", "blk_x_az_v", "blk_out_az_v", "blk_gm1_s", "blk_gm3_s", "blk_i_tail_a",
+               "blk_res_noise_ratio", "blk_cx_f", "blk_cx_over_cs", "blk_f_az_hz", "blk_g_ac", "blk_f_amp_hz",
+               "blk_az_x_v", "blk_az_q_c", "blk_amp_out_v"]
+
+
+def part_names():
+    names = ["blk_r_on_in_ohm", "blk_c_unit_f", "blk_cc_f", "blk_ccaz_f", "blk_cxo_hi_f", "blk_cxo_lo_f"]
+    names += [f"blk_bank_{c:02d}_f" for c in model.BANK_CODES]
+    names += [model.level_name(lv) for lv in model.LEVELS_V]
+    return names
+
+
+def block_names():
+    return BLOCK_NAMES + part_names()
+
+
+CHARGE_NAMES = ["chg_dq_c", "chg_dq_ota_c", "chg_out_read_v", "chg_dxdt_v_per_s", "chg_x_p1e_v", "chg_ph_to_p2_s"]
+
+
+def corner_params(sim, vicm):
+    """Block runs at this corner -> (Params, block figures, charge figures, cpu seconds)."""
+    core_text = CORE.read_text()
+    derived, info = derive_core(core_text)
+    core_file = sim.folder / "model_core.spice"
+    core_file.write_text(core_text + "\n" + derived)
+    ota = ota_devices(Path(sim.netlist).read_text() + "\n" + _included(sim.netlist))
+    blk, cpu1 = run_deck(sim, "model_blocks", block_deck(sim, core_file, ota, vicm), BLOCK_NAMES, sim.temp)
+    parts, cpu3 = run_deck(sim, "model_parts", block_deck(sim, core_file, ota, vicm, x_az_v=blk["blk_x_az_v"]),
+                           part_names(), sim.temp)
+    blk.update(parts)
+    chg, cpu2 = run_deck(sim, "model_charge", charge_deck(sim, core_file, vicm), CHARGE_NAMES, sim.temp)
+    cpu1 += cpu3
+    blk = dict(blk, blk_n_cf_units=float(info["cf_units"]), blk_c_b_wire_f=info["c_b_wire_f"],
+               blk_f_cxo_hi_hz=F_CXO_HI_HZ, blk_f_cxo_lo_hz=F_CXO_LO_HZ)
+    try:
+        params = model.params_from_figures(sim.env.get("SIGNOFF_CORNER", "?"), blk, chg, T_VALID_AFTER_PH_S)
+    except ValueError as error:
+        raise BenchError(f"model parameters: {error}") from None
+    return params, blk, chg, info, cpu1 + cpu2
+
+
+def _included(netlist):
+    """The text of files that the netlist includes (signoff's netlist may include its cells)."""
+    parts = []
+    for match in re.finditer(r"(?im)^\.include\s+(\S+)", Path(netlist).read_text()):
+        path = Path(match[1].strip("'\""))
+        if not path.is_absolute():
+            path = Path(netlist).parent / path
+        if path.exists():
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def macro_out(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0, name="model_macro"):
+    """OUT at VALID of one conversion on the transistors (V), and its cpu seconds."""
+    figures, cpu = run_deck(sim, name, macro_deck(sim, vicm, vid, code, r_extra_ohm),
+                            ["mac_out_v", "mac_tvalid_s", "supply_a_v", "supply_d_v"], sim.temp)
+    for key, supply in (("supply_a_v", sim.vdd), ("supply_d_v", sim.vddd)):
+        if abs(figures[key] - supply) > 0.01:
+            raise BenchError(f"{key} = {figures[key]:.4f} V, not {supply:g} V: a .param did not win")
+    if abs(figures["mac_tvalid_s"] - T_VALID_MACRO_S) > T_VALID_WINDOW_S:
+        raise BenchError(f"VALID rose at {figures['mac_tvalid_s'] * 1e9:.1f} ns, expected {T_VALID_MACRO_S * 1e9:.0f} ns")
+    return figures["mac_out_v"], cpu
+
+
+def params_json(params):
+    return json.dumps(dataclasses.asdict(params), indent=1)
+
+
+def params_from_json(text):
+    raw = json.loads(text)
+    raw["bank_f"] = tuple(raw["bank_f"])
+    raw["levels"] = tuple(tuple(x) for x in raw["levels"])
+    return model.Params(**raw)
+
+
+def figures_of(params, conv, tran_out_v, blk, chg, info):
+    """The bench's printed figures, in the row's units."""
+    nz = model.noise(params, conv.gain)
+    err = conv.out_v - tran_out_v
+    return {
+        "err_mv": abs(err) * 1e3,
+        "err_signed_mv": err * 1e3,
+        "out_v": conv.out_v,
+        "tran_out_v": tran_out_v,
+        "gain": conv.gain,
+        "vos_mv": conv.vos_v * 1e3,
+        "vos_charge_mv": conv.vos_charge_v * 1e3,
+        "vos_kick_mv": conv.vos_kick_v * 1e3,
+        "vos_level_mv": conv.vos_level_v * 1e3,
+        "vos_held_mv": conv.vos_held_v * 1e3,
+        "vos_az_mv": conv.vos_az_v * 1e3,
+        "settle_mv": conv.settle_v * 1e3,
+        "noise_uv": nz.total_uv,
+        "noise_az_q_uv": nz.az_q_in_uv,
+        "noise_amp_uv": nz.amp_in_uv,
+        "noise_ktc_y_uv": nz.ktc_y_in_uv,
+        "noise_plan_total_uv": nz.plan_total_uv,
+        "noise_az_in_uv": nz.az_in_uv,
+        "noise_ktc_inp_uv": nz.ktc_inp_uv,
+        "noise_ktc_inn_uv": nz.ktc_inn_uv,
+        "az_noise_uv": nz.az_x_uv,
+        "az_noise_formula_uv": nz.az_formula_uv,
+        "a0_db": 20 * math.log10(conv.a0),
+        "cs_pf": params.cs_f * 1e12,
+        "cx_pf": params.cx_f * 1e12,
+        "cf16_pf": params.cf_f(CODE) * 1e12,
+        "c_unit_ff": params.c_unit_f * 1e15,
+        "cxo_ff": params.cxo_f * 1e15,
+        "tau_hold_us": params.tau_hold_s * 1e6,
+        "dq_fc": params.dq_c * 1e15,
+        "dq_kick_fc": model.kick_charge_c(params) * 1e15,
+        "f_az_mhz": params.f_az_hz / 1e6,
+        "f_amp_mhz": params.f_amp_hz / 1e6,
+        "slew_v_per_us": params.slew_v_per_s / 1e6,
+        "r_on_in_ohm": params.r_on_in_ohm,
+        "gm3_over_gm1": params.gm3_s / params.gm1_s,
+        "g_ac": blk["blk_g_ac"],
+        "x_switch_units": info["x_switch_units"],
+        "dummy_units": info["dummy_units"],
+    }
+
+
+def main(env=None):
+    env = dict(os.environ if env is None else env)
+    sim = Simulator(env)
+    vicm = float(env.get("SIGNOFF_VICM", VICM_V))
+    params, blk, chg, info, cpu_blocks = corner_params(sim, vicm)
+    (sim.folder / "model_params.json").write_text(params_json(params))
+    tran, cpu_macro = macro_out(sim, vicm)
+    conv = model.convert(params, VID_V, CODE)
+    figures = figures_of(params, conv, tran, blk, chg, info)
+    figures["cpu_s"] = cpu_blocks + cpu_macro
+    print(f"model at {env.get('SIGNOFF_CORNER', '?')}, {VID_V * 1e3:g} mV at {vicm:g} V common mode, code {CODE}: "
+          f"model {conv.out_v:.6f} V, transistors {tran:.6f} V")
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

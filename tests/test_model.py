@@ -1,0 +1,254 @@
+"""Tests of the conversion model (rotaz.model) and of the model bench's parts that need no ngspice."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from rotaz import model
+from rotaz import model_bench as mb
+from rotaz.measure import read_figures
+from rotaz.trim_bench import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+CU = 34.4e-15
+
+
+def params(**changes):
+    """A corner whose answers are known: Cs = 100 Cu, Cf(16) = 12.5 Cu (gain 8), a very large A0, no charge,
+    no held-bias coupling, no auto-zero residual."""
+    per_code = CU / 32
+    base = dict(
+        corner="test", temp_k=300.0, vref_v=0.4, c_unit_f=CU, cs_f=100 * CU, cx_f=116 * CU, cf_main_f=12 * CU,
+        bank_f=tuple(per_code * n for n in range(32)), cxo_f=0.0, tau_hold_s=1e-5,
+        levels=((0.35, -0.55e-9), (1.25, 0.35e-9)), out_az_v=0.9, dq_c=0.0, dq_ota_c=0.0, out_chg_v=0.4, dxdt_az_v_per_s=0.0,
+        f_az_hz=5e6, f_amp_hz=5e6, t_amp_s=495e-9, slew_v_per_s=20e6, c_b_f=101 * CU, r_on_in_ohm=300.0,
+        az_q_c=300e-18, az_x_v=100e-6, amp_out_v=400e-6, gm1_s=360e-6, gm3_s=140e-6, c_miller_az_f=11.5e-12)
+    base.update(changes)
+    return model.Params(**base)
+
+
+def test_ktc_of_1pf_at_300k_is_64_4_uv():
+    assert model.ktc_noise_v(1e-12, 300.0) * 1e6 == pytest.approx(64.36, abs=0.01)
+    assert model.ktc_noise_v(4e-12, 300.0) * 1e6 == pytest.approx(64.36 / 2, abs=0.01)   # a factor of 2 shows
+
+
+def test_single_pole_settling_residual():
+    assert model.single_pole_residual(5e-9, 1e-9) == pytest.approx(math.exp(-5), rel=1e-12)
+    assert model.single_pole_residual(0.0, 1e-9) == 1.0
+    # two equal poles in cascade: (1 + t/tau) exp(-t/tau); far apart, the slower one alone
+    assert model.two_pole_residual(5e-9, 1e-9, 1e-9) == pytest.approx(6 * math.exp(-5), rel=1e-9)
+    assert model.two_pole_residual(50e-9, 10e-9, 1e-12) == pytest.approx(math.exp(-5), rel=1e-3)
+    assert model.two_pole_residual(50e-9, 1e-12, 10e-9) == pytest.approx(math.exp(-5), rel=1e-3)
+
+
+def test_slewing_then_linear():
+    # 1 V step, 10 V/us, tau 10 ns: linear below 0.1 V; slews 90 ns, then 0.1 V exp(-(t - 90 ns) / 10 ns)
+    r = model.slewed_residual_v(1.0, 140e-9, 10e-9, 10e6)
+    assert r == pytest.approx(0.1 * math.exp(-5), rel=1e-9)
+    assert model.slewed_residual_v(-1.0, 140e-9, 10e-9, 10e6) == pytest.approx(-r)
+    assert model.slewed_residual_v(1.0, 50e-9, 10e-9, 10e6) == pytest.approx(0.5)     # still slewing
+    assert model.slewed_residual_v(0.05, 50e-9, 10e-9, 10e6) == pytest.approx(0.05 * math.exp(-5))
+
+
+def test_gain_with_known_a0_and_beta():
+    # Cs/Cf = 8, beta = Cf/C_X = 0.1, A0 = 1000: G = 8 / (1 + 1/100)
+    assert model.closed_loop_gain(8e-12, 1e-12, 10e-12, 1000.0) == pytest.approx(8 / 1.01, rel=1e-12)
+    assert model.closed_loop_gain(8e-12, 1e-12, 10e-12, 1e12) == pytest.approx(8.0, rel=1e-9)
+
+
+def test_secant_a0_from_input_offsets():
+    levels = ((0.4, -20e-6), (0.9, 0.0), (1.2, 10e-6))
+    assert model.secant_a0(levels, 0.9, 0.4) == pytest.approx(0.5 / 20e-6)
+    assert model.secant_a0(levels, 0.9, 1.2) == pytest.approx(0.3 / 10e-6)
+    assert model.input_offset_v(levels, 0.65) == pytest.approx(-10e-6)
+    assert model.input_offset_v(levels, 1.3) == pytest.approx(10e-6 + 0.1 * 10e-6 / 0.3)   # beyond the end
+
+
+def test_conversion_ideal_and_each_offset_term_with_its_sign():
+    p = params()
+    c = model.convert(p, 0.050)
+    assert c.gain == pytest.approx(8.0, rel=1e-6)
+    assert c.out_final_v == pytest.approx(0.8, abs=1e-6)
+    # +1 fC into X lowers OUT by 1 fC / Cf(16)
+    q = model.convert(params(dq_c=1e-15), 0.050)
+    assert q.out_final_v - c.out_final_v == pytest.approx(-1e-15 / (12.5 * CU), rel=1e-5)
+    assert q.vos_charge_v == pytest.approx(-1e-15 / (100 * CU))
+    # a negative capacitance from X to OUT (held bias) raises the gain and shifts the offset by C_XO (OUT_az - VREF) / Cs
+    h = model.convert(params(cxo_f=-1e-15, tau_hold_s=1.0), 0.050)
+    assert h.gain == pytest.approx(100 / (12.5 - 1e-15 / CU), rel=1e-6)
+    assert h.vos_held_v == pytest.approx(-1e-15 * 0.5 / (100 * CU))
+    # X still rising at P1E: the residual makes OUT higher
+    a = model.convert(params(dxdt_az_v_per_s=1e3), 0.050)
+    assert a.vos_az_v == pytest.approx(116 / 100 * 1e3 / (2 * math.pi * 5e6))
+
+
+def test_level_shift_follows_a0():
+    # A0 = 0.9 V / 0.9 nV = 1e9: small; A0 = 1e4: vos_level = 0.5 V / 1e4 x C_X / Cs
+    p = params(levels=((0.35, -0.55e-4), (1.25, 0.35e-4)))
+    c = model.convert(p, 0.0)
+    assert c.a0 == pytest.approx(1e4, rel=1e-6)
+    assert c.vos_level_v == pytest.approx(0.5 / 1e4 * 1.16, rel=1e-3)
+
+
+def test_noise_sum_counts_each_sample_once():
+    p = params()
+    n = model.noise(p, 8.0)
+    assert n.az_q_in_uv == pytest.approx(300e-18 / (100 * CU) * 1e6)
+    assert n.amp_in_uv == pytest.approx(50.0)
+    c_y = 32 * CU                       # bank(16) = 16 Cu Cb / C_Y with Cb = Cu
+    assert n.ktc_y_in_uv == pytest.approx(model.ktc_noise_v(c_y, 300.0) * CU / (100 * CU) * 1e6, rel=1e-9)
+    assert n.total_uv == pytest.approx(math.sqrt(n.az_q_in_uv ** 2 + n.amp_in_uv ** 2 + n.ktc_y_in_uv ** 2))
+    # the plan's sum adds the voltage at X and kT/Cs of both connections on top
+    assert n.plan_total_uv == pytest.approx(math.sqrt((100 * 1.16) ** 2 + 50 ** 2 + 2 * n.ktc_inp_uv ** 2))
+    assert n.az_formula_uv == pytest.approx(
+        math.sqrt(2 * 2 / 3 * (1 + 140 / 360) * 1.380649e-23 * 300 / 11.5e-12) * 1e6)
+
+
+@pytest.mark.parametrize("values, expected", [([0.1, -0.3, 0.2], -0.3), ([-0.3, 0.1, 0.2], -0.3),
+                                               ([0.2, 0.1, -0.3], -0.3), ([0.3, -0.3], 0.3), ([-0.3, 0.3], -0.3)])
+def test_worst_in_both_orders(values, expected):
+    assert model.worst(values) == expected
+
+
+def test_worst_refuses_nothing():
+    with pytest.raises(ValueError):
+        model.worst([])
+
+
+def test_straight_line_error():
+    xs = [0.0, 0.5, 1.0]
+    assert model.straight_line_error(xs, [1.0, 2.0, 3.0]) == pytest.approx([0, 0, 0], abs=1e-12)
+    assert model.straight_line_error(xs, [0.0, 0.0, 1.0]) == pytest.approx([1 / 6, -1 / 3, 1 / 6])
+
+
+def test_hold_time_constant_known():
+    # a first-order high-pass at x = 2 pi f tau = 2 keeps 4/5 of its in-phase value
+    assert model.hold_time_constant_s(0.8, 1.0, 30e3) == pytest.approx(2 / (2 * math.pi * 30e3))
+    with pytest.raises(ValueError):
+        model.hold_time_constant_s(1.1, 1.0, 30e3)
+
+
+def test_bank_straight_line_and_a_code_off_it():
+    bank = model.bank_by_code({1: 1e-15, 16: 16e-15, 31: 31e-15})
+    assert bank[0] == 0 and bank[16] == pytest.approx(16e-15) and len(bank) == 32
+    with pytest.raises(ValueError):
+        model.bank_by_code({1: 1e-15, 16: 17e-15, 31: 31e-15})
+
+
+def _figures():
+    blk = {name: 1.0 for name in mb.block_names()}
+    blk.update({f"blk_bank_{c:02d}_f": c * 1e-15 for c in model.BANK_CODES})
+    blk.update({model.level_name(lv): (lv - 0.9) * 1e-4 for lv in model.LEVELS_V})
+    blk.update(blk_cxo_hi_f=-1e-15, blk_cxo_lo_f=-0.8e-15, blk_cx_over_cs=1.17, blk_cx_f=4e-12, blk_out_az_v=0.9,
+               blk_n_cf_units=12.0, blk_c_b_wire_f=70e-15, blk_f_cxo_hi_hz=5e5, blk_f_cxo_lo_hz=3e4)
+    chg = {"chg_dq_c": 1e-15, "chg_dq_ota_c": -0.5e-15, "chg_out_read_v": 0.4, "chg_dxdt_v_per_s": 10.0, "chg_x_p1e_v": 0.9, "chg_ph_to_p2_s": 3e-9}
+    return blk, chg
+
+
+def test_params_from_complete_figures():
+    blk, chg = _figures()
+    p = model.params_from_figures("tt", blk, chg, 500e-9)
+    assert p.t_amp_s == pytest.approx(497e-9)
+    assert p.cs_f == pytest.approx(4e-12 / 1.17)
+    assert p.cf_f(16) == pytest.approx(12.0 + 16e-15)
+
+
+@pytest.mark.parametrize("drop", ["blk_cx_f", "blk_az_q_c", "blk_bank_16_f", model.level_name(0.9)])
+def test_missing_figure_fails(drop):
+    blk, chg = _figures()
+    del blk[drop]
+    with pytest.raises(ValueError, match=drop):
+        model.params_from_figures("tt", blk, chg, 500e-9)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, "garbled"])
+def test_garbled_figure_fails(bad):
+    blk, chg = _figures()
+    chg["chg_dq_c"] = bad
+    with pytest.raises(ValueError):
+        model.params_from_figures("tt", blk, chg, 500e-9)
+
+
+def test_a_log_without_a_line_or_with_nan_fails():
+    log = "blk_cx_f = 4.05e-12\nblk_az_q_c = nan\n"
+    with pytest.raises(ValueError):
+        read_figures(log, expect=["blk_cx_f"])                    # the nan line
+    with pytest.raises(ValueError, match="missing"):
+        read_figures("blk_cx_f = 4.05e-12\n", expect=["blk_cx_f", "blk_az_q_c"])
+
+
+@pytest.mark.parametrize("field, value", [("cs_f", 0.0), ("cs_f", -1e-12), ("temp_k", math.nan),
+                                          ("bank_f", (1e-15,) * 31), ("levels", ((0.9, 0.0),))])
+def test_params_refuse_nonsense(field, value):
+    with pytest.raises(ValueError):
+        params(**{field: value})
+
+
+def test_code_outside_the_bank_fails():
+    with pytest.raises(ValueError):
+        model.convert(params(), 0.05, code=32)
+
+
+def test_source_impedance_lowers_the_gain_and_more_for_more():
+    p = params()
+    g1 = model.gain_at(p, r_source_ohm=1e3)
+    g2 = model.gain_at(p, r_source_ohm=30e3)
+    g3 = model.gain_at(p, r_source_ohm=100e3)
+    assert g1 > g2 > g3
+
+
+def test_derive_core_from_the_committed_core():
+    derived, info = mb.derive_core((ROOT / "spice" / "rotaz_core.spice").read_text())
+    assert info["x_switch_units"] == 4 and info["dummy_units"] == 2
+    assert info["cs_units"] == 100 and info["cf_units"] == 12
+    assert info["c_b_wire_f"] == pytest.approx(70e-15)
+    assert derived.count("rotaz_phase") == 1                   # only in the edge variant
+    assert "OUT XS P1E" in derived and "XD XD P2" in derived
+
+
+def test_derive_core_refuses_a_core_without_its_x_switch():
+    text = (ROOT / "spice" / "rotaz_core.spice").read_text().replace("xsx0 OUT X P1E", "xsx0 OUT Q P1E")
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("xsx"))
+    with pytest.raises(BenchError):
+        mb.derive_core(text)
+
+
+OTA = """.subckt rotaz_ota VDDA VSSA INP INN OUT VBN EN AZ
+X0 d2 INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+X1 d1 INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+X2 nm nm VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=4
+X3 tail vbnf VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=2
+X4 tail tail tail VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+X5 nc OUT sky130_fd_pr__cap_mim_m3_1 l=24.3 w=24.3
+X6 na OUT sky130_fd_pr__cap_mim_m3_1 l=20.6 w=20.6
+.ends
+"""
+
+
+def test_ota_devices_by_their_nets():
+    found = mb.ota_devices(OTA)
+    assert found["pair"] == [("x0", "sky130_fd_pr__nfet_01v8_lvt")]
+    assert found["mirror"] == [("x2", "sky130_fd_pr__pfet_01v8_lvt")]
+    assert found["tail"] == [("x3", "sky130_fd_pr__nfet_01v8")]
+    assert found["cc"] == [(24.3, 24.3)] and found["ccaz"] == [(20.6, 20.6)]
+
+
+def test_ota_devices_missing_a_part_fails():
+    with pytest.raises(BenchError):
+        mb.ota_devices(OTA.replace("X6 na OUT", "X6 nq OUT"))
+
+
+def test_params_survive_their_json():
+    p = params()
+    assert mb.params_from_json(mb.params_json(p)) == p
+
+
+def test_kick_is_what_the_otas_input_gave_beyond_cxo():
+    # the transient's OTA charge is C_XO's own answer to OUT's step (0.9 V to 0.4 V): nothing left for the edges
+    p = params(cxo_f=-1e-15, tau_hold_s=1.0, dq_ota_c=-1e-15 * (0.4 - 0.9), out_chg_v=0.4)
+    assert model.kick_charge_c(p) == pytest.approx(0.0, abs=1e-20)
+    q = params(cxo_f=-1e-15, tau_hold_s=1.0, dq_ota_c=0.5e-15 + 0.2e-15, out_chg_v=0.4)
+    assert model.kick_charge_c(q) == pytest.approx(0.2e-15)
+    assert model.convert(q, 0.05).vos_kick_v == pytest.approx(-0.2e-15 / (100 * CU), rel=1e-5)
