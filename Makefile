@@ -15,7 +15,7 @@ PYTHON  ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists seq layout layout-png sim test clean
+.PHONY: all netlists seq layout layout-png sim test clean model-linearity model-source model-trim model-uses
 all: netlists seq layout
 
 # The main job: one conversion of 50 mV at typical through the wake bench; prints OUT as VALID rises
@@ -56,6 +56,18 @@ build/extracted/%.spice: build/layout/%.gds build/netlists/%.spice signoff/%.tom
 layout-png: $(LAYOUTS)
 	klayout -zz -r layout/plot_rotaz_bias.py
 	klayout -zz -r layout/plot_rotaz_ota.py
+
+# Uses of the model (outside CI; each makes the model bench's block runs at the corners it needs, under
+# build/model/runs/, and writes its CSV under build/model/ for the datasheet): OUT over 0..100 mV at 0.2, 0.8 and
+# 1.4 V common mode at every corner, and the gain at each trim code; the gain against the input source impedance
+# at ss_cold, with a check on the transistors; the trim procedure over many dice with the model's noise.
+model-linearity: netlists seq layout
+	$(PYTHON) -m rotaz.model_uses linearity
+model-source: netlists seq layout
+	$(PYTHON) -m rotaz.model_uses source
+model-trim: netlists seq layout
+	$(PYTHON) -m rotaz.model_uses trim
+model-uses: model-linearity model-source model-trim
 
 include rtl/seq.mk
 

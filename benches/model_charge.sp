@@ -47,6 +47,16 @@ meas tran dq integ v(qx) from=$&ta to=$&tb
 meas tran dqo integ v(qo) from=$&ta to=$&tb
 meas tran outr find v(out) at=$&tb
 let dqota = -dqo
+* X, Y of the bank and Z at the start and the end of the window, for the charge that Y's reset left on Y
+meas tran xa find v(x) at=$&ta
+meas tran xb find v(x) at=$&tb
+meas tran ya find v(xcq.xtrim.y) at=$&ta
+meas tran yb find v(xcq.xtrim.y) at=$&tb
+meas tran za find v(xcq.z) at=$&ta
+meas tran zb find v(xcq.z) at=$&tb
+let dxw = xb - xa
+let dyw = yb - ya
+let dzw = zb - za
 let t1 = tp1e - 45e-9
 let t2 = tp1e - 5e-9
 meas tran x1 find v(x) at=$&t1
@@ -56,6 +66,9 @@ let dph2 = tp2 - tph
 echo "chg_dq_c = $&dq"
 echo "chg_dq_ota_c = $&dqota"
 echo "chg_out_read_v = $&outr"
+echo "chg_dx_v = $&dxw"
+echo "chg_dy_v = $&dyw"
+echo "chg_dz_v = $&dzw"
 echo "chg_dxdt_v_per_s = $&dxdt"
 echo "chg_x_p1e_v = $&x2"
 echo "chg_ph_to_p2_s = $&dph2"

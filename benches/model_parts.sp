@@ -87,6 +87,9 @@ echo "blk_cxo_hi_f = $&cq"
 ac lin 1 @FQLO@ @FQLO@
 let cq = imag(i(vxq)) / (2 * pi * frequency)
 echo "blk_cxo_lo_f = $&cq"
+ac lin 1 @FQDC@ @FQDC@
+let cq = imag(i(vxq)) / (2 * pi * frequency)
+echo "blk_cxo_dc_f = $&cq"
 
 * ---- OTA open loop: input offset (INP - INN) at each output level
 @LEVELLINES@

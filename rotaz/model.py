@@ -10,19 +10,21 @@ charge only through the X switch and its dummy (net dq). In amplify, B takes INN
     Q_amp = Cs (X' - INN) + Cf (X' - OUT) + C_XO (X' - OUT) + C_p X' = Q_az + dq
 
 where X' = X_ss - (OUT - OUT_az) / A0 is the level that the OTA's inverting input needs for OUT, X_ss the level
-that auto-zero was settling to (X_az = X_ss + delta, delta the residual at P1E), and C_XO the capacitance that X
+that auto-zero was settling to (X_az, from the auto-zero connection's operating point; X at P1E = X_az + delta,
+delta the residual, as the charge transient shows it after a wake-up with the macro's timing), and C_XO the capacitance that X
 sees to OUT through the OTA at the conversion's time scale (below). With vin = INP - INN, u = OUT - VREF,
 C_X = Cs + Cf + C_XO + C_p (all that hangs on X at the sampling instant) and Cf_e = Cf(code) + C_XO:
 
     OUT = VREF + G (vin + vos)
     G   = (Cs / Cf_e) / (1 + 1 / (A0 beta)),       beta = Cf_e / C_X
-    vos = vos_charge + vos_kick + vos_level + vos_held + vos_az
+    vos = vos_charge + vos_kick + vos_y + vos_level + vos_held + vos_az
         vos_charge = -dq / Cs                       the X switch's and its dummy's net charge
         vos_kick   = -dq_kick / Cs                  what the OTA's input gives back to X over the phase change
                                                     beyond C_XO's part: its held nodes kicked by the edges
         vos_level  = (OUT_az - VREF) C_X / (A0 Cs)  the OTA's input moves 1/A0 of OUT's step from OUT_az
         vos_held   = (OUT_az - VREF) C_XO / Cs      the charge C_XO takes as OUT steps from OUT_az
-        vos_az     = C_X tau_az (dX/dt) / Cs        what auto-zero had still to settle at P1E (-delta)
+        vos_y      = -(Cb / C_Y) dq_y / Cs          the charge that Y's reset switch left on the bank's node Y
+        vos_az     = C_X (X_az - X_P1E) / Cs        what auto-zero had still to settle at P1E (-delta)
 
 A0 is the OTA's static gain between the auto-zero level and OUT (a secant through its input offset at each
 output level), so the equations are solved for OUT by iteration; its change over the output range is the
@@ -36,7 +38,9 @@ moves, and the input pair's gate capacitance on X takes charge: X sees a negativ
 OUT, which raises the gain by ~0.25 % and shifts the offset. It relaxes with the hold's time constant tau_hold,
 long against a conversion (C_XO(t) = C_XO exp(-t / tau_hold)). The phase edges kick the same held nodes: the
 charge transient reads the charge that X takes through the OTA's input between P1E and VALID (dq_ota, with OUT
-stepping to OUT_chg), and dq_kick = dq_ota - C_XO(t) (OUT_chg - OUT_az) is what the edges left.
+stepping to OUT_chg), and dq_kick = dq_ota - C_XO(t) (OUT_chg - OUT_az) is what the edges left. The bank's node
+Y is reset to VREF until P1E and then floats: the charge that its reset switch leaves on it, dq_y = C_Y dY -
+Cb dX - n(code) Cu dZ over the same window, moves X's balance through the bridge.
 
 Noise per sample (an estimate: ngspice has no periodic noise analysis, so each phase is frozen in its own
 connection and its .noise integrated). A conversion samples twice: P1E freezes the charge on X, and the ADC
@@ -173,7 +177,11 @@ class Params:
     dq_c: float                 # net charge that the X switch and its dummy deliver into X (transient)
     dq_ota_c: float             # net charge that the OTA's input delivers into X over the same window (transient)
     out_chg_v: float            # OUT at the end of that window (the transient's own input, 0 V)
-    dxdt_az_v_per_s: float      # X's slope just before P1E (transient)
+    dx_chg_v: float             # X's, Y's and Z's movement over that window (transient)
+    dy_chg_v: float
+    dz_chg_v: float
+    x_az_v: float               # X in auto-zero, settled (operating point of the auto-zero connection)
+    x_p1e_v: float              # X just before P1E opens (transient, after a wake-up)
     f_az_hz: float              # auto-zero loop: -3 dB frequency of X following VCM
     f_amp_hz: float             # amplify loop: -3 dB frequency of OUT against the INN source
     t_amp_s: float              # from P2 to VALID
@@ -204,7 +212,8 @@ class Params:
                 for out, off in value:
                     _finite("levels out_v", out)
                     _finite("levels offset_v", off)
-            elif field.name in ("dq_c", "dq_ota_c", "out_chg_v", "dxdt_az_v_per_s", "cxo_f", "out_az_v", "vref_v"):
+            elif field.name in ("dq_c", "dq_ota_c", "out_chg_v", "dx_chg_v", "dy_chg_v", "dz_chg_v", "cxo_f",
+                                "out_az_v", "vref_v"):
                 _finite(field.name, value)
             else:
                 _positive(field.name, value)
@@ -240,6 +249,7 @@ class Conversion:
     vos_v: float
     vos_charge_v: float
     vos_kick_v: float
+    vos_y_v: float
     vos_level_v: float
     vos_held_v: float
     vos_az_v: float
@@ -257,6 +267,13 @@ def kick_charge_c(p):
     return p.dq_ota_c - cxo_at_valid_f(p) * (p.out_chg_v - p.out_az_v)
 
 
+def y_charge_c(p, code=16):
+    """dq_y = C_Y dY - Cb dX - n(code) Cu dZ: the charge that the bank's node Y gained over the charge transient's
+    window beyond what its capacitors to X and Z carried (the bit-0 units sit on VREF, which holds still); the
+    transient runs at code 16."""
+    return p.c_y_f * p.dy_chg_v - p.c_unit_f * p.dx_chg_v - 16 * p.c_unit_f * p.dz_chg_v
+
+
 def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
     """OUT (V) at VALID for a differential input vin_v (V) at trim code code.
 
@@ -270,14 +287,15 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
     cx = p.cx_f
     vos_charge = -p.dq_c / p.cs_f
     vos_kick = -kick_charge_c(p) / p.cs_f
+    vos_y = -(p.c_unit_f / p.c_y_f) * y_charge_c(p, code) / p.cs_f
     vos_held = (p.out_az_v - p.vref_v) * cxo / p.cs_f
-    vos_az = cx * p.tau_az_s * p.dxdt_az_v_per_s / p.cs_f
+    vos_az = cx * (p.x_az_v - p.x_p1e_v) / p.cs_f
     out = p.vref_v + (p.cs_f / cf_e) * vin
     for _ in range(iterations):
         a0 = secant_a0(p.levels, p.out_az_v, out)
         gain = closed_loop_gain(p.cs_f, cf_e, cx, a0)
         vos_level = (p.out_az_v - p.vref_v) * cx / (a0 * p.cs_f)
-        vos = vos_charge + vos_kick + vos_level + vos_held + vos_az
+        vos = vos_charge + vos_kick + vos_y + vos_level + vos_held + vos_az
         out = p.vref_v + gain * (vin + vos)
     # settling at VALID: the loop's step from OUT_az, and the input's part through B's pole in cascade
     t = p.t_amp_s
@@ -292,7 +310,7 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
         # B starts a conversion at INN (back-to-back conversions) and must reach INP within auto-zero
         settle += signal * single_pole_residual(auto_zero_time_s(p), tau_b)
     return Conversion(out_v=out - settle, out_final_v=out, gain=gain, a0=a0, vos_v=vos,
-                      vos_charge_v=vos_charge, vos_kick_v=vos_kick, vos_level_v=vos_level, vos_held_v=vos_held, vos_az_v=vos_az,
+                      vos_charge_v=vos_charge, vos_kick_v=vos_kick, vos_y_v=vos_y, vos_level_v=vos_level, vos_held_v=vos_held, vos_az_v=vos_az,
                       settle_v=settle)
 
 
@@ -416,7 +434,8 @@ def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
     c_unit = need(blk, "blk_c_unit_f")
     bank = bank_by_code({code: need(blk, f"blk_bank_{code:02d}_f") for code in BANK_CODES})
     cxo_hi, cxo_lo = need(blk, "blk_cxo_hi_f"), need(blk, "blk_cxo_lo_f")
-    tau_hold = hold_time_constant_s(cxo_lo, cxo_hi, need(blk, "blk_f_cxo_lo_hz"))
+    cxo_dc = need(blk, "blk_cxo_dc_f")
+    tau_hold = hold_time_constant_s(cxo_lo - cxo_dc, cxo_hi - cxo_dc, need(blk, "blk_f_cxo_lo_hz"))
     cx = need(blk, "blk_cx_f")
     cs = cx / need(blk, "blk_cx_over_cs")
     levels = tuple((lv, need(blk, level_name(lv))) for lv in LEVELS_V)
@@ -427,19 +446,27 @@ def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
         corner=corner, temp_k=need(blk, "blk_temp_k"), vref_v=vref_v, c_unit_f=c_unit, cs_f=cs, cx_f=cx,
         cf_main_f=need(blk, "blk_n_cf_units") * c_unit, bank_f=bank, cxo_f=cxo_hi, tau_hold_s=tau_hold,
         levels=levels, out_az_v=need(blk, "blk_out_az_v"), dq_c=need(chg, "chg_dq_c"),
-        dq_ota_c=need(chg, "chg_dq_ota_c"), out_chg_v=need(chg, "chg_out_read_v"),
-        dxdt_az_v_per_s=need(chg, "chg_dxdt_v_per_s"), f_az_hz=need(blk, "blk_f_az_hz"),
+        dq_ota_c=need(chg, "chg_dq_ota_c"), out_chg_v=need(chg, "chg_out_read_v"), dx_chg_v=need(chg, "chg_dx_v"),
+        dy_chg_v=need(chg, "chg_dy_v"), dz_chg_v=need(chg, "chg_dz_v"), x_az_v=need(blk, "blk_x_az_v"),
+        x_p1e_v=need(chg, "chg_x_p1e_v"),
+        f_az_hz=need(blk, "blk_f_az_hz"),
         f_amp_hz=need(blk, "blk_f_amp_hz"), t_amp_s=t_amp, slew_v_per_s=abs(i_tail) / cc,
         c_b_f=cs + need(blk, "blk_c_b_wire_f"), r_on_in_ohm=need(blk, "blk_r_on_in_ohm"), az_q_c=need(blk, "blk_az_q_c"), az_x_v=need(blk, "blk_az_x_v"),
         amp_out_v=need(blk, "blk_amp_out_v"), gm1_s=need(blk, "blk_gm1_s"), gm3_s=need(blk, "blk_gm3_s"),
         c_miller_az_f=cc + need(blk, "blk_ccaz_f"))
 
 
+RHO_LONG = 0.999   # a high-pass this close to its full value at f_lo has a corner far below it
+
+
 def hold_time_constant_s(c_lo, c_hi, f_lo_hz):
-    """Time constant of a first-order high-pass from its value c_lo at f_lo_hz and c_hi far above its corner:
-    c_lo / c_hi = x^2 / (1 + x^2) for the in-phase part, x = 2 pi f tau."""
+    """Time constant of a first-order high-pass from its value c_lo at f_lo_hz and c_hi far above its corner
+    (each less what passes at DC): c_lo / c_hi = x^2 / (1 + x^2) for the in-phase part, x = 2 pi f tau. A ratio
+    from RHO_LONG up to 1.02 (numerical spread around 1) gives the time constant of RHO_LONG: so long that the
+    node relaxes by under 0.2 % in a conversion at f_lo = 10 kHz."""
     rho = _finite("c_lo", c_lo) / _finite("c_hi", c_hi)
-    if not 0 < rho < 1:
+    if not 0 < rho <= 1.02:
         raise ValueError(f"C_XO at the low frequency is {rho:.4g} of its high-frequency value: no high-pass corner")
+    rho = min(rho, RHO_LONG)
     x = math.sqrt(rho / (1 - rho))
     return x / (2 * math.pi * _positive("f_lo_hz", f_lo_hz))

@@ -37,7 +37,8 @@ N_AMP_CYCLES = 5          # the sequencer's amplify cycles before VALID
 T_CLOCK_S = 100e-9
 T_VALID_AFTER_PH_S = N_AMP_CYCLES * T_CLOCK_S
 F_CXO_HI_HZ = 500e3       # C_XO read here: above the held node's corner, at the conversion's time scale
-F_CXO_LO_HZ = 30e3        # and here, for the hold's time constant
+F_CXO_LO_HZ = 10e3        # and here, for the hold's time constant
+F_CXO_DC_HZ = 10.0        # and here, far below the hold's corner: what does not relax
 T_EN_MACRO_S = 260e-9     # EN of the comparison, 10 ns after a clock edge
 T_VALID_MACRO_S = T_EN_MACRO_S + 90e-9 + 800e-9 + 500e-9
 T_VALID_WINDOW_S = 60e-9
@@ -47,6 +48,7 @@ _DUMMY = re.compile(r"^(x\S+)\s+X\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tg)\s*$", r
 _PHASE = re.compile(r"^x\S+\s+PH\s+VDDA\s+VSSA\s+P1E\s+P1\s+P2\s+rotaz_phase\s*$", re.I)
 _UNIT = re.compile(r"^x\S+\s+X\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=4\s+l=4\s*$", re.I)
 _BLOCK10 = re.compile(r"^x\S+\s+X\s+B\s+rotaz_cs10\s*$", re.I)
+_OTHER_ON_X = re.compile(r"^(x\S+)\s+X\s+(\S+\s+\S+\s+VDDA\s+VSSA\s+rotaz_tg)\s*$", re.I)
 _OTA = re.compile(r"^(x\S+\s+VDDA\s+VSSA\s+\S+\s+)X(\s+OUT\s+.*\brotaz_ota)\s*$", re.I)
 _B_WIRE = re.compile(r"^c\S*\s+B\s+VSSA\s+(\S+)\s*$", re.I)
 
@@ -63,14 +65,15 @@ def derive_core(text):
     """The core of spice/rotaz_core.spice as two derived subcircuits, and what was found in it.
 
     rotaz_core_s: the phase generator taken out and P1E, P1, P2 made ports (held at a phase's levels), the X
-    switch's and its dummy's X ends through 0 V sources whose current is QX (1 V per A), X a port.
+    ends of the X switch, its dummy and any other switch on X through 0 V sources whose current is QX (1 V per
+    A), the OTA's inverting input through one whose current is QO, X a port.
     rotaz_core_q: the same sensing with the phase generator in place; X, P1E and P2 ports.
     Raises BenchError when the core does not have the expected X switch, dummy, phase generator or capacitors."""
     match = re.search(r"(?ims)^\.subckt\s+rotaz_core\s+(.*?)$(.*?)^\.ends\b.*?$", text)
     if not match:
         raise BenchError(f"{CORE} defines no rotaz_core")
     ports, body = match[1].split(), match[2].splitlines()
-    info = {"ota": 0, "x_switch_units": 0, "dummy_units": 0, "cs_units": 0, "cf_units": 0, "c_b_wire_f": 0.0}
+    info = {"ota": 0, "other_switches_on_x": 0, "x_switch_units": 0, "dummy_units": 0, "cs_units": 0, "cf_units": 0, "c_b_wire_f": 0.0}
     static, edges = [], []
     for line in body:
         stripped = line.strip()
@@ -87,6 +90,10 @@ def derive_core(text):
         elif dummy:
             info["dummy_units"] += 1
             stripped = f"{dummy[1]} XD XD {dummy[2]} {dummy[3]}"
+        elif _OTHER_ON_X.match(stripped):
+            other = _OTHER_ON_X.match(stripped)
+            info["other_switches_on_x"] += 1
+            stripped = f"{other[1]} XH {other[2]}"
         if _BLOCK10.match(stripped):
             info["cs_units"] += 10
         unit = _UNIT.match(stripped)
@@ -97,6 +104,13 @@ def derive_core(text):
             info["c_b_wire_f"] += _spice_number(wire[1])
         static.append(stripped)
         edges.append(stripped)
+    for line in static:
+        words = line.split()
+        if len(words) > 2 and not line.startswith("*") and "X" in [w.upper() for w in words[1:-1]]:
+            cell = words[-1].lower() if "=" not in words[-1] else words[3].lower()
+            if words[0][0].lower() == "c" or cell in ("sky130_fd_pr__cap_mim_m3_1", "rotaz_cs10", "rotaz_trim"):
+                continue
+            raise BenchError(f"a device on X whose current the model does not sense: {line}")
     if len([line for line in edges if _PHASE.match(line)]) != 1:
         raise BenchError("the core has no phase generator (rotaz_phase on PH, P1E, P1, P2)")
     if info["ota"] != 1:
@@ -105,8 +119,9 @@ def derive_core(text):
         raise BenchError(f"the core's X switch or its dummy was not found: {info}")
     if not info["cs_units"] or not info["cf_units"]:
         raise BenchError(f"the core's Cs or Cf units were not found: {info}")
-    sense = ["* the X switch's and its dummy's X ends through 0 V sources; QX = their current into X (1 V per A)",
-             "vsxm XS X 0", "vsdm XD X 0", "hsxm QX QM vsxm 1", "hsdm QM VSSA vsdm 1",
+    sense = ["* the X ends of the X switch, its dummy and the other switches on X (the power-down hold) through 0 V",
+             "* sources; QX = their current into X (1 V per A): the only conducting paths into X",
+             "vsxm XS X 0", "vsdm XD X 0", "vshm XH X 0", "hsxm QX QM vsxm 1", "hsdm QM QN vsdm 1", "hshm QN VSSA vshm 1",
              "* the OTA's inverting input through a 0 V source; QO = the current into the OTA's input (1 V per A)",
              "vsin X XI 0", "hsin QO VSSA vsin 1"]
     out = ["* derived by rotaz.model_bench from rotaz_core (spice/rotaz_core.spice); written for one run",
@@ -194,7 +209,7 @@ def block_deck(sim, core_file, ota, vicm, code=CODE, x_az_v=None):
               "CORE": str(core_file), "VICM": f"{vicm:g}", "TZ": tpins("vdda_z"), "TA": tpins("vdda_a"),
               "TC": tpins("vdda_c"), "OPLINES": "\n".join(op), "MIMS": "\n".join(mims),
               "MIMLINES": "\n".join(mimlines), "BANKLINES": "\n".join(bank), "LEVELLINES": "\n".join(levels),
-              "FQHI": f"{F_CXO_HI_HZ:g}", "FQLO": f"{F_CXO_LO_HZ:g}", "XAZ": f"{x_az_v or 0:.9g}"}
+              "FQHI": f"{F_CXO_HI_HZ:g}", "FQLO": f"{F_CXO_LO_HZ:g}", "FQDC": f"{F_CXO_DC_HZ:g}", "XAZ": f"{x_az_v or 0:.9g}"}
     return _fill(text, fields)
 
 
@@ -277,7 +292,7 @@ BLOCK_NAMES = ["blk_temp_k", "blk_x_az_v", "blk_out_az_v", "blk_gm1_s", "blk_gm3
 
 
 def part_names():
-    names = ["blk_r_on_in_ohm", "blk_c_unit_f", "blk_cc_f", "blk_ccaz_f", "blk_cxo_hi_f", "blk_cxo_lo_f"]
+    names = ["blk_r_on_in_ohm", "blk_c_unit_f", "blk_cc_f", "blk_ccaz_f", "blk_cxo_hi_f", "blk_cxo_lo_f", "blk_cxo_dc_f"]
     names += [f"blk_bank_{c:02d}_f" for c in model.BANK_CODES]
     names += [model.level_name(lv) for lv in model.LEVELS_V]
     return names
@@ -287,7 +302,8 @@ def block_names():
     return BLOCK_NAMES + part_names()
 
 
-CHARGE_NAMES = ["chg_dq_c", "chg_dq_ota_c", "chg_out_read_v", "chg_dxdt_v_per_s", "chg_x_p1e_v", "chg_ph_to_p2_s"]
+CHARGE_NAMES = ["chg_dq_c", "chg_dq_ota_c", "chg_out_read_v", "chg_dx_v", "chg_dy_v", "chg_dz_v", "chg_dxdt_v_per_s",
+                "chg_x_p1e_v", "chg_ph_to_p2_s"]
 
 
 def corner_params(sim, vicm):
@@ -304,7 +320,7 @@ def corner_params(sim, vicm):
     chg, cpu2 = run_deck(sim, "model_charge", charge_deck(sim, core_file, vicm), CHARGE_NAMES, sim.temp)
     cpu1 += cpu3
     blk = dict(blk, blk_n_cf_units=float(info["cf_units"]), blk_c_b_wire_f=info["c_b_wire_f"],
-               blk_f_cxo_hi_hz=F_CXO_HI_HZ, blk_f_cxo_lo_hz=F_CXO_LO_HZ)
+               blk_f_cxo_hi_hz=F_CXO_HI_HZ, blk_f_cxo_lo_hz=F_CXO_LO_HZ, blk_f_cxo_dc_hz=F_CXO_DC_HZ)
     try:
         params = model.params_from_figures(sim.env.get("SIGNOFF_CORNER", "?"), blk, chg, T_VALID_AFTER_PH_S)
     except ValueError as error:
@@ -383,6 +399,10 @@ def figures_of(params, conv, tran_out_v, blk, chg, info):
         "tau_hold_us": params.tau_hold_s * 1e6,
         "dq_fc": params.dq_c * 1e15,
         "dq_kick_fc": model.kick_charge_c(params) * 1e15,
+        "dq_y_fc": model.y_charge_c(params) * 1e15,
+        "vos_y_mv": conv.vos_y_v * 1e3,
+        "x_az_residual_uv": (params.x_p1e_v - params.x_az_v) * 1e6,
+        "az_drift_v_per_s": chg["chg_dxdt_v_per_s"],
         "f_az_mhz": params.f_az_hz / 1e6,
         "f_amp_mhz": params.f_amp_hz / 1e6,
         "slew_v_per_us": params.slew_v_per_s / 1e6,

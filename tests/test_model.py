@@ -22,7 +22,8 @@ def params(**changes):
     base = dict(
         corner="test", temp_k=300.0, vref_v=0.4, c_unit_f=CU, cs_f=100 * CU, cx_f=116 * CU, cf_main_f=12 * CU,
         bank_f=tuple(per_code * n for n in range(32)), cxo_f=0.0, tau_hold_s=1e-5,
-        levels=((0.35, -0.55e-9), (1.25, 0.35e-9)), out_az_v=0.9, dq_c=0.0, dq_ota_c=0.0, out_chg_v=0.4, dxdt_az_v_per_s=0.0,
+        levels=((0.35, -0.55e-9), (1.25, 0.35e-9)), out_az_v=0.9, dq_c=0.0, dq_ota_c=0.0, out_chg_v=0.4, dx_chg_v=0.0, dy_chg_v=0.0, dz_chg_v=0.0,
+        x_az_v=0.9, x_p1e_v=0.9,
         f_az_hz=5e6, f_amp_hz=5e6, t_amp_s=495e-9, slew_v_per_s=20e6, c_b_f=101 * CU, r_on_in_ohm=300.0,
         az_q_c=300e-18, az_x_v=100e-6, amp_out_v=400e-6, gm1_s=360e-6, gm3_s=140e-6, c_miller_az_f=11.5e-12)
     base.update(changes)
@@ -79,9 +80,16 @@ def test_conversion_ideal_and_each_offset_term_with_its_sign():
     h = model.convert(params(cxo_f=-1e-15, tau_hold_s=1.0), 0.050)
     assert h.gain == pytest.approx(100 / (12.5 - 1e-15 / CU), rel=1e-6)
     assert h.vos_held_v == pytest.approx(-1e-15 * 0.5 / (100 * CU))
-    # X still rising at P1E: the residual makes OUT higher
-    a = model.convert(params(dxdt_az_v_per_s=1e3), 0.050)
-    assert a.vos_az_v == pytest.approx(116 / 100 * 1e3 / (2 * math.pi * 5e6))
+    # X still 5 uV short of its settled level at P1E: the residual makes OUT higher by C_X / Cs of it at the input
+    a = model.convert(params(x_p1e_v=0.9 - 5e-6), 0.050)
+    assert a.vos_az_v == pytest.approx(116 / 100 * 5e-6)
+    # Y's reset left -0.33 fC on Y (Y 0.3 mV lower than its capacitors carry): OUT higher by Cb / C_Y of it over Cf
+    c_y = 32 * CU
+    y = model.convert(params(dy_chg_v=-0.33e-15 / c_y), 0.050)
+    assert model.y_charge_c(params(dy_chg_v=-0.33e-15 / c_y)) == pytest.approx(-0.33e-15)
+    assert y.vos_y_v == pytest.approx(CU / c_y * 0.33e-15 / (100 * CU))
+    # Y following Z through the bridge carries no charge of its own
+    assert model.y_charge_c(params(dz_chg_v=-1e-3, dy_chg_v=-1e-3 * 16 / 32)) == pytest.approx(0, abs=1e-24)
 
 
 def test_level_shift_follows_a0():
@@ -128,6 +136,10 @@ def test_hold_time_constant_known():
     assert model.hold_time_constant_s(0.8, 1.0, 30e3) == pytest.approx(2 / (2 * math.pi * 30e3))
     with pytest.raises(ValueError):
         model.hold_time_constant_s(1.1, 1.0, 30e3)
+    with pytest.raises(ValueError):
+        model.hold_time_constant_s(-0.1, 1.0, 30e3)
+    # no visible relaxation at f_lo: the long bound
+    assert model.hold_time_constant_s(1.005, 1.0, 1e4) == pytest.approx(math.sqrt(999) / (2 * math.pi * 1e4))
 
 
 def test_bank_straight_line_and_a_code_off_it():
@@ -142,8 +154,10 @@ def _figures():
     blk.update({f"blk_bank_{c:02d}_f": c * 1e-15 for c in model.BANK_CODES})
     blk.update({model.level_name(lv): (lv - 0.9) * 1e-4 for lv in model.LEVELS_V})
     blk.update(blk_cxo_hi_f=-1e-15, blk_cxo_lo_f=-0.8e-15, blk_cx_over_cs=1.17, blk_cx_f=4e-12, blk_out_az_v=0.9,
-               blk_n_cf_units=12.0, blk_c_b_wire_f=70e-15, blk_f_cxo_hi_hz=5e5, blk_f_cxo_lo_hz=3e4)
-    chg = {"chg_dq_c": 1e-15, "chg_dq_ota_c": -0.5e-15, "chg_out_read_v": 0.4, "chg_dxdt_v_per_s": 10.0, "chg_x_p1e_v": 0.9, "chg_ph_to_p2_s": 3e-9}
+               blk_n_cf_units=12.0, blk_c_b_wire_f=70e-15, blk_f_cxo_hi_hz=5e5, blk_f_cxo_lo_hz=1e4,
+               blk_cxo_dc_f=0.1e-15, blk_f_cxo_dc_hz=10.0)
+    chg = {"chg_dq_c": 1e-15, "chg_dq_ota_c": -0.5e-15, "chg_out_read_v": 0.4, "chg_dx_v": 16e-6, "chg_dy_v": -1e-3,
+           "chg_dz_v": -1.7e-3, "chg_dxdt_v_per_s": 10.0, "chg_x_p1e_v": 0.9, "chg_ph_to_p2_s": 3e-9}
     return blk, chg
 
 
@@ -205,7 +219,15 @@ def test_derive_core_from_the_committed_core():
     assert info["cs_units"] == 100 and info["cf_units"] == 12
     assert info["c_b_wire_f"] == pytest.approx(70e-15)
     assert derived.count("rotaz_phase") == 1                   # only in the edge variant
-    assert "OUT XS P1E" in derived and "XD XD P2" in derived
+    assert "OUT XS P1E" in derived and "XD XD P2" in derived and "XH VCM PD" in derived
+    assert info["other_switches_on_x"] == 1 and info["ota"] == 1
+
+
+def test_derive_core_refuses_an_unsensed_device_on_x():
+    text = (ROOT / "spice" / "rotaz_core.spice").read_text().replace(
+        "cwx X VSSA 40f", "cwx X VSSA 40f\nrleak X VSSA 1G")
+    with pytest.raises(BenchError, match="does not sense"):
+        mb.derive_core(text)
 
 
 def test_derive_core_refuses_a_core_without_its_x_switch():
