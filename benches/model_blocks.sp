@@ -76,11 +76,12 @@ let rr = v(vrr) / 1e-6
 set tk = "$&tk"
 set rr = "$&rr"
 echo "blk_temp_k = $tk"
+* X and OUT in auto-zero as their deviation from 0.9 V (printed to 6 significant digits: sub-nV)
 let xaz = v(x_z)
-let oaz = v(out_z)
-set xaz = "$&xaz"
-echo "blk_x_az_v = $&xaz"
-echo "blk_out_az_v = $&oaz"
+let xazd = v(x_z) - 0.9
+let oazd = v(out_z) - 0.9
+echo "blk_x_az_dev_v = $&xazd"
+echo "blk_out_az_dev_v = $&oazd"
 * operating point of the OTA in auto-zero: gm of the inverting input's pair units and of the mirror's diode
 * units, the tail current (device names from the netlist)
 @OPLINES@

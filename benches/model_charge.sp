@@ -34,6 +34,13 @@ xbph ph_s 0 0 vddd vddd ph sky130_fd_sc_hd__buf_2
 cwben bias_en 0 20f
 cwph ph 0 20f
 xcq vdda 0 inp inn vcm vref out bias_en ph @TQ@ qx x p1e p2 qo rotaz_core_q
+* Deviations of X, OUT, Y and Z from their nominal levels, for the measures below: meas keeps about 7 digits, so a
+* level read as itself would lose its last microvolt. Measuring sources on their own nodes; they load nothing.
+bxdev xdev 0 v = v(x) - 0.9
+bodev odev 0 v = v(out) - 0.4
+bydev ydev 0 v = v(xcq.xtrim.y) - 0.4
+bzdev zdev 0 v = v(xcq.z) - 0.4
+bbdev bdev 0 v = v(xcq.b) - {vicm}
 .tran 0.5n @TSTOP@
 .control
 set num_threads=1
@@ -45,32 +52,37 @@ let ta = tp1e - 3e-9
 let tb = tph + @TREAD@
 meas tran dq integ v(qx) from=$&ta to=$&tb
 meas tran dqo integ v(qo) from=$&ta to=$&tb
-meas tran outr find v(out) at=$&tb
+meas tran outrd find v(odev) at=$&tb
 let dqota = -dqo
-* X, Y of the bank and Z at the start and the end of the window, for the charge that Y's reset left on Y
-meas tran xa find v(x) at=$&ta
-meas tran xb find v(x) at=$&tb
-meas tran ya find v(xcq.xtrim.y) at=$&ta
-meas tran yb find v(xcq.xtrim.y) at=$&tb
-meas tran za find v(xcq.z) at=$&ta
-meas tran zb find v(xcq.z) at=$&tb
+* X, B, Y of the bank and Z at the start and the end of the window: X's charge balance, and the charge that Y's
+* reset left on Y
+meas tran xa find v(xdev) at=$&ta
+meas tran xb find v(xdev) at=$&tb
+meas tran ya find v(ydev) at=$&ta
+meas tran yb find v(ydev) at=$&tb
+meas tran za find v(zdev) at=$&ta
+meas tran zb find v(zdev) at=$&tb
+meas tran ba find v(bdev) at=$&ta
+meas tran bb find v(bdev) at=$&tb
+let dbw = bb - ba
 let dxw = xb - xa
 let dyw = yb - ya
 let dzw = zb - za
 let t1 = tp1e - 45e-9
 let t2 = tp1e - 5e-9
-meas tran x1 find v(x) at=$&t1
-meas tran x2 find v(x) at=$&t2
-let dxdt = (x2 - x1) / 40e-9
+meas tran x1 find v(xdev) at=$&t1
+meas tran x2d find v(xdev) at=$&t2
+let dxdt = (x2d - x1) / 40e-9
 let dph2 = tp2 - tph
 echo "chg_dq_c = $&dq"
-echo "chg_dq_ota_c = $&dqota"
-echo "chg_out_read_v = $&outr"
+echo "chg_dq_ota_int_c = $&dqota"
+echo "chg_db_v = $&dbw"
+echo "chg_out_read_dev_v = $&outrd"
 echo "chg_dx_v = $&dxw"
 echo "chg_dy_v = $&dyw"
 echo "chg_dz_v = $&dzw"
 echo "chg_dxdt_v_per_s = $&dxdt"
-echo "chg_x_p1e_v = $&x2"
+echo "chg_x_p1e_dev_v = $&x2d"
 echo "chg_ph_to_p2_s = $&dph2"
 rusage everything
 .endc

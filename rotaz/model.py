@@ -38,7 +38,10 @@ moves, and the input pair's gate capacitance on X takes charge: X sees a negativ
 OUT, which raises the gain by ~0.25 % and shifts the offset. It relaxes with the hold's time constant tau_hold,
 long against a conversion (C_XO(t) = C_XO exp(-t / tau_hold)). The phase edges kick the same held nodes: the
 charge transient reads the charge that X takes through the OTA's input between P1E and VALID (dq_ota, with OUT
-stepping to OUT_chg), and dq_kick = dq_ota - C_XO(t) (OUT_chg - OUT_az) is what the edges left. The bank's node
+stepping to OUT_chg), and dq_kick = dq_ota - C_XO(t) (OUT_chg - OUT_az) is what the edges left. dq_ota is
+taken from X's charge balance over that window, the charge that X's capacitors gained less the switches'
+(Cs (dX - dB) + Cf (dX - dZ) + Cb (dX - dY) + C_rest dX - dq): the integral of the OTA input's current, a train
+of ns spikes, moves by tens of aC with the simulator's time steps, the voltages do not. The bank's node
 Y is reset to VREF until P1E and then floats: the charge that its reset switch leaves on it, dq_y = C_Y dY -
 Cb dX - n(code) Cu dZ over the same window, moves X's balance through the bridge.
 
@@ -423,6 +426,8 @@ def level_name(level_v):
 
 def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
     """Params from the figures (dicts name -> float) of the block deck (blk) and the charge transient (chg).
+    Levels near 0.9 V (X, OUT in auto-zero) come as their deviation from 0.9 V, OUT in the transient as its
+    deviation from VREF, so that ngspice's six printed digits resolve them to well under a microvolt.
     A missing figure, or one that is not a finite number, raises ValueError: a model with a silent zero in it
     would agree with anything."""
 
@@ -445,10 +450,13 @@ def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
     return Params(
         corner=corner, temp_k=need(blk, "blk_temp_k"), vref_v=vref_v, c_unit_f=c_unit, cs_f=cs, cx_f=cx,
         cf_main_f=need(blk, "blk_n_cf_units") * c_unit, bank_f=bank, cxo_f=cxo_hi, tau_hold_s=tau_hold,
-        levels=levels, out_az_v=need(blk, "blk_out_az_v"), dq_c=need(chg, "chg_dq_c"),
-        dq_ota_c=need(chg, "chg_dq_ota_c"), out_chg_v=need(chg, "chg_out_read_v"), dx_chg_v=need(chg, "chg_dx_v"),
-        dy_chg_v=need(chg, "chg_dy_v"), dz_chg_v=need(chg, "chg_dz_v"), x_az_v=need(blk, "blk_x_az_v"),
-        x_p1e_v=need(chg, "chg_x_p1e_v"),
+        levels=levels, out_az_v=0.9 + need(blk, "blk_out_az_dev_v"), dq_c=need(chg, "chg_dq_c"),
+        dq_ota_c=ota_charge_from_balance(cs, cx, need(blk, "blk_n_cf_units") * c_unit, c_unit, need(chg, "chg_dq_c"),
+                                         need(chg, "chg_dx_v"), need(chg, "chg_db_v"), need(chg, "chg_dy_v"),
+                                         need(chg, "chg_dz_v")),
+        out_chg_v=vref_v + need(chg, "chg_out_read_dev_v"), dx_chg_v=need(chg, "chg_dx_v"),
+        dy_chg_v=need(chg, "chg_dy_v"), dz_chg_v=need(chg, "chg_dz_v"), x_az_v=0.9 + need(blk, "blk_x_az_dev_v"),
+        x_p1e_v=0.9 + need(chg, "chg_x_p1e_dev_v"),
         f_az_hz=need(blk, "blk_f_az_hz"),
         f_amp_hz=need(blk, "blk_f_amp_hz"), t_amp_s=t_amp, slew_v_per_s=abs(i_tail) / cc,
         c_b_f=cs + need(blk, "blk_c_b_wire_f"), r_on_in_ohm=need(blk, "blk_r_on_in_ohm"), az_q_c=need(blk, "blk_az_q_c"), az_x_v=need(blk, "blk_az_x_v"),
@@ -457,6 +465,14 @@ def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
 
 
 RHO_LONG = 0.999   # a high-pass this close to its full value at f_lo has a corner far below it
+
+
+def ota_charge_from_balance(cs_f, cx_f, cf_main_f, cb_f, dq_c, dx_v, db_v, dy_v, dz_v):
+    """The charge (C) that the OTA's input gave X over the charge transient's window: what X's capacitors gained,
+    Cs (dX - dB) + Cf (dX - dZ) + Cb (dX - dY) + (C_X - Cs - Cf - Cb) dX, less what the switches on X delivered
+    (dq). X conducts through nothing else."""
+    gained = cs_f * (dx_v - db_v) + cf_main_f * (dx_v - dz_v) + cb_f * (dx_v - dy_v) + (cx_f - cs_f - cf_main_f - cb_f) * dx_v
+    return gained - dq_c
 
 
 def hold_time_constant_s(c_lo, c_hi, f_lo_hz):

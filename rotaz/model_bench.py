@@ -286,7 +286,7 @@ def run_deck(sim, name, text, expect, temp_c):
     return figures, cpu
 
 
-BLOCK_NAMES = ["blk_temp_k", "blk_x_az_v", "blk_out_az_v", "blk_gm1_s", "blk_gm3_s", "blk_i_tail_a",
+BLOCK_NAMES = ["blk_temp_k", "blk_x_az_dev_v", "blk_out_az_dev_v", "blk_gm1_s", "blk_gm3_s", "blk_i_tail_a",
                "blk_res_noise_ratio", "blk_cx_f", "blk_cx_over_cs", "blk_f_az_hz", "blk_g_ac", "blk_f_amp_hz",
                "blk_az_x_v", "blk_az_q_c", "blk_amp_out_v"]
 
@@ -302,8 +302,8 @@ def block_names():
     return BLOCK_NAMES + part_names()
 
 
-CHARGE_NAMES = ["chg_dq_c", "chg_dq_ota_c", "chg_out_read_v", "chg_dx_v", "chg_dy_v", "chg_dz_v", "chg_dxdt_v_per_s",
-                "chg_x_p1e_v", "chg_ph_to_p2_s"]
+CHARGE_NAMES = ["chg_dq_c", "chg_dq_ota_int_c", "chg_out_read_dev_v", "chg_db_v", "chg_dx_v", "chg_dy_v", "chg_dz_v", "chg_dxdt_v_per_s",
+                "chg_x_p1e_dev_v", "chg_ph_to_p2_s"]
 
 
 def corner_params(sim, vicm):
@@ -314,7 +314,7 @@ def corner_params(sim, vicm):
     core_file.write_text(core_text + "\n" + derived)
     ota = ota_devices(Path(sim.netlist).read_text() + "\n" + _included(sim.netlist))
     blk, cpu1 = run_deck(sim, "model_blocks", block_deck(sim, core_file, ota, vicm), BLOCK_NAMES, sim.temp)
-    parts, cpu3 = run_deck(sim, "model_parts", block_deck(sim, core_file, ota, vicm, x_az_v=blk["blk_x_az_v"]),
+    parts, cpu3 = run_deck(sim, "model_parts", block_deck(sim, core_file, ota, vicm, x_az_v=0.9 + blk["blk_x_az_dev_v"]),
                            part_names(), sim.temp)
     blk.update(parts)
     chg, cpu2 = run_deck(sim, "model_charge", charge_deck(sim, core_file, vicm), CHARGE_NAMES, sim.temp)
@@ -399,6 +399,8 @@ def figures_of(params, conv, tran_out_v, blk, chg, info):
         "tau_hold_us": params.tau_hold_s * 1e6,
         "dq_fc": params.dq_c * 1e15,
         "dq_kick_fc": model.kick_charge_c(params) * 1e15,
+        "dq_ota_fc": params.dq_ota_c * 1e15,
+        "dq_ota_integrated_fc": chg["chg_dq_ota_int_c"] * 1e15,
         "dq_y_fc": model.y_charge_c(params) * 1e15,
         "vos_y_mv": conv.vos_y_v * 1e3,
         "x_az_residual_uv": (params.x_p1e_v - params.x_az_v) * 1e6,

@@ -153,11 +153,11 @@ def _figures():
     blk = {name: 1.0 for name in mb.block_names()}
     blk.update({f"blk_bank_{c:02d}_f": c * 1e-15 for c in model.BANK_CODES})
     blk.update({model.level_name(lv): (lv - 0.9) * 1e-4 for lv in model.LEVELS_V})
-    blk.update(blk_cxo_hi_f=-1e-15, blk_cxo_lo_f=-0.8e-15, blk_cx_over_cs=1.17, blk_cx_f=4e-12, blk_out_az_v=0.9,
+    blk.update(blk_cxo_hi_f=-1e-15, blk_cxo_lo_f=-0.8e-15, blk_cx_over_cs=1.17, blk_cx_f=4e-12, blk_out_az_dev_v=0.0, blk_x_az_dev_v=3e-6,
                blk_n_cf_units=12.0, blk_c_b_wire_f=70e-15, blk_f_cxo_hi_hz=5e5, blk_f_cxo_lo_hz=1e4,
                blk_cxo_dc_f=0.1e-15, blk_f_cxo_dc_hz=10.0)
-    chg = {"chg_dq_c": 1e-15, "chg_dq_ota_c": -0.5e-15, "chg_out_read_v": 0.4, "chg_dx_v": 16e-6, "chg_dy_v": -1e-3,
-           "chg_dz_v": -1.7e-3, "chg_dxdt_v_per_s": 10.0, "chg_x_p1e_v": 0.9, "chg_ph_to_p2_s": 3e-9}
+    chg = {"chg_dq_c": 1e-15, "chg_dq_ota_int_c": -0.5e-15, "chg_out_read_dev_v": -1.7e-3, "chg_db_v": 0.0, "chg_dx_v": 16e-6, "chg_dy_v": -1e-3,
+           "chg_dz_v": -1.7e-3, "chg_dxdt_v_per_s": 10.0, "chg_x_p1e_dev_v": -2e-6, "chg_ph_to_p2_s": 3e-9}
     return blk, chg
 
 
@@ -167,6 +167,8 @@ def test_params_from_complete_figures():
     assert p.t_amp_s == pytest.approx(497e-9)
     assert p.cs_f == pytest.approx(4e-12 / 1.17)
     assert p.cf_f(16) == pytest.approx(12.0 + 16e-15)
+    assert p.x_p1e_v - p.x_az_v == pytest.approx(-5e-6, abs=1e-12)
+    assert p.out_chg_v == pytest.approx(0.4 - 1.7e-3)
 
 
 @pytest.mark.parametrize("drop", ["blk_cx_f", "blk_az_q_c", "blk_bank_16_f", model.level_name(0.9)])
@@ -274,3 +276,12 @@ def test_kick_is_what_the_otas_input_gave_beyond_cxo():
     q = params(cxo_f=-1e-15, tau_hold_s=1.0, dq_ota_c=0.5e-15 + 0.2e-15, out_chg_v=0.4)
     assert model.kick_charge_c(q) == pytest.approx(0.2e-15)
     assert model.convert(q, 0.05).vos_kick_v == pytest.approx(-0.2e-15 / (100 * CU), rel=1e-5)
+
+
+def test_ota_charge_from_balance():
+    # only Z moves, by -1 mV, on Cf = 0.4 pF: X's capacitors gained 0.4 fC; the switches gave 0.1 fC of it
+    assert model.ota_charge_from_balance(3e-12, 4e-12, 0.4e-12, 0.03e-12, 0.1e-15, 0.0, 0.0, 0.0, -1e-3) == \
+        pytest.approx(0.3e-15)
+    # X, B, Y and Z all move together by 1 mV: only the capacitance to ground gains charge
+    assert model.ota_charge_from_balance(3e-12, 4e-12, 0.4e-12, 0.03e-12, 0.0, 1e-3, 1e-3, 1e-3, 1e-3) == \
+        pytest.approx((4e-12 - 3e-12 - 0.4e-12 - 0.03e-12) * 1e-3)
