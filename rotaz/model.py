@@ -1,74 +1,10 @@
-"""ROTAZ conversion model.
-
-The conversion as its equations. Auto-zero leaves on the summing node X the charge
-
-    Q_az = Cs (X_az - INP) + Cf (X_az - VREF) + C_XO (X_az - OUT_az) + C_p X_az
-
-with the OTA in unity gain (X_az = OUT_az). P1E opens the X switch first, so that from then on X gains or loses
-charge only through the X switch and its dummy (net dq). In amplify, B takes INN and Z takes OUT:
-
-    Q_amp = Cs (X' - INN) + Cf (X' - OUT) + C_XO (X' - OUT) + C_p X' = Q_az + dq
-
-where X' = X_ss - (OUT - OUT_az) / A0 is the level that the OTA's inverting input needs for OUT, X_ss the level
-that auto-zero was settling to (X_az, from the auto-zero connection's operating point; X at P1E = X_az + delta,
-delta the residual, as the charge transient shows it after a wake-up with the macro's timing), and C_XO the capacitance that X
-sees to OUT through the OTA at the conversion's time scale (below). With vin = INP - INN, u = OUT - VREF,
-C_X = Cs + Cf + C_XO + C_p (all that hangs on X at the sampling instant) and Cf_e = Cf(code) + C_XO:
-
-    OUT = VREF + G (vin + vos)
-    G   = (Cs / Cf_e) / (1 + 1 / (A0 beta)),       beta = Cf_e / C_X
-    vos = vos_charge + vos_kick + vos_y + vos_level + vos_held + vos_az
-        vos_charge = -dq / Cs                       the X switch's and its dummy's net charge
-        vos_kick   = -dq_kick / Cs                  what the OTA's input gives back to X over the phase change
-                                                    beyond C_XO's part: its held nodes kicked by the edges
-        vos_level  = (OUT_az - VREF) C_X / (A0 Cs)  the OTA's input moves 1/A0 of OUT's step from OUT_az
-        vos_held   = (OUT_az - VREF) C_XO / Cs      the charge C_XO takes as OUT steps from OUT_az
-        vos_y      = -(Cb / C_Y) dq_y / Cs          the charge that Y's reset switch left on the bank's node Y
-        vos_az     = C_X (X_az - X_P1E) / Cs        what auto-zero had still to settle at P1E (-delta)
-
-A0 is the OTA's static gain between the auto-zero level and OUT (a secant through its input offset at each
-output level), so the equations are solved for OUT by iteration; its change over the output range is the
-model's non-linearity. OUT is then read at VALID, t_amp after P2, less what the amplify loop has not settled:
-slewing at the OTA's tail current into Cc, then a single pole at the closed loop's -3 dB frequency; a source
-impedance adds the pole of the bottom plate B (R_source + R_on) C_B in each phase.
-
-C_XO: the OTA holds its own copy of the bias, VBNF, on a node that tracks the bias only through tens of MOhm.
-OUT drags VBNF through their coupling (a few % of OUT's movement), the tail current follows VBNF, the tail node
-moves, and the input pair's gate capacitance on X takes charge: X sees a negative capacitance of about 1 fF to
-OUT, which raises the gain by ~0.25 % and shifts the offset. It relaxes with the hold's time constant tau_hold,
-long against a conversion (C_XO(t) = C_XO exp(-t / tau_hold)). The phase edges kick the same held nodes: the
-charge transient reads the charge that X takes through the OTA's input between P1E and VALID (dq_ota, with OUT
-stepping to OUT_chg), and dq_kick = dq_ota - C_XO(t) (OUT_chg - OUT_az) is what the edges left. dq_ota is
-taken from X's charge balance over that window, the charge that X's capacitors gained less the switches'
-(Cs (dX - dB) + Cf (dX - dZ) + Cb (dX - dY) + C_rest dX - dq): the integral of the OTA input's current, a train
-of ns spikes, moves by tens of aC with the simulator's time steps, the voltages do not. The bank's node
-Y is reset to VREF until P1E and then floats: the charge that its reset switch leaves on it, dq_y = C_Y dY -
-Cb dX - n(code) Cu dZ over the same window, moves X's balance through the bridge.
-
-Noise per sample (an estimate: ngspice has no periodic noise analysis, so each phase is frozen in its own
-connection and its .noise integrated). A conversion samples twice: P1E freezes the charge on X, and the ADC
-reads OUT in amplify. Between P1E and the ADC's sample X changes charge only through the X switch, so what
-auto-zero leaves is the charge noise at X when P1E opens: the current through the X switch over j 2 pi f,
-integrated, over Cs at the input (az_q_in). It holds the kT/C of the INP connection once: the INP source and
-the B switches move X and B together through Cs and leave no charge on X, which is why the plan's sum, which
-adds the noise voltage at X times C_X/Cs and then kT/Cs of INP again, counts that connection twice. The second
-sample is the amplify connection's noise at OUT over G (amp_in), which holds the INN connection's kT/C once;
-adding kT/Cs of INN again is the plan's second double count. The bank's node Y is frozen at P1E too: its kT/C
-reaches the input through the bridge as sqrt(kT / C_Y) Cb / Cs (ktc_y_in). These three are independent, so
-
-    noise = sqrt(az_q_in^2 + amp_in^2 + ktc_y_in^2)
-
-The auto-zero term is also given as the voltage at X (az_x) beside the textbook estimate for a Miller OTA in
-unity gain, 2 gamma (1 + gm3/gm1) kT / C_miller with C_miller = Cc + Cc_AZ (gamma = 2/3), which leaves out the
-bias's noise, the loop's peaking and the X switch.
-
-Units are in the names (_f farad, _v volt, _s second, _hz hertz, _c coulomb, _k kelvin, _uv microvolt).
-No simulator is called here: rotaz.model_bench makes the block runs and builds Params from their figures.
-"""
+"""ROTAZ conversion model."""
 
 import dataclasses
 import math
 
+# Units are in the names: _f farad, _v volt, _s second, _hz hertz, _c coulomb, _k kelvin, _uv microvolt.
+# No simulator is called here: rotaz.model_bench makes the block runs and builds Params from their figures.
 K_BOLTZMANN = 1.380649e-23   # J/K
 GAMMA_CHANNEL = 2.0 / 3.0    # channel-noise factor of a long-channel MOSFET in saturation
 CODE_MIN, CODE_MAX = 0, 31
@@ -280,6 +216,52 @@ def y_charge_c(p, code=16):
 def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
     """OUT (V) at VALID for a differential input vin_v (V) at trim code code.
 
+    The conversion as its equations. Auto-zero leaves on the summing node X the charge
+
+        Q_az = Cs (X_az - INP) + Cf (X_az - VREF) + C_XO (X_az - OUT_az) + C_p X_az
+
+    with the OTA in unity gain (X_az = OUT_az). P1E opens the X switch first, so that from then on X gains or loses
+    charge only through the X switch and its dummy (net dq). In amplify, B takes INN and Z takes OUT:
+
+        Q_amp = Cs (X' - INN) + Cf (X' - OUT) + C_XO (X' - OUT) + C_p X' = Q_az + dq
+
+    where X' = X_ss - (OUT - OUT_az) / A0 is the level that the OTA's inverting input needs for OUT, X_ss the level
+    that auto-zero was settling to (X_az, from the auto-zero connection's operating point; X at P1E = X_az + delta,
+    delta the residual, as the charge transient shows it after a wake-up with the macro's timing), and C_XO the
+    capacitance that X
+    sees to OUT through the OTA at the conversion's time scale (below). With vin = INP - INN, u = OUT - VREF,
+    C_X = Cs + Cf + C_XO + C_p (all that hangs on X at the sampling instant) and Cf_e = Cf(code) + C_XO:
+
+        OUT = VREF + G (vin + vos)
+        G   = (Cs / Cf_e) / (1 + 1 / (A0 beta)),       beta = Cf_e / C_X
+        vos = vos_charge + vos_kick + vos_y + vos_level + vos_held + vos_az
+            vos_charge = -dq / Cs                       the X switch's and its dummy's net charge
+            vos_kick   = -dq_kick / Cs                  what the OTA's input gives back to X over the phase change
+                                                        beyond C_XO's part: its held nodes kicked by the edges
+            vos_level  = (OUT_az - VREF) C_X / (A0 Cs)  the OTA's input moves 1/A0 of OUT's step from OUT_az
+            vos_held   = (OUT_az - VREF) C_XO / Cs      the charge C_XO takes as OUT steps from OUT_az
+            vos_y      = -(Cb / C_Y) dq_y / Cs          the charge that Y's reset switch left on the bank's node Y
+            vos_az     = C_X (X_az - X_P1E) / Cs        what auto-zero had still to settle at P1E (-delta)
+
+    A0 is the OTA's static gain between the auto-zero level and OUT (a secant through its input offset at each
+    output level), so the equations are solved for OUT by iteration; its change over the output range is the
+    model's non-linearity. OUT is then read at VALID, t_amp after P2, less what the amplify loop has not settled:
+    slewing at the OTA's tail current into Cc, then a single pole at the closed loop's -3 dB frequency; a source
+    impedance adds the pole of the bottom plate B (R_source + R_on) C_B in each phase.
+
+    C_XO: the OTA holds its own copy of the bias, VBNF, on a node that tracks the bias only through tens of MOhm.
+    OUT drags VBNF through their coupling (a few % of OUT's movement), the tail current follows VBNF, the tail node
+    moves, and the input pair's gate capacitance on X takes charge: X sees a negative capacitance of about 1 fF to
+    OUT, which raises the gain by ~0.25 % and shifts the offset. It relaxes with the hold's time constant tau_hold,
+    long against a conversion (C_XO(t) = C_XO exp(-t / tau_hold)). The phase edges kick the same held nodes: the
+    charge transient reads the charge that X takes through the OTA's input between P1E and VALID (dq_ota, with OUT
+    stepping to OUT_chg), and dq_kick = dq_ota - C_XO(t) (OUT_chg - OUT_az) is what the edges left. dq_ota is
+    taken from X's charge balance over that window, the charge that X's capacitors gained less the switches'
+    (Cs (dX - dB) + Cf (dX - dZ) + Cb (dX - dY) + C_rest dX - dq): the integral of the OTA input's current, a train
+    of ns spikes, moves by tens of aC with the simulator's time steps, the voltages do not. The bank's node
+    Y is reset to VREF until P1E and then floats: the charge that its reset switch leaves on it, dq_y = C_Y dY -
+    Cb dX - n(code) Cu dZ over the same window, moves X's balance through the bridge.
+
     r_source_ohm: the input source impedance of each input; None is the harness's 1 kOhm, which the amplify
     connection's -3 dB frequency already holds. Returns a Conversion."""
     vin = _finite("vin_v", vin_v)
@@ -312,9 +294,9 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
         settle += signal * (two_pole_residual(t, tau_b, p.tau_amp_s) - single_pole_residual(t, p.tau_amp_s))
         # B starts a conversion at INN (back-to-back conversions) and must reach INP within auto-zero
         settle += signal * single_pole_residual(auto_zero_time_s(p), tau_b)
-    return Conversion(out_v=out - settle, out_final_v=out, gain=gain, a0=a0, vos_v=vos,
-                      vos_charge_v=vos_charge, vos_kick_v=vos_kick, vos_y_v=vos_y, vos_level_v=vos_level, vos_held_v=vos_held, vos_az_v=vos_az,
-                      settle_v=settle)
+    return Conversion(out_v=out - settle, out_final_v=out, gain=gain, a0=a0, vos_v=vos, vos_charge_v=vos_charge,
+                      vos_kick_v=vos_kick, vos_y_v=vos_y, vos_level_v=vos_level, vos_held_v=vos_held,
+                      vos_az_v=vos_az, settle_v=settle)
 
 
 N_AZ_CYCLES = 8              # the sequencer's auto-zero cycles
@@ -355,7 +337,25 @@ class Noise:
 
 
 def noise(p, gain):
-    """The noise terms for a conversion of gain gain (see the module's text for which sum and why)."""
+    """The noise terms for a conversion of gain gain.
+
+    Noise per sample (an estimate: ngspice has no periodic noise analysis, so each phase is frozen in its own
+    connection and its .noise integrated). A conversion samples twice: P1E freezes the charge on X, and the ADC
+    reads OUT in amplify. Between P1E and the ADC's sample X changes charge only through the X switch, so what
+    auto-zero leaves is the charge noise at X when P1E opens: the current through the X switch over j 2 pi f,
+    integrated, over Cs at the input (az_q_in). It holds the kT/C of the INP connection once: the INP source and
+    the B switches move X and B together through Cs and leave no charge on X, which is why the plan's sum, which
+    adds the noise voltage at X times C_X/Cs and then kT/Cs of INP again, counts that connection twice. The second
+    sample is the amplify connection's noise at OUT over G (amp_in), which holds the INN connection's kT/C once;
+    adding kT/Cs of INN again is the plan's second double count. The bank's node Y is frozen at P1E too: its kT/C
+    reaches the input through the bridge as sqrt(kT / C_Y) Cb / Cs (ktc_y_in). These three are independent, so
+
+        noise = sqrt(az_q_in^2 + amp_in^2 + ktc_y_in^2)
+
+    The auto-zero term is also given as the voltage at X (az_x) beside the textbook estimate for a Miller OTA in
+    unity gain, 2 gamma (1 + gm3/gm1) kT / C_miller with C_miller = Cc + Cc_AZ (gamma = 2/3), which leaves out the
+    bias's noise, the loop's peaking and the X switch.
+    """
     g = _positive("gain", gain)
     az_q_in = p.az_q_c / p.cs_f
     amp_in = p.amp_out_v / g
@@ -459,7 +459,8 @@ def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
         x_p1e_v=0.9 + need(chg, "chg_x_p1e_dev_v"),
         f_az_hz=need(blk, "blk_f_az_hz"),
         f_amp_hz=need(blk, "blk_f_amp_hz"), t_amp_s=t_amp, slew_v_per_s=abs(i_tail) / cc,
-        c_b_f=cs + need(blk, "blk_c_b_wire_f"), r_on_in_ohm=need(blk, "blk_r_on_in_ohm"), az_q_c=need(blk, "blk_az_q_c"), az_x_v=need(blk, "blk_az_x_v"),
+        c_b_f=cs + need(blk, "blk_c_b_wire_f"), r_on_in_ohm=need(blk, "blk_r_on_in_ohm"),
+        az_q_c=need(blk, "blk_az_q_c"), az_x_v=need(blk, "blk_az_x_v"),
         amp_out_v=need(blk, "blk_amp_out_v"), gm1_s=need(blk, "blk_gm1_s"), gm3_s=need(blk, "blk_gm3_s"),
         c_miller_az_f=cc + need(blk, "blk_ccaz_f"))
 
@@ -471,7 +472,8 @@ def ota_charge_from_balance(cs_f, cx_f, cf_main_f, cb_f, dq_c, dx_v, db_v, dy_v,
     """The charge (C) that the OTA's input gave X over the charge transient's window: what X's capacitors gained,
     Cs (dX - dB) + Cf (dX - dZ) + Cb (dX - dY) + (C_X - Cs - Cf - Cb) dX, less what the switches on X delivered
     (dq). X conducts through nothing else."""
-    gained = cs_f * (dx_v - db_v) + cf_main_f * (dx_v - dz_v) + cb_f * (dx_v - dy_v) + (cx_f - cs_f - cf_main_f - cb_f) * dx_v
+    c_rest = cx_f - cs_f - cf_main_f - cb_f
+    gained = cs_f * (dx_v - db_v) + cf_main_f * (dx_v - dz_v) + cb_f * (dx_v - dy_v) + c_rest * dx_v
     return gained - dq_c
 
 

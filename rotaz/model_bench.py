@@ -1,15 +1,4 @@
-"""ROTAZ sign-off bench `model`.
-
-A command bench (`python3 -m rotaz.model_bench`, from the project's root), run by signoff once per corner. Three
-ngspice runs, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, nothing shared with other benches or cached:
-  1. benches/model_blocks.sp: AC, .noise and operating points of the blocks in each phase's connection;
-  2. benches/model_charge.sp: the X switch's net charge on real P1E and P2 edges, the transistor OTA on OUT;
-  3. benches/model_macro.sp: the macro at 50 mV, the comparison, never an input of the model.
-The model (rotaz.model) takes its parameters from runs 1 and 2 alone and prints model.err_mv, |model -
-transistors| at OUT, and model.noise_uv, with every term by name. It also writes model_params.json into
-$SIGNOFF_DIR, for the make targets that use the model (rotaz.model_uses). Exits non-zero when a run fails or a
-figure is missing.
-"""
+"""ROTAZ model bench."""
 
 import dataclasses
 import json
@@ -73,7 +62,8 @@ def derive_core(text):
     if not match:
         raise BenchError(f"{CORE} defines no rotaz_core")
     ports, body = match[1].split(), match[2].splitlines()
-    info = {"ota": 0, "other_switches_on_x": 0, "x_switch_units": 0, "dummy_units": 0, "cs_units": 0, "cf_units": 0, "c_b_wire_f": 0.0}
+    info = {"ota": 0, "other_switches_on_x": 0, "x_switch_units": 0, "dummy_units": 0, "cs_units": 0,
+            "cf_units": 0, "c_b_wire_f": 0.0}
     static, edges = [], []
     for line in body:
         stripped = line.strip()
@@ -121,7 +111,8 @@ def derive_core(text):
         raise BenchError(f"the core's Cs or Cf units were not found: {info}")
     sense = ["* the X ends of the X switch, its dummy and the other switches on X (the power-down hold) through 0 V",
              "* sources; QX = their current into X (1 V per A): the only conducting paths into X",
-             "vsxm XS X 0", "vsdm XD X 0", "vshm XH X 0", "hsxm QX QM vsxm 1", "hsdm QM QN vsdm 1", "hshm QN VSSA vshm 1",
+             "vsxm XS X 0", "vsdm XD X 0", "vshm XH X 0",
+             "hsxm QX QM vsxm 1", "hsdm QM QN vsdm 1", "hshm QN VSSA vshm 1",
              "* the OTA's inverting input through a 0 V source; QO = the current into the OTA's input (1 V per A)",
              "vsin X XI 0", "hsin QO VSSA vsin 1"]
     out = ["* derived by rotaz.model_bench from rotaz_core (spice/rotaz_core.spice); written for one run",
@@ -192,7 +183,8 @@ def block_deck(sim, core_file, ota, vicm, code=CODE, x_az_v=None):
     for key in ("cc", "ccaz"):
         parts = []
         for k, (w, l) in enumerate(ota[key]):
-            mims += [f"xm{key}{k} m{key}{k} 0 sky130_fd_pr__cap_mim_m3_1 W={w:g} L={l:g} MF=1", f"rm{key}{k} m{key}{k} 0 1"]
+            mims += [f"xm{key}{k} m{key}{k} 0 sky130_fd_pr__cap_mim_m3_1 W={w:g} L={l:g} MF=1",
+                     f"rm{key}{k} m{key}{k} 0 1"]
             parts.append(f"@c.xm{key}{k}.c1[capacitance]")
         mimlines += [f"let {key} = {' + '.join(parts)}", f'echo "blk_{key}_f = $&{key}"']
     bank = []
@@ -209,7 +201,8 @@ def block_deck(sim, core_file, ota, vicm, code=CODE, x_az_v=None):
               "CORE": str(core_file), "VICM": f"{vicm:g}", "TZ": tpins("vdda_z"), "TA": tpins("vdda_a"),
               "TC": tpins("vdda_c"), "OPLINES": "\n".join(op), "MIMS": "\n".join(mims),
               "MIMLINES": "\n".join(mimlines), "BANKLINES": "\n".join(bank), "LEVELLINES": "\n".join(levels),
-              "FQHI": f"{F_CXO_HI_HZ:g}", "FQLO": f"{F_CXO_LO_HZ:g}", "FQDC": f"{F_CXO_DC_HZ:g}", "XAZ": f"{x_az_v or 0:.9g}"}
+              "FQHI": f"{F_CXO_HI_HZ:g}", "FQLO": f"{F_CXO_LO_HZ:g}", "FQDC": f"{F_CXO_DC_HZ:g}",
+              "XAZ": f"{x_az_v or 0:.9g}"}
     return _fill(text, fields)
 
 
@@ -292,7 +285,8 @@ BLOCK_NAMES = ["blk_temp_k", "blk_x_az_dev_v", "blk_out_az_dev_v", "blk_gm1_s", 
 
 
 def part_names():
-    names = ["blk_r_on_in_ohm", "blk_c_unit_f", "blk_cc_f", "blk_ccaz_f", "blk_cxo_hi_f", "blk_cxo_lo_f", "blk_cxo_dc_f"]
+    names = ["blk_r_on_in_ohm", "blk_c_unit_f", "blk_cc_f", "blk_ccaz_f", "blk_cxo_hi_f", "blk_cxo_lo_f",
+             "blk_cxo_dc_f"]
     names += [f"blk_bank_{c:02d}_f" for c in model.BANK_CODES]
     names += [model.level_name(lv) for lv in model.LEVELS_V]
     return names
@@ -302,8 +296,8 @@ def block_names():
     return BLOCK_NAMES + part_names()
 
 
-CHARGE_NAMES = ["chg_dq_c", "chg_dq_ota_int_c", "chg_out_read_dev_v", "chg_db_v", "chg_dx_v", "chg_dy_v", "chg_dz_v", "chg_dxdt_v_per_s",
-                "chg_x_p1e_dev_v", "chg_ph_to_p2_s"]
+CHARGE_NAMES = ["chg_dq_c", "chg_dq_ota_int_c", "chg_out_read_dev_v", "chg_db_v", "chg_dx_v", "chg_dy_v", "chg_dz_v",
+                "chg_dxdt_v_per_s", "chg_x_p1e_dev_v", "chg_ph_to_p2_s"]
 
 
 def corner_params(sim, vicm):
@@ -417,6 +411,19 @@ def figures_of(params, conv, tran_out_v, blk, chg, info):
 
 
 def main(env=None):
+    """ROTAZ sign-off bench `model`.
+
+    A command bench (`python3 -m rotaz.model_bench`, from the project's root), run by signoff once per corner. Four
+    ngspice runs, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, nothing shared with other benches or cached:
+      1. benches/model_blocks.sp: AC, .noise and operating points of the core in each phase's connection;
+      2. benches/model_parts.sp: the OTA, the trim bank, the input switches and MIM units alone;
+      3. benches/model_charge.sp: the charge on X over real P1E and P2 edges, the transistor OTA on OUT;
+      4. benches/model_macro.sp: the macro at 50 mV, the comparison, never an input of the model.
+    The model (rotaz.model) takes its parameters from runs 1 to 3 alone and prints model.err_mv, |model -
+    transistors| at OUT, and model.noise_uv, with every term by name. It also writes model_params.json into
+    $SIGNOFF_DIR, for the make targets that use the model (rotaz.model_uses). Exits non-zero when a run fails or a
+    figure is missing.
+    """
     env = dict(os.environ if env is None else env)
     sim = Simulator(env)
     vicm = float(env.get("SIGNOFF_VICM", VICM_V))

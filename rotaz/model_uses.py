@@ -1,11 +1,4 @@
-"""ROTAZ model uses: linearity, source impedance, trim over dice.
-
-`python3 -m rotaz.model_uses linearity|source|trim` (the make targets model-linearity, model-source, model-trim).
-Each takes the model's parameters from block runs that it makes itself: `signoff sim signoff/rotaz.toml model`
-at the corners it names, under build/model/runs/, whose bench writes model_params.json beside its log (a run
-folder is made again when it is older than the model's sources or the built netlists). It writes its CSV under
-build/model/ and prints its figures; the commands and figures are recorded in doc/model.md.
-"""
+"""ROTAZ model uses: linearity, source impedance, trim over dice."""
 
 import argparse
 import csv
@@ -304,7 +297,15 @@ def trim_use():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    """ROTAZ model uses: linearity, source impedance, trim over dice.
+
+    `python3 -m rotaz.model_uses linearity|source|trim` (the make targets model-linearity, model-source, model-trim).
+    Each takes the model's parameters from block runs that it makes itself: `signoff sim signoff/rotaz.toml model`
+    at the corners it names, under build/model/runs/, whose bench writes model_params.json beside its log (a run
+    folder is made again when it is older than the model's sources or the built netlists). It writes its CSV under
+    build/model/ and prints its figures; the commands and figures are recorded in doc/model.md.
+    """
+    parser = argparse.ArgumentParser(description="ROTAZ model uses")
     parser.add_argument("use", choices=["linearity", "source", "trim"])
     args = parser.parse_args(argv)
     {"linearity": linearity, "source": source, "trim": trim_use}[args.use]()

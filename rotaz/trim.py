@@ -8,13 +8,14 @@ from rotaz.measure import gain_from_two
 GAIN_TARGET = 8.0          # nominal gain (V/V)
 CODE_MIN, CODE_MAX = 0, 31  # 5-bit trim
 STEP_PCT = 0.25            # the bank's step in percent of gain; the quantisation is half of it either way
-# Input-referred rms noise of one conversion (uV): the model's noise at its worst corner (model.noise_uv at
-# ff_hot, `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot`, 2026-12-26, OTA and bias extracted; an
-# estimate from .noise and kT/C). On silicon each conversion carries it; in simulation a conversion has none.
+# Input-referred rms noise of one conversion (uV): the model's noise at its worst corner, ff_hot (model.noise_uv,
+# `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot`, 2026-12-26, commit 028fcd7, OTA and bias
+# extracted; an estimate from .noise and kT/C). Each conversion on silicon carries it; a simulated one has none.
 NOISE_UV_MODEL = 118.5
 # Conversions averaged per measured point on silicon: the least power of two for which three sigma of the
-# slope's noise stays within half a trim step (n_avg_for_noise); the trim-over-dice run of the model (make
-# model-trim) shows the spread of the trimmed gain at N = 1 and at this N.
+# slope's noise stays within half a trim step (n_avg_for_noise). Over 400 dice of the model with this noise
+# (make model-trim, 2026-12-26) the worst trimmed gain error was 0.56 % at N = 1, 0.22 % at N = 16 and 0.104 %
+# at N = 32, which is the quantisation's alone (the noiseless procedure's worst).
 N_DEFAULT = 32
 
 

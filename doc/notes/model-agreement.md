@@ -1,7 +1,7 @@
 # Model against transistors: the attempts
 
 The row `model` holds |model - transistors| of OUT for a 50 mV input within 0.8 mV (aim 0.3 mV), the model's
-parameters coming from the corner's block runs alone (rotaz/model_bench.py; doc/model.md). Each attempt below
+parameters coming from the corner's block runs alone (rotaz/model_bench.py; "The ROTAZ model"). Each attempt below
 names its run. All runs 2026-12-26, OTA and bias extracted, trim code 16, 50 mV at 0.8 V common mode.
 
 ## 1. The plan's equations miss the gain by 0.3 % (found before the bench was whole)
@@ -21,7 +21,8 @@ X sees, through the OTA, a capacitance of -1.16 fF to OUT (tt).
 
 **Fix (model).** C_XO, measured as the current into the OTA's inverting input, pinned at X's auto-zero level,
 per volt of a forced OUT at 500 kHz (`model_parts`), enters Cf_e = Cf(code) + C_XO (the gain) and
-vos_held = C_XO (OUT_az - VREF) / Cs (the offset, as the INN-to-OUT wiring did in doc/notes/ota-layout-inn-out.md).
+vos_held = C_XO (OUT_az - VREF) / Cs (the offset, as the INN-to-OUT wiring did in the note "OTA layout: INN under
+the OUT plate moved the offset by 0.6 mV").
 It relaxes with the hold's time constant, from C_XO at 10 Hz, 10 kHz and 500 kHz.
 
 ## 2. Charges integrated at the default tolerances
@@ -49,30 +50,73 @@ holds a part that never relaxes (the wiring from INN to OUT).
 **Fix (model).** C_XO at 10 Hz (what does not relax), 10 kHz and 500 kHz; the ratio of the relaxing parts gives
 the time constant, and a ratio at or above 0.999 takes the long bound (under 0.2 % of relaxation in a conversion).
 
-## 4. The three corners (current)
+## 4. The three corners, and a comparison that hides the held coupling
 
-`signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/simrun/model3`:
+`signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/simrun/model3`: met at every
+corner, err_signed -0.165 / -0.205 / -0.272 mV (tt / ss_cold / ff_hot). The same Params with terms switched off
+(the model's equations on that run's parameters, not a new run):
 
-| corner | transistors (V) | model (V) | err_signed (mV) | gain | vos (mV) | C_XO (fF) | tau_hold (us) | noise (uV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.799318 | 0.799153 | -0.165 | 8.0198 | -0.229 | -1.156 | 10.9 | 99.7 |
-| ss_cold | 0.799427 | 0.799222 | -0.205 | 8.0218 | -0.233 | -1.413 | 394 | 66.4 |
-| ff_hot | 0.799378 | 0.799106 | -0.272 | 8.0156 | -0.209 | -0.892 | 4.3 | 118.5 |
-
-Every corner is within the 0.8 mV row and the 0.3 mV aim. The same parameters, each term switched off (the
-model's equations evaluated on these runs' Params, not a new run):
-
-| corner | the plan's terms only (mV) | + held bias C_XO (mV) | + the OTA input's kick (all, mV) |
+| corner | the plan's terms only (mV) | + held bias C_XO (mV) | + the OTA input's kick (mV) |
 |---|---|---|---|
 | tt | +0.188 (G 7.9992) | -0.070 | -0.165 |
 | ss_cold | +0.243 (G 7.9992) | -0.040 | -0.205 |
 | ff_hot | +0.037 (G 7.9982) | -0.182 | -0.272 |
 
-At 50 mV OUT sits 0.1 V from its auto-zero level, so the held coupling's gain and offset parts nearly cancel in
-this one figure: the plan's terms alone would also meet the row, with the gain 0.26 % low and the offset 0.16 mV
-high. The gain that C_XO gives (8.020 / 8.022 / 8.016) is the func bench's (8.021 at tt).
+At 50 mV OUT sits only 0.1 V from its auto-zero level, so the held coupling's gain part (+0.27 %) and offset part
+(-0.16 mV at the input) nearly cancel in this one figure: the plan's terms alone meet the row too, with the gain
+0.26 % low against the func bench (8.021 at tt) and the offset 0.16 mV off. The row alone does not prove the
+model; the gain and the offset terms do, each against its own bench.
 
-What is still open: at 0 V the model lies 68 / 131 / 167 uV (tt / ss_cold / ff_hot) below the charge transient's
-own OUT, from the same parameters; the kick term moves the 50 mV comparison away from the transistors by 0.09 to
-0.17 mV. The charges measured into X do not quite balance the model's X movement (A0 gives 12 uV at tt, the
-transient 16 uV).
+**Seen then.** From the same parameters, the model at 0 V lay 68 / 131 / 167 uV below the charge transient's own
+OUT at 0 V (tt / ss_cold / ff_hot). A probe of the tt transient (scratch copy of model_charge with X, Y, Z, B,
+VREF and VCM read at both ends of the window) showed two things missing:
+
+- the bank's node Y is reset to VREF until P1E and then floats: its reset switch left -0.33 fC on it (Y 1.17 mV
+  lower at the end of the window where its capacitors alone would give 0.88 mV), which moves X's balance through
+  the bridge by +24 uV at OUT;
+- X was 5 uV short of its settled auto-zero level when P1E opened (its operating point in the auto-zero
+  connection: 0.9000030 V; in the transient 0.8999978 V, still drifting at -32 V/s, the slow bias nodes after the
+  wake-up), where the first cut's tau_az x dX/dt gave +0.4 uV: 37 uV at OUT.
+
+**Fix (model).** vos_y = -(Cb / C_Y) dq_y / Cs with dq_y = C_Y dY - Cb dX - 16 Cu dZ from the transient; vos_az =
+C_X (X_az - X_P1E) / Cs, X_az from the auto-zero connection's operating point and X_P1E from the transient. The
+model at 0 V then matches the transient's own OUT to 7 uV at tt. The levels are read as deviations from 0.9 V
+and from VREF (meas keeps 7 digits), and the OTA input's charge is taken from X's charge balance (the integral
+of its current moved by 20 to 40 aC when the run's time steps changed; the balance does not).
+
+## 5. The three corners (current)
+
+`signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/simrun/model5`, commit
+028fcd7:
+
+| corner | transistors (V) | model (V) | err_signed (mV) | gain | vos (mV) | C_XO (fF) | tau_hold (us) | noise (uV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.7993175 | 0.7992337 | -0.084 | 8.0198 | -0.219 | -1.156 | 10.9 | 99.7 |
+| ss_cold | 0.7994267 | 0.7993258 | -0.101 | 8.0218 | -0.220 | -1.413 | 395 | 66.3 |
+| ff_hot | 0.7993781 | 0.7992662 | -0.112 | 8.0156 | -0.189 | -0.892 | 4.3 | 118.5 |
+
+Within the 0.8 mV row and the 0.3 mV aim at every corner. What remains, the model 0.08 to 0.11 mV low at every
+corner, is not traced. The model's gain against the amplify connection's closed-loop AC at 100 kHz (8.0211 /
+8.0203 / 8.0163, printed as model.g_ac) differs by -0.016 / +0.019 / -0.009 %, so the gain is not the whole of
+it. The model's offset (-0.219 / -0.220 / -0.189 mV) lies 10 to 25 uV beyond the offset bench's means over 10
+mismatch samples (-0.207 / -0.208 / -0.165 mV; the OTA layout note, "Figures with the OTA and the bias
+extracted").
+
+## 6. The source-impedance term: missed on the transistors (open)
+
+`make model-source` and the same check at 3 and 10 kOhm (rotaz.model_uses.check_source), ss_cold, the macro at 10
+and 90 mV with the source's resistance in series with each input (the harness's 1 kOhm included), 2026-12-26:
+
+| source R | 1 kOhm | 3 kOhm | 10 kOhm | 30 kOhm |
+|---|---|---|---|---|
+| slope change against 1 kOhm, transistors (extracted) | | -0.014 % | -0.361 % | -5.98 % |
+| the same, model | | -0.0006 % | -0.026 % | -3.58 % |
+
+The model's term is B, the bottom plate of Cs, settling through (R + R_on) C_B with R_on 1.8 kOhm (six input
+switches at 0.8 V, DC) and C_B = Cs + B's wiring (4.09 pF), in cascade with the amplify loop (3.55 MHz), plus B
+going from INN to INP within the auto-zero. The transistors' three points fit exp(-t / ((R + R0) C)) with R0
+about 10 kOhm and C about 4.4 pF at t = 495 ns. Not yet traced: where the extra ~8 kOhm of series resistance (or
+the equivalent slower response) comes from. Candidates to test next: the input switches' resistance while B
+moves (measured here only at DC with 1 uA), the OTA's response to a slow input ramp (its loop gain at the B
+pole's frequency), and what the auto-zero leaves on B with a large source on INP. Until then the datasheet takes
+the source limits from the transistor runs.

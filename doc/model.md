@@ -1,0 +1,218 @@
+# The ROTAZ model
+
+The model is the conversion written as its equations (rotaz/model.py), with parameters that come from short
+simulations of ROTAZ's blocks at the corner you ask for (rotaz/model_bench.py). It gives you, in milliseconds,
+what a transistor-level transient gives in minutes: OUT for any input, trim code and source impedance, the gain
+at each code, the offset term by term, and the noise per conversion, which no transient shows (ngspice's devices
+are silent in transient). It is what the datasheet's linearity, source-impedance and trim curves are drawn from.
+
+Every figure here says where it comes from: **model** (the equations on block-run parameters), **extracted**
+(transistors, with the OTA and bias extracted from their layouts), or **schematic**.
+
+## The equations
+
+Auto-zero leaves a charge on the summing node X; from the moment P1E opens the X switch, X gains or loses charge
+only through its switches. Amplify moves Cs's bottom plate from INP to INN and Cf's from VREF to OUT. Charge
+conservation at X gives
+
+    OUT = VREF + G (vin + vos)
+    G   = (Cs / Cf_e) / (1 + 1 / (A0 beta)),     Cf_e = Cf(code) + C_XO,   beta = Cf_e / C_X
+
+| term | equation | what it is |
+|---|---|---|
+| vos_charge | -dq / Cs | net charge that the X switch, its dummy and the power-down hold switch leave on X between P1E and VALID |
+| vos_kick | -(dq_ota - C_XO (OUT_chg - OUT_az)) / Cs | charge that the OTA's input gives X over the phase change beyond C_XO's part: its held nodes kicked by the edges |
+| vos_y | -(Cb / C_Y) dq_y / Cs | charge that the bank's reset switch leaves on the bridge node Y |
+| vos_level | (OUT_az - VREF) C_X / (A0 Cs) | the OTA's input moves 1/A0 of OUT's step from its auto-zero level |
+| vos_held | (OUT_az - VREF) C_XO / Cs | the charge that C_XO takes as OUT steps from its auto-zero level |
+| vos_az | (X_az - X_P1E) C_X / Cs | what auto-zero had still to settle when P1E opened |
+
+- **C_XO**, the held-bias coupling: the OTA keeps its own copy of the bias, VBNF, on a node that reaches the bias
+  only through tens of MOhm. OUT drags VBNF through their capacitance (about 3 % of OUT's movement), the tail
+  follows, and the input pair's gates on X take charge from the tail: X sees about -1 fF to OUT through the OTA.
+  It raises the gain by about 0.27 % and moves the offset by about -0.16 mV. It relaxes with the hold's time
+  constant (4 us at ff_hot to 0.4 ms at ss_cold), long against a conversion.
+- **A0** is the OTA's static gain between its auto-zero level and OUT (a secant through its input offset at eight
+  output levels), so the model is solved by iteration and its non-linearity is the OTA's.
+- **Settling at VALID** (t_amp = 500 ns less the PH-to-P2 delay): slewing at the tail current into Cc, then a
+  single pole at the amplify connection's -3 dB frequency. With a source impedance R, Cs's bottom plate B adds
+  the pole (R + R_on) C_B in each phase: in amplify in cascade with the loop, and in auto-zero B starts at INN
+  (back-to-back conversions) and has N_AZ cycles to reach INP.
+- **Noise per sample** (an estimate: each phase frozen in its own connection, .noise integrated from 300 kHz to
+  2 GHz). A conversion samples twice: P1E freezes the charge on X, and the ADC reads OUT. The model's noise is
+
+      noise = sqrt(az_q_in^2 + amp_in^2 + ktc_y_in^2)
+
+  az_q_in: the charge noise at X when P1E opens (the X switch's current over j 2 pi f, integrated) over Cs.
+  amp_in: the amplify connection's noise at OUT over G. ktc_y_in: sqrt(kT / C_Y) Cb / Cs, the bridge node's kT/C.
+  Each noise source is counted once. The plan's sum (the noise voltage at X times C_X / Cs, amp_in, and kT/Cs of
+  the INP and the INN connections) counts two connections twice: the INP source and its switches move X and B
+  together through Cs and leave no charge on X, yet are in the voltage at X and again in kT/Cs of INP; the INN
+  connection is in amp_in and again in kT/Cs of INN. The bench prints that sum too (model.noise_plan_total_uv).
+
+## Where the parameters come from
+
+`signoff sim signoff/rotaz.toml model --corner C` runs four ngspice decks at corner C, each through signoff's
+header and cells (nothing is shared with another bench or cached):
+
+| deck | circuit | gives |
+|---|---|---|
+| model_blocks | the core of spice/rotaz_core.spice as it stands, its phase lines held at each phase's levels: auto-zero, amplify and the sampling instant | C_X, Cs, OUT_az, X_az; the loops' -3 dB frequencies; .noise at X and of X's charge in auto-zero, at OUT in amplify; gm of the pair and mirror, tail current |
+| model_parts | the OTA alone (input pinned, output moved; open loop at eight output levels), the trim bank, six input switches, MIM units | C_XO at 10 Hz, 10 kHz and 500 kHz; the OTA's input offset at each output level; the bank at codes 1, 16, 31; R_on; Cu, Cc, Cc_AZ |
+| model_charge | the core on real P1E and P2 edges from its phase generator, woken from power-down with the macro's timing, 0 V in | dq (switches on X), dq_ota (the OTA's input), X at P1E, Y's charge, the PH-to-P2 delay |
+| model_macro | the macro (harness, sequencer co-simulated), 50 mV at 0.8 V common mode, code 16 | the transistors' OUT at VALID: the comparison, never an input |
+
+The bench derives the block connections from spice/rotaz_core.spice each time, so a change of the core reaches the
+model, and it fails if a device on X is not sensed. It prints model.err_mv (|model - transistors|),
+model.err_signed_mv, model.out_v, model.tran_out_v, model.gain, model.vos_mv and each vos term, model.noise_uv and
+each noise term, model.az_noise_uv beside model.az_noise_formula_uv, and the parameters.
+
+## Results at the three corners
+
+`signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot -j 3`, 2026-12-26, OTA and bias extracted.
+
+Commit 028fcd7. The transistors' OUT is **extracted**; everything else in these tables is **model** (the noise is
+an estimate from .noise and kT/C).
+
+| figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| OUT, transistors (V) | 0.7993175 | 0.7994267 | 0.7993781 | |
+| OUT, model (V) | 0.7992337 | 0.7993258 | 0.7992662 | |
+| model.err_mv, \|model - transistors\| | **0.084** | **0.101** | **0.112** | <= 0.8 (aim 0.3) |
+| model.noise_uv | **99.7** | **66.3** | **118.5** | <= 150 (aim 100) |
+| gain G | 8.0198 | 8.0218 | 8.0156 | |
+| vos (mV, input) | -0.219 | -0.220 | -0.189 | |
+
+The offset term by term (mV at the input):
+
+| term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vos_charge (switches on X; dq 0.257 / 0.226 / 0.245 fC) | -0.075 | -0.056 | -0.084 |
+| vos_kick (the OTA's held nodes kicked by the edges) | -0.006 | -0.014 | -0.014 |
+| vos_y (the bank's reset switch; dq_y -0.33 / -0.25 / -0.41 fC) | +0.003 | +0.002 | +0.004 |
+| vos_level (A0 93.0 / 92.7 / 88.8 dB) | +0.013 | +0.013 | +0.021 |
+| vos_held (C_XO -1.16 / -1.41 / -0.89 fF) | -0.160 | -0.176 | -0.136 |
+| vos_az (X 5.1 / 9.2 / 15.7 uV short of its settled level at P1E) | +0.006 | +0.011 | +0.019 |
+
+The noise term by term (uV rms at the input):
+
+| term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| az_q_in: charge at X when P1E opens, over Cs | 87.5 | 55.4 | 103.1 |
+| amp_in: OUT in amplify, over G | 47.8 | 36.5 | 58.4 |
+| ktc_y_in: the bridge node's kT/C through Cb | 0.6 | 0.5 | 0.7 |
+| **noise_uv** (the three, root-sum-square) | **99.7** | **66.3** | **118.5** |
+| the plan's sum, for comparison (az_in, amp_in, kT/Cs of INP and INN) | 148.6 | 121.1 | 165.9 |
+| az_x: the noise voltage at X in auto-zero (.noise, integrated) | 112.1 | 93.7 | 122.1 |
+| 2 gamma (1 + gm3/gm1) kT / (Cc + Cc_AZ), at X (gm3/gm1 0.38 / 0.44 / 0.34) | 25.7 | 21.8 | 29.5 |
+
+The textbook estimate of the auto-zero term is four times short of the integrated .noise: it leaves out the X
+switch, the loop's peaking near the X pole, the second stage's own noise at OUT and the input sources.
+
+The parameters (all from the block runs of the corner):
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| MIM unit Cu (fF) | 34.45 | 40.18 | 29.27 |
+| Cs / C_X at the sampling instant (pF) | 3.444 / 4.054 | 4.018 / 4.645 | 2.927 / 3.453 |
+| Cf(16) (pF) | 0.4305 | 0.5022 | 0.3658 |
+| C_XO (fF); hold time constant (us) | -1.156; 10.9 | -1.413; 395 | -0.892; 4.3 |
+| auto-zero loop, amplify loop -3 dB (MHz) | 11.8, 5.94 | 4.32, 3.55 | 10.2, 8.37 |
+| slew (tail current / Cc, V/us) | 32.1 | 18.7 | 54.4 |
+| input switches' R_on at 0.8 V (Ohm, six units) | 295 | 1819 | 187 |
+| amplify connection's closed-loop gain at 100 kHz (a check, not used) | 8.0211 | 8.0203 | 8.0163 |
+
+CPU time per corner (four ngspice runs, one thread each, as the bench's cpu_s): 147 s at tt, 181 s at ss_cold,
+158 s at ff_hot. By deck (ngspice's elapsed time, tt / ss_cold / ff_hot): model_blocks 35 / 92 / 50 s,
+model_parts 14 / 15 / 17 s, model_charge 35 / 29 / 35 s, model_macro 63 / 47 / 57 s.
+
+How the agreement was reached, attempt by attempt, with the runs: the note "Model against transistors: the
+attempts".
+
+## What the model is for
+
+Three make targets use the model where a transient would take too long or cannot see the effect. Each makes the
+model bench's block runs at the corners it needs (under build/model/runs/; a run is made again when it is older
+than the model's sources or the built netlists), writes its CSV under build/model/ for the datasheet's plots, and
+prints what is below. `make model-uses` runs all three. The runs below are of 2026-12-26, commit 028fcd7.
+
+### Linearity: `make model-linearity`
+
+OUT over 0 to 100 mV in 5 mV steps at 0.2, 0.8 and 1.4 V common mode at every corner (build/model/linearity.csv:
+corner, vicm_v, vin_mv, out_v, fit_err_mv, the last OUT less the best straight line, in mV at OUT), and the gain
+at each trim code (build/model/gain_code.csv: corner, code, gain).
+
+| corner | largest deviation from the best line, at OUT (mV, model) | gain at code 0 / 16 / 31 (model) | step at code 16 |
+|---|---|---|---|
+| tt | 0.005 | 8.3530 / 8.0197 / 7.7305 | 0.250 % |
+| ss_cold | 0.001 | 8.3553 / 8.0216 / 7.7320 | 0.250 % |
+| ff_hot | 0.019 | 8.3481 / 8.0153 / 7.7266 | 0.250 % |
+
+The three common modes give the same deviation to 0.1 uV: in the model the input common mode reaches OUT only
+through the input switches (their resistance and junctions on B, which the loop holds). The deviation is the
+OTA's: its static gain changes over the output range (A0 88.8 dB at ff_hot). The model bench itself ran at each
+common mode, so its comparison with the transistors stands at all nine points:
+
+| model.err_mv (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.2 V | 0.078 | 0.071 | 0.108 |
+| 0.8 V | 0.084 | 0.101 | 0.112 |
+| 1.4 V | 0.083 | 0.075 | 0.112 |
+
+model.noise_uv is 100.8 / 71.8 / 118.8 uV at 0.2 V and 100.0 / 71.5 / 118.0 uV at 1.4 V (tt / ss_cold / ff_hot).
+
+### Source impedance: `make model-source`
+
+The 10 to 90 mV slope at ss_cold (the slowest amplify loop: 3.55 MHz, and input switches of 1.8 kOhm) against a
+source impedance R on each input, relative to 10 Ohm (build/model/source.csv: corner, rsource_ohm, gain_err_pct).
+The term is the bottom plate B settling through (R + R_on) C_B in each phase: in amplify in cascade with the
+loop, in auto-zero from INN to INP within N_AZ cycles.
+
+| R (Ohm) | 10 | 100 | 1 k | 2 k | 5 k | 10 k |
+|---|---|---|---|---|---|---|
+| gain error (%, model) | 0 | -0.00002 | -0.0002 | -0.0005 | -0.0022 | -0.026 |
+
+The model puts the largest source at 8.1 kOhm for the plan's settling share of the gain error (0.01 %) and at
+17.7 kOhm for the gain row (0.5 % less the trim's worst at ss_cold, 0.042 %). **Check on the transistors** (the
+macro at ss_cold, 10 and 90 mV, the source's resistance in series with each input, the harness's 1 kOhm
+included; `make model-source` runs 1 and 30 kOhm, and 3 and 10 kOhm were run the same way with
+rotaz.model_uses.check_source):
+
+| source R | 1 kOhm | 3 kOhm | 10 kOhm | 30 kOhm |
+|---|---|---|---|---|
+| slope, transistors (extracted) | 8.02245 | 8.02133 | 7.99348 | 7.54247 |
+| change against 1 kOhm, transistors | | -0.014 % | -0.361 % | -5.98 % |
+| slope, model | 8.02153 | 8.02148 | 8.01946 | 7.73453 |
+| change against 1 kOhm, model | | -0.0006 % | -0.026 % | -3.58 % |
+
+**The model's source term fails this check**: the transistors lose gain to a large source much sooner than the
+model says. Their three points fit one pole whose resistance is the source's plus about 10 kOhm, into about
+4.4 pF, where the model has the source's plus the switches' 1.8 kOhm; what adds the rest is not found yet (the
+note "Model against transistors: the attempts"). Take the source limits from the transistors, not from the
+model's curve: at ss_cold the gain moves by 0.01 % (the settling share) at about 2.2 kOhm (between the 1 and 3
+kOhm runs, on the one-pole fit), and by 0.458 % (the gain row less the trim's worst) at about 11 kOhm (10.9 kOhm
+on the fit, 11.7 kOhm interpolating the logarithm of the loss between the 10 and 30 kOhm runs). A source of up to
+about 2 kOhm keeps the gain as the rows measured it (at 1 kOhm). build/model/source.csv holds the model's curve,
+which agrees with the transistors only below about 3 kOhm.
+
+### Trim over dice: `make model-trim`
+
+The production trim procedure (rotaz.trim) on 400 dice of the model at tt, each with its own MIM units (the kit's
+mismatch, 0.113 % per 4 x 4 um unit) and offset (0.06 mV), and Gaussian noise of model.noise_uv at its worst
+corner (118.5 uV, ff_hot) on every conversion; fixed seed 20261226 (build/model/trim_dice.csv: n_avg, die, code,
+gain_err_pct, the true gain error at the chosen code, for N = 1 and N = 32).
+
+| conversions per point N | sigma of the trimmed gain error | 99.7 % of dice within | worst |
+|---|---|---|---|
+| noiseless (quantisation alone) | 0.033 % | 0.101 % | 0.104 % |
+| 1 | 0.178 % | 0.531 % | 0.559 % |
+| 4 | 0.093 % | 0.304 % | 0.315 % |
+| 8 | 0.063 % | 0.262 % | 0.269 % |
+| 16 | 0.039 % | 0.199 % | 0.217 % |
+| **32 (the default)** | **0.033 %** | **0.101 %** | **0.104 %** |
+
+At N = 32 the noise no longer moves the trimmed gain beyond what quantisation does. rotaz.trim sizes N by a rule
+that you can use for another noise figure: the least power of two for which three sigma of the slope's noise,
+sqrt(2) x noise / (sqrt(N) x 80 mV), stays within half a trim step (0.125 %); for 118.5 uV that is 32. The
+untrimmed gain at code 16 is 0.256 % high on average over these dice (the held-bias coupling), well inside the
+trim range (8.353 to 7.731).
