@@ -62,7 +62,9 @@ header and cells (nothing is shared with another bench or cached):
 | model_charge | the core on real P1E and P2 edges from its phase generator, woken from power-down with the macro's timing, 0 V in | dq (switches on X), dq_ota (the OTA's input), X at P1E, Y's charge, the PH-to-P2 delay |
 | model_macro | the macro (harness, sequencer co-simulated), 50 mV at 0.8 V common mode, code 16 | the transistors' OUT at VALID: the comparison, never an input |
 
-The bench derives the block connections from spice/rotaz_core.spice each time, so a change of the core reaches the
+The charge transient and the macro run at reltol 1e-4 and chgtol 1e-18 C: at ngspice's defaults the switches'
+charge comes out wrong by hundreds of aC and OUT 0.2 mV high, a quarter of the row's window. The bench derives
+the block connections from spice/rotaz_core.spice each time, so a change of the core reaches the
 model, and it fails if a device on X is not sensed. It prints model.err_mv (|model - transistors|),
 model.err_signed_mv, model.out_v, model.tran_out_v, model.gain, model.vos_mv and each vos term, model.noise_uv and
 each noise term, model.az_noise_uv beside model.az_noise_formula_uv, and the parameters.
@@ -71,8 +73,9 @@ each noise term, model.az_noise_uv beside model.az_noise_formula_uv, and the par
 
 `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot -j 3`, 2026-12-26, OTA and bias extracted.
 
-Commit 028fcd7. The transistors' OUT is **extracted**; everything else in these tables is **model** (the noise is
-an estimate from .noise and kT/C).
+Commit 028fcd7; the same run on commit 6567446 (comments and layout of the code only) gave every figure to the
+last digit. The transistors' OUT is **extracted**; everything else in these tables is **model** (the noise is an
+estimate from .noise and kT/C).
 
 | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|
@@ -187,8 +190,10 @@ rotaz.model_uses.check_source):
 
 **The model's source term fails this check**: the transistors lose gain to a large source much sooner than the
 model says. Their three points fit one pole whose resistance is the source's plus about 10 kOhm, into about
-4.4 pF, where the model has the source's plus the switches' 1.8 kOhm; what adds the rest is not found yet (the
-note "Model against transistors: the attempts"). Take the source limits from the transistors, not from the
+4.4 pF, where the model has the source's plus the switches' 1.8 kOhm. A probe of the 30 kOhm run shows why: as
+P2 closes, Z's 0.5 V step kicks X up by 0.18 V through Cf, since B behind a large source does not hold Cs, and the
+loop and B then recover through the source; the model has only the input step settling through it (the note
+"Model against transistors: the attempts"). Take the source limits from the transistors, not from the
 model's curve: at ss_cold the gain moves by 0.01 % (the settling share) at about 2.2 kOhm (between the 1 and 3
 kOhm runs, on the one-pole fit), and by 0.458 % (the gain row less the trim's worst) at about 11 kOhm (10.9 kOhm
 on the fit, 11.7 kOhm interpolating the logarithm of the loss between the 10 and 30 kOhm runs). A source of up to

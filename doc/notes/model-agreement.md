@@ -112,11 +112,17 @@ and 90 mV with the source's resistance in series with each input (the harness's 
 | slope change against 1 kOhm, transistors (extracted) | | -0.014 % | -0.361 % | -5.98 % |
 | the same, model | | -0.0006 % | -0.026 % | -3.58 % |
 
+**A probe** (a scratch copy of the 30 kOhm, 90 mV macro deck of the check, recording B, X, INN, OUT; ss_cold,
+extracted): as P2 closes, Z steps from VREF to OUT (0.5 V) and, through Cf, kicks X up by 0.18 V within 5 ns,
+because Cs's bottom plate B sits behind the 30 kOhm and does not hold Cs; B and the INN pin are pushed up with X
+by 0.16 V. The loop answers by driving OUT down, to 0.65 V at 50 ns (its final value is 1.10 V), and everything
+then recovers only as fast as the source lets B back down: B is still 2.1 mV from INN at 490 ns. With the
+harness's 1 kOhm the same kick is held at B. So the source's effect is not the input step alone settling through
+(R + R_on) C_B, as the model has it, but X's kick at P2, whose recovery runs through the source.
+
 The model's term is B, the bottom plate of Cs, settling through (R + R_on) C_B with R_on 1.8 kOhm (six input
 switches at 0.8 V, DC) and C_B = Cs + B's wiring (4.09 pF), in cascade with the amplify loop (3.55 MHz), plus B
 going from INN to INP within the auto-zero. The transistors' three points fit exp(-t / ((R + R0) C)) with R0
-about 10 kOhm and C about 4.4 pF at t = 495 ns. Not yet traced: where the extra ~8 kOhm of series resistance (or
-the equivalent slower response) comes from. Candidates to test next: the input switches' resistance while B
-moves (measured here only at DC with 1 uA), the OTA's response to a slow input ramp (its loop gain at the B
-pole's frequency), and what the auto-zero leaves on B with a large source on INP. Until then the datasheet takes
-the source limits from the transistor runs.
+about 10 kOhm and C about 4.4 pF at t = 495 ns. The next step is to write the kick as an equation (Z's step through Cf onto X
+with B floating behind R, then the recovery of X, B and OUT through the source and the loop) and to check it
+against these four runs. Until then the datasheet takes the source limits from the transistor runs.
