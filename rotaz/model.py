@@ -344,10 +344,10 @@ def noise(p, gain):
     reads OUT in amplify. Between P1E and the ADC's sample X changes charge only through the X switch, so what
     auto-zero leaves is the charge noise at X when P1E opens: the current through the X switch over j 2 pi f,
     integrated, over Cs at the input (az_q_in). It holds the kT/C of the INP connection once: the INP source and
-    the B switches move X and B together through Cs and leave no charge on X, which is why the plan's sum, which
+    the B switches move X and B together through Cs and leave no charge on X, which is why the noise bench's total_uv, which
     adds the noise voltage at X times C_X/Cs and then kT/Cs of INP again, counts that connection twice. The second
     sample is the amplify connection's noise at OUT over G (amp_in), which holds the INN connection's kT/C once;
-    adding kT/Cs of INN again is the plan's second double count. The bank's node Y is frozen at P1E too: its kT/C
+    adding kT/Cs of INN again is its second double count. The bank's node Y is frozen at P1E too: its kT/C
     reaches the input through the bridge as sqrt(kT / C_Y) Cb / Cs (ktc_y_in). These three are independent, so
 
         noise = sqrt(az_q_in^2 + amp_in^2 + ktc_y_in^2)

@@ -114,7 +114,7 @@ def linearity():
 SOURCE_OHMS = (10, 20, 50, 100, 200, 500, 1e3, 2e3, 5e3, 1e4)
 TRIMMED_WORST_PCT = 0.042     # the gain row's worst figure at ss_cold after trim (README, CI run of 11ff4f9)
 GAIN_ROW_PCT = 0.5
-SETTLING_BUDGET_PCT = 0.01    # the plan's share of the gain error for settling at VALID
+SETTLING_BUDGET_PCT = 0.01    # the gain-error budget's share for settling at VALID
 
 
 def largest_source_ohm(p, limit_pct, ref):
@@ -303,7 +303,7 @@ def main(argv=None):
     Each takes the model's parameters from block runs that it makes itself: `signoff sim signoff/rotaz.toml model`
     at the corners it names, under build/model/runs/, whose bench writes model_params.json beside its log (a run
     folder is made again when it is older than the model's sources or the built netlists). It writes its CSV under
-    build/model/ and prints its figures; the commands and figures are recorded in doc/model.md.
+    build/model/ and prints its figures; the commands and figures are recorded in "The ROTAZ model".
     """
     parser = argparse.ArgumentParser(description="ROTAZ model uses")
     parser.add_argument("use", choices=["linearity", "source", "trim"])

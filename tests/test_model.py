@@ -108,7 +108,7 @@ def test_noise_sum_counts_each_sample_once():
     c_y = 32 * CU                       # bank(16) = 16 Cu Cb / C_Y with Cb = Cu
     assert n.ktc_y_in_uv == pytest.approx(model.ktc_noise_v(c_y, 300.0) * CU / (100 * CU) * 1e6, rel=1e-9)
     assert n.total_uv == pytest.approx(math.sqrt(n.az_q_in_uv ** 2 + n.amp_in_uv ** 2 + n.ktc_y_in_uv ** 2))
-    # the plan's sum adds the voltage at X and kT/Cs of both connections on top
+    # the noise bench's total_uv adds the voltage at X and kT/Cs of both connections on top
     assert n.plan_total_uv == pytest.approx(math.sqrt((100 * 1.16) ** 2 + 50 ** 2 + 2 * n.ktc_inp_uv ** 2))
     assert n.az_formula_uv == pytest.approx(
         math.sqrt(2 * 2 / 3 * (1 + 140 / 360) * 1.380649e-23 * 300 / 11.5e-12) * 1e6)

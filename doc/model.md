@@ -45,8 +45,8 @@ conservation at X gives
 
   az_q_in: the charge noise at X when P1E opens (the X switch's current over j 2 pi f, integrated) over Cs.
   amp_in: the amplify connection's noise at OUT over G. ktc_y_in: sqrt(kT / C_Y) Cb / Cs, the bridge node's kT/C.
-  Each noise source is counted once. The plan's sum (the noise voltage at X times C_X / Cs, amp_in, and kT/Cs of
-  the INP and the INN connections) counts two connections twice: the INP source and its switches move X and B
+  Each noise source is counted once. The noise bench's total_uv (the noise voltage at X times C_X / Cs, amp_in, and
+  kT/Cs of the INP and the INN connections) counts two connections twice: the INP source and its switches move X and B
   together through Cs and leave no charge on X, yet are in the voltage at X and again in kT/Cs of INP; the INN
   connection is in amp_in and again in kT/Cs of INN. The bench prints that sum too (model.noise_plan_total_uv).
 
@@ -105,7 +105,7 @@ The noise term by term (uV rms at the input):
 | amp_in: OUT in amplify, over G | 47.8 | 36.5 | 58.4 |
 | ktc_y_in: the bridge node's kT/C through Cb | 0.6 | 0.5 | 0.7 |
 | **noise_uv** (the three, root-sum-square) | **99.7** | **66.3** | **118.5** |
-| the plan's sum, for comparison (az_in, amp_in, kT/Cs of INP and INN) | 148.6 | 121.1 | 165.9 |
+| the noise bench's total_uv, for comparison (az_in, amp_in, kT/Cs of INP and INN) | 148.6 | 121.1 | 165.9 |
 | az_x: the noise voltage at X in auto-zero (.noise, integrated) | 112.1 | 93.7 | 122.1 |
 | 2 gamma (1 + gm3/gm1) kT / (Cc + Cc_AZ), at X (gm3/gm1 0.38 / 0.44 / 0.34) | 25.7 | 21.8 | 29.5 |
 
@@ -175,7 +175,7 @@ loop, in auto-zero from INN to INP within N_AZ cycles.
 |---|---|---|---|---|---|---|
 | gain error (%, model) | 0 | -0.00002 | -0.0002 | -0.0005 | -0.0022 | -0.026 |
 
-The model puts the largest source at 8.1 kOhm for the plan's settling share of the gain error (0.01 %) and at
+The model puts the largest source at 8.1 kOhm for the settling share of the gain-error budget (0.01 %) and at
 17.7 kOhm for the gain row (0.5 % less the trim's worst at ss_cold, 0.042 %). **Check on the transistors** (the
 macro at ss_cold, 10 and 90 mV, the source's resistance in series with each input, the harness's 1 kOhm
 included; `make model-source` runs 1 and 30 kOhm, and 3 and 10 kOhm were run the same way with

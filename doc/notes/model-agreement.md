@@ -4,9 +4,9 @@ The row `model` holds |model - transistors| of OUT for a 50 mV input within 0.8 
 parameters coming from the corner's block runs alone (rotaz/model_bench.py; "The ROTAZ model"). Each attempt below
 names its run. All runs 2026-12-26, OTA and bias extracted, trim code 16, 50 mV at 0.8 V common mode.
 
-## 1. The plan's equations miss the gain by 0.3 % (found before the bench was whole)
+## 1. The first equations miss the gain by 0.3 % (found before the bench was whole)
 
-**Seen.** The first equations, G = (Cs / Cf) / (1 + 1 / (A0 beta)) from the MIM units (Cs 100 units, Cf 12 units
+**Seen.** The first equations (the ROTAZ architecture, section 5, "Model"), G = (Cs / Cf) / (1 + 1 / (A0 beta)) from the MIM units (Cs 100 units, Cf 12 units
 and the bank's bridge) and A0 from the OTA's open loop, give 7.998 at tt; the func bench reads 8.0213 at code 16
 (tt, README). At 50 mV that is 1 mV at OUT. A scratch AC run of the amplify connection (the noise bench's, tt)
 read 8.0211 on its plateau at 100 kHz, so the cause is linear. The same run with 1 F from the OTA's VBNF node to
@@ -56,14 +56,14 @@ the time constant, and a ratio at or above 0.999 takes the long bound (under 0.2
 corner, err_signed -0.165 / -0.205 / -0.272 mV (tt / ss_cold / ff_hot). The same Params with terms switched off
 (the model's equations on that run's parameters, not a new run):
 
-| corner | the plan's terms only (mV) | + held bias C_XO (mV) | + the OTA input's kick (mV) |
+| corner | the first terms only (mV) | + held bias C_XO (mV) | + the OTA input's kick (mV) |
 |---|---|---|---|
 | tt | +0.188 (G 7.9992) | -0.070 | -0.165 |
 | ss_cold | +0.243 (G 7.9992) | -0.040 | -0.205 |
 | ff_hot | +0.037 (G 7.9982) | -0.182 | -0.272 |
 
 At 50 mV OUT sits only 0.1 V from its auto-zero level, so the held coupling's gain part (+0.27 %) and offset part
-(-0.16 mV at the input) nearly cancel in this one figure: the plan's terms alone meet the row too, with the gain
+(-0.16 mV at the input) nearly cancel in this one figure: the first terms alone meet the row too, with the gain
 0.26 % low against the func bench (8.021 at tt) and the offset 0.16 mV off. The row alone does not prove the
 model; the gain and the offset terms do, each against its own bench.
 
