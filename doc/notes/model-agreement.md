@@ -6,11 +6,11 @@ names its run. All runs 2026-12-26, OTA and bias extracted, trim code 16, 50 mV 
 
 ## 1. The first equations miss the gain by 0.3 % (found before the bench was whole)
 
-**Seen.** The first equations (the ROTAZ architecture, section 5, "Model"), G = (Cs / Cf) / (1 + 1 / (A0 beta)) from the MIM units (Cs 100 units, Cf 12 units
-and the bank's bridge) and A0 from the OTA's open loop, give 7.998 at tt; the func bench reads 8.0213 at code 16
-(tt, README). At 50 mV that is 1 mV at OUT. A scratch AC run of the amplify connection (the noise bench's, tt)
-read 8.0211 on its plateau at 100 kHz, so the cause is linear. The same run with 1 F from the OTA's VBNF node to
-ground read 7.9972: the gain comes from the held bias node.
+**Seen.** The first equations (the ROTAZ architecture, section 5, "Model"), G = (Cs / Cf) / (1 + 1 / (A0 beta))
+from the MIM units (Cs 100 units, Cf 12 units and the bank's bridge) and A0 from the OTA's open loop, give 7.998 at
+tt; the func bench reads 8.0213 at code 16 (tt, README). At 50 mV that is 1 mV at OUT. A scratch AC run of the
+amplify connection (the noise bench's, tt) read 8.0211 on its plateau at 100 kHz, so the cause is linear. The same
+run with 1 F from the OTA's VBNF node to ground read 7.9972: the gain comes from the held bias node.
 
 **Cause.** VBNF, the OTA's held copy of the bias, reaches the bias only through the two L=20 PMOS (7 to 98 MOhm).
 OUT drags it through M7's gate-drain capacitance and 9.1 fF of extracted wiring from OUT to VBNF: VBNF takes
