@@ -132,7 +132,7 @@ def largest_source_ohm(p, limit_pct, ref):
     return lo
 
 
-def source(check_ohm=(1e3, 30e3)):
+def source(check_ohm=(1e3, 3e3, 10e3, 30e3)):
     """Gain error against the source impedance at ss_cold, and one check on the transistors."""
     OUT.mkdir(parents=True, exist_ok=True)
     p = corner_params(("ss_cold",), 0.8)["ss_cold"]
@@ -193,10 +193,17 @@ def check_source(p, ohms):
         results = list(pool.map(one, jobs))
     outs = {(r, vin): out for r, vin, out in results}
     print("source check at ss_cold, 10/90 mV slope (transistors against the model):")
+    slopes = {r: (outs[(r, 0.090)] - outs[(r, 0.010)]) / 0.080 for r in ohms}
     for r in ohms:
-        tran = (outs[(r, 0.090)] - outs[(r, 0.010)]) / 0.080
         mod = model.gain_at(p, r_source_ohm=r)
-        print(f"  {r / 1e3:6.1f} kOhm: transistors {tran:.5f}, model {mod:.5f} ({100 * (mod / tran - 1):+.3f} %)")
+        print(f"  {r / 1e3:6.1f} kOhm: transistors {slopes[r]:.5f}, model {mod:.5f} ({100 * (mod / slopes[r] - 1):+.3f} %)")
+    # The transistors' gain error against their own at the lowest source checked, for the datasheet's plot
+    # beside the model's curve (the harness's 1 kOhm is the least a transistor run has).
+    base = min(ohms)
+    with open(OUT / "source_check.csv", "w", newline="") as handle:
+        w = csv.writer(handle)
+        w.writerow(["corner", "rsource_ohm", "gain_err_pct"])
+        w.writerows(("ss_cold", f"{r:g}", f"{100 * (slopes[r] / slopes[base] - 1):.6f}") for r in ohms)
 
 
 DICE = 400

@@ -329,10 +329,13 @@ def draw_trim(gains, linearity, run, path):
     save(plt, fig, path)
 
 
-def draw_source(sources, run, path):
+def draw_source(sources, checks, run, path):
     plt, fig, ax = figure()
     for corner, (r, err) in sorted(sources.items()):
-        ax.semilogx(r, err, "o-", ms=3, lw=1, color=COLOURS[corner], label=corner)
+        ax.semilogx(r, err, "o-", ms=3, lw=1, color=COLOURS[corner], label=f"{corner}, model")
+    # The transistor check beside the model: above a few kOhm the model misses what the transistors do.
+    for corner, (r, err) in sorted(checks.items()):
+        ax.semilogx(r, err, "s--", ms=5, lw=1, color="k", label=f"{corner}, transistors (extracted)")
     ax.axvline(1e3, color="0.5", ls="--", lw=0.8, label="the benches' 1 kOhm")
     ax.set_xlabel("source impedance of INP and INN, each (Ohm)")
     ax.set_ylabel("gain error (%)")
@@ -372,8 +375,9 @@ def main(argv=None):
             jobs.append(lambda: draw_trim(gains, linearity, trim_run, args.out / "plot_trim.png"))
         if "source" in args.plots:
             sources = source_record(args.model / "source.csv")
-            source_run = file_run(args.model / "source.csv")
-            jobs.append(lambda: draw_source(sources, source_run, args.out / "plot_source.png"))
+            checks = source_record(args.model / "source_check.csv")
+            source_run = file_run(args.model / "source.csv", args.model / "source_check.csv")
+            jobs.append(lambda: draw_source(sources, checks, source_run, args.out / "plot_source.png"))
     except PlotInputError as err:
         print(f"datasheet_plots: {err}", file=sys.stderr)
         return 1

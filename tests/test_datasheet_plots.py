@@ -210,6 +210,17 @@ def test_main_fails_without_the_model_and_draws_nothing(tmp_path, capsys):
     assert not out.exists()
 
 
+def test_source_plot_needs_the_transistor_check(tmp_path, capsys):
+    model = tmp_path / "model"
+    model.mkdir()
+    rows = "".join(f"ss_cold,{r},{-0.001 * r}\n" for r in (10, 100, 1000, 10000))
+    (model / "source.csv").write_text("corner,rsource_ohm,gain_err_pct\n" + rows)
+    out = tmp_path / "doc"
+    assert plots.main(["source", "--model", str(model), "--out", str(out)]) == 1
+    assert "source_check.csv is missing" in capsys.readouterr().err
+    assert not out.exists()
+
+
 def test_main_fails_without_the_run_name(tmp_path, capsys):
     for corner in plots.CORNERS:
         _write_wake(tmp_path / "wake/spec/wake" / corner)
