@@ -109,10 +109,10 @@ circuit that the figure comes from:
 | trim step | gain change per code, from codes 0 and 31 | none (designed for 0.20 to 0.25 %) | 0.2492 % (ss_cold) | 0.2488 % | extracted | CI-11ff4f9 |
 | gain at code 16 | 0 to 100 mV slope at 0.8 V common mode, untrimmed | 7.92 to 8.08 (tt) | | 8.0213 | extracted | CI-11ff4f9 |
 | gain at code 16 over common mode | 0 to 100 mV slope at 0.2 and 1.4 V common mode, untrimmed | 7.72 to 8.28 | 8.0236 (ss_cold, 1.4 V); least 8.0169 (ff_hot, 0.2 V) | 8.0212 (0.2 V), 8.0213 (1.4 V) | extracted | CI-11ff4f9 |
-| linearity | OUT less its best straight line over 0 to 100 mV, at 0.2, 0.8 and 1.4 V common mode | none | TODO(lead) | TODO(lead) | model | MODEL |
-| gain error against source impedance | INP and INN through 10 Ohm to 10 kOhm each, ss_cold | none | TODO(lead) | | model | MODEL |
-| noise, input-referred, per sample | an estimate: kT/C and .noise of each phase's connection | at most 150 uV rms | TODO(lead) | TODO(lead) | model | MODEL |
-| model agreement | model less transistors at OUT, 50 mV in | at most 0.8 mV | TODO(lead) | TODO(lead) | model and extracted | MODEL |
+| linearity | OUT less its best straight line over 0 to 100 mV, at 0.2, 0.8 and 1.4 V common mode | none | 0.019 mV at OUT, 2.4 uV at the input (ff_hot) | 0.005 mV at OUT | model | MODEL-02a1c2c |
+| gain change against source impedance | INP and INN each through 3, 10 and 30 kOhm against 1 kOhm, ss_cold | none (see limits of use) | -0.014 % at 3 kOhm, -0.36 % at 10 kOhm, -6.0 % at 30 kOhm | | extracted (the model misses above 3 kOhm) | MODEL-02a1c2c |
+| noise, input-referred, per sample | an estimate: kT/C and .noise of each phase's connection, each connection counted once | at most 150 uV rms | 118.5 uV (ff_hot) | 99.7 uV | model | MODEL-02a1c2c |
+| model agreement | \|model - transistors\| at OUT, 50 mV in, code 16, model parameters from the corner's block runs | at most 0.8 mV | 0.112 mV (ff_hot) | 0.084 mV | model and extracted | MODEL-02a1c2c |
 | active power | one conversion, all supply pins, sequencer included | at most 0.8 mW (tt) | | 0.2164 mW (VDDA 115.8 uA, VDDD 4.48 uA) | extracted, sequencer as kit cells | CI-11ff4f9 |
 | power-down current | EN low, CLK running, all supply pins | at most 1 uA (ff_hot) | 0.119 uA (ff_hot: VDDA 0.016, VDDD 0.103 uA) | | extracted, sequencer as kit cells | CI-11ff4f9 |
 | power-down current, clock stopped | EN low, CLK held low | none | 0.028 uA (ff_hot) | | extracted, sequencer as kit cells | CI-11ff4f9 |
@@ -124,16 +124,19 @@ circuit that the figure comes from:
 | setup slack, hold slack | the sequencer through the kit's OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | TODO(lead) | | routed netlist | FLOW |
 | route violations | the same flow, detailed routing | 0 | TODO(lead) | | routed netlist | FLOW |
 
-The noise bench (no row: the model's noise row will use it) gives these estimates of the input-referred noise per
-sample, in uV rms, with the OTA and bias extracted (run NOISE-306d236). ngspice has no periodic noise analysis, so
-each phase is frozen in its connection and its .noise integrated; the sum below counts the INP and INN
-connections' kT/C in both the auto-zero term and their own, and counted once it is the charge-referred total.
+The noise row comes from the model (rotaz/model.py), an estimate: ngspice has no periodic noise analysis, so each
+phase is frozen in its own connection and its .noise integrated. A conversion samples twice: P1E freezes the charge
+on X, and your ADC reads OUT. The terms, in uV rms at the input (run MODEL-02a1c2c):
 
-| corner | auto-zero, at the input | amplify, / 8 | kT/C of INP and of INN, each | sum | charge-referred total |
-|---|---|---|---|---|---|
-| tt | 131.8 | 47.9 | 34.7 | 148.6 | 101.1 |
-| ss_cold | 106.3 | 36.7 | 28.3 | 119.4 | 68.0 |
-| ff_hot | 143.9 | 58.5 | 41.1 | 165.8 | 120.5 |
+| corner | charge on X when P1E opens, over Cs | OUT in amplify, over the gain | kT/C of the bank's bridge node | noise per sample |
+|---|---|---|---|---|
+| tt | 87.5 | 47.8 | 0.6 | 99.7 |
+| ss_cold | 55.4 | 36.5 | 0.5 | 66.3 |
+| ff_hot | 103.1 | 58.4 | 0.7 | 118.5 |
+
+Each connection is counted once. The INP source and its switches move X and B together through Cs and leave no
+charge on X; the INN connection is in the amplify term. A sum that adds the voltage noise at X (times C_X / Cs) to
+kT/Cs of the INP and of the INN connection counts those twice: it gives 148.6 / 121.1 / 165.9 uV.
 
 ### Runs
 
@@ -144,7 +147,7 @@ connections' kT/C in both the auto-zero term and their own, and counted once it 
 | DROOP-908404d | `signoff sim signoff/rotaz.toml droop --corner tt,ss_cold -j 1` on commit 908404d (the row itself is judged at ff_hot only) | 2026-12-26 |
 | NOISE-306d236 | `signoff sim signoff/rotaz.toml noise --corner tt,ss_cold,ff_hot` on commit 306d236 (the same OTA and bias as 11ff4f9; the noise bench does not use the bench harness that 11ff4f9 changed) | 2026-12-25 |
 | MODES-tt | `signoff sim signoff/rotaz.toml modes --corner tt -j 1` and `signoff sim signoff/rotaz.toml ramp --corner tt -j 1`, the macro with the sequencer as the kit's cells, schematic (the design note on mode changes on the gate-level macro) | 2026-12-25 |
-| MODEL | TODO(lead) | TODO(lead) |
+| MODEL-02a1c2c | `make model-uses` on commit 02a1c2c: `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot` at 0.2, 0.8 and 1.4 V common mode (the model's parameters and its agreement with the macro at 50 mV), then the model's linearity and gain at each code, its gain against source impedance at ss_cold with four transistor runs of the macro at 1, 3, 10 and 30 kOhm, and the trim procedure on 400 model dice; OTA and bias extracted | 2026-12-26 |
 | FLOW | TODO(lead) | TODO(lead) |
 
 ## Timing
@@ -236,7 +239,7 @@ supply and temperature.
 
 | parameter | value |
 |---|---|
-| N, conversions averaged per measured point | TODO(lead) |
+| N, conversions averaged per measured point | 32 (rotaz.trim.N_DEFAULT): with the model's 118.5 uV per conversion, 400 model dice trimmed with N = 32 kept their gain within 0.104 % of 8, as without noise; N = 16 gave 0.217 %, N = 1 0.559 % (run MODEL-02a1c2c) |
 | conversions per die | 10 N (8 N when the code picked is 0 or 31) |
 | quantisation | +-half a step: +-0.125 % with the 0.249 % step |
 | codes picked in the sign-off runs | 17 at every corner and for every one of 20 mismatch samples (run CI-11ff4f9) |
@@ -250,7 +253,7 @@ silicon each point carries the noise of its N conversions (see the noise row).
 |---|---|---|
 | input common mode | 0.2 to 1.4 V: the untrimmed gain at code 16 is 8.0169 to 8.0236 at 0.2 and 1.4 V over the corners, against 8.0213 at 0.8 V (run CI-11ff4f9) | offset, trim, wake-up and droop only at 0.8 V |
 | differential input | 0 to 100 mV, INP above INN: OUT 0.4 to 1.2 V | negative inputs, inputs over 100 mV (OUT leaves the range where the OTA's gain was checked, 0.35 to 1.2 V) |
-| source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; the gain error against source impedance, 10 Ohm to 10 kOhm at ss_cold, from the model: TODO(lead) | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
+| source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; at ss_cold, INP and INN each through 3, 10 and 30 kOhm, the gain moved by -0.014, -0.36 and -6.0 % from its value at 1 kOhm (transistors, run MODEL-02a1c2c). Keep each source at or below 3 kOhm if the gain must stay within 0.02 % of its trimmed value, and at or below 10 kOhm to keep the gain rows (+-0.5 % with the 0.042 % trimmed worst). Trim with the source you will use. The model's source term misses the transistors above 3 kOhm (at 10 kOhm it gives -0.026 %): use the transistor figures | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
 | references | VCM and VREF from 1 kOhm | their currents were not characterised; treat them as loads that take charge at every phase change |
 | read window | 100 us from VALID's rise; OUT moves by at most 0.483 mV (tt) over it at the three corners, against the 0.72 mV of the 0.1 % band (runs DROOP-908404d, CI-11ff4f9) | OUT after VALID falls (EN still high) |
 | supply and temperature | 1.62 to 1.98 V, -40 to 85 C: the three corners, and the crossings outside CI | VDDA and VDDD at different levels; supply ramps other than 10 us at tt with RSTN low |
@@ -275,14 +278,16 @@ with each crossover and phase margin (the row takes the worse source). Run SHEET
 ![Gain against trim code, and linearity](plot_trim.png)
 
 *Gain against trim code and linearity:* the model's gain at each code 0..31, and OUT less its best straight line
-over 0 to 100 mV at 0.2, 0.8 and 1.4 V common mode. TODO(lead): draw with `make datasheet-plots PLOTS="trim"` once
-the model's build/model/gain_code.csv and linearity.csv exist; model, run MODEL.
+over 0 to 100 mV at 0.2, 0.8 and 1.4 V common mode (the three common modes fall on one curve at each corner).
+Model, run MODEL-02a1c2c.
 
 ![Gain error against source impedance](plot_source.png)
 
-*Gain error against source impedance:* the model's gain error at ss_cold with INP and INN each through 10 Ohm to
-10 kOhm. TODO(lead): draw with `make datasheet-plots PLOTS="source"` once build/model/source.csv exists; model, run
-MODEL.
+*Gain error against source impedance:* at ss_cold with INP and INN each through 10 Ohm to 10 kOhm, the model
+(against 10 Ohm), and the transistors at 1, 3, 10 and 30 kOhm (against 1 kOhm, the least a transistor run has).
+Above 3 kOhm the model misses: at the change to amplify the Z plate's 0.5 V step kicks X by about 0.18 V while Cs's
+bottom plate, behind the source, does not hold, and X recovers through the source, which the model's equations
+do not yet have. Model and extracted, run MODEL-02a1c2c.
 
 `make datasheet-plots` runs the two benches into build/plots/ and draws the four plots with
 scripts/datasheet_plots.py (matplotlib); a missing or garbled input fails it, and no plot is drawn from it.
