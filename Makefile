@@ -16,7 +16,8 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists seq layout layout-png sim test clean
-all: netlists seq layout
+# flow: the sequencer routed by the stock OpenROAD flow, whose netlist the power benches simulate.
+all: netlists seq layout flow
 
 # The main job: one conversion of 50 mV at typical through the wake bench; prints OUT as VALID rises
 # (vout_valid, ideally 0.4 V + 8 x 50 mV = 0.8 V) and the wake-up time from EN (wake_us).
@@ -25,7 +26,7 @@ sim: netlists seq layout
 
 # pytest, then the whole sign-off of each configuration in signoff/. Only a last line SIGNOFF PASS signs off;
 # SIGNOFF OPEN means that all that failed is on signoff/pending.
-test: netlists seq layout
+test: netlists seq layout flow
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -58,6 +59,7 @@ layout-png: $(LAYOUTS)
 	klayout -zz -r layout/plot_rotaz_ota.py
 
 include rtl/seq.mk
+include flow/flow.mk
 
 clean:
 	rm -rf build spec

@@ -1,11 +1,7 @@
 * ROTAZ pdn: supply current in power-down, EN low and the clock running, sequencer as kit cells (row pdn)
-* The macro with the synthesised sequencer at transistor level. RSTN is released at 20 ns; EN stays low.
-* idd_ua is the mean of I(VDDA) + I(VDDD) over 20 whole clock periods (2.05 to 4.05 us), from this transient
-* (an operating point would leave the flops' state to chance). The supplies are also printed apart,
-* ia_ua from VDDA and id_ua from VDDD, and the same window with the clock stopped from 4.5 us (review finding R6) as
-* idd_stopped_ua, which no row judges.
 .param vdd=1.8 vicm=0.8
 .include harness.inc
+* the macro with the flow's routed sequencer at transistor level; RSTN is released at 20 ns, EN stays low
 .include ../spice/rotaz_gates.spice
 xdut vdda vssa vddd vssd inp inn vcm vref out clk_g rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
 * the clock stops (low) after the edge at 4.45 us: a switch-free way is a second source gating it, so the
@@ -24,6 +20,9 @@ vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
 .tran 1n 7u
+* idd_ua: the mean of I(VDDA) + I(VDDD) over 20 whole clock periods (2.05 to 4.05 us), from this transient, since
+* an operating point would leave the flops' state to chance; each supply apart (ia_ua from VDDA, id_ua from VDDD),
+* and the same with the clock stopped from 4.5 us (idd_stopped_ua, no row): a host may stop CLK with EN low
 .meas tran ia_ua avg par('-i(vdda) * 1e6') from=2.05u to=4.05u
 .meas tran id_ua avg par('-i(vddd) * 1e6') from=2.05u to=4.05u
 .meas tran idd_ua param='ia_ua + id_ua'

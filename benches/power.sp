@@ -1,12 +1,10 @@
 * ROTAZ power: mean power of all supply pins over one conversion, sequencer as kit cells (row power)
-* The macro with the synthesised sequencer at transistor level (spice/rotaz_gates.spice). One conversion of
-* 90 mV at 0.8 V common mode, code 16: EN rises at 260 ns, VALID ~1.35 us later. active_mw is the mean of
-* vdd x I(VDDA) + vddd x I(VDDD) from EN's rise to 1700 ns (past VALID): a whole conversion.
-* Also prints the two supplies' mean currents and OUT at VALID (to show that the conversion happened).
 .param vdd=1.8 vicm=0.8 vid=0.09
 .include harness.inc
+* the macro with the flow's routed sequencer at transistor level
 .include ../spice/rotaz_gates.spice
 xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
+* one conversion of 90 mV at 0.8 V common mode, code 16: EN rises at 260 ns, VALID about 1.35 us later
 ven en_s 0 pwl(0 0 260n 0 261n {vddd})
 vinp inp_s 0 {vicm + vid/2}
 vinn inn_s 0 {vicm - vid/2}
@@ -16,6 +14,8 @@ vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
 .tran 0.5n 1800n
+* active_mw: the mean of vdd x I(VDDA) + vddd x I(VDDD) from EN's rise to 1700 ns (past VALID), a whole
+* conversion; also each supply's mean current, and OUT at VALID to show that the conversion happened
 .meas tran ia_ua avg par('-i(vdda) * 1e6') from=261n to=1700n
 .meas tran id_ua avg par('-i(vddd) * 1e6') from=261n to=1700n
 .meas tran active_mw param='(vdd * ia_ua + vddd * id_ua) * 1e-3'

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Write the synthesised ROTAZ sequencer as a SPICE .subckt of sky130_fd_sc_hd cell instances.
-
-Reads Yosys's JSON (scripts/synth_seq.ys) and the kit's cell SPICE for each cell's pin order, and
-writes `.subckt rotaz_seq_syn VDDD VSSD clk rst_n en trim_in_0..4 bias_en ph valid trim_0..4`,
-with the cells' VPWR/VPB on VDDD and VGND/VNB on VSSD. spice/rotaz_seq_gates.spice wraps it with
-the output buffers. The file's first line says which script wrote it.
-
-It also checks the clock rule of the ROTAZ plan, section 2 (R7): the ungated clock drives only the
-clock-gate cell, and every flop is clocked by that cell's output. It exits non-zero on any breach,
-on a cell missing from the kit, or on a constant left without a tie cell.
-
-usage: seq_netlist.py SYN.json OUT.spice [--kit-spice PATH]
-"""
+"""Sequencer netlist to kit-cell SPICE"""
 import argparse
 import json
 import os
@@ -19,11 +7,14 @@ import re
 import sys
 
 TOP = "rotaz_seq"
-SUBCKT = "rotaz_seq_syn"
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
+# Cells' supply pins: the wells sit on their rails, as in the kit's tap cells.
 SUPPLY = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSSD", "VNB": "VSSD"}
 PORT_ORDER = ["clk", "rst_n", "en"] + [f"trim_in[{i}]" for i in range(5)] + \
              ["bias_en", "ph", "valid"] + [f"trim[{i}]" for i in range(5)]
+# Cells that pass a clock on unchanged, between the clock gate and the flops (the routed netlist's tree).
+CLOCK_BUFFER = re.compile(r"sky130_fd_sc_hd__(clkbuf|buf)_\d+$")
+FLOP = re.compile(r"sky130_fd_sc_hd__(df|edf|sdf|dlx|dlr)")     # flops and latches, not delay cells
 
 
 def kit_pin_orders(path):
@@ -38,24 +29,52 @@ def kit_pin_orders(path):
 
 
 def spice_name(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+    nm = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+    return nm if re.match(r"[A-Za-z]", nm) else "n" + nm      # never a bare number: node 0 is ground
+
+
+def spef_net_caps(path):
+    """Each net's total capacitance in F, by name, from a SPEF (its *D_NET lines, in its *C_UNIT)."""
+    text = open(path).read()
+    unit = re.search(r"^\*C_UNIT\s+([0-9.eE+-]+)\s+(FF|PF|NF|UF|F)\s*$", text, re.M)
+    if not unit:
+        sys.exit(f"seq_netlist: {path} has no *C_UNIT line")
+    scale = float(unit.group(1)) * {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6, "F": 1.0}[unit.group(2)]
+    head = text.split("*D_NET", 1)[0]
+    name_map = dict(re.findall(r"^\*(\d+)\s+(\S+)\s*$", head.split("*NAME_MAP", 1)[-1], re.M))
+    caps = {}
+    for key, total in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M):
+        name = name_map.get(key[1:], key) if key.startswith("*") else key
+        caps[name.replace("\\", "")] = float(total) * scale     # SPEF escapes [ ] and $ with a backslash
+    if not caps:
+        sys.exit(f"seq_netlist: {path} has no *D_NET entries")
+    return caps
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("json")
-    ap.add_argument("out")
+    ap.add_argument("json", help="Yosys JSON of the synthesised netlist (scripts/synth_seq.ys) or of the routed one")
+    ap.add_argument("out", help="SPICE: one .subckt of kit cells, ports VDDD VSSD and then PORT_ORDER")
+    ap.add_argument("--subckt", default="rotaz_seq_syn")
+    ap.add_argument("--spef", help="add each net's wire capacitance from this SPEF, lumped to VSSD")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     ap.add_argument("--kit-spice",
                     default=f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     a = ap.parse_args()
 
-    mod = json.load(open(a.json))["modules"][TOP]
+    design = json.load(open(a.json))["modules"]
+    mod = design[TOP]
     orders = kit_pin_orders(a.kit_spice)
     errors = []
 
+    def pin_direction(typ, pin, cell):
+        if pin in cell["port_directions"]:
+            return cell["port_directions"][pin]
+        port = design.get(typ, {}).get("ports", {}).get(pin)     # a blackbox module's own port list
+        return port["direction"] if port else None
+
     # Net names: a port's name, else a public net name, else n<bit>.
-    names, used = {}, set()
+    names, used, by_name = {}, set(), {}
     ports = mod["ports"]
     if sorted(ports) != sorted(PORT_ORDER):
         sys.exit(f"seq_netlist: ports {sorted(ports)} differ from the expected {PORT_ORDER}")
@@ -68,23 +87,33 @@ def main():
         names[bits[0]] = spice_name(p)
         used.add(names[bits[0]])
     for n, v in sorted(mod["netnames"].items(), key=lambda kv: (kv[1]["hide_name"], kv[0])):
-        if v["hide_name"]:
-            continue
+        width, offset, upto = len(v["bits"]), v.get("offset", 0), v.get("upto", 0)
         for i, b in enumerate(v["bits"]):
-            if isinstance(b, int) and b not in names:
-                nm = spice_name(n) + (f"_{i}" if len(v["bits"]) > 1 else "")
-                if nm not in used:
-                    names[b] = nm
-                    used.add(nm)
+            if not isinstance(b, int):
+                continue
+            index = offset + (width - 1 - i if upto else i)
+            by_name[n if width == 1 else f"{n}[{index}]"] = b
+            if v["hide_name"] or b in names:
+                continue
+            nm = spice_name(n) + (f"_{index}" if width > 1 else "")
+            if nm not in used:
+                names[b] = nm
+                used.add(nm)
 
     def net(b):
         if not isinstance(b, int):
             errors.append(f"constant '{b}' reached a cell pin: the synthesis script must tie it")
             return "CONST"
-        return names.get(b, f"n{b}")
+        if b not in names:                          # an unnamed net: n<bit>, unless a named net took that
+            nm = f"n{b}"
+            while nm in used:
+                nm += "_"
+            names[b] = nm
+            used.add(nm)
+        return names[b]
 
-    # Instances, and the clock-rule check.
-    lines, loads = [], {}
+    # Instances, and the clock rule: the ungated clock drives the clock gate alone, every flop on its output.
+    lines, loads, driver = [], {}, {}
     clk_bit = ports["clk"]["bits"][0]
     gclk_bits, flops = set(), []
     for k, (cname, c) in enumerate(sorted(mod["cells"].items())):
@@ -94,33 +123,56 @@ def main():
             continue
         conns = {}
         for pin in orders[typ]:
+            bits = c["connections"].get(pin, [])
             if pin in SUPPLY:
                 conns[pin] = SUPPLY[pin]
-            elif pin in c["connections"]:
-                bits = c["connections"][pin]
+            elif bits:
                 conns[pin] = net(bits[0])
-                if c["port_directions"].get(pin) == "input" and isinstance(bits[0], int):
-                    loads.setdefault(bits[0], []).append((typ, pin))
-            elif typ.startswith("sky130_fd_sc_hd__conb_") and pin in ("HI", "LO"):
-                conns[pin] = f"nc_{k}_{pin.lower()}"     # the tie cell's unused output
+                if isinstance(bits[0], int):
+                    if pin_direction(typ, pin, c) == "input":
+                        loads.setdefault(bits[0], []).append((typ, pin))
+                    else:
+                        driver[bits[0]] = (cname, typ)
+            elif pin_direction(typ, pin, c) == "output":
+                conns[pin] = f"nc_{k}_{pin.lower()}"     # an output left open: a tie cell's other level, a dummy load
             else:
                 errors.append(f"{cname} ({typ}) leaves pin {pin} unconnected")
                 conns[pin] = "NC"
         if typ == CLOCK_GATE:
             gclk_bits.add(c["connections"]["GCLK"][0])
-        if re.match(r"sky130_fd_sc_hd__(df|edf|sdf|dl)", typ) and typ != CLOCK_GATE:
+        if FLOP.match(typ) and typ != CLOCK_GATE:
             flops.append((cname, typ, c["connections"].get("CLK", c["connections"].get("GATE", [None]))[0]))
         inst = f"x{k}_{typ.split('__')[1]}"
         lines.append(f"{inst} " + " ".join(conns[p] for p in orders[typ]) + f" {typ}")
+
+    def clocked_by_gate(bit):
+        """Follow the clock back through non-inverting buffers to the gate's output."""
+        for _ in range(len(mod["cells"]) + 1):
+            if bit in gclk_bits:
+                return True
+            cname, typ = driver.get(bit, (None, ""))
+            if not CLOCK_BUFFER.match(typ):
+                return False
+            bit = mod["cells"][cname]["connections"]["A"][0]
+        return False
 
     clk_loads = loads.get(clk_bit, [])
     if clk_loads != [(CLOCK_GATE, "CLK")]:
         errors.append(f"the ungated clock drives {clk_loads}, not the clock-gate cell alone")
     for cname, typ, ck in flops:
-        if ck not in gclk_bits:
+        if not clocked_by_gate(ck):
             errors.append(f"flop {cname} ({typ}) is not on the gated clock")
     if not flops:
         errors.append("no flops found")
+
+    # Wire capacitance of each net, lumped to VSSD (the extractor's total: ground and coupling parts).
+    wires = []
+    if a.spef:
+        for n, cap in sorted(spef_net_caps(a.spef).items()):
+            if n not in by_name:
+                errors.append(f"SPEF net {n} is not in the netlist")
+            elif cap > 0:
+                wires.append((net(by_name[n]), cap))
 
     if errors:
         for e in errors:
@@ -131,15 +183,22 @@ def main():
     for c in mod["cells"].values():
         cells[c["type"]] = cells.get(c["type"], 0) + 1
     with open(a.out, "w") as f:
-        f.write(f"* Written by scripts/seq_netlist.py from {a.json} (Yosys, scripts/synth_seq.ys): "
-                "generated, do not edit or commit\n")
+        f.write(f"* Written by scripts/seq_netlist.py from {a.json}"
+                + (f" and {a.spef}" if a.spef else "") + ": generated, do not edit or commit\n")
         f.write(f"* ROTAZ sequencer as sky130_fd_sc_hd cells: {sum(cells.values())} cells, "
                 f"{len(flops)} flops, all on the gated clock; the ungated clock reaches only "
                 f"{CLOCK_GATE}.\n")
-        f.write(".subckt " + SUBCKT + " VDDD VSSD " + " ".join(spice_name(p) for p in PORT_ORDER) + "\n")
+        f.write("* cells: " + ", ".join(f"{t.split('__')[1]} {n}" for t, n in sorted(cells.items())) + "\n")
+        f.write(".subckt " + a.subckt + " VDDD VSSD " + " ".join(spice_name(p) for p in PORT_ORDER) + "\n")
         f.write("\n".join(lines) + "\n")
-        f.write(".ends " + SUBCKT + "\n")
-    print(f"seq_netlist: {a.out}: {sum(cells.values())} cells, {len(flops)} flops, clock rule met")
+        if wires:
+            f.write(f"* wire capacitance of {len(wires)} nets from the SPEF, "
+                    f"{sum(c for _, c in wires) * 1e15:.2f} fF in all\n")
+            for k, (n, cap) in enumerate(wires):
+                f.write(f"cw{k} {n} VSSD {cap * 1e15:.4f}f\n")
+        f.write(".ends " + a.subckt + "\n")
+    print(f"seq_netlist: {a.out}: {sum(cells.values())} cells, {len(flops)} flops, clock rule met"
+          + (f", {len(wires)} wire capacitors" if wires else ""))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,13 @@
-* ROTAZ macro, with the sequencer as the kit's standard cells at transistor level (power benches).
-* The ROTAZ plan, section 2. The sequencer's outputs reach the core through kit buffer cells inside
-* rotaz_seq_gates; nothing ideal sits between the logic and the analog blocks.
+* ROTAZ macro with its routed sequencer
+.include rotaz_core.spice
+* the sequencer as the flow's routed block of kit cells at transistor level: its clock tree, port buffers, tie,
+* tap and fill cells, and each net's wire capacitance (make flow)
+.include ../build/flow/rotaz_seq_routed.spice
 * Ports: analog supply and ground, digital supply and ground, signal inputs, references, output, and the
 * digital pins. TRIM0 is the least significant bit.
-.include rotaz_core.spice
-.include rotaz_seq_gates.spice
 .subckt rotaz_gates VDDA VSSA VDDD VSSD INP INN VCM VREF OUT CLK RSTN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VALID
-xseq VDDD VSSD CLK RSTN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIAS_EN PH VALID T0 T1 T2 T3 T4 rotaz_seq_gates
+* the routed block's own output port buffers drive the lines to the core and the VALID pin
+xseq VDDD VSSD CLK RSTN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIAS_EN PH VALID T0 T1 T2 T3 T4 rotaz_seq_routed
 xcore VDDA VSSA INP INN VCM VREF OUT BIAS_EN PH T0 T1 T2 T3 T4 rotaz_core
 * estimated wire loads of the logic-to-core lines (~200 um of met2 each; plain capacitors, as in the core)
 cwben BIAS_EN VSSA 20f

@@ -1,9 +1,6 @@
-* ROTAZ sequencer, gate-level form: the synthesised netlist of sky130_fd_sc_hd cells at
-* transistor level (Yosys, scripts/synth_seq.ys, written to SPICE by scripts/seq_netlist.py), for
-* the power benches until the flow's routed netlist with its clock tree exists (the ROTAZ plan,
-* section 2; R7). The ungated CLK drives only the clock-gate cell sky130_fd_sc_hd__dlclkp_1.
-* Build first: make seq (rtl/seq.mk) writes build/seq/rotaz_seq_syn.spice.
-* Same ports as spice/rotaz_seq_cosim.spice, and the same output buffers.
+* ROTAZ sequencer, synthesised kit cells
+* What Yosys made of the RTL (make seq), for the seqcheck bench beside the RTL's co-simulation (same ports, same
+* output buffers); the power benches take the routed block instead (rotaz_gates.spice).
 .include ../build/seq/rotaz_seq_syn.spice
 
 .subckt rotaz_seq_gates VDDD VSSD CLK RSTN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4

@@ -1,0 +1,73 @@
+# The sequencer through the stock OpenROAD flow
+
+`make flow` (flow/flow.mk) runs rtl/rotaz_seq.sv through the stock flow under $FLOW_HOME (sky130hd) into
+build/flow/, on 2 threads everywhere (CI included), then writes the routed block as SPICE of kit cells
+(build/flow/rotaz_seq_routed.spice), which spice/rotaz_gates.spice includes for the power benches. The flow
+bench (`python3 flow/flow_bench.py`, bench `flow`) only reads the flow's reports.
+
+## Settings and why
+
+| setting | value | reason |
+|---|---|---|
+| CORNERS | slow fast | the stock flow repairs one corner unless given two |
+| slow Liberty | ss_n40C_1v60 | 20 mV below the macro's slow corner (ss, 1.62 V, -40 C): slower on every cell |
+| fast Liberty | ff_100C_1v95 | nearest to the fast corner (ff, 1.98 V, 85 C); 30 mV low, so its cells are 2 to 3% slow, which the early derate of 0.95 covers. ff_n40C_1v95 is further off: its flops and clock buffers are 6% faster, its inverters 8% slower |
+| derate | set_timing_derate -early 0.95, -late 1.05 (flow/constraint.sdc) | the specification's 5% |
+| clock | 100 ns on port clk | 10 MHz |
+| inputs | en, trim_in: max 30 ns, min 0 ns after the edge; rst_n: false path | the host's register on the same clock; min 0 makes the hold check real; rst_n is released through the two-flop synchroniser |
+| outputs | max 25 ns, min 0, 25 fF | the lines to the core |
+| port buffers | buf_2 (BUFFER_PORTS_ARGS) | the stock choice was the delay cell clkdlybuf4s15_1 |
+| HOLD_SLACK_MARGIN | 0.1 ns | routing's detours leave hold positive |
+| OR_SEED | 42 | a fixed detailed-routing seed |
+| PRE_FLOORPLAN_TCL | flow/keep_clk_bare.tcl: dont-touch on net clk and on u_cg | a rule, not a default, keeps the ungated clock bare and the clock gate its size |
+| POST_CTS_TCL | flow/place_clock_gate.tcl: u_cg beside pin clk | the tree builder moves the gate toward its flops |
+
+## The run
+
+`make flow`, 2026-12-26, on 2 threads: 91 s of wall time (61 s in the flow's own steps; detailed routing 21 s,
+global routing 16 s). Two runs into different folders gave the same 6_final.v, 6_final.def and 6_final.spef.
+
+| figure (flow bench) | value | source |
+|---|---|---|
+| flow.setup_slack_ns | 67.904 | finish__timing__setup__ws in the final report's metrics, worst over slow and fast |
+| flow.hold_slack_ns | 0.1728 | finish__timing__hold__ws, the same (fast corner, rst_sync[1] D) |
+| flow.route_violations | 0 | detailedroute__route__drc_errors of the detailed router |
+| flow.clk_port_cells | 0 | cells on net clk other than the clock gate, in 6_final.v |
+
+The block: 62.4 x 62.4 um, 163 cells before fill (25 flops, one dlclkp_1, a tree of three clkbuf_16 below
+the gate and one clkbuf_1 as its dummy load, 15 buf_2 port buffers, two buf_4 from placement's repair, 7
+dlygate4sd3_1 hold delays),
+46 tap cells and 336 fill cells. Net clk is 7 um of met2 and met1 from the pin to the gate, 0.72 fF (5.0 fF
+before the gate was moved).
+
+## Power on the routed netlist
+
+The routed netlist as SPICE: every cell of the final database (tap and fill have no devices in the kit's SPICE
+and are kept as empty instances; this flow places no decap cells), and each net's total capacitance from the
+flow's SPEF (OpenRCX, ground and coupling parts) as one capacitor to VSSD, 132 nets, 232 fF in all.
+OTA and bias extracted, the other cells schematic, the kit cells as the kit's SPICE.
+
+| row | netlist | VDDA | VDDD | total | run |
+|---|---|---|---|---|---|
+| pdn, ff_hot | synthesised (before) | 0.016 uA | 0.103 uA | 0.119 uA | the README's CI run |
+| pdn, ff_hot | routed | 0.0157 uA | 0.1109 uA | 0.1266 uA | `signoff sim signoff/rotaz.toml pdn --corner ff_hot -j 1`, 2026-12-26 |
+| pdn, ff_hot, clock stopped (no row) | routed | 0.0157 uA | 0.0204 uA | 0.0361 uA | the same run |
+| power, tt | synthesised (before) | 115.77 uA | 4.48 uA | 0.2164 mW | `signoff sim signoff/rotaz.toml power --corner tt -j 1` on a copy of 908404d's sources, 2026-12-26 |
+| power, tt | routed | 115.77 uA | 8.32 uA | 0.2234 mW | `signoff sim signoff/rotaz.toml power --corner tt -j 1`, 2026-12-26 |
+
+VDDD in power-down is 0.09 uA above its clock-stopped value: the clock gate's own toggling. The tree below
+the gate stands still. The charge of net clk itself comes from whatever drives pin CLK (in the pdn bench, the
+host's AND gate on its own supply), so its wire shows in none of the macro's pins; a buffer on it would draw
+from VDDD, which is why the flow bench refuses one.
+
+## Tool facts met
+
+- The stock flow leaves net clk bare by default: buffer_ports skips clock inputs, and the tree builder says
+  `[WARNING CTS-0041] Net "clk" has 1 sinks. Skipping...`.
+- The tree builder moves the clock gate toward its flops (u_cg went from beside the pin, after detailed
+  placement, to the core's middle in 4_1_cts.odb); hence the move after it.
+- 6_final.v is written with `-remove_cells [find_physical_only_masters]`: no tap or fill cells. The netlist
+  for SPICE is written again from 6_final.odb (flow/write_netlist.tcl).
+- `insert_buffer -net clk -buffer_cell ...` without `-buffer_name` crashes OpenROAD 26Q2 (signal 11 in
+  odb::dbBlock::makeNewInstName); with `-buffer_name` it works. The planted fault uses the latter.
+- The flow's `make lvs` was not used.
