@@ -10,6 +10,9 @@ export PLATFORM           = sky130hd
 export VERILOG_FILES      = $(ROTAZ_ROOT)/rtl/rotaz_seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(ROTAZ_FLOW)/constraint.sdc
+# Keep the hand-chosen state code, as the project's own synthesis does: illegal codes 5..7 go to OFF as
+# written. The stock flow otherwise recodes the state machine one-hot, with a set flop for OFF.
+export SYNTH_ARGS         = -nofsm
 
 # Timing and repair at two corners. Slow: ss at 1.60 V and -40 C lies 20 mV below the macro's slow corner
 # (1.62 V, -40 C), so it is slower on every cell. Fast: ff at 1.95 V and 100 C is the file nearest the fast

@@ -15,11 +15,18 @@ CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 errors = []
 
 
+loaded = {}
+
+
 def metric(path, key):
-    try:
-        data = json.load(open(path))
-    except (OSError, ValueError) as e:
-        errors.append(f"{path}: {e}")
+    if path not in loaded:
+        try:
+            loaded[path] = json.load(open(path))
+        except (OSError, ValueError) as e:
+            errors.append(f"{path}: {e}")
+            loaded[path] = None
+    data = loaded[path]
+    if data is None:
         return None
     value = data.get(key)
     if not isinstance(value, (int, float)) or isinstance(value, bool):
@@ -71,10 +78,10 @@ if loads is not None:
     gates = [ld for ld in loads if ld[0] == CLOCK_GATE and ld[2] == "CLK"]
     others = [ld for ld in loads if ld not in gates[:1]]     # one clock gate is the net's whole load
     print(f"clk_port_cells = {len(others)}")
-    for typ, inst, pin in others:
-        errors.append(f"{inst} ({typ}) pin {pin} sits on the ungated clock net {CLOCK_PORT}")
     if not gates:
         errors.append(f"the clock gate {CLOCK_GATE} is not on net {CLOCK_PORT}")
+    for typ, inst, pin in others:                        # last, so that a one-line summary names the cell
+        errors.append(f"{inst} ({typ}) pin {pin} sits on the ungated clock net {CLOCK_PORT}")
 
 for e in errors:
     print("flow_bench:", e, file=sys.stderr)

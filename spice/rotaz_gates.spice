@@ -3,6 +3,9 @@
 * the sequencer as the flow's routed block of kit cells at transistor level: its clock tree, port buffers, tie,
 * tap and fill cells, and each net's wire capacitance (make flow)
 .include ../build/flow/rotaz_seq_routed.spice
+* a tighter truncation-error tolerance than ngspice's 7: with it, a time step of 0.27 ns across a clock edge let
+* the routed sequencer's flops switch before their clock, and its counter skipped codes (6 to 3)
+.options trtol=1
 * Ports: analog supply and ground, digital supply and ground, signal inputs, references, output, and the
 * digital pins. TRIM0 is the least significant bit.
 .subckt rotaz_gates VDDA VSSA VDDD VSSD INP INN VCM VREF OUT CLK RSTN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VALID

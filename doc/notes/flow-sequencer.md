@@ -9,6 +9,7 @@ bench (`python3 flow/flow_bench.py`, bench `flow`) only reads the flow's reports
 
 | setting | value | reason |
 |---|---|---|
+| SYNTH_ARGS | -nofsm | keeps the hand-chosen state code (illegal codes go to OFF as written), as the project's own synthesis does; the stock flow recoded the state machine one-hot with a set flop for OFF (see "A first routed netlist" below) |
 | CORNERS | slow fast | the stock flow repairs one corner unless given two |
 | slow Liberty | ss_n40C_1v60 | 20 mV below the macro's slow corner (ss, 1.62 V, -40 C): slower on every cell |
 | fast Liberty | ff_100C_1v95 | nearest to the fast corner (ff, 1.98 V, 85 C); 30 mV low, so its cells are 2 to 3% slow, which the early derate of 0.95 covers. ff_n40C_1v95 is further off: its flops and clock buffers are 6% faster, its inverters 8% slower |
@@ -24,27 +25,27 @@ bench (`python3 flow/flow_bench.py`, bench `flow`) only reads the flow's reports
 
 ## The run
 
-`make flow`, 2026-12-26, on 2 threads: 91 s of wall time (61 s in the flow's own steps; detailed routing 21 s,
-global routing 16 s). Two runs into different folders gave the same 6_final.v, 6_final.def and 6_final.spef.
+`make flow`, 2026-12-26, on 2 threads: 85 s of wall time (about 60 s in the flow's own steps, most of it in
+global and detailed routing). Two runs into different folders gave the same 6_final.v, 6_final.def and
+6_final.spef (checked on the run before SYNTH_ARGS was set).
 
 | figure (flow bench) | value | source |
 |---|---|---|
-| flow.setup_slack_ns | 67.904 | finish__timing__setup__ws in the final report's metrics, worst over slow and fast |
-| flow.hold_slack_ns | 0.1728 | finish__timing__hold__ws, the same (fast corner, rst_sync[1] D) |
+| flow.setup_slack_ns | 67.966 | finish__timing__setup__ws in the final report's metrics, worst over slow and fast |
+| flow.hold_slack_ns | 0.1801 | finish__timing__hold__ws, the same (fast corner) |
 | flow.route_violations | 0 | detailedroute__route__drc_errors of the detailed router |
 | flow.clk_port_cells | 0 | cells on net clk other than the clock gate, in 6_final.v |
 
-The block: 62.4 x 62.4 um, 163 cells before fill (25 flops, one dlclkp_1, a tree of three clkbuf_16 below
+The block: 60.9 x 60.9 um, 154 cells before fill (23 flops, one dlclkp_1, a tree of three clkbuf_16 below
 the gate and one clkbuf_1 as its dummy load, 15 buf_2 port buffers, two buf_4 from placement's repair, 7
-dlygate4sd3_1 hold delays),
-46 tap cells and 336 fill cells. Net clk is 7 um of met2 and met1 from the pin to the gate, 0.72 fF (5.0 fF
-before the gate was moved).
+dlygate4sd3_1 hold delays), 46 tap cells and 317 fill cells. Net clk is 2.4 um of met2 from the pin to the
+gate, 0.25 fF (5.0 fF in a first run, before the gate was moved).
 
 ## Power on the routed netlist
 
 The routed netlist as SPICE: every cell of the final database (tap and fill have no devices in the kit's SPICE
 and are kept as empty instances; this flow places no decap cells), and each net's total capacitance from the
-flow's SPEF (OpenRCX, ground and coupling parts) as one capacitor to VSSD, 132 nets, 232 fF in all.
+flow's SPEF (OpenRCX, ground and coupling parts) as one capacitor to VSSD, 123 nets, 234 fF in all.
 OTA and bias extracted, the other cells schematic, the kit cells as the kit's SPICE.
 
 | row | netlist | VDDA | VDDD | total | run |
@@ -59,6 +60,38 @@ VDDD in power-down is 0.09 uA above its clock-stopped value: the clock gate's ow
 the gate stands still. The charge of net clk itself comes from whatever drives pin CLK (in the pdn bench, the
 host's AND gate on its own supply), so its wire shows in none of the macro's pins; a buffer on it would draw
 from VDDD, which is why the flow bench refuses one.
+
+## A first routed netlist: the state machine recoded
+
+Without SYNTH_ARGS = -nofsm, the stock flow's Yosys recoded the state machine one-hot (five state flops, OFF a
+dfstp_1 set by the clear, its D tied low). On that netlist the modes bench at tt found no VALID in its case B
+(`the measure t_valid_b found nothing`), and the ramp bench none after the release (`the measure t_valid found
+nothing`), while power and pdn ran. The same routed Verilog passed the sequencer's logic bench in Icarus (the
+kit's functional models, 0 failures). A run of the routed sequencer alone with the modes bench's stimulus showed
+the first conversion failing: at the first gated edge after EN rose, the OFF flop's Q fell 0.5 ns before its
+clock arrived, in one time step of 0.27 ns (the deck's `.tran 1n` leaves ngspice its own step), so the AZ flop
+saw OFF already gone and the state went to 00000, which holds. The same 0.4 us with a 0.02 ns largest step
+switched the flop 0.2 ns after its clock, as it should: a latch flipped by the solver's step, not by the circuit.
+
+| run (tt, routed sequencer alone, modes stimulus) | OFF flop's Q at the edge of 0.351 us |
+|---|---|
+| `.tran 1n 0.4u` | falls 0.5 ns before its clock: the conversion is lost |
+| `.tran 1n 0.4u 0 0.02n` | falls 0.2 ns after its clock |
+
+With the hand-chosen binary code (-nofsm, which the project's synthesis already keeps so that illegal codes go
+to OFF as written) no set flop remains, but modes still found no VALID in case B. The routed sequencer alone,
+with the same stimulus, showed its counter skipping codes under the deck's step and counting right under a small
+one, and under ngspice's tighter truncation-error tolerance:
+
+| run (tt, routed sequencer alone, modes stimulus, 0 to 0.65 us) | counter at the edges of 0.451, 0.551 us | CPU |
+|---|---|---|
+| `.tran 1n` (ngspice's own step, trtol 7) | 6, then 3: a skip | 88 s for 0 to 1.3 us |
+| `.tran 1n 0.65u 0 0.05n` (largest step 0.05 ns) | 6, then 5 | 277 s |
+| `.tran 1n`, `.options trtol=1` | 6, then 5 | 83 s |
+
+Fix: spice/rotaz_gates.spice, the macro with the routed sequencer, sets `.options trtol=1` for every bench that
+includes it (power, pdn, modes, ramp). Why the synthesised netlist met these benches with the default was not
+looked into.
 
 ## Tool facts met
 
