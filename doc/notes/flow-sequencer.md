@@ -27,7 +27,7 @@ bench (`python3 flow/flow_bench.py`, bench `flow`) only reads the flow's reports
 
 `make flow`, 2026-12-26, on 2 threads: 85 s of wall time (about 60 s in the flow's own steps, most of it in
 global and detailed routing). Two runs into different folders gave the same 6_final.v, 6_final.def and
-6_final.spef (checked on the run before SYNTH_ARGS was set).
+6_final.spef, and so did a run on 1 thread against one on 2 (the committed settings).
 
 | figure (flow bench) | value | source |
 |---|---|---|
@@ -48,15 +48,20 @@ and are kept as empty instances; this flow places no decap cells), and each net'
 flow's SPEF (OpenRCX, ground and coupling parts) as one capacitor to VSSD, 123 nets, 234 fF in all.
 OTA and bias extracted, the other cells schematic, the kit cells as the kit's SPICE.
 
-| row | netlist | VDDA | VDDD | total | run |
+| row | netlist | VDDA | VDDD | total | run (2026-12-26 unless said) |
 |---|---|---|---|---|---|
 | pdn, ff_hot | synthesised (before) | 0.016 uA | 0.103 uA | 0.119 uA | the README's CI run |
-| pdn, ff_hot | routed | 0.0157 uA | 0.1109 uA | 0.1266 uA | `signoff sim signoff/rotaz.toml pdn --corner ff_hot -j 1`, 2026-12-26 |
-| pdn, ff_hot, clock stopped (no row) | routed | 0.0157 uA | 0.0204 uA | 0.0361 uA | the same run |
-| power, tt | synthesised (before) | 115.77 uA | 4.48 uA | 0.2164 mW | `signoff sim signoff/rotaz.toml power --corner tt -j 1` on a copy of 908404d's sources, 2026-12-26 |
-| power, tt | routed | 115.77 uA | 8.32 uA | 0.2234 mW | `signoff sim signoff/rotaz.toml power --corner tt -j 1`, 2026-12-26 |
+| pdn, ff_hot | routed, one-hot (first cut), trtol 7 | 0.0157 uA | 0.1109 uA | 0.1266 uA | `signoff sim signoff/rotaz.toml pdn --corner ff_hot -j 1` |
+| pdn, ff_hot | routed, -nofsm, trtol 7 | 0.0157 uA | 0.1102 uA | 0.1259 uA | the same |
+| pdn, ff_hot | routed, -nofsm, trtol 1 (committed) | 0.0157 uA | 0.1300 uA | 0.1458 uA | the same, 5 min 44 s of CPU |
+| pdn, ff_hot, clock stopped (no row) | routed, committed | 0.0157 uA | 0.0196 uA | 0.0353 uA | the same run |
+| power, tt | synthesised (before) | 115.77 uA | 4.48 uA | 0.2164 mW | `signoff sim signoff/rotaz.toml power --corner tt -j 1` on a copy of 908404d's sources |
+| power, tt | routed, one-hot (first cut), trtol 7 | 115.77 uA | 8.32 uA | 0.2234 mW | `signoff sim signoff/rotaz.toml power --corner tt -j 1` |
+| power, tt | routed, -nofsm, trtol 7 | 115.78 uA | 8.00 uA | 0.2228 mW | the same |
+| power, tt | routed, -nofsm, trtol 1 (committed) | 115.74 uA | 7.54 uA | 0.2219 mW | the same, 4 min 17 s of CPU |
 
-VDDD in power-down is 0.09 uA above its clock-stopped value: the clock gate's own toggling. The tree below
+VDDD in power-down is 0.11 uA above its clock-stopped value: the clock gate's own toggling. The tighter
+tolerance raised that by 0.02 uA, so the synthesised netlist's 0.103 uA, run with the default, may read low too. The tree below
 the gate stands still. The charge of net clk itself comes from whatever drives pin CLK (in the pdn bench, the
 host's AND gate on its own supply), so its wire shows in none of the macro's pins; a buffer on it would draw
 from VDDD, which is why the flow bench refuses one.
