@@ -98,6 +98,15 @@ Fix: spice/rotaz_gates.spice, the macro with the routed sequencer, sets `.option
 includes it (power, pdn, modes, ramp). Why the synthesised netlist met these benches with the default was not
 looked into.
 
+The mode-change bench on the committed routed netlist (`signoff sim signoff/rotaz.toml modes --corner tt -j 1`,
+2026-12-26, 8 min 15 s of CPU):
+
+| case | figure | routed (trtol 1) | synthesised, from "Review finding R6: mode changes on the gate-level macro" (EN raised 60 ns after an edge there) |
+|---|---|---|---|
+| A: EN drops mid-amplify, clock stopped | valid_max_off_v, ph_max_off_v | 1.6e-4 V, 2.5e-7 V | 2.4e-5 V, 1.5e-6 V |
+| A: supply current, EN low, clock stopped | VDDA, VDDD | 7.5 nA, 2.1 nA | 5.2 nA, 2.0 nA |
+| B: restart, RSTN pulse mid auto-zero | VALID at, OUT then | 5.5513 us, 1.1201 V | 5.551 us, 1.1202 V |
+
 ## Tool facts met
 
 - The stock flow leaves net clk bare by default: buffer_ports skips clock inputs, and the tree builder says
