@@ -107,6 +107,17 @@ The mode-change bench on the committed routed netlist (`signoff sim signoff/rota
 | A: supply current, EN low, clock stopped | VDDA, VDDD | 7.5 nA, 2.1 nA | 5.2 nA, 2.0 nA |
 | B: restart, RSTN pulse mid auto-zero | VALID at, OUT then | 5.5513 us, 1.1201 V | 5.551 us, 1.1202 V |
 
+The supply-ramp bench (`signoff sim signoff/rotaz.toml ramp --corner tt -j 1`, 2026-12-26, 17 min 59 s of CPU):
+
+| what | routed (trtol 1) | synthesised, from the same note |
+|---|---|---|
+| peaks while RSTN is low: BIAS_EN, PH, VALID | 0.183 V, 0.054 V, 0.036 V | 0.147 V, 0.058 V, 0.043 V |
+| supply current, EN high and RSTN low: VDDA, VDDD | 0.007 uA, 6.86 uA | 0.005 uA, 3.70 uA |
+| first conversion after the release: VALID at, OUT then | 12.551 us, 1.1201 V | 12.551 us, 1.1202 V |
+
+VDDD with RSTN low nearly doubles: the clock gate passes the clock until the synchroniser is released, and now
+it drives the tree of three clkbuf_16 too.
+
 ## Tool facts met
 
 - The stock flow leaves net clk bare by default: buffer_ports skips clock inputs, and the tree builder says
