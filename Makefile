@@ -1,5 +1,4 @@
-# ROTAZ build. `make sim` runs one conversion at typical; `make test` runs pytest and then
-# signoff on each configuration in signoff/.
+# ROTAZ build
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

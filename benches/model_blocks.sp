@@ -1,4 +1,4 @@
-* ROTAZ model: block runs of one corner (AC, .noise and operating points)
+* ROTAZ model: block runs
 * A template: rotaz.model_bench fills the marked fields and runs it in $SIGNOFF_DIR. The connections use
 * rotaz_core_s, the core of spice/rotaz_core.spice as it stands with its phase lines made ports (held at the
 * phase's levels), the X switch's current sensed (QX) and X brought out; the OTA and bias are the cells that

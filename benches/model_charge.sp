@@ -1,4 +1,4 @@
-* ROTAZ model: the X switch's charge on real phase edges (one transient of one corner)
+* ROTAZ model: X switch charge
 * A template: rotaz.model_bench fills the marked fields and runs it in $SIGNOFF_DIR. rotaz_core_q is the core of
 * spice/rotaz_core.spice as it stands, its phase generator driven by PH, with the current that the X switch and
 * its dummy deliver into X sensed (QX = that current, 1 V per A), and the current into the OTA's inverting input

@@ -1,4 +1,4 @@
-* ROTAZ model: the macro at 50 mV, the comparison (one conversion of one corner)
+* ROTAZ model: macro at 50 mV
 * A template: rotaz.model_bench fills the marked fields and runs it in $SIGNOFF_DIR. The harness (sources through
 * their impedances, the ADC's 1 pF, the clock), the macro with its sequencer co-simulated, trim code 16, 50 mV
 * differential at 0.8 V common mode; OUT is read as VALID rises, as the offset and func benches read it.

@@ -1,4 +1,4 @@
-* ROTAZ model: block runs of one corner, the OTA and the leaf cells alone (AC and operating points)
+* ROTAZ model: OTA and leaf cells
 * A template: rotaz.model_bench fills the marked fields and runs it in $SIGNOFF_DIR. The OTA and bias are the
 * cells that signoff supplies (extracted once drawn); the switches and the trim bank from their cells.
 .include @HEADER@

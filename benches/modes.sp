@@ -3,7 +3,7 @@
 .include harness.inc
 .include ../spice/rotaz_gates.spice
 xdut vdda vssa vddd vssd inp inn vcm vref out clk_g rstn_m en trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
-* Recorded outside CI, sequencer as kit cells. Case A: EN drops mid-amplify (1300 ns) and the host stops the
+* Recorded outside CI, the macro with its routed sequencer. Case A: EN drops mid-amplify (1300 ns) and the host stops the
 * clock at the same time (low from 1305 ns): the sequencer must clear BIAS_EN, PH and VALID with no clock edge,
 * and the macro fall to power-down current. Case B: the clock restarts at 3.0 us, EN rises at 3.26 us: a whole
 * new conversion, auto-zero first; RSTN is pulled low for 200 ns at 3.8 us (mid auto-zero) and released, and the

@@ -1,4 +1,4 @@
-* ROTAZ pdn: supply current in power-down, EN low and the clock running, sequencer as kit cells (row pdn)
+* ROTAZ power-down current (row pdn)
 .param vdd=1.8 vicm=0.8
 .include harness.inc
 * the macro with the flow's routed sequencer at transistor level; RSTN is released at 20 ns, EN stays low

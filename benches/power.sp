@@ -1,4 +1,4 @@
-* ROTAZ power: mean power of all supply pins over one conversion, sequencer as kit cells (row power)
+* ROTAZ active power (row power)
 .param vdd=1.8 vicm=0.8 vid=0.09
 .include harness.inc
 * the macro with the flow's routed sequencer at transistor level

@@ -1,10 +1,9 @@
-* ROTAZ supply ramp with EN high (review finding R6): the macro with the sequencer as kit cells, run outside CI.
-* VDDA and VDDD ramp from 0 to vdd over 0.1 to 10.1 us with EN tied high; RSTN is held low until both supplies
-* are up, as the datasheet requires, and released at 11 us. The clock comes from a kit buffer on the ramping VDDD
-* (its amplitude follows the supply, as a host's would). Then the first conversion of 90 mV at 0.8 V runs.
-* Prints the peaks of BIAS_EN, PH and VALID while RSTN is low (bias_en_max_v, ph_max_v, valid_max_v), the supply
-* current just before the release (ia_hold_ua, id_hold_ua), the time VALID rises (t_valid_us) and OUT then.
+* ROTAZ supply ramp with EN high
 .param vdd=1.8 vddd=1.8 vicm=0.8 vid=0.09
+* Run outside CI, the macro with its routed sequencer. VDDA and VDDD ramp from 0 to vdd over 0.1 to 10.1 us with
+* EN tied high; RSTN is held low until both supplies are up, as the datasheet requires, and released at 11 us. The
+* clock comes from a kit buffer on the ramping VDDD (its amplitude follows the supply, as a host's would). Then
+* the first conversion of 90 mV at 0.8 V runs.
 vdda vdda_s 0 pwl(0 0 0.1u 0 10.1u {vdd})
 rdda vdda_s vdda 0.5
 vssa vssa_s 0 0
@@ -36,6 +35,8 @@ xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim
 xcl out vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 cvalid valid vssd 10f
 .tran 2n 13.5u
+* The peaks of BIAS_EN, PH and VALID while RSTN is low (bias_en_max_v, ph_max_v, valid_max_v), the supply current
+* just before the release (ia_hold_ua, id_hold_ua), the time VALID rises (t_valid_us) and OUT then.
 .meas tran bias_en_max_v max v(xdut.bias_en) from=0 to=10.99u
 .meas tran ph_max_v max v(xdut.ph) from=0 to=10.99u
 .meas tran valid_max_v max v(valid) from=0 to=10.99u

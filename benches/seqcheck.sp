@@ -1,15 +1,4 @@
-* ROTAZ sequencer: its co-simulation and gate-level forms side by side, one conversion
-* Both forms (spice/rotaz_seq_cosim.spice: RTL in d_cosim; spice/rotaz_seq_gates.spice: the
-* synthesised kit cells at transistor level) share a 10 MHz clock with 1 ns edges through 50 Ohm,
-* RSTN released at 320 ns, EN high from 1055 ns (5 ns after an edge) to 3055 ns, TRIM = 10110.
-* Expected (the ROTAZ plan, sections 2 and 3): bias_en on the edge at 1150 ns, ph N_AZ = 8 edges
-* later (1950 ns), valid N_AMP = 5 edges after that (2450 ns).
-* Prints t_bias_cosim_ns, t_ph_cosim_ns, t_valid_cosim_ns, the same for _gates, their differences
-* dt_*_ns (gates - cosim), the trim code each form holds (trim_cosim, trim_gates: 22 expected), and
-* idd_off_gates_na: the gates form's VDDD current with EN low and the clock running, averaged over
-* 20 cycles of a transient (3.525 to 5.525 us; the flops sit behind the clock gate, R7), and
-* idd_leak_gates_na: the same with the clock stopped too (5.7 to 6 us).
-* Needs build/seq/rotaz_seq.vvp and build/seq/rotaz_seq_syn.spice (make seq).
+* ROTAZ sequencer forms side by side
 .include ../spice/rotaz_seq_cosim.spice
 .include ../spice/rotaz_seq_gates.spice
 
@@ -20,6 +9,10 @@ vddg vdd_g 0 {vddd}
 * Shared inputs from the host, at the macro's supply level vdd (vddd equals it at every corner):
 * sources with 1 ns edges through 50 Ohm.
 * 55 clock periods, then the clock stops low (at 5.5 us) for the leakage window.
+* Both forms (spice/rotaz_seq_cosim.spice: RTL in d_cosim; spice/rotaz_seq_gates.spice: the synthesised kit
+* cells at transistor level) share a 10 MHz clock with 1 ns edges through 50 Ohm, RSTN released at 320 ns, EN high
+* from 1055 ns (5 ns after an edge) to 3055 ns, TRIM = 10110. Needs build/seq/rotaz_seq.vvp and
+* build/seq/rotaz_seq_syn.spice (make seq).
 vclk clks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 55)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 320n 0 321n {vdd})
@@ -47,6 +40,12 @@ cvg valid_g 0 10f
 * 0.2 ns maximum step (about 12 min a corner): edge times agreed within 0.1 ns with 0.1 and 0.5 ns
 * runs; the averaged clock-gate current read 72, 81.7 and 80.5 nA at tt with 0.1, 0.2 and 0.5 ns,
 * so take idd_off_gates_na as +-10%.
+* Expected: bias_en on the edge at 1150 ns, ph N_AZ = 8 edges later (1950 ns), valid N_AMP = 5 edges after that
+* (2450 ns). Prints t_bias_cosim_ns, t_ph_cosim_ns, t_valid_cosim_ns, the same for _gates, their differences
+* dt_*_ns (gates - cosim), the trim code each form holds (trim_cosim, trim_gates: 22 expected), and
+* idd_off_gates_na: the gates form's VDDD current with EN low and the clock running, averaged over 20 cycles of a
+* transient (3.525 to 5.525 us; the flops sit behind the clock gate), and idd_leak_gates_na: the same with the
+* clock stopped too (5.7 to 6 us).
 .tran 0.2n 6u
 
 .meas tran tbc when v(bias_c)={vddd/2} rise=1

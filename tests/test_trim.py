@@ -1,5 +1,6 @@
-"""Tests of the production trim procedure rotaz.trim, on synthetic dice whose gain is
-G(code) = Cs / (Cf0 + units(code) x step)."""
+"""Tests of the production trim procedure."""
+
+# On synthetic dice whose gain is G(code) = Cs / (Cf0 + units(code) x step).
 
 import math
 

@@ -121,8 +121,8 @@ circuit that the figure comes from:
 | non-overlap gap of the phases | the shortest of P1E to P1, P1 to P2, P2 to P1E, each loaded by its switches | at least 1 ns | 1.415 ns (ff_hot); 1.122 ns at ss_cold and 1.98 V | 1.948 ns | schematic | CI-11ff4f9 |
 | sequencer against its model | self-checking bench of the RTL | 0 failures | 0 | | RTL (Icarus) | CI-11ff4f9 |
 | unknown outputs after reset | reset test | 0 | 0 | | RTL (Icarus) | CI-11ff4f9 |
-| setup slack, hold slack | the sequencer through the kit's OpenROAD flow, slow and fast corners, 5 % derate | at least 0 ns | TODO(lead) | | routed netlist | FLOW |
-| route violations | the same flow, detailed routing | 0 | TODO(lead) | | routed netlist | FLOW |
+| setup slack, hold slack | the sequencer through the kit's stock OpenROAD flow, slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty, 5 % derate, 10 MHz | at least 0 ns | setup 67.966 ns, hold 0.180 ns | | routed netlist | FLOW |
+| route violations | the same flow, detailed routing | 0 | 0 | | routed netlist | FLOW |
 
 The noise row comes from the model (rotaz/model.py), an estimate: ngspice has no periodic noise analysis, so each
 phase is frozen in its own connection and its .noise integrated. A conversion samples twice: P1E freezes the charge
@@ -148,7 +148,7 @@ kT/Cs of the INP and of the INN connection counts those twice: it gives 148.6 / 
 | NOISE-306d236 | `signoff sim signoff/rotaz.toml noise --corner tt,ss_cold,ff_hot` on commit 306d236 (the same OTA and bias as 11ff4f9; the noise bench does not use the bench harness that 11ff4f9 changed) | 2026-12-25 |
 | MODES-tt | `signoff sim signoff/rotaz.toml modes --corner tt -j 1` and `signoff sim signoff/rotaz.toml ramp --corner tt -j 1`, the macro with the sequencer as the kit's cells, schematic (the design note on mode changes on the gate-level macro) | 2026-12-25 |
 | MODEL-02a1c2c | `make model-uses` on commit 02a1c2c: `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot` at 0.2, 0.8 and 1.4 V common mode (the model's parameters and its agreement with the macro at 50 mV), then the model's linearity and gain at each code, its gain against source impedance at ss_cold with four transistor runs of the macro at 1, 3, 10 and 30 kOhm, and the trim procedure on 400 model dice; OTA and bias extracted | 2026-12-26 |
-| FLOW | TODO(lead) | TODO(lead) |
+| FLOW | `make flow` (the stock flow on 2 threads, 85 to 91 s) and `signoff sim signoff/rotaz.toml flow`, which reads the flow's final metrics and router count and finds no cell but the clock gate on the ungated clock net (0.25 fF of wire from the pin to the gate) | 2026-12-26 |
 
 ## Timing
 
