@@ -4,7 +4,7 @@ ROTAZ design review
 The plan of ROTAZ (the ROTAZ plan) was reviewed before design work, in one round, by reviewers who had no part
 in it and read only the ROTAZ specification, its limits and the plan. Their findings R1 to R10 were fixed in the
 plan before design work. A second reading of the plan (nothing simulated) added one more case, S1. A second round,
-by one reviewer who had the plan's section 5 and the first circuit's figures, added R11 to R15. The cases D1 to D9
+by one reviewer who had the plan's section 5 and the first circuit's figures, added R11 to R15. The cases D1 to D12
 were found in design work on this circuit, by its own benches; each has a note in doc/notes/.
 
 This table keeps each case with the test or run that covers it, and whether that test exists now. Unless a row
@@ -39,7 +39,11 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Fatal at ff_hot
      - Cc_AZ of R1 during auto-zero; R11's redesign.
      - The noise bench (.noise of each phase's connection) at every corner: exists (see R11). model.noise_uv
-       with the unit test of kT/C: not yet (the model is not built; listed in signoff/pending).
+       (row noise) at every corner from the model bench: exists (99.7 / 66.3 / 118.5 uV, tt / ss_cold /
+       ff_hot), with the integrated auto-zero noise at X printed beside 2 gamma (1 + gm3/gm1) kT / (Cc +
+       Cc_AZ): 112.1 / 93.7 / 122.1 against 25.7 / 21.8 / 29.5 uV; the formula leaves out the X switch, the
+       loop's peaking near the X pole, the second stage and the sources (doc/model.md). The unit test of kT/C
+       of 1 pF at 300 K (64.4 uV): exists (tests/test_model.py).
    * - R3
      - Offset: X frozen with OUT at 0.9 V and read with OUT at 0.4 V moves by 0.5 V / A0, x C_X / Cs at the
        input: 0.117 mV at 74 dB.
@@ -78,15 +82,18 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Serious
      - The ungated clock drives only the clock-gate cell (scripts/seq_netlist.py refuses any other load);
        power and pdn move to the routed netlist once the flow exists.
-     - pdn at ff_hot with VDDA and VDDD printed apart: exists, on the synthesised netlist (0.016 / 0.103 uA).
-       On the routed netlist with its clock tree: not yet (the flow is not built; listed).
+     - pdn at ff_hot with VDDA and VDDD printed apart, on the flow's routed netlist (clock tree, port buffers,
+       tap and fill cells, each net's wire capacitance from the flow's SPEF): exists (0.0157 / 0.1300 uA,
+       0.146 uA in all; 0.119 uA on the synthesised netlist before; doc/notes/flow-sequencer.md).
    * - R8
      - Trim procedure: one conversion per point moves the slope by ~0.18% on silicon; simulation is noiseless.
      - Serious (product)
      - Each point averages N conversions (a parameter of the procedure); the chosen code and its neighbours are
        measured.
      - Python test of the procedure over many synthetic dice with Gaussian noise, at N = 1 and the default N:
-       exists (tests/test_trim.py).
+       exists (tests/test_trim.py). The procedure on 400 model dice with the model's 118.5 uV a conversion
+       (``make model-trim``, outside CI): worst trimmed gain error 0.559 % at N = 1, 0.217 % at N = 16, 0.104 %
+       at N = 32, as without noise; N_DEFAULT is now 32, sized from the model's noise (doc/model.md).
    * - R9
      - CI time: trim searches were counted as one run each; ~24 min before power, pdn and the flow.
      - Serious
@@ -115,21 +122,26 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        (doc/notes/noise-redesign.md, ota-vbn-hold-startup.md).
      - The noise bench at every corner: exists. total_uv 148.6 / 119.4 / 165.8 uV (tt / ss_cold / ff_hot)
        against the plan's aim of 120 uV, after three recorded attempts; it stays listed (noise_total). The
-       noise row itself waits for the model (listed).
+       noise row, from the model (each connection counted once): exists, 118.5 uV at ff_hot (see R2).
    * - R12
      - The model's offset needs the net charge of the X switch and its dummy (~14 fC would stay on X without
        the dummy; the window is 0.34 fC).
      - Serious (model row)
-     - A block run of the X switch, its dummy and C_X on real edges, read by the model.
-     - Not yet: the model is not built (listed).
+     - A block run of the core on real P1E and P2 edges from its phase generator, the transistor OTA on OUT,
+       sensing the charge of every device on X (the bench fails if one is not sensed), read by the model.
+     - The model bench at every corner: exists. Net charge left on X 0.257 / 0.226 / 0.245 fC (vos_charge
+       -0.075 / -0.056 / -0.084 mV); the model's vos -0.219 / -0.220 / -0.189 mV beside the offset bench's
+       means -0.207 / -0.208 / -0.165 mV (10 samples); row model |model - transistors| 0.084 / 0.101 / 0.112
+       mV against 0.8 mV (doc/model.md, doc/notes/model-agreement.md).
    * - R13
      - Power-down has no room for a clock port buffer; the pdn bench powered its own clock-stopping AND gate
        from the macro's VDDD.
      - Serious (pdn)
      - VDDA brought to 0.016 uA at ff_hot (D4); the bench's AND gate on its own supply (vdd_host); the
        ungated clock stays bare (the netlist writer refuses a load on it).
-     - pdn with VDDA and VDDD apart: exists (0.016 / 0.103 uA, total 0.119 uA at ff_hot). The flow bench that
-       fails on a cell on the ungated clock: not yet (the flow is not built; listed).
+     - pdn with VDDA and VDDD apart, on the routed netlist: exists (0.0157 / 0.1300 uA, 0.146 uA at ff_hot).
+       The flow bench fails on any cell but the clock gate on the ungated clock net: exists (none; the net is
+       2.4 um of met2, 0.25 fF), with a planted port buffer on it (fault flow_clk_port_buffer).
    * - R14
      - A0 >= 78 dB costs 0.071 mV of offset and 0.117% of gain.
      - Minor
@@ -176,8 +188,9 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        kT/C; the charge that X holds when P1E opens counts each once (doc/notes/noise-redesign.md).
      - Open question for the model
      - The bench prints both sums: total_uv (the plan's) and total_q_uv (charge-referred), 101.1 / 68.0 /
-       120.5 uV.
-     - The noise bench: exists. Which sum the model's noise row takes is for the model's issue (listed).
+       120.5 uV. The model counts each connection once, from the charge on X when P1E opens and the amplify
+       noise at OUT, and states why (doc/model.md).
+     - The noise bench: exists. The model's noise row: exists (see R2).
    * - D7
      - OTA start-up: with the larger Cc_AZ, OUT dived to 0.25 V at ss_cold after EN.
      - Serious
@@ -194,7 +207,7 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Bench fault
      - ``.options gmin=1e-15`` in the droop deck; what is left is the kit's junction leakage and the VBNF
        hold's settling (doc/notes/droop-gmin.md).
-     - Row droop (ff_hot): exists (0.433 mV); the crossings were run once outside CI (-0.504 mV at
+     - Row droop, now at every corner: exists (-0.483 mV at tt, 0.433 mV at ff_hot); the crossings were run once outside CI (-0.504 mV at
        ss_cold_rclow, the worst of them; doc/notes/droop-gmin.md).
    * - D10
      - VBNF, the OTA's held bias for its tail and sink, still settled through its MOS resistor (~1 us) when
@@ -206,3 +219,22 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        still (doc/notes/ota-vbnf-sink-coupling.md, with the trials and the droop miss on the way).
      - The crossings' offset and droop runs (outside CI; doc/notes/crossings.md): run, met (offset 0.281 mV and
        droop 0.225 mV at ff_hot_rchigh). The offset row at the locked corners: exists (0.398 mV at ff_hot).
+   * - D11
+     - The OTA's held bias VBNF reaches the bias only through tens of MOhm, so OUT drags it (about 3 % of OUT's
+       movement), the tail follows, and the input pair's gates take charge from X: X sees -0.9 to -1.4 fF to
+       OUT through the OTA. It raises the gain by about 0.27 % and moves the offset by about -0.16 mV. Found
+       by the model, whose first equations missed the gain by 0.3 %.
+     - Model fault (the circuit meets its rows)
+     - The model measures the coupling (C_XO, at three frequencies for its relaxation) and carries it in the
+       gain and the offset (doc/notes/model-agreement.md). The circuit is unchanged: trim takes the gain,
+       and the offset stays within its row.
+     - The model bench at every corner: exists (C_XO -1.16 / -1.41 / -0.89 fF).
+   * - D12
+     - The stock flow's synthesis recoded the sequencer's state machine one-hot; on the routed netlist the
+       modes and ramp benches found no VALID, where a flop switched one solver step before its clock
+       (ngspice's default trtol); the counter then skipped codes even with the hand-chosen code.
+     - Serious (the routed netlist's benches)
+     - SYNTH_ARGS -nofsm keeps the hand-chosen code; the macro with the routed sequencer sets
+       ``.options trtol=1`` (doc/notes/flow-sequencer.md).
+     - The modes and ramp benches on the routed netlist, outside CI: run (VALID at 5.5513 us and 12.551 us,
+       OUT 1.1201 V); power and pdn in CI with the same option.
