@@ -79,9 +79,17 @@ if loads is not None:
     others = [ld for ld in loads if ld not in gates[:1]]     # one clock gate is the net's whole load
     print(f"clk_port_cells = {len(others)}")
     if not gates:
-        errors.append(f"the clock gate {CLOCK_GATE} is not on net {CLOCK_PORT}")
-    for typ, inst, pin in others:                        # last, so that a one-line summary names the cell
-        errors.append(f"{inst} ({typ}) pin {pin} sits on the ungated clock net {CLOCK_PORT}")
+        # A cell put between the port and the gate takes the gate off the net; it is counted above and fails the
+        # row. With nothing on the net at all, the bench cannot judge it.
+        message = f"the clock gate {CLOCK_GATE} is not on net {CLOCK_PORT}"
+        if others:
+            print(f"flow_bench: {message}", file=sys.stderr)
+        else:
+            errors.append(message)
+    # A cell on the ungated clock net is judged by the row flow_clock_bare (clk_port_cells at most 0), so that
+    # it shows as a failed figure; the bench names each such cell, and still fails on any unread input.
+    for typ, inst, pin in others:
+        print(f"flow_bench: {inst} ({typ}) pin {pin} sits on the ungated clock net {CLOCK_PORT}", file=sys.stderr)
 
 for e in errors:
     print("flow_bench:", e, file=sys.stderr)
