@@ -30,86 +30,100 @@ drawn in Magic and every bench simulates them as extracted.
 
 ## Results
 
-Figures of the rows from `.ci/run` on a clean clone of commit 11ff4f9 (the CI run: `make test`, so `signoff run` on
-signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml), 2026-12-25, on this 8-core machine. The OTA and the bias
-are simulated **extracted** from their layouts (capacitance only) in every bench; the switches, the phase generator
-and the trim bank are xschem schematics with junction areas and estimated wire loads, hand-written SPICE above them,
-and the sequencer co-simulated in Icarus (function benches) or as the kit's cells at transistor level (power, pdn).
-No figure comes from a model. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res/cap high), ff_hot (ff,
-1.98 V, 85 C, res/cap low). Verdicts of that run: **SIGNOFF OPEN** for rotaz (every built row met; the five rows not
-built yet stand in signoff/pending), **SIGNOFF PASS** for rotaz_bias and **SIGNOFF PASS** for rotaz_ota (drc, lvs, pex
-and their one row met at every corner).
+You will find the IP described for its user in **doc/datasheet.md** (pins, timing, the electrical characteristics
+with their sources, the production trim procedure, limits of use, curves) and its model in **doc/model.md**.
 
-| row | limit | worst figure | where | source |
+Figures of the rows from `.ci/run` on a clean clone of commit 954394b (the CI run: `make all`, then `make test`,
+so pytest and `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml), 2026-12-26, on this 8-core
+machine: 2196 s of build and test. Verdicts: **SIGNOFF PASS** for rotaz (22 of 22 rows met, 4 of 4 planted faults
+caught), **SIGNOFF PASS** for rotaz_bias and **SIGNOFF PASS** for rotaz_ota (drc, lvs, pex and their one row).
+
+The OTA and the bias are simulated **extracted** from their layouts (capacitance only) in every bench of the macro;
+the switches, the phase generator and the trim bank are xschem schematics with junction areas and estimated wire
+loads, hand-written SPICE above them, and the sequencer co-simulated in Icarus (function benches) or as the flow's
+routed block of kit cells at transistor level with each net's wire capacitance (power, pdn). signoff labels these
+rows "met on the schematic", since the other cells are not drawn (doc/notes/tool-signoff-schematic-label.md).
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res/cap high), ff_hot (ff, 1.98 V, 85 C, res/cap low).
+
+| row | limit | worst figure (range over the corners) | where | source |
 |---|---|---|---|---|
-| wake (EN to OUT within 0.72 mV, 90 mV in) | <= 2.5 us (stretch 1.5) | 1.150788 us (1.0385 to 1.1508) | ss_cold | OTA and bias extracted |
-| pm_az (auto-zero loop, 1 pF load) | >= 55 deg | 62.9317 deg (62.932 to 71.215) | ff_hot | OTA and bias extracted |
-| offset (\|mean\| + 3 sigma, 30 samples a corner) | within +-0.6 mV | -0.381916 mV (-0.38192 to 0.0053741) | tt, 3sigma of 30 samples | OTA and bias extracted |
-| gain_mc (after trim, 20 samples) | within +-0.2 % | 0.08745313 % (-0.041922 to 0.087453) | tt sample 12 | OTA and bias extracted |
-| gain (after trim, each corner) | within +-0.5 % (stretch 0.25) | 0.04167187 % (-0.040781 to 0.041672) | ss_cold | OTA and bias extracted |
-| power (one conversion, sequencer included) | <= 0.8 mW | 0.216447 mW | tt | OTA and bias extracted |
-| pdn (EN low, clock running) | <= 1 uA | 0.118585 uA | ff_hot | OTA and bias extracted |
-| func_tt (untrimmed slope, code 16) | 7.92 to 8.08 | 8.0213 | tt | OTA and bias extracted |
-| func (slope at 0.2 and 1.4 V common mode) | 7.72 to 8.28 | 8.0236 (8.0169 to 8.0236) | ss_cold vicm=1.4 | OTA and bias extracted |
-| bias_start | <= 0.5 us | 0.270143 us (0.094859 to 0.27014) | ff_hot | OTA and bias extracted |
+| wake (EN to OUT within 0.72 mV, 90 mV in) | <= 2.5 us (stretch 1.5) | 1.1508 us (1.0384 to 1.1508) | ss_cold | extracted |
+| pm_az (auto-zero loop, 1 pF load) | >= 55 deg | 62.930 deg (62.930 to 71.214) | ff_hot | extracted |
+| offset (\|mean\| + 3 sigma, 30 samples a corner) | within +-0.6 mV | -0.3817 mV (mean -0.224, tt) | tt | extracted |
+| gain_mc (after trim, 20 samples) | within +-0.2 % | 0.0870 % (-0.0423 to 0.0870) | tt sample 12 | extracted |
+| gain (after trim, each corner) | within +-0.5 % (stretch 0.25) | 0.0412 % (-0.0412 to 0.0412) | ss_cold | extracted |
+| power (one conversion, sequencer included) | <= 0.8 mW | 0.2219 mW (VDDA 115.7 uA, VDDD 7.54 uA) | tt | extracted, routed sequencer |
+| pdn (EN low, clock running) | <= 1 uA | 0.1458 uA (VDDA 0.0157, VDDD 0.1301) | ff_hot | extracted, routed sequencer |
+| noise (input-referred per sample, an estimate) | <= 150 uV | 118.51 uV (66.35 to 118.51) | ff_hot | model |
+| model (\|model - transistors\| at OUT, 50 mV in) | <= 0.8 mV | 0.1119 mV (0.0838 to 0.1119) | ff_hot | model against extracted |
+| func_tt (untrimmed slope, code 16) | 7.92 to 8.08 | 8.0213 | tt | extracted |
+| func (slope at 0.2 and 1.4 V common mode) | 7.72 to 8.28 | 8.0236 (8.0169 to 8.0236) | ss_cold vicm=1.4 | extracted |
+| bias_start | <= 0.5 us | 0.2701 us (0.0949 to 0.2701) | ff_hot | extracted |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | (logic) | Icarus |
-| droop (own row: OUT over the 100 us read window) | within +-0.72 mV | 0.433219 mV | ff_hot | OTA and bias extracted |
-| phase_gap (own row: shortest non-overlap gap) | >= 1 ns | 1.41504 ns (1.415 to 1.948) | ff_hot | schematic |
-| phase_gap_hiv (own row: the same at ss_cold, 1.98 V) | >= 1 ns | 1.12185 ns | ss_cold vdd=1.98 | schematic |
-| bias_start_hiv (own row: bias start at ss_cold, 1.98 V) | <= 0.5 us | 0.380705 us | ss_cold vdd=1.98 | OTA and bias extracted |
-| noise, model | <= 150 uV, <= 0.8 mV | not measured: the model is not built | | |
-| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not measured: the flow is not built | | |
+| flow_setup, flow_hold (slow and fast Liberty, 5 % derate) | >= 0 ns | setup 67.966 ns, hold 0.1801 ns | (flow) | routed |
+| flow_route | 0 | 0 | (flow) | routed |
+| droop (own row: OUT over the 100 us read window) | within +-0.72 mV | -0.4833 mV (-0.4833, -0.2575, +0.4340) | tt | extracted |
+| flow_clock_bare (own row: cells on the ungated clock net) | 0 | 0 | (flow) | routed |
+| phase_gap (own row: shortest non-overlap gap) | >= 1 ns | 1.415 ns (1.415 to 1.948) | ff_hot | schematic |
+| phase_gap_hiv (own row: the same at ss_cold, 1.98 V) | >= 1 ns | 1.1219 ns | ss_cold vdd=1.98 | schematic |
+| bias_start_hiv (own row: bias start at ss_cold, 1.98 V) | <= 0.5 us | 0.3807 us | ss_cold vdd=1.98 | extracted |
 
-**The noise bench** (benches/noise.sp, no row of its own: the model's noise row will use it; not run in CI), on
-commit 306d236 with the OTA and the bias extracted, `signoff sim signoff/rotaz.toml noise --corner tt,ss_cold,ff_hot`:
+**The model** (rotaz/model.py; bench `model`, which makes its own block runs at each corner and compares with the
+macro at 50 mV; doc/model.md): gain 8.0198 / 8.0218 / 8.0156 at code 16 and vos -0.219 / -0.220 / -0.189 mV
+(tt / ss_cold / ff_hot), beside the offset bench's means over 30 samples in the same CI run, -0.224 / -0.219 /
+-0.187 mV. The noise per sample counts each connection once: the charge on X when P1E opens (87.5 / 55.4 /
+103.1 uV at the input), OUT in amplify over the gain (47.8 / 36.5 / 58.4 uV) and the bank's bridge node (under
+1 uV). The plan's own sum, which counts the INP and INN connections twice, is 148.6 / 121.1 / 165.9 uV; it stays
+listed in signoff/pending (noise_total), as does the aim of 100 uV at ff_hot. Outside CI, `make model-uses` (commit
+02a1c2c): OUT within 0.019 mV of a straight line over 0 to 100 mV at 0.2, 0.8 and 1.4 V common mode at every
+corner; a trim step of 0.250 %; trim on 400 model dice with 118.5 uV a conversion within 0.104 % at N = 32 (0.559 %
+at N = 1), so the procedure's default N is 32. Its source-impedance term misses the transistors above 3 kOhm
+(listed as model_source): at ss_cold the transistors' gain moves by -0.014 / -0.36 / -6.0 % at 3 / 10 / 30 kOhm
+against 1 kOhm.
 
-| corner | X in auto-zero | its input-referred value | amplify / 8 | kT/C, INP and INN each | total_uv (the plan's sum) | total_q_uv (charge-referred) |
-|---|---|---|---|---|---|---|
-| tt | 112.0 | 131.8 | 47.9 | 34.7 | 148.6 | 101.1 |
-| ss_cold | 92.0 | 106.3 | 36.7 | 28.3 | 119.4 | 68.0 |
-| ff_hot | 122.0 | 143.9 | 58.5 | 41.1 | **165.8** | **120.5** |
+**The flow** (`make flow`: the sequencer through the stock OpenROAD flow, sky130hd, slow ss_n40C_1v60 and fast
+ff_100C_1v95 Liberty, 5 % derate, 10 MHz, 2 threads, about 90 s; doc/notes/flow-sequencer.md): 60.9 x 60.9 um, 154
+cells before fill (23 flops, the clock gate, a tree of three clkbuf_16 below it, buf_2 port buffers, seven hold
+delays), net clk 2.4 um of met2 and 0.25 fF from the pin to the gate and nothing else on it. The power benches run
+the routed block as the kit's cells at transistor level with each net's wire capacitance from the flow's SPEF; pdn
+rose from 0.119 uA on the synthesised netlist to 0.146 uA, power from 0.2164 to 0.2219 mW.
 
-In uV rms. total_uv stays over the plan's 120 uV after three recorded attempts (doc/notes/noise-redesign.md; listed
-in signoff/pending as noise_total); that sum counts the sampling connections twice, and total_q_uv counts them
-once.
-
-**Schematic against extracted**, the same benches at the three corners (doc/notes/layout-ota.md has every row):
-pm_az 65.4 / 70.6 / 62.6 deg on the schematic OTA, 68.8 / 71.2 / 62.9 extracted; wake 1.040 / 1.156 / 1.026 us
-against 1.073 / 1.151 / 1.038; noise total_uv 156.0 / 128.1 / 174.7 against 148.6 / 119.4 / 165.8 uV (tt / ss_cold
-/ ff_hot). The extracted OTA's figures also include the two changes made after it was drawn
-(doc/notes/ota-vbnf-sink-coupling.md).
-
-Power-down at ff_hot (pdn bench, from the same CI run's log): VDDA 0.016 uA, VDDD 0.103 uA, 0.119 uA in all
-(the limit 1 uA; the plan's share for VDDA 0.4 uA); with the clock stopped VDDD draws 0.012 uA.
-
-Other figures, each from the run named in its note: the crossings of the corners (doc/notes/crossings.md); the
-auto-zero step and the N_AZ study on the first circuit (doc/notes/r1-az-step.md, r4-auto-zero-residual.md); mode
-changes and the supply ramp on the gate-level macro (doc/notes/r6-mode-changes.md); amplify-loop phase margin
-63.8 to 79.7 deg and A0 79.2 to 90.5 dB (the loop bench in the CI run, figures pm_amp_deg and a0_db).
-
-**CPU time of each bench** (review findings R9 and R15), from the ngspice logs of the same CI run
-(`python3 scripts/bench_times.py build/signoff/rotaz`; each ngspice run is single-threaded, so its elapsed time is
-its CPU time). The whole CI run: 26 min 35 s of wall time and 171 min of CPU (user time of `.ci/run`), on 8 cores.
+**CPU time of each bench**, from the ngspice logs of the same CI run (`python3 scripts/bench_times.py
+build/signoff/rotaz`; each ngspice run is single-threaded, so its elapsed time is its CPU time). The model bench
+runs four decks a corner.
 
 | bench | runs | ngspice CPU time (s) |
 |---|---|---|
-| bias | 4 | 48 |
-| droop | 1 | 314 |
-| func | 7 | 334 |
-| loop | 3 | 175 |
-| offset | 90 | 2104 |
-| pdn | 1 | 262 |
-| phase | 4 | 287 |
-| power | 1 | 133 |
+| bias | 4 | 38 |
+| droop | 3 | 1280 |
+| flow | 1 | (no ngspice) |
+| func | 7 | 354 |
+| loop | 3 | 141 |
+| model | 3 | 793 |
+| offset | 90 | 1867 |
+| pdn | 1 | 388 |
+| phase | 4 | 280 |
+| power | 1 | 333 |
 | seq | 1 | (no ngspice) |
-| trim | 23 | 6269 |
-| wake | 3 | 237 |
-| all | | 10163 |
+| trim | 23 | 6394 |
+| wake | 3 | 210 |
+| all | | 12076 |
 
-The planted faults are caught in the same run: the swapped Cc_AZ switch (rotaz.toml; it patches the OTA's
-schematic and layout alike) makes pm_az -0.3 to 17.3 deg; a TRIM that is not sampled at conversion start gives
-59835 seq-bench failures; the bias's PMOS mirror with its diode links drawn for an ABAB row (rotaz_bias.toml,
-a patch to its layout script) is caught by lvs:rotaz_bias.
+**Planted faults**, each a patch that signoff applies to a copy (tests/faults/; its first lines say it is a
+deliberate test bug), all caught in the same run:
+
+| fault | kind | the slip | caught by |
+|---|---|---|---|
+| ota_cc_az_swapped | circuit (OTA schematic and layout) | the gates of Cc_AZ's switch and of its parking switch swapped between AZ and its inverse | pm_az: -0.28 deg at ff_hot |
+| core_az_on_ph | circuit (core netlist) | the OTA's AZ pin wired to PH instead of P1: Cc_AZ out in auto-zero | noise: 283.0 uV at ff_hot (204.5 at tt) |
+| bias_mirror_abab_diode | layout (bias; in rotaz_bias.toml) | the PMOS mirror's diode links drawn for an ABAB row in an ABBA row | lvs:rotaz_bias |
+| seq_trim_unsampled | logic | TRIM copied on every gated edge instead of at the conversion's start | seq_bench: 59835 failures |
+| flow_clk_port_buffer | flow | a clock buffer on the ungated clock net | flow_clock_bare: 1 cell |
+
+**Not met** (signoff/pending, printed by CI): the plan's noise sum and the 100 uV aim (noise_total), the model's
+source-impedance term above 3 kOhm (model_source), and two OTA budgets of the plan that the rows do not need
+(ota_gbw: 31.3 to 60.2 MHz against 40 to 60; ota_slew: 14.8 to 20.4 V/us against 20). The plan's aim of wake-up
+within 1.0 us is not reached either (1.04 to 1.15 us).
 
 ## Layouts
 
@@ -154,9 +168,21 @@ last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every item 
 signoff/pending, which lists what is not met or not built yet. `.ci/run` installs what the project uses, builds
 everything from source and runs `make test`.
 
-Other targets: `make netlists` (the leaf cells from xschem into build/netlists/), `make seq` (the sequencer for
-d_cosim and its Yosys netlist of kit cells, build/seq/), `make layout` (the drawn blocks' GDS and extracted
-netlists, build/layout/ and build/extracted/), `make layout-png` (the two pictures above).
+The tools the build calls: ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow
+(OpenROAD-flow-scripts under FLOW_HOME, /opt/orfs/flow here), the kit under PDK_ROOT (sky130A), signoff, and
+Python 3 with numpy, pytest and matplotlib (`python3 -m pip install numpy pytest matplotlib`; `.ci/run` does it).
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make netlists` | the leaf cells from xschem into build/netlists/ |
+| `make seq` | the sequencer for d_cosim and its Yosys netlist of kit cells, build/seq/ |
+| `make layout` | the drawn blocks' GDS and extracted netlists, build/layout/ and build/extracted/ |
+| `make flow` | the sequencer through the stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate, 10 MHz) into build/flow/, and the routed block as kit-cell SPICE for the power benches |
+| `make model-uses` | the model's uses, outside CI: linearity at three common modes and every corner, gain at each trim code, gain against source impedance at ss_cold with a transistor check, the trim procedure over 400 model dice (doc/model.md) |
+| `make datasheet-plots` | the wake and loop benches into build/plots/, then the datasheet's four curves from them and from the model's CSVs |
+| `make layout-png` | the two layout pictures |
 
 ## Layout of the repository
 
@@ -166,9 +192,10 @@ netlists, build/layout/ and build/extracted/), `make layout-png` (the two pictur
 | layout/ | the Magic scripts of the drawn blocks (OTA, bias) and the KLayout scripts that draw their pictures |
 | spice/ | hand-written SPICE above them: rotaz_core, the macro with the sequencer co-simulated (rotaz_cosim) or as kit cells (rotaz_gates), and the two sequencer wrappers |
 | rtl/ | the sequencer in SystemVerilog, its bench, reference model and build fragment |
-| benches/ | ngspice decks, one per bench of signoff/rotaz.toml, and the shared harness |
-| rotaz/ | product Python: measurement code, the production trim procedure, the trim bench, the wake post script |
-| scripts/ | the sequencer's synthesis script and netlist writer, the R4 run, the bench-time table |
+| benches/ | ngspice decks, one per bench of signoff/rotaz.toml, the model bench's templates, and the shared harness |
+| rotaz/ | product Python: the model of the conversion, its bench and uses, measurement code, the production trim procedure, the trim bench, the wake post script |
+| flow/ | the sequencer's settings and constraints for the stock OpenROAD flow, its make fragment and the flow bench |
+| scripts/ | the sequencer's synthesis script and netlist writer, the datasheet's plot script, the N_AZ study, the bench-time table |
 | signoff/ | rotaz.toml (cells, benches, faults, own rows), rotaz_ota.toml and rotaz_bias.toml (the drawn blocks), the locked limits files, crossings/ (the extra corners, outside CI), pending |
 | tests/ | pytest tests, planted faults (tests/faults), inputs (tests/cases) |
-| doc/ | design_review.rst (review findings and design cases with their tests), notes/ (each design failure, cause and fix), the layout pictures |
+| doc/ | datasheet.md (the user guide), model.md (the model), design_review.rst (review findings and design cases with their tests), notes/ (each design failure, cause and fix), the curves and layout pictures |

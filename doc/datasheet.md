@@ -3,8 +3,8 @@
 ROTAZ is a SKY130 hard macro: a rapid-on, auto-zeroed, trimmed switched-capacitor amplifier of fixed gain 8. You
 give it a 0 to 100 mV differential voltage (a shunt or a sense voltage) at 0.2 to 1.4 V common mode, raise EN, and
 about 1.4 us later it raises VALID with OUT = VREF + 8 (INP - INN), 0.4 to 1.2 V, driving the 1 pF input of your
-on-chip ADC. Between readings it has no static current path: it draws 0.12 uA at the fast corner and 85 C, most of
-it the clock into its clock gate, and 0.03 uA with the clock stopped.
+on-chip ADC. Between readings it has no static current path: it draws 0.15 uA at the fast corner and 85 C, most of
+it the clock gate's own toggling, and 0.035 uA with the clock stopped.
 
 Use it where a diagnostic voltage is polled: in a laser-driver or transimpedance chip, for instance, where an
 amplifier kept biased all the time would waste power, and one that settles slowly after wake-up would turn its
@@ -93,36 +93,36 @@ circuit that the figure comes from:
 
 | parameter | conditions | limit | worst | typical (tt) | source | run |
 |---|---|---|---|---|---|---|
-| wake-up time | EN rising to OUT within 0.1 % (0.72 mV) of its settled value, 90 mV in, 0.8 V common mode, code 16 | at most 2.5 us (stretch 1.5 us) | 1.151 us (ss_cold) | 1.073 us | extracted | CI-11ff4f9 |
-| EN to VALID | EN rising 10 ns after a CLK edge, 10 MHz | none: 14 CLK edges after the one that launched EN | 1.391 us (every corner) | 1.391 us | extracted | CI-11ff4f9 |
-| OUT as VALID rises | 90 mV in, code 16 (untrimmed; ideal 1.12 V) | none | 1.1203 V (ss_cold) | 1.1201 V | extracted | CI-11ff4f9 |
-| phase margin, auto-zero loop | unity gain through the X switch, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | at least 55 deg | 62.93 deg (ff_hot) | 68.80 deg | extracted | CI-11ff4f9 |
-| phase margin, amplify loop | feedback factor ~0.11, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | none (designed for 55 deg) | 63.81 deg (ff_hot) | 69.37 deg | extracted | CI-11ff4f9 |
-| auto-zero loop crossover | as above, at the worse R_src | none | least 3.16 MHz (ss_cold) | 7.78 MHz | extracted | CI-11ff4f9 |
-| OTA open-loop DC gain | OUT at 0.35, 0.4 and 1.2 V, the least | none (designed for 78 dB) | 79.25 dB (ff_hot) | 88.47 dB | extracted | CI-11ff4f9 |
-| OTA gain x frequency at 1 MHz | amplify, 1 pF | none (designed for 40 to 60 MHz) | 31.3 MHz (ss_cold), 60.2 MHz (ff_hot) | 43.4 MHz | extracted | CI-11ff4f9 |
-| residual offset, input-referred | after auto-zero, never trimmed, 0 mV at 0.8 V common mode; \|mean\| + 3 sigma of 30 mismatch samples a corner | within +-0.6 mV | 0.382 mV (tt) | 0.382 mV (mean -0.224, sigma 0.053 mV) | extracted | CI-11ff4f9 |
-| gain error after trim, each corner | 10 to 90 mV slope against 8, with the code that the trim procedure picked at 27 C and 1.8 V | within +-0.5 % (stretch +-0.25 %) | +0.042 % (ss_cold) | +0.015 % | extracted | CI-11ff4f9 |
-| gain error after trim, mismatch | as above, 20 mismatch samples at tt, each trimmed on its own | within +-0.2 % | +0.087 % (sample 12) | -0.042 to +0.087 % (the 20 samples) | extracted | CI-11ff4f9 |
-| trim code picked | trim at 27 C and 1.8 V | none | 17 (every corner and sample) | 17 | extracted | CI-11ff4f9 |
-| gain at codes 0 and 31 | 10 to 90 mV slope at 27 C and 1.8 V on each corner's process: the trim range | none | 8.354 and 7.730 (ss_cold) | 8.355 and 7.732 | extracted | CI-11ff4f9 |
-| trim step | gain change per code, from codes 0 and 31 | none (designed for 0.20 to 0.25 %) | 0.2492 % (ss_cold) | 0.2488 % | extracted | CI-11ff4f9 |
-| gain at code 16 | 0 to 100 mV slope at 0.8 V common mode, untrimmed | 7.92 to 8.08 (tt) | | 8.0213 | extracted | CI-11ff4f9 |
-| gain at code 16 over common mode | 0 to 100 mV slope at 0.2 and 1.4 V common mode, untrimmed | 7.72 to 8.28 | 8.0236 (ss_cold, 1.4 V); least 8.0169 (ff_hot, 0.2 V) | 8.0212 (0.2 V), 8.0213 (1.4 V) | extracted | CI-11ff4f9 |
+| wake-up time | EN rising to OUT within 0.1 % (0.72 mV) of its settled value, 90 mV in, 0.8 V common mode, code 16 | at most 2.5 us (stretch 1.5 us) | 1.151 us (ss_cold) | 1.073 us | extracted | CI-954394b |
+| EN to VALID | EN rising 10 ns after a CLK edge, 10 MHz | none: 14 CLK edges after the one that launched EN | 1.391 us (every corner) | 1.391 us | extracted | CI-954394b |
+| OUT as VALID rises | 90 mV in, code 16 (untrimmed; ideal 1.12 V) | none | 1.1203 V (ss_cold) | 1.1201 V | extracted | CI-954394b |
+| phase margin, auto-zero loop | unity gain through the X switch, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | at least 55 deg | 62.93 deg (ff_hot) | 68.80 deg | extracted | CI-954394b |
+| phase margin, amplify loop | feedback factor ~0.11, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | none (designed for 55 deg) | 63.81 deg (ff_hot) | 69.37 deg | extracted | CI-954394b |
+| auto-zero loop crossover | as above, at the worse R_src | none | least 3.16 MHz (ss_cold) | 7.78 MHz | extracted | CI-954394b |
+| OTA open-loop DC gain | OUT at 0.35, 0.4 and 1.2 V, the least | none (designed for 78 dB) | 79.25 dB (ff_hot) | 88.47 dB | extracted | CI-954394b |
+| OTA gain x frequency at 1 MHz | amplify, 1 pF | none (designed for 40 to 60 MHz) | 31.3 MHz (ss_cold), 60.2 MHz (ff_hot) | 43.4 MHz | extracted | CI-954394b |
+| residual offset, input-referred | after auto-zero, never trimmed, 0 mV at 0.8 V common mode; \|mean\| + 3 sigma of 30 mismatch samples a corner | within +-0.6 mV | 0.382 mV (tt) | 0.382 mV (mean -0.224, sigma 0.053 mV) | extracted | CI-954394b |
+| gain error after trim, each corner | 10 to 90 mV slope against 8, with the code that the trim procedure picked at 27 C and 1.8 V | within +-0.5 % (stretch +-0.25 %) | +0.041 % (ss_cold) | +0.015 % | extracted | CI-954394b |
+| gain error after trim, mismatch | as above, 20 mismatch samples at tt, each trimmed on its own | within +-0.2 % | +0.087 % (sample 12) | -0.042 to +0.087 % (the 20 samples) | extracted | CI-954394b |
+| trim code picked | trim at 27 C and 1.8 V | none | 17 (every corner and each of 20 samples) | 17 | extracted | CI-954394b |
+| gain at codes 0 and 31 | 10 to 90 mV slope at 27 C and 1.8 V on each corner's process: the trim range | none | 8.354 and 7.730 (ss_cold) | 8.355 and 7.732 | extracted | CI-954394b |
+| trim step | gain change per code, from codes 0 and 31 | none (designed for 0.20 to 0.25 %) | 0.2492 % (ss_cold) | 0.2488 % | extracted | CI-954394b |
+| gain at code 16 | 0 to 100 mV slope at 0.8 V common mode, untrimmed | 7.92 to 8.08 (tt) | | 8.0213 | extracted | CI-954394b |
+| gain at code 16 over common mode | 0 to 100 mV slope at 0.2 and 1.4 V common mode, untrimmed | 7.72 to 8.28 | 8.0236 (ss_cold, 1.4 V); least 8.0169 (ff_hot, 0.2 V) | 8.0212 (0.2 V), 8.0213 (1.4 V) | extracted | CI-954394b |
 | linearity | OUT less its best straight line over 0 to 100 mV, at 0.2, 0.8 and 1.4 V common mode | none | 0.019 mV at OUT, 2.4 uV at the input (ff_hot) | 0.005 mV at OUT | model | MODEL-02a1c2c |
 | gain change against source impedance | INP and INN each through 3, 10 and 30 kOhm against 1 kOhm, ss_cold | none (see limits of use) | -0.014 % at 3 kOhm, -0.36 % at 10 kOhm, -6.0 % at 30 kOhm | | extracted (the model misses above 3 kOhm) | MODEL-02a1c2c |
-| noise, input-referred, per sample | an estimate: kT/C and .noise of each phase's connection, each connection counted once | at most 150 uV rms | 118.5 uV (ff_hot) | 99.7 uV | model | MODEL-02a1c2c |
-| model agreement | \|model - transistors\| at OUT, 50 mV in, code 16, model parameters from the corner's block runs | at most 0.8 mV | 0.112 mV (ff_hot) | 0.084 mV | model and extracted | MODEL-02a1c2c |
-| active power | one conversion, all supply pins, sequencer included | at most 0.8 mW (tt) | | 0.2164 mW (VDDA 115.8 uA, VDDD 4.48 uA) | extracted, sequencer as kit cells | CI-11ff4f9 |
-| power-down current | EN low, CLK running, all supply pins | at most 1 uA (ff_hot) | 0.119 uA (ff_hot: VDDA 0.016, VDDD 0.103 uA) | | extracted, sequencer as kit cells | CI-11ff4f9 |
-| power-down current, clock stopped | EN low, CLK held low | none | 0.028 uA (ff_hot) | | extracted, sequencer as kit cells | CI-11ff4f9 |
-| bias start-up | bias current within 1 % of its final value after EN, and after a 10 us supply ramp with EN high | at most 0.5 us | 0.270 us (ff_hot); 0.381 us at ss_cold and 1.98 V | 0.095 us | extracted | CI-11ff4f9 |
-| droop over the read window | change of OUT from VALID's rise to 10 ns before its fall (100 us), 90 mV in | within +-0.72 mV (the row judges ff_hot) | -0.483 mV (tt); +0.433 mV at ff_hot, the row | -0.483 mV | extracted | DROOP-908404d (tt, ss_cold), CI-11ff4f9 (ff_hot) |
-| non-overlap gap of the phases | the shortest of P1E to P1, P1 to P2, P2 to P1E, each loaded by its switches | at least 1 ns | 1.415 ns (ff_hot); 1.122 ns at ss_cold and 1.98 V | 1.948 ns | schematic | CI-11ff4f9 |
-| sequencer against its model | self-checking bench of the RTL | 0 failures | 0 | | RTL (Icarus) | CI-11ff4f9 |
-| unknown outputs after reset | reset test | 0 | 0 | | RTL (Icarus) | CI-11ff4f9 |
-| setup slack, hold slack | the sequencer through the kit's stock OpenROAD flow, slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty, 5 % derate, 10 MHz | at least 0 ns | setup 67.966 ns, hold 0.180 ns | | routed netlist | FLOW |
-| route violations | the same flow, detailed routing | 0 | 0 | | routed netlist | FLOW |
+| noise, input-referred, per sample | an estimate: kT/C and .noise of each phase's connection, each connection counted once | at most 150 uV rms | 118.5 uV (ff_hot) | 99.7 uV | model | CI-954394b |
+| model agreement | \|model - transistors\| at OUT, 50 mV in, code 16, model parameters from the corner's block runs | at most 0.8 mV | 0.112 mV (ff_hot) | 0.084 mV | model and extracted | CI-954394b |
+| active power | one conversion, all supply pins, sequencer included | at most 0.8 mW (tt) | | 0.2219 mW (VDDA 115.7 uA, VDDD 7.54 uA) | extracted, the routed sequencer as kit cells | CI-954394b |
+| power-down current | EN low, CLK running, all supply pins | at most 1 uA (ff_hot) | 0.146 uA (ff_hot: VDDA 0.016, VDDD 0.130 uA) | | extracted, the routed sequencer as kit cells | CI-954394b |
+| power-down current, clock stopped | EN low, CLK held low | none | 0.035 uA (ff_hot) | | extracted, the routed sequencer as kit cells | CI-954394b |
+| bias start-up | bias current within 1 % of its final value after EN, and after a 10 us supply ramp with EN high | at most 0.5 us | 0.270 us (ff_hot); 0.381 us at ss_cold and 1.98 V | 0.095 us | extracted | CI-954394b |
+| droop over the read window | change of OUT from VALID's rise to 10 ns before its fall (100 us), 90 mV in | within +-0.72 mV | -0.483 mV (tt); +0.434 mV at ff_hot | -0.483 mV | extracted | CI-954394b |
+| non-overlap gap of the phases | the shortest of P1E to P1, P1 to P2, P2 to P1E, each loaded by its switches | at least 1 ns | 1.415 ns (ff_hot); 1.122 ns at ss_cold and 1.98 V | 1.948 ns | schematic | CI-954394b |
+| sequencer against its model | self-checking bench of the RTL | 0 failures | 0 | | RTL (Icarus) | CI-954394b |
+| unknown outputs after reset | reset test | 0 | 0 | | RTL (Icarus) | CI-954394b |
+| setup slack, hold slack | the sequencer through the kit's stock OpenROAD flow, slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty, 5 % derate, 10 MHz | at least 0 ns | setup 67.966 ns, hold 0.180 ns | | routed netlist | CI-954394b |
+| route violations | the same flow, detailed routing | 0 | 0 | | routed netlist | CI-954394b |
 
 The noise row comes from the model (rotaz/model.py), an estimate: ngspice has no periodic noise analysis, so each
 phase is frozen in its own connection and its .noise integrated. A conversion samples twice: P1E freezes the charge
@@ -142,13 +142,10 @@ kT/Cs of the INP and of the INN connection counts those twice: it gives 148.6 / 
 
 | run | what was run | date |
 |---|---|---|
-| CI-11ff4f9 | `.ci/run` on a clean clone of commit 11ff4f9: `make all`, then `make test` (pytest, then `signoff run` on signoff/rotaz.toml, rotaz_ota.toml and rotaz_bias.toml), on an 8-core machine; the design is unchanged since but for a layout clean-up of the OTA that left its extracted netlist the same to 0.01 fF | 2026-12-25 |
-| SHEET-b5f39ff | `make datasheet-plots PLOTS="wake loop"` on commit b5f39ff (908404d with the loop bench also writing its loop gains; its printed figures at tt are the same as without): `signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot -j 2` and `signoff sim signoff/rotaz.toml loop --corner tt`; wake-up 1.0735 / 1.1508 / 1.0384 us and pm_deg 68.80 deg at tt, as in CI-11ff4f9 | 2026-12-26 |
-| DROOP-908404d | `signoff sim signoff/rotaz.toml droop --corner tt,ss_cold -j 1` on commit 908404d (the row itself is judged at ff_hot only) | 2026-12-26 |
-| NOISE-306d236 | `signoff sim signoff/rotaz.toml noise --corner tt,ss_cold,ff_hot` on commit 306d236 (the same OTA and bias as 11ff4f9; the noise bench does not use the bench harness that 11ff4f9 changed) | 2026-12-25 |
+| CI-954394b | `.ci/run` on a clean clone of commit 954394b: `make all` (with `make flow`, the stock OpenROAD flow), then `make test` (pytest, then `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml: SIGNOFF PASS on each, every row met, every planted fault caught), on an 8-core machine, 2196 s | 2026-12-26 |
+| SHEET-b5f39ff | `make datasheet-plots PLOTS="wake loop"` on commit b5f39ff (908404d with the loop bench also writing its loop gains; its printed figures at tt are the same as without): `signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot -j 2` and `signoff sim signoff/rotaz.toml loop --corner tt`; wake-up 1.0735 / 1.1508 / 1.0384 us and pm_deg 68.80 deg at tt, as in CI-954394b | 2026-12-26 |
 | MODES-tt | `signoff sim signoff/rotaz.toml modes --corner tt -j 1` and `signoff sim signoff/rotaz.toml ramp --corner tt -j 1`, the macro with the sequencer as the kit's cells, schematic (the design note on mode changes on the gate-level macro) | 2026-12-25 |
 | MODEL-02a1c2c | `make model-uses` on commit 02a1c2c: `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot` at 0.2, 0.8 and 1.4 V common mode (the model's parameters and its agreement with the macro at 50 mV), then the model's linearity and gain at each code, its gain against source impedance at ss_cold with four transistor runs of the macro at 1, 3, 10 and 30 kOhm, and the trim procedure on 400 model dice; OTA and bias extracted | 2026-12-26 |
-| FLOW | `make flow` (the stock flow on 2 threads, 85 to 91 s) and `signoff sim signoff/rotaz.toml flow`, which reads the flow's final metrics and router count and finds no cell but the clock gate on the ungated clock net (0.25 fF of wire from the pin to the gate) | 2026-12-26 |
 
 ## Timing
 
@@ -188,9 +185,9 @@ The droop bench reads OUT as VALID rises and 10 ns before it falls, 90 mV in:
 
 | corner | change of OUT over the window | input-referred | source | run |
 |---|---|---|---|---|
-| tt | -0.483 mV | -60.4 uV | extracted | DROOP-908404d |
-| ss_cold | -0.257 mV | -32.2 uV | extracted | DROOP-908404d |
-| ff_hot (the row: within +-0.72 mV) | +0.433 mV | +54.2 uV | extracted | CI-11ff4f9 |
+| tt | -0.483 mV | -60.4 uV | extracted | CI-954394b |
+| ss_cold | -0.257 mV | -32.2 uV | extracted | CI-954394b |
+| ff_hot | +0.434 mV | +54.2 uV | extracted | CI-954394b |
 
 At ff_hot about 2.8 pA of junction leakage at 85 C drives the change upwards; at tt, where nothing leaks, the OTA's
 internal bias hold still settles in the first 10 us of the window and moves OUT downwards, so the largest change is
@@ -212,8 +209,8 @@ RSTN clears the sequencer asynchronously while it is low and is released through
 | case | what happens |
 |---|---|
 | EN high | CLK must run at 10 MHz: every time above is a count of its cycles; no other frequency was run |
-| EN low | CLK may run or stop (low). The sequencer's clock is gated, so with the reset released no flop toggles; the clock into the gate cell costs 0.09 uA at ff_hot (0.119 uA running, 0.028 uA stopped, run CI-11ff4f9) |
-| restart | with CLK stopped, EN may rise before the clock restarts; the conversion then starts with a whole auto-zero, never with a stale VALID (sequencer bench, run CI-11ff4f9) |
+| EN low | CLK may run or stop (low). The sequencer's clock is gated, so with the reset released no flop toggles; the clock gate's own toggling costs 0.11 uA at ff_hot (0.146 uA running, 0.035 uA stopped, run CI-954394b) |
+| restart | with CLK stopped, EN may rise before the clock restarts; the conversion then starts with a whole auto-zero, never with a stale VALID (sequencer bench, run CI-954394b) |
 
 ### TRIM
 
@@ -221,7 +218,7 @@ The sequencer copies TRIM[4:0] at E1, the first clock edge of a conversion, and 
 in power-down the bank sits at code 0. A change of TRIM while EN is high takes effect at the next conversion
 (sequencer bench). In the benches TRIM moves only while EN is low, settled 200 ns before EN rises. The code
 comes from the production trim procedure below; the gain rows show that one code, picked at 27 C and 1.8 V, holds
-the gain within 0.042 % of 8 over the three corners, and within 0.087 % over 20 mismatch samples at tt.
+the gain within 0.041 % of 8 over the three corners, and within 0.087 % over 20 mismatch samples at tt.
 
 ## Production trim procedure
 
@@ -242,7 +239,7 @@ supply and temperature.
 | N, conversions averaged per measured point | 32 (rotaz.trim.N_DEFAULT): with the model's 118.5 uV per conversion, 400 model dice trimmed with N = 32 kept their gain within 0.104 % of 8, as without noise; N = 16 gave 0.217 %, N = 1 0.559 % (run MODEL-02a1c2c) |
 | conversions per die | 10 N (8 N when the code picked is 0 or 31) |
 | quantisation | +-half a step: +-0.125 % with the 0.249 % step |
-| codes picked in the sign-off runs | 17 at every corner and for every one of 20 mismatch samples (run CI-11ff4f9) |
+| codes picked in the sign-off runs | 17 at every corner and for every one of 20 mismatch samples (run CI-954394b) |
 
 In simulation a conversion has no noise, so the sign-off bench runs the procedure with one conversion a point; on
 silicon each point carries the noise of its N conversions (see the noise row).
@@ -251,11 +248,11 @@ silicon each point carries the noise of its N conversions (see the noise row).
 
 | limit | what holds | what was not run |
 |---|---|---|
-| input common mode | 0.2 to 1.4 V: the untrimmed gain at code 16 is 8.0169 to 8.0236 at 0.2 and 1.4 V over the corners, against 8.0213 at 0.8 V (run CI-11ff4f9) | offset, trim, wake-up and droop only at 0.8 V |
+| input common mode | 0.2 to 1.4 V: the untrimmed gain at code 16 is 8.0169 to 8.0236 at 0.2 and 1.4 V over the corners, against 8.0213 at 0.8 V (run CI-954394b) | offset, trim, wake-up and droop only at 0.8 V |
 | differential input | 0 to 100 mV, INP above INN: OUT 0.4 to 1.2 V | negative inputs, inputs over 100 mV (OUT leaves the range where the OTA's gain was checked, 0.35 to 1.2 V) |
 | source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; at ss_cold, INP and INN each through 3, 10 and 30 kOhm, the gain moved by -0.014, -0.36 and -6.0 % from its value at 1 kOhm (transistors, run MODEL-02a1c2c). Keep each source at or below 3 kOhm if the gain must stay within 0.02 % of its trimmed value, and at or below 10 kOhm to keep the gain rows (+-0.5 % with the 0.042 % trimmed worst). Trim with the source you will use. The model's source term misses the transistors above 3 kOhm (at 10 kOhm it gives -0.026 %): use the transistor figures | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
 | references | VCM and VREF from 1 kOhm | their currents were not characterised; treat them as loads that take charge at every phase change |
-| read window | 100 us from VALID's rise; OUT moves by at most 0.483 mV (tt) over it at the three corners, against the 0.72 mV of the 0.1 % band (runs DROOP-908404d, CI-11ff4f9) | OUT after VALID falls (EN still high) |
+| read window | 100 us from VALID's rise; OUT moves by at most 0.483 mV (tt) over it at the three corners, against the 0.72 mV of the 0.1 % band (run CI-954394b) | OUT after VALID falls (EN still high) |
 | supply and temperature | 1.62 to 1.98 V, -40 to 85 C: the three corners, and the crossings outside CI | VDDA and VDDD at different levels; supply ramps other than 10 us at tt with RSTN low |
 | clock | 10 MHz, EN launched from a CLK register | other frequencies; EN rising at other points of the cycle in the analog benches (the sequencer bench covers 2 ns after an edge) |
 | noise | an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so every transient figure is noiseless and the noise figures come from .noise of each phase's connection and kT/C | a periodic noise analysis; noise on silicon |
@@ -295,7 +292,7 @@ scripts/datasheet_plots.py (matplotlib); a missing or garbled input fails it, an
 ## Layouts
 
 The OTA and the bias are drawn, each by a short Magic script that places the kit's device generators and wires
-them; both pass DRC and LVS (run CI-11ff4f9) and every bench simulates them extracted. The pictures are drawn from
+them; both pass DRC and LVS (run CI-954394b) and every bench simulates them extracted. The pictures are drawn from
 the GDS (`make layout-png`).
 
 | block | size | wiring (extracted) | how it is drawn |

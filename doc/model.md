@@ -74,7 +74,8 @@ each noise term, model.az_noise_uv beside model.az_noise_formula_uv, and the par
 `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot -j 3`, 2026-12-26, OTA and bias extracted.
 
 Commit 028fcd7; the same run on commit 6567446 (comments and layout of the code only) gave every figure to the
-last digit. The transistors' OUT is **extracted**; everything else in these tables is **model** (the noise is an
+last digit. The CI run of commit 954394b (2026-12-26, `signoff run signoff/rotaz.toml` on a clean clone) printed
+the same model.err_mv and model.noise_uv at each corner to the last digit. The transistors' OUT is **extracted**; everything else in these tables is **model** (the noise is an
 estimate from .noise and kT/C).
 
 | figure | tt | ss_cold | ff_hot | row |
