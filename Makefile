@@ -23,11 +23,15 @@ all: netlists seq layout flow
 sim: netlists seq layout
 	signoff sim signoff/rotaz.toml wake --corner tt --at vid=0.05 --out build/sim
 
-# pytest, then the whole sign-off of each configuration in signoff/. Only a last line SIGNOFF PASS signs off;
-# SIGNOFF OPEN means that all that failed is on signoff/pending.
+# pytest, then the whole sign-off of each configuration in signoff/, then the open items of signoff/pending. Only
+# SIGNOFF PASS as a configuration's last line signs it off; SIGNOFF OPEN means that all that failed is on
+# signoff/pending.
 test: netlists seq layout flow
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
+	@echo "== open items (signoff/pending): figures not met and parts not built, each with its reason"
+	@grep -v '^#' signoff/pending | grep -v '^$$' || echo "(none)"
 
 # Each leaf cell is an xschem schematic; its SPICE netlist (a .subckt of the cell) is built here.
 netlists: $(NETLISTS)

@@ -164,9 +164,9 @@ vout_valid=0.79931`: OUT 0.79931 V for 50 mV in (ideal 0.8 V), valid 1.05 us aft
 through `signoff sim`, with the input set to 50 mV.
 
 `make test` needs `signoff`, the project's sign-off tool (on this kind of machine at /usr/local/bin/signoff). Only a
-last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every item that failed is on
-signoff/pending, which lists what is not met or not built yet. `.ci/run` installs what the project uses, builds
-everything from source and runs `make test`.
+`signoff run` whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every item that failed is
+on signoff/pending, which lists what is not met or not built yet. `make test` prints that list after the three
+runs. `.ci/run` installs what the project uses, builds everything from source and runs `make test`.
 
 The tools the build calls: ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow
 (OpenROAD-flow-scripts under FLOW_HOME, /opt/orfs/flow here), the kit under PDK_ROOT (sky130A), signoff, and
