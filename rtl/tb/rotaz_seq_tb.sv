@@ -95,7 +95,7 @@ module rotaz_seq_tb;
         end
     end
 
-    // Power-down: EN low with the reset released, no flop may see a clock edge (R7).
+    // Power-down: EN low with the reset released, no flop may see a clock edge.
     always @(posedge dut.gclk)
         if (after_reset && en === 1'b0 && dut.rst_ok === 1'b1) fail("main: flop clock edge in power-down");
 `ifndef GATES
