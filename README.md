@@ -36,7 +36,11 @@ with their sources, the production trim procedure, limits of use, curves) and it
 Figures of the rows from `.ci/run` on a clean clone of commit 954394b (the CI run: `make all`, then `make test`,
 so pytest and `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml), 2026-12-26, on this 8-core
 machine: 2196 s of build and test. Verdicts: **SIGNOFF PASS** for rotaz (22 of 22 rows met, 4 of 4 planted faults
-caught), **SIGNOFF PASS** for rotaz_bias and **SIGNOFF PASS** for rotaz_ota (drc, lvs, pex and their one row).
+caught), **SIGNOFF PASS** for rotaz_bias and **SIGNOFF PASS** for rotaz_ota (drc, lvs, pex and their one row). The
+CI run of commit 91d1dd1 (make test also prints signoff/pending; 3898 s, beside the release runs) gave the same
+verdicts and every figure of spec/values.csv the same. `signoff run --release` on each configuration, in the clone of
+954394b after its CI, 2026-12-26: **SIGNOFF PASS** for rotaz_ota, rotaz_bias and rotaz (22 of 22 rows, 4 of 4
+faults); the release bars found nothing open.
 
 The OTA and the bias are simulated **extracted** from their layouts (capacitance only) in every bench of the macro;
 the switches, the phase generator and the trim bank are xschem schematics with junction areas and estimated wire
