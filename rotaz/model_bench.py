@@ -5,15 +5,11 @@ import json
 import math
 import os
 import re
-import resource
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from rotaz import model
-from rotaz.measure import read_figures
-from rotaz.trim_bench import ERROR_LINE, BenchError, Simulator
+from rotaz.trim_bench import BenchError, Simulator, _ns, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -236,10 +232,6 @@ def macro_deck(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0):
     return text
 
 
-def _ns(seconds):
-    return f"{seconds * 1e9:.3f}n"
-
-
 def _fill(text, fields):
     for key, value in fields.items():
         text = text.replace(f"@{key}@", value)
@@ -252,30 +244,7 @@ def _fill(text, fields):
 def run_deck(sim, name, text, expect, temp_c):
     """Run one deck in SIGNOFF_DIR; returns (figures, cpu seconds). Fails on any ngspice error, a wrong
     temperature or a missing figure."""
-    deck, log = sim.folder / f"{name}.sp", sim.folder / f"{name}.log"
-    deck.write_text(text)
-    command = ["ngspice", "-b", str(deck)]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL", *command]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        done = subprocess.run(command, cwd=sim.folder, env=sim.env, stdout=out, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
-    where = f"see {log}"
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise BenchError(f"ngspice ({name}): {errors[0]}; {where}")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice ({name}) exited with {done.returncode}; {where}")
-    temperatures = {round(float(t), 3) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-    if temperatures != {round(temp_c, 3)}:
-        raise BenchError(f"{name} ran at {sorted(temperatures)} C, not {temp_c:g} C; {where}")
-    try:
-        figures = read_figures(text, expect=expect)
-    except ValueError as error:
-        raise BenchError(f"{name}: {error}; {where}") from None
+    _, figures, cpu = run_ngspice(sim.folder, sim.env, name, text, expect, temp_c)
     return figures, cpu
 
 

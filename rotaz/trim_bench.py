@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -157,6 +158,37 @@ def deck_text(conversions, header, netlist, includes, at_trim, params):
     return "\n".join(lines) + "\n"
 
 
+def run_ngspice(folder, env, name, text, expect, temp_c):
+    """Write NAME.sp in folder, run it in ngspice's batch mode, and check its log NAME.log: no error line, exit
+    status 0, every analysis at temp_c, and each figure of expect printed once as a number.
+    Returns (log text, {figure: value}, CPU seconds of the run)."""
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    command = ["ngspice", "-b", str(deck)]
+    if shutil.which("stdbuf"):  # without it a message on stderr can split a printed number
+        command = ["stdbuf", "-oL", *command]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        done = subprocess.run(command, cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log_text = log.read_text(errors="replace")
+    where = f"see {log}"
+    errors = [line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise BenchError(f"ngspice ({name}): {errors[0]}; {where}")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice ({name}) exited with {done.returncode}; {where}")
+    temperatures = {round(float(t), 3) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log_text)}
+    if temperatures != {round(temp_c, 3)}:
+        raise BenchError(f"{name} ran at {sorted(temperatures)} C, not {temp_c:g} C; {where}")
+    try:
+        figures = read_figures(log_text, expect=expect)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}; {where}") from None
+    return log_text, figures, cpu
+
+
 class Simulator:
     """Runs the decks of one bench run in SIGNOFF_DIR and keeps their fingerprints."""
 
@@ -224,33 +256,15 @@ class Simulator:
         """One transient; returns the outputs (V) of the conversions, in order."""
         self.runs += 1
         name = f"{'trim' if at_trim else 'corner'}{self.runs}"
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text(deck_text(conversions, self.header, self.netlist, self.includes, at_trim, self.params))
-        command = ["ngspice", "-b", str(deck)]
-        if shutil.which("stdbuf"):  # without it a message on stderr can split a printed number
-            command = ["stdbuf", "-oL", *command]
-        with open(log, "w") as out:
-            done = subprocess.run(command, cwd=self.folder, env=self.env, stdout=out, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        where = f"see {log}"
-        errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-        if errors:
-            raise BenchError(f"ngspice: {errors[0]}; {where}")
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited with {done.returncode}; {where}")
-        temperatures = {round(float(t), 3) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-        wanted = TRIM_TEMP_C if at_trim else self.temp
-        if temperatures != {round(wanted, 3)}:
-            raise BenchError(f"the analysis ran at {sorted(temperatures)} C, not {wanted:g} C; {where}")
-        if "Transient op finished" in text:
-            print(f"note: {name}: the operating point converged only by the transient fallback", file=sys.stderr)
         n = len(conversions)
         names = [f"vout_{k}" for k in range(1, n + 1)] + [f"tvalid_{k}" for k in range(1, n + 1)] + list(FINGERPRINT)
-        try:
-            figures = read_figures(text, expect=names + ["supply_a_v", "supply_d_v"])
-        except ValueError as error:
-            raise BenchError(f"{error}; {where}") from None
+        text, figures, _ = run_ngspice(
+            self.folder, self.env, name,
+            deck_text(conversions, self.header, self.netlist, self.includes, at_trim, self.params),
+            names + ["supply_a_v", "supply_d_v"], TRIM_TEMP_C if at_trim else self.temp)
+        where = f"see {self.folder / (name + '.log')}"
+        if "Transient op finished" in text:
+            print(f"note: {name}: the operating point converged only by the transient fallback", file=sys.stderr)
         for key, supply in (("supply_a_v", TRIM_VDD_V if at_trim else self.vdd),
                             ("supply_d_v", TRIM_VDD_V if at_trim else self.vddd)):
             if abs(figures[key] - supply) > 0.01:
