@@ -159,17 +159,18 @@ C {lab_pin.sym} 2400 -220 0 0 {name=l79 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -250 0 0 {name=CAZ4 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -280 0 0 {name=l80 lab=NA}
 C {lab_pin.sym} 2500 -220 0 0 {name=l81 lab=OUT}
-T {S1: Cc_AZ switch, TG NS-NA, on while AZE (AZ and EN) is high. NMOS lvt W=4 L=0.15: N1 sits at ~0.77 V at
-ss_cold, where only it conducts; PMOS plain W=8 L=0.35 (an lvt PMOS leaked ~0.6 uA from N1 at VDDA to OUT in
-power-down at ff_hot). RAZ (res_high_po W=0.35 L=1, ~1 kOhm) plus S1 (2 kOhm at ss_cold, 5 kOhm at tt,
-1.6 kOhm at ff_hot: N1 sits mid-supply, where neither device is fully on) put the zero of Cc_AZ near the
-auto-zero crossover: pm_az 63 to 71 deg with the X pole.} 2360 100 0 0 0.2 0.2 {}
+T {S1: Cc_AZ switch, TG NS-NA, on while AZE (AZ and EN) is high. N1 sits at 0.68 to 1.48 V over the corners,
+where neither device of a TG is fully on: NMOS lvt W=4 L=0.15 carries the low end (0.77 V at ss_cold); PMOS lvt
+W=16 L=1 the high end (0.98 V with slow PMOS at 1.62 V, -40 C, where the plain PMOS W=8 L=0.35 gave 160 kOhm and
+the loop 2 deg). L=1, not 0.35: the lvt PMOS at L=0.35 leaked 0.97 uA from N1 (VDDA) to OUT in power-down at
+ff_hot, at L=1 15 nA. S1 is 0.4 to 2.2 kOhm over the corners; RAZ (res_high_po W=0.35 L=3, 3.3 to 4.2 kOhm)
+sets the zero of Cc_AZ with it, so that S1 is the smaller share: pm_az 65.9 to 84 deg over 24 corners.} 2360 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 250 0 0 {name=MS1N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 220 0 0 {name=l82 lab=NS}
 C {lab_pin.sym} 2380 250 0 0 {name=l83 lab=AZE}
 C {lab_pin.sym} 2420 280 0 0 {name=l84 lab=NA}
 C {lab_pin.sym} 2420 250 0 0 {name=l85 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 250 0 0 {name=MS1P L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 250 0 0 {name=MS1P L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2620 220 0 0 {name=l86 lab=NS}
 C {lab_pin.sym} 2580 250 0 0 {name=l87 lab=AZEB}
 C {lab_pin.sym} 2620 280 0 0 {name=l88 lab=NA}
@@ -291,7 +292,7 @@ C {lab_pin.sym} 3200 -220 0 0 {name=ln26 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -250 0 0 {name=CAZ12 model=cap_mim_m3_1 W=20.6 L=20.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -280 0 0 {name=ln27 lab=NA}
 C {lab_pin.sym} 3300 -220 0 0 {name=ln28 lab=OUT}
-C {sky130_fd_pr/res_high_po.sym} 2200 100 0 0 {name=RAZ W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 100 0 0 {name=RAZ W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 70 0 0 {name=ln29 lab=NS}
 C {lab_pin.sym} 2200 130 0 0 {name=ln30 lab=N1}
 C {lab_pin.sym} 2180 100 0 0 {name=ln31 lab=VSSA}

@@ -157,14 +157,14 @@ set c_midp  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 1 
 set c_mcd   [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 6.5 l 6.5 nf 1 guard 0 topc 0 botc 1]
 set c_mcd2  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4.9 l 4.9 nf 1 guard 0 topc 0 botc 1]
 set c_ms1n  [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 4 l 0.15 nf 1 guard 0 topc 1 botc 0]
-set c_ms1p  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.35 nf 4 guard 0 topc 0 botc 1]
+set c_ms1p  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 4 guard 0 topc 0 botc 1]
 set c_ms2p  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set c_mpa   [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set c_miap  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 1.26 l 0.35 nf 1 guard 0 topc 0 botc 1]
 set c_miep  [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1]
 # Rz and RAZ: 0.35 um res_high_po cells (Magic extracts them as sky130_fd_pr__res_high_po_0p35, l = the body).
 set c_rz    [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 4 guard 0]
-set c_raz   [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 1 guard 0]
+set c_raz   [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 3 guard 0]
 set c_caz   [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20.6 l 20.6]
 set c_cc    [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 24.3 l 24.3]
 select clear
@@ -583,19 +583,19 @@ foreach {name cell x W L} {MS2P c_ms2p 100.5 2 0.15  MPA1 c_mpa 101.7 0.42 0.15 
                            MIAP c_miap 104.5 1.26 0.35  MIEP c_miep 106.0 0.84 0.15} {
     dev_place $name [set $cell] $x [expr {19.5 - $W/2.0 - 0.18}] p $W $L bottom
 }
-# MS1P: W=8 L=0.35 as 4 fingers of 2: strips at x -1.28 -0.64 0 0.64 1.28 (0, 2, 4 NS; 1, 3 NA), y 17.5..19.5;
-# a pad below each finger (x -+0.32, -+0.96, half-width 0.155), joined by a bar (AZEB).
-set xs1p 98.2
-device MS1P $c_ms1p $xs1p 18.32
-rect m1 [expr {$xs1p-1.115}] 17.065 [expr {$xs1p+1.115}] 17.295
-set D(MS1P,px) $xs1p; set D(MS1P,py) 17.18
+# MS1P: lvt W=16 L=1 as 4 fingers of 4: strips at x -2.58 -1.29 0 1.29 2.58 (0, 2, 4 NS; 1, 3 NA), y 15.5..19.5,
+# left of MS2P; a pad below each finger (x -+0.645, -+1.935, half-width 0.48), joined by a bar (AZEB).
+set xs1p 96.5
+device MS1P $c_ms1p $xs1p 17.32
+rect m1 [expr {$xs1p-2.415}] 15.065 [expr {$xs1p+2.415}] 15.295
+set D(MS1P,px) $xs1p; set D(MS1P,py) 15.18
 foreach k {0 1 2 3 4} {
-    set x [expr {$xs1p - 1.28 + 0.64 * $k}]
+    set x [expr {$xs1p - 2.58 + 1.29 * $k}]
     rect m1 [expr {$x-0.115}] 19.40 [expr {$x+0.115}] [expr {$k % 2 ? 23.2 : 23.8}]
     via1 $x [expr {$k % 2 ? 23.2 : 23.8}]
 }
 
-rect nwell 96.40 16.60 107.30 25.00
+rect nwell 93.00 14.90 107.30 25.00
 foreach {name s d g} {MS1N 3.1 3.7 13.0  MS2N 3.7 4.3 13.6  MNA1 5.5 4.9 14.2  MNA2 7.3 5.5 14.8
                       MIAN 7.3 6.1 13.6  MIEN 7.3 6.7 14.8
                       MS2P 23.2 22.6 13.0  MPA1 20.2 22.0 14.2  MPA2 20.2 22.0 14.8
@@ -640,8 +640,8 @@ vm2 96.0 39.4 41.2
 vm2 99.0 38.0 42.6
 via2 99.0 38.0; via2 99.0 14.8
 rect m3 98.85 14.635 99.15 38.165
-# ---- RAZ (N1 to NS) and Rz (N1 to NC): res_high_po 0.35 wide, bodies 1 and 4 long, upright ------------
-# Contact heads (met1, 0.25 wide) at -+(0.445..2.55) (RAZ) and -+(1.945..4.05) (Rz) from the centre.
+# ---- RAZ (N1 to NS) and Rz (N1 to NC): res_high_po 0.35 wide, bodies 3 and 4 long, upright ------------
+# Contact heads (met1, 0.25 wide) at -+(1.445..3.55) (RAZ) and -+(1.945..4.05) (Rz) from the centre.
 device RAZ $c_raz 100.5 33.6
 device RZ $c_rz 104.0 33.6
 # NS from its met3 link to RAZ's lower head
