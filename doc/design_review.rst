@@ -4,8 +4,9 @@ ROTAZ design review
 The plan of ROTAZ (the ROTAZ plan) was reviewed before design work, in one round, by reviewers who had no part
 in it and read only the ROTAZ specification, its limits and the plan. Their findings R1 to R10 were fixed in the
 plan before design work. A second reading of the plan (nothing simulated) added one more case, S1. A second round,
-by one reviewer who had the plan's section 5 and the first circuit's figures, added R11 to R15. The cases D1 to D12
-were found in design work on this circuit, by its own benches; each has a note in doc/notes/.
+by one reviewer who had the plan's section 5 and the first circuit's figures, added R11 to R15. A review of the signed-off design
+at corners beyond the lock's three added R21. The cases D1 to D12 were found in design work on this circuit, by
+its own benches; each has a note in doc/notes/.
 
 This table keeps each case with the test or run that covers it, and whether that test exists now. Unless a row
 says otherwise, its figures come from one set of runs, on commit 306d236 (the OTA and the bias extracted,
@@ -152,6 +153,22 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Minor
      - Restated in the plan.
      - The README's CPU table from the CI run: exists.
+   * - R21
+     - The signed-off design's auto-zero loop at the skewed processes (a review of the signed-off design, OTA and
+       bias extracted): pm_az 2.2 deg at fs, 1.62 V, -40 C, res and cap low (9.4 deg with them high) and 56.5
+       deg at sf, 1.62 V, 85 C; X rang by about +-10 mV through auto-zero, the offset over 30 samples there was
+       0.82 mV (sigma three times the other corners'), and the model's noise 194.8 uV. The switch S1 that joins
+       Cc_AZ sits at N1 (0.68 to 1.48 V over the corners), where its plain PMOS had 160 kOhm with slow PMOS at
+       -40 C and its lvt NMOS was off; the lock's three corners never skewed NMOS against PMOS.
+     - Fatal (pm_az, offset)
+     - S1's PMOS lvt W=16 L=1 (an lvt PMOS at L=0.35 held the loop but leaked 0.97 uA into OUT in power-down at
+       ff_hot), RAZ res_high_po L=3 (3.3 to 4.2 kOhm), so that the switch (0.4 to 2.2 kOhm) is the smaller share
+       of the zero's resistor; the OTA redrawn (doc/notes/ota-caz-switch-skew.md, with the attempts). The lock
+       got the corners fs_cold and sf_hot.
+     - Rows pm_az (and every other row that runs at every corner) at fs_cold and sf_hot, the offset row at all
+       five corners: exist (pm_az 67.2 deg at fs_cold, 70.4 at sf_hot, commit 9d2d72d). The crossings of the
+       skewed processes at both supply and temperature ends with passives both ways, outside CI
+       (doc/notes/crossings.md). The planted fault ota_cc_az_swapped, regenerated: caught (pm_az -0.48 deg).
    * - D1
      - Phase generator: gaps of 0.58 to 0.88 ns with two delay gates a segment; 0.90 ns at the crossing of slow
        devices, -40 C and 1.98 V with four.
