@@ -33,6 +33,19 @@ T_SETTLE_BEFORE_EN = 200e-9
 T_EDGE_DIGITAL = 1e-9
 T_EDGE_INPUT = 10e-9
 T_VALID_WINDOW = 60e-9    # VALID must rise within +-60 ns of its expected time
+# The transient ends 10 ns after the latest time at which the last VALID is accepted, before the
+# last EN falls: every figure is read as a VALID rises, and the power-down that follows the last
+# conversion (about 230 time steps of the core switching off) would measure nothing.
+T_STOP_AFTER_LAST_EN = T_VALID_AFTER_EN + T_VALID_WINDOW + 10e-9
+# Transient steps: TSTEP 1 ns, and the largest step 20 ns rather than ngspice's default, the smaller
+# of TSTEP and a fiftieth of the span, which held every step to 1 ns where nothing moves. Truncation
+# error control sets the steps where something does: the clock's 1 ns edges are breakpoints, and
+# the phase changes took steps of 0.03 ns either way. Against the 1 ns cap the same dice gave
+# gain_err_pct within 0.001 % at tt (nominal and two mismatch samples) and ss_cold, the same codes,
+# with about 45 % less ngspice time (doc/notes/ci-time.md, which also tells why fs_cold could not be
+# compared with the OTA of this commit).
+T_STEP = 1e-9
+T_STEP_MAX = 20e-9
 
 # Drawn values that no temperature or supply moves: MIM units of Cs and Cf (the kit's MIM
 # subcircuit holds one capacitor c1), flattened ngspice names. They sit in rotaz_core, a SPICE
@@ -96,7 +109,7 @@ def stimulus(conversions):
     for bit in range(5):
         levels = [(t, "{vddd}" if (code >> bit) & 1 else "0") for t, (code, _) in zip(moves, conversions)]
         lines.append(f"vt{bit} trim{bit}_s 0 {_pwl(levels[0][1], levels[1:], T_EDGE_DIGITAL)}")
-    return lines, starts[-1] + T_EN_HIGH + 50e-9
+    return lines, starts[-1] + T_STOP_AFTER_LAST_EN
 
 
 def header_params(header_text):
@@ -143,7 +156,7 @@ def deck_text(conversions, header, netlist, includes, at_trim, params):
     lines.append(".param " + " ".join(f"{name}={value}" for name, value in final.items()))
     # signoff does the same: after a parameter defined twice, ngspice may lose one of the last ones
     lines.append(".param " + " ".join(f"trim_spare{n}=0" for n in range(20)))
-    lines += [".save v(out) v(valid) v(vdda) v(vddd)", f".tran 1n {_ns(t_stop)}"]
+    lines += [".save v(out) v(valid) v(vdda) v(vddd)", f".tran {_ns(T_STEP)} {_ns(t_stop)} 0 {_ns(T_STEP_MAX)}"]
     # the supplies as simulated, before the first EN: shows which vdd and vddd won
     lines += [".meas tran supply_a_v find v(vdda) at=100n", ".meas tran supply_d_v find v(vddd) at=100n"]
     for k in range(1, len(conversions) + 1):
@@ -206,6 +219,7 @@ class Simulator:
         self.params = header_params(self.header.read_text())
         self.fingerprints = []
         self.runs = 0
+        self.cpu_s = 0.0
         self.includes = self._prepare()
 
     def _prepare(self):
@@ -258,10 +272,11 @@ class Simulator:
         name = f"{'trim' if at_trim else 'corner'}{self.runs}"
         n = len(conversions)
         names = [f"vout_{k}" for k in range(1, n + 1)] + [f"tvalid_{k}" for k in range(1, n + 1)] + list(FINGERPRINT)
-        text, figures, _ = run_ngspice(
+        text, figures, cpu = run_ngspice(
             self.folder, self.env, name,
             deck_text(conversions, self.header, self.netlist, self.includes, at_trim, self.params),
             names + ["supply_a_v", "supply_d_v"], TRIM_TEMP_C if at_trim else self.temp)
+        self.cpu_s += cpu
         where = f"see {self.folder / (name + '.log')}"
         if "Transient op finished" in text:
             print(f"note: {name}: the operating point converged only by the transient fallback", file=sys.stderr)
@@ -300,7 +315,8 @@ def main(env=None):
     c. Every run prints the drawn capacitance of a few MIM units (no temperature or supply moves them); the
        bench fails unless all runs drew the same values (mm_same = 1).
     Prints gain_err_pct code trim_temp_c trim_vdd_v trim_n_avg slope_at_code mm_same mm_fp_ff, slope_trim (the
-    chosen code's slope at 27 C, 1.8 V), slope_code0, slope_code31, trim_step_pct. Exits non-zero when any
+    chosen code's slope at 27 C, 1.8 V), slope_code0, slope_code31, trim_step_pct, and cpu_s (the CPU seconds of
+    this run's ngspice processes, for the table of CI time). Exits non-zero when any
     simulation fails, a measure is missing, VALID comes at the wrong time, the analysis ran at the wrong
     temperature or supply (v(vdda), v(vddd) are read before the first EN), or the mismatch fingerprints differ.
     Reads SIGNOFF_HEADER (the corner's models, seed, .temp, vdd and params), SIGNOFF_NETLIST, SIGNOFF_DIR,
@@ -326,6 +342,7 @@ def main(env=None):
         "trim_step_pct": result.step_pct,
         "mm_same": 1,
         "mm_fp_ff": sim.fingerprints[0][1]["mm_fp_cs0"] * 1e15,
+        "cpu_s": sim.cpu_s,
     }
     print(f"trim at 27 C and 1.8 V picked code {result.code} (interpolated {result.code_interp:.2f}) "
           f"in {result.conversions} conversions; then the corner {env.get('SIGNOFF_CORNER', '?')}")

@@ -110,3 +110,17 @@ def test_same_mismatch_both_ways():
 def test_missing_environment_fails():
     with pytest.raises(tb.BenchError, match="SIGNOFF_"):
         tb.Simulator({})
+
+
+
+def test_transient_ends_after_the_last_valid_before_en_falls():
+    # two conversions: EN rises at 360 and 2160 ns; the last VALID is accepted until 2160 + 1390 + 60 ns
+    deck = _deck([(0, 0.01), (31, 0.09)])
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    assert tran == ".tran 1.000n 3620.000n 0 20.000n"       # TSTEP 1 ns, TSTOP, TSTART 0, TMAX 20 ns
+    en = _pwl_points(_source(deck, "ven"))
+    rises = [en[i][0] for i in range(len(en) - 1) if en[i][1] == "0" and en[i + 1][1] == "{vddd}"]
+    assert rises == pytest.approx([360e-9, 2160e-9])
+    t_stop = 3620e-9
+    assert t_stop > rises[-1] + tb.T_VALID_AFTER_EN + tb.T_VALID_WINDOW     # a late VALID is still inside
+    assert t_stop < rises[-1] + tb.T_EN_HIGH                                 # the last power-down is left out
