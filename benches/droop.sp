@@ -19,7 +19,10 @@ vt4 trim4_s 0 {vddd}
 * was as much as the kit's own junction model gives at 85 C (about 0.6 pA a transmission-gate unit on X) and
 * read as droop. 1e-15 S leaves the leakage to the kit's junction model.
 .options gmin=1e-15
-.tran 2n 102u
+* Steps of at most 20 ns (ngspice's default cap was TSTEP, 2 ns, over all 102 us): the clock's edges are
+* breakpoints and truncation error control sets the steps elsewhere. Against the 2 ns cap, droop_mv within
+* 0.0016 mV at tt and ss_cold, with 42 % of the time points (doc/notes/ci-time.md).
+.tran 2n 102u 0 20n
 * OUT is read as VALID rises and 10 ns before it falls: droop_mv is the change over the window at OUT,
 * droop_uv_in the same divided by 8.
 .meas tran t_valid when v(valid)={vddd/2} rise=1

@@ -17,7 +17,10 @@ vt1 trim1_s 0 0
 vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
-.tran 1n 3700n
+* Steps of at most 20 ns, set by truncation error control below that (ngspice's default cap was 1 ns); the
+* transient ends 70 ns after the second VALID (about 3451 ns). Against `.tran 1n 3700n`, gain_raw within 0.0001
+* at tt and ss_cold, at 0.2, 0.8 and 1.4 V common mode (doc/notes/ci-time.md).
+.tran 1n 3520n 0 20n
 * OUT read as VALID rises; gain_raw = (OUT(100 mV) - OUT(0 mV)) / 100 mV (rows func_tt and func).
 .meas tran vout0 find v(out) when v(valid)={vddd/2} rise=1
 .meas tran vout100 find v(out) when v(valid)={vddd/2} rise=2

@@ -18,7 +18,10 @@ vinn inn_s 0 {@VICM@ - @VID@ / 2}
 * (1e-14 C) OUT of a conversion comes out ~0.2 mV high at tt, a quarter of the model row's window.
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-18 vntol=1e-8
 .save v(out) v(valid) v(vdda) v(vddd)
-.tran 1n 1800n
+* Steps of at most 20 ns (ngspice's default cap was 1 ns), set by truncation error control below that; the
+* transient ends 70 ns after VALID (about 1651 ns). Against `.tran 1n 1800n`, OUT within 0.1 uV at tt and ss_cold
+* (doc/notes/ci-time.md).
+.tran 1n 1720n 0 20n
 .meas tran supply_a_v find v(vdda) at=100n
 .meas tran supply_d_v find v(vddd) at=100n
 .meas tran mac_out_v find v(out) when v(valid)={vddd/2} rise=1

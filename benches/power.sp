@@ -13,7 +13,10 @@ vt1 trim1_s 0 0
 vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
-.tran 0.5n 1800n
+* Steps of at most 20 ns (ngspice's default cap was TSTEP, 0.5 ns); truncation error control sets them below that
+* wherever the gates or the core switch, and the means below integrate the currents over those steps. Against
+* the 0.5 ns cap, active_mw within 0.00002 mW at tt and ss_cold (doc/notes/ci-time.md).
+.tran 0.5n 1800n 0 20n
 * active_mw: the mean of vdd x I(VDDA) + vddd x I(VDDD) from EN's rise to 1700 ns (past VALID), a whole
 * conversion; also each supply's mean current, and OUT at VALID to show that the conversion happened
 .meas tran ia_ua avg par('-i(vdda) * 1e6') from=261n to=1700n

@@ -80,3 +80,54 @@ conversions, which it cuts short: the first conversion of a transient (from the 
 and a later one (after 300 ns) of the same code and input already differ by 12.5 uV at OUT in the reference (tt,
 code 17 at 10 mV: 0.4782506 V in the corner transient, 0.4782631 V in trim2), and shorter gaps made the
 difference grow. 8 % of the time for a bench that moves further from a die's long pauses: not kept.
+
+## Attempt 3: the step cap of the macro decks — kept for offset, func, droop, wake, power and the model's macro deck
+
+Changed: an explicit TMAX on each `.tran` (20 ns; 5 ns in wake), and where every figure is read by the time VALID
+rises, the transient ends 70 ns after it (offset 1800 to 1720 ns, func 3700 to 3520 ns, the model bench's macro
+deck 1800 to 1720 ns). The wake deck keeps its 3.7 us, since rotaz.wake takes OUT at the end of the record as the
+settled value; the droop deck keeps its 102 us.
+
+Commands, in the reference copy and in this worktree: `signoff sim signoff/rotaz.toml offset --corner tt,ss_cold
+--samples 2 -j 1`, `... func --corner tt,ss_cold`, `... droop --corner tt` and `--corner ss_cold`, `... wake
+--corner tt,ss_cold`, `... model --corner tt` and `--corner ss_cold`, `... power --corner tt` and `--corner
+ss_cold` (power's row is at tt only; ss_cold is the second corner of the comparison).
+
+| bench, run | figure | before | after | difference | tolerance | time points | ngspice s |
+|---|---|---|---|---|---|---|---|
+| offset tt sample 1 | vos_mv | -0.112975 | -0.113194 | -0.00022 | 0.005 | 2260 to 781 | 9.1 to 8.7 |
+| offset tt sample 2 | vos_mv | -0.187310 | -0.187607 | -0.00030 | 0.005 | 2255 to 776 | 11.9 to 5.2 |
+| offset ss_cold sample 1 | vos_mv | -0.171456 | -0.172238 | -0.00078 | 0.005 | 2226 to 751 | 10.0 to 9.4 |
+| offset ss_cold sample 2 | vos_mv | -0.197446 | -0.198991 | -0.00154 | 0.005 | 2225 to 751 | 13.9 to 7.9 |
+| func tt (0.8 V) | gain_raw | 8.02127 | 8.02130 | +0.00003 | 0.001 | 4805 to 1725 | 20.2 to 13.5 |
+| func tt vicm 0.2 / 1.4 | gain_raw | 8.02118 / 8.02127 | 8.02121 / 8.02131 | +0.00003 / +0.00004 | 0.001 | 4798 to 1719 | 19.7 to 13.1 |
+| func ss_cold (0.8 V) | gain_raw | 8.02348 | 8.02358 | +0.00010 | 0.001 | 4725 to 1663 | 23.5 to 14.1 |
+| func ss_cold vicm 0.2 / 1.4 | gain_raw | 8.02355 / 8.02359 | 8.02364 / 8.02369 | +0.00009 / +0.00010 | 0.001 | 4724 to 1666 | 18.4 to 9.6 |
+| droop tt | droop_mv | -0.483330 | -0.484873 | -0.00154 | 0.01 | 67541 to 28353 | 207.2 to 129.3 |
+| droop ss_cold | droop_mv | -0.257461 | -0.258159 | -0.00070 | 0.01 | 67509 to 28331 | 218.3 to 102.7 |
+| wake tt | wake_us | 1.073453 | 1.073499 | +0.000046 | 0.005 | 8061 to 1674 | 23.6 to 8.6 |
+| wake ss_cold | wake_us | 1.150802 | 1.150457 | -0.000345 | 0.005 | 8035 to 1646 | 29.0 to 7.9 |
+| power tt | active_mw | 0.221904 | 0.221885 | -0.000019 | 0.0005 | 5452 to 2288 | 214.1 to 113.7 |
+| power ss_cold | active_mw | 0.134857 | 0.134867 | +0.000010 | 0.0005 | 5439 to 2303 | 215.2 to 126.3 |
+| model tt (macro deck) | tran_out_v | 0.7993175 | 0.7993176 | +0.0000001 | 0.000002 | 8122 to 6792 | 47.9 to 33.9 |
+| model ss_cold (macro deck) | tran_out_v | 0.7994267 | 0.7994266 | -0.0000001 | 0.000002 | 7454 to 6137 | 40.4 to 31.3 |
+
+Every other figure of these runs moved as little: OUT at VALID by at most 12 uV (offset ss_cold sample 2), the
+window of the droop bench stayed 100 us, err_mv of the model moved by 0.0001 mV and noise_uv not at all (the
+model's block and charge decks are unchanged). The func and wake times above are whole-run ngspice times in a
+loaded machine; the time points are the measure that does not move with the load.
+
+Tried and not kept:
+
+- **wake at 20 ns**: wake_us 1.074588 against 1.073453 at tt (+1.1 ns, within the tolerance but not far below
+  it): rotaz.wake interpolates linearly between the points of the record, and at 20 ns the tail of OUT is
+  sampled too coarsely. 5 ns kept (7.7 s against 9.8 s at 20 ns).
+- **pdn at 20 ns** (ff_hot): idd_ua 0.157684 against 0.145791, id_ua 0.14195 against 0.13005 (+9 %), in 2900
+  points against 8825 and 134 s against 276 s. The mean current of the idle logic comes from its clock gate's
+  switching charge, and with 20 ns steps it is not integrated as at 1 ns. Far inside the 1 uA row, but not equal:
+  pdn keeps `.tran 1n 7u`. It runs once (ff_hot only), so it does not grow with the corners.
+- **phase with a cap** (`.tran 0.02n 420n` has an implicit cap of 0.02 ns): at 0.1 ns min_gap_ns went from
+  1.94802 to 2.00019 ns at tt and from 1.12185 to 1.27038 ns at ss_cold and 1.98 V (row phase_gap_hiv, limit
+  1 ns); at 0.5 ns to 2.15508 ns at tt. The gaps are differences of gate delays of tens of picoseconds' edges, which
+  truncation error control at the default tolerances does not hold to the picosecond: phase is unchanged.
+- **TMAX 10 ns** in the trim bench: 6091 points against 5883 at 20 ns for the same figures within 2 uV at OUT.
