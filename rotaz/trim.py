@@ -87,12 +87,18 @@ def trim_batched(convert_many, n_avg=N_DEFAULT, vlo=0.010, vhi=0.090, codes=(COD
       1. at codes 0 and 31 measure vlo and vhi, each point the mean of n_avg conversions;
       2. interpolate the code at which 1/G = 1/8 (1/G is linear in the feedback capacitance, so in the code;
          a higher code adds feedback capacitance through the bridge and lowers the gain), take the nearest;
-      3. measure that code and its neighbours (clipped to 0..31) the same way, keep the slope nearest 8.
+      3. measure that code and its neighbour on the side of the interpolated code (clipped to 0..31) the same
+         way; while every slope measured in this step lies on one side of 8, measure the next code towards 8
+         (up while all are above 8, down while all are below), until two slopes straddle 8 or the range ends;
+         keep the slope nearest 8.
+    Since the gain falls with the code, the code whose slope is nearest 8 lies at the crossing that step 3
+    brackets: the result is the nearest of all codes, as with the earlier check of both neighbours whenever the
+    best code lay next to the interpolated one, and in 2 codes rather than 3.
 
     convert_many(list of (code, vin_volts)) -> list of vout_volts, one per pair, in order.
     n_avg: conversions averaged per point; vlo, vhi: the two inputs (V); codes: the two codes
-    measured first (default 0 and 31). Two calls are made: the two end codes, then the
-    chosen code with its neighbours. Returns a TrimResult.
+    measured first (default 0 and 31). At least two calls are made: the two end codes, then the
+    chosen code with its neighbour, then one call per further code. Returns a TrimResult.
     Raises ValueError on bad arguments, a slope of the wrong sign, or 1/G that does not
     rise with the code.
     """
@@ -116,8 +122,18 @@ def trim_batched(convert_many, n_avg=N_DEFAULT, vlo=0.010, vhi=0.090, codes=(COD
     nearest = min(CODE_MAX, max(CODE_MIN, math.floor(code_interp + 0.5)))
     step_pct = 100.0 * GAIN_TARGET * per_code  # d(ln G)/d(code) at G = 8, in percent
 
-    checked = sorted({min(CODE_MAX, max(CODE_MIN, nearest + d)) for d in (-1, 0, 1)})
-    near = _slopes(convert_many, checked, n_avg, vlo, vhi)
+    side = 1 if code_interp >= nearest else -1
+    first = sorted({nearest, min(CODE_MAX, max(CODE_MIN, nearest + side))})
+    near = _slopes(convert_many, first, n_avg, vlo, vhi)
+    while True:
+        low, high = min(near), max(near)
+        if all(g > GAIN_TARGET for g in near.values()) and high < CODE_MAX:
+            near.update(_slopes(convert_many, (high + 1,), n_avg, vlo, vhi))   # all too high: a higher code
+        elif all(g < GAIN_TARGET for g in near.values()) and low > CODE_MIN:
+            near.update(_slopes(convert_many, (low - 1,), n_avg, vlo, vhi))    # all too low: a lower code
+        else:
+            break
+    checked = sorted(near)
     # Nearest slope to 8; on a tie the interpolated pick, then the lower code.
     code = min(checked, key=lambda c: (abs(near[c] - GAIN_TARGET), c != nearest, c))
     slopes = dict(ends)

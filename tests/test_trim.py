@@ -39,17 +39,23 @@ def test_known_best_code_both_directions(best):
     assert r.code_interp == pytest.approx(best + 0.3, abs=1e-6)
     assert r.slope == pytest.approx(gain(best), rel=1e-9)
     assert r.slopes[0] > r.slopes[31]          # higher code lowers the gain
-    assert r.conversions == 2 * (2 + 3)
+    assert r.conversions == 2 * (2 + 2)        # the ends, then the nearest code and one neighbour
+    assert set(r.slopes) == {0, 31, best, best + 1}   # frac 0.3: the neighbour above
     assert r.step_pct == pytest.approx(100 * STEP / (CF0 + (best + 0.3) * STEP), rel=0.02)
 
 
-@pytest.mark.parametrize("best, expected", [(-3, 0), (0, 0), (31, 31), (34, 31)])
-def test_edges(best, expected):
+@pytest.mark.parametrize("best, expected, measured, codes_in_step_3", [
+    (-3, 0, {0, 31}, 1),       # interpolated -2.8: code 0 again, already below 8, nothing lower to try
+    (0, 0, {0, 1, 31}, 2),     # interpolated 0.2: 0 and 1 straddle 8
+    (31, 31, {0, 31}, 1),      # interpolated 31.2: code 31 again, still above 8, nothing higher
+    (34, 31, {0, 31}, 1),
+])
+def test_edges(best, expected, measured, codes_in_step_3):
     gain = linear_die(best, frac=0.2)
     r = trim(convert_of(gain), n_avg=1)
     assert r.code == expected == true_best(gain)
-    assert set(r.slopes) == {0, 1, 31} if expected == 0 else {0, 30, 31}
-    assert r.conversions == 2 * (2 + 2)        # only two codes at an edge
+    assert set(r.slopes) == measured
+    assert r.conversions == 2 * (2 + codes_in_step_3)
 
 
 def test_neighbour_check_moves_wrong_interpolation():
@@ -71,14 +77,72 @@ def _table_converter(slopes):
     return lambda pairs: [VREF + slopes[code] * vin for code, vin in pairs]
 
 
-def test_neighbour_pick_both_orders():
-    base = {c: 8.0 * (1 + 0.04) / (1 + 0.0025 * c) for c in range(32)}   # interpolates near 16
-    r0 = trim_batched(_table_converter(base), n_avg=1)
-    centre = r0.code
-    up = base | {centre - 1: 8.010, centre: 8.030, centre + 1: 7.995}
-    down = base | {centre - 1: 8.005, centre: 8.030, centre + 1: 7.990}
-    assert trim_batched(_table_converter(up), n_avg=1).code == centre + 1
-    assert trim_batched(_table_converter(down), n_avg=1).code == centre - 1
+def _ends_for(code_interp, g0=8.35):
+    """Slopes at codes 0 and 31 whose 1/G interpolates to code_interp."""
+    inv0 = 1 / g0
+    inv31 = inv0 + 31 * (1 / 8.0 - inv0) / code_interp
+    return {0: g0, 31: 1 / inv31}
+
+
+@pytest.mark.parametrize("code_interp, table, expected", [
+    (16.3, {16: 8.030, 17: 7.995}, 17),          # side above: 16 and 17 straddle 8, 17 is nearer
+    (15.7, {15: 8.005, 16: 7.970}, 15),          # side below: 15 and 16 straddle 8, 15 is nearer
+])
+def test_neighbour_on_the_interpolated_side(code_interp, table, expected):
+    slopes = {c: 8.0 for c in range(32)} | _ends_for(code_interp) | table
+    calls = []
+
+    def convert_many(pairs):
+        calls.append(sorted({c for c, _ in pairs}))
+        return _table_converter(slopes)(pairs)
+
+    r = trim_batched(convert_many, n_avg=1)
+    assert r.code_interp == pytest.approx(code_interp, abs=1e-9)
+    assert calls == [[0, 31], sorted(table)]
+    assert r.code == expected
+
+
+def test_search_goes_on_until_8_is_straddled():
+    # The interpolation says 12.2, but this die's gain crosses 8 between codes 14 and 15 (a bank far from
+    # linear): 12 and 13 are both above 8, so 14 and then 15 are measured, one call each, and 14 is kept.
+    # The check of both neighbours (11, 12, 13) would have kept 13.
+    table = {11: 8.07, 12: 8.05, 13: 8.03, 14: 8.01, 15: 7.985, 16: 7.96}
+    slopes = {c: 8.0 for c in range(32)} | _ends_for(12.2) | table
+    calls = []
+
+    def convert_many(pairs):
+        calls.append(sorted({c for c, _ in pairs}))
+        return _table_converter(slopes)(pairs)
+
+    r = trim_batched(convert_many, n_avg=2)
+    assert calls == [[0, 31], [12, 13], [14], [15]]
+    assert r.code == 14 and r.slope == pytest.approx(8.01)
+    assert r.conversions == 2 * 2 * (2 + 4)
+    down = {c: 8.0 for c in range(32)} | _ends_for(20.2) | {17: 8.02, 18: 7.995, 19: 7.99, 20: 7.98, 21: 7.97}
+    r = trim_batched(_table_converter(down), n_avg=1)
+    assert r.code == 18 and set(r.slopes) == {0, 31, 17, 18, 19, 20, 21}   # 21, 20, 19, 18 below 8; 17 above
+
+
+def test_search_stops_at_the_range_end():
+    # A die whose ends interpolate to 29.6, but whose codes 29 to 31 all measure above 8 in step 3 (a die
+    # that drifted, or noise): the search climbs to 31, finds nothing higher and keeps the nearest measured.
+    ends = _ends_for(29.6)
+    later = {29: 8.04, 30: 8.03, 31: 8.02}
+
+    def convert_many(pairs):
+        table = ends if {c for c, _ in pairs} == {0, 31} and len(pairs) == 4 else later
+        return _table_converter(table)(pairs)
+
+    r = trim_batched(convert_many, n_avg=1)
+    assert set(r.slopes) == {0, 29, 30, 31}
+    assert r.code == 31 and r.slope == pytest.approx(8.02)
+
+
+def test_refuses_nan_in_a_further_code():
+    table = {11: 8.07, 12: 8.05, 13: 8.03, 14: math.nan, 15: 7.985}
+    slopes = {c: 8.0 for c in range(32)} | _ends_for(12.2) | table
+    with pytest.raises(ValueError, match="non-finite"):
+        trim_batched(_table_converter(slopes), n_avg=1)
 
 
 def test_batched_call_shape_and_averaging():
@@ -90,10 +154,10 @@ def test_batched_call_shape_and_averaging():
         return [VREF + gain(c) * v for c, v in pairs]
 
     r = trim_batched(convert_many, n_avg=3)
-    assert [len(c) for c in calls] == [2 * 3 * 2, 2 * 3 * 3]     # ends, then the checked codes
+    assert [len(c) for c in calls] == [2 * 3 * 2, 2 * 3 * 2]     # ends, then the nearest code and its neighbour
     assert {c for c, _ in calls[0]} == {0, 31}
-    assert {c for c, _ in calls[1]} == {11, 12, 13}
-    assert r.code == 12 and r.conversions == 30 and r.n_avg == 3
+    assert {c for c, _ in calls[1]} == {12, 13}
+    assert r.code == 12 and r.conversions == 24 and r.n_avg == 3
 
 
 def test_refuses_wrong_sign():
