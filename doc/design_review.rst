@@ -88,12 +88,14 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
    * - R8
      - Trim procedure: one conversion per point moves the slope by ~0.18% on silicon; simulation is noiseless.
      - Serious (product)
-     - Each point averages N conversions (a parameter of the procedure); the chosen code and its neighbours are
-       measured.
+     - Each point averages N conversions (a parameter of the procedure); the chosen code and its neighbour on
+       the interpolated side are measured, and further codes until two slopes straddle 8.
      - Python test of the procedure over many synthetic dice with Gaussian noise, at N = 1 and the default N:
        exists (tests/test_trim.py). The procedure on 400 model dice with the model's 118.5 uV a conversion
        (``make model-trim``, outside CI): worst trimmed gain error 0.559 % at N = 1, 0.217 % at N = 16, 0.104 %
-       at N = 32, as without noise; N_DEFAULT is now 32, sized from the model's noise (doc/model.md).
+       at N = 32, as without noise; N_DEFAULT is now 32, sized from the model's noise (doc/model.md). With the
+       step 3 of commit 2dbfdf5 (one neighbour, then on until 8 is straddled): 0.508 %, 0.215 % and 0.164 % (one
+       die one code off; 99.7 % within 0.104 %), and over ten more noise seeds as many dice one code off as before.
    * - R9
      - CI time: trim searches were counted as one run each; ~24 min before power, pdn and the flow.
      - Serious

@@ -14,8 +14,9 @@ STEP_PCT = 0.25            # the bank's step in percent of gain; the quantisatio
 NOISE_UV_MODEL = 118.5
 # Conversions averaged per measured point on silicon: the least power of two for which three sigma of the
 # slope's noise stays within half a trim step (n_avg_for_noise). Over 400 dice of the model with this noise
-# (make model-trim, 2026-12-26) the worst trimmed gain error was 0.56 % at N = 1, 0.22 % at N = 16 and 0.104 %
-# at N = 32, which is the quantisation's alone (the noiseless procedure's worst).
+# (make model-trim, 2026-12-26, the step 3 of commit 2dbfdf5) the worst trimmed gain error was 0.51 % at N = 1,
+# 0.22 % at N = 16 and 0.16 % at N = 32, where 99.7 % of the dice were within 0.104 %, the quantisation's alone
+# (the noiseless procedure's worst); doc/model.md.
 N_DEFAULT = 32
 
 

@@ -231,13 +231,13 @@ supply and temperature.
 |---|---|
 | 1 | at codes 0 and 31, convert 10 mV and 90 mV (0.8 V common mode in the benches), each point the mean of N conversions; slope G = (OUT(90 mV) - OUT(10 mV)) / 80 mV |
 | 2 | 1/G is linear in the code (a higher code adds feedback capacitance and lowers the gain): interpolate the code where 1/G = 1/8 and take the nearest |
-| 3 | measure that code and its two neighbours (clipped to 0..31) the same way, and keep the one whose slope is nearest 8 |
+| 3 | measure that code and its neighbour on the side of the interpolated code (clipped to 0..31) the same way; while every slope measured in this step is above 8, measure the next higher code, while every one is below 8, the next lower, until two slopes straddle 8 or the range ends; keep the code whose slope is nearest 8. Since the gain falls with the code, this is the code nearest 8 of all |
 | result | the code, its slope, the interpolated code and the step per code; it fails if a slope has the wrong sign or 1/G does not rise with the code |
 
 | parameter | value |
 |---|---|
-| N, conversions averaged per measured point | 32 (rotaz.trim.N_DEFAULT): with the model's 118.5 uV per conversion, 400 model dice trimmed with N = 32 kept their gain within 0.104 % of 8, as without noise; N = 16 gave 0.217 %, N = 1 0.559 % (run MODEL-02a1c2c) |
-| conversions per die | 10 N (8 N when the code picked is 0 or 31) |
+| N, conversions averaged per measured point | 32 (rotaz.trim.N_DEFAULT): with the model's 118.5 uV per conversion, 400 model dice trimmed with N = 32 kept 99.7 % of their gains within 0.104 % of 8, as without noise, and the worst within 0.164 % (one die one code off); N = 16 gave 0.215 % at worst, N = 1 0.508 % (run MODEL-2dbfdf5, seed 20261226). Under ten further noise seeds on the same dice, 14 of 4000 trims at N = 32 missed the best code by one, the worst 0.197 %, against 16 and 0.192 % with the earlier step 3 (both neighbours; doc/notes/ci-time.md) |
+| conversions per die | 8 N, 2 N more for each further code of step 3 (8.7 N on average over those 4000 trims at N = 32), 6 N when step 3 stays at code 0 or 31 |
 | quantisation | +-half a step: +-0.125 % with the 0.249 % step |
 | codes picked in the sign-off runs | 17 at every corner and for every one of 20 mismatch samples (run CI-954394b) |
 

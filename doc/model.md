@@ -206,18 +206,25 @@ which agrees with the transistors only below about 3 kOhm.
 The production trim procedure (rotaz.trim) on 400 dice of the model at tt, each with its own MIM units (the kit's
 mismatch, 0.113 % per 4 x 4 um unit) and offset (0.06 mV), and Gaussian noise of model.noise_uv at its worst
 corner (118.5 uV, ff_hot) on every conversion; fixed seed 20261226 (build/model/trim_dice.csv: n_avg, die, code,
-gain_err_pct, the true gain error at the chosen code, for N = 1 and N = 32).
+gain_err_pct, the true gain error at the chosen code, for N = 1 and N = 32). The procedure's step 3 measures the
+nearest code and its neighbour on the interpolated side, and goes on one code at a time until two slopes straddle
+8 (run MODEL-2dbfdf5, 2026-12-26); the figures of the earlier step 3, which measured both neighbours, are beside
+them (run MODEL-02a1c2c, and the same again on the models of this run).
 
-| conversions per point N | sigma of the trimmed gain error | 99.7 % of dice within | worst |
-|---|---|---|---|
-| noiseless (quantisation alone) | 0.033 % | 0.101 % | 0.104 % |
-| 1 | 0.178 % | 0.531 % | 0.559 % |
-| 4 | 0.093 % | 0.304 % | 0.315 % |
-| 8 | 0.063 % | 0.262 % | 0.269 % |
-| 16 | 0.039 % | 0.199 % | 0.217 % |
-| **32 (the default)** | **0.033 %** | **0.101 %** | **0.104 %** |
+| conversions per point N | sigma of the trimmed gain error | 99.7 % of dice within | worst | the earlier step 3: sigma, 99.7 %, worst |
+|---|---|---|---|---|
+| noiseless (quantisation alone) | 0.033 % | 0.101 % | 0.104 % | 0.033 %, 0.101 %, 0.104 % |
+| 1 | 0.169 % | 0.493 % | 0.508 % | 0.178 %, 0.531 %, 0.559 % |
+| 4 | 0.083 % | 0.295 % | 0.300 % | 0.093 %, 0.304 %, 0.315 % |
+| 8 | 0.054 % | 0.241 % | 0.249 % | 0.063 %, 0.262 %, 0.269 % |
+| 16 | 0.040 % | 0.203 % | 0.215 % | 0.039 %, 0.199 %, 0.217 % |
+| **32 (the default)** | **0.034 %** | **0.104 %** | **0.164 %** | 0.033 %, 0.101 %, 0.104 % |
 
-At N = 32 the noise no longer moves the trimmed gain beyond what quantisation does. rotaz.trim sizes N by a rule
+At N = 32 the noise no longer moves 99.7 % of the trimmed gains beyond what quantisation does. Its worst case is a
+matter of luck for either step 3: the worst die of this seed (die 360, gains 0.084 % and -0.164 % at codes 17 and
+18) was read one code off, which the earlier step 3 had not met on this seed; over ten further noise seeds on the
+same 400 dice (doc/notes/ci-time.md, with the script), 14 of 4000 trims at N = 32 were
+one code off with this step 3 and 16 with the earlier one, the worst 0.197 % and 0.192 %; at N = 16, 46 and 47. rotaz.trim sizes N by a rule
 that you can use for another noise figure: the least power of two for which three sigma of the slope's noise,
 sqrt(2) x noise / (sqrt(N) x 80 mV), stays within half a trim step (0.125 %); for 118.5 uV that is 32. The
 untrimmed gain at code 16 is 0.256 % high on average over these dice (the held-bias coupling), well inside the

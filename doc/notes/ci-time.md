@@ -131,3 +131,167 @@ Tried and not kept:
   1 ns); at 0.5 ns to 2.15508 ns at tt. The gaps are differences of gate delays of tens of picoseconds' edges, which
   truncation error control at the default tolerances does not hold to the picosecond: phase is unchanged.
 - **TMAX 10 ns** in the trim bench: 6091 points against 5883 at 20 ns for the same figures within 2 uV at OUT.
+
+## Attempt 4: a digital clock for the co-simulated sequencer — not kept
+
+Half of the remaining time points of a conversion are the clock's edges (above). In the co-simulated macro the
+clock reaches nothing analog: CLK enters an ideal adc_bridge only. A prototype replaced that bridge's clock input by
+an XSPICE d_osc at 10 MHz and held the harness clock at 0 V (copies of the decks of the trim bench's trim2 at
+ss_cold and of the offset deck at tt sample 1; the project's files unchanged). Time points fell by 40 % (trim2:
+5496 to 3330; offset: 781 to 432), but ngspice time only by 20 % (trim2 31.6 to 25.2 s; the remaining points are
+the costly ones), the sequencer's edges moved by up to 1.3 ns against EN (edges at 50 ns + k x 100 ns exactly,
+where the analog clock's crossing is read at the first time point past mid-edge), and ngspice printed "Error: time
+reversal ... in Icarus Shim VPI!" twice in the trim deck: d_cosim does not take the oscillator's events across a
+rejected time step. A bench with an error line fails, and the clock pin of the co-simulated macro would have been
+left unused. Not kept.
+
+## Attempt 5: the model bench's charge deck with a cap — not kept
+
+benches/model_charge.sp (`.tran 0.5n`, reltol 1e-4, chgtol 1e-18) with TMAX 5 ns at tt: 2706 time points against
+5076 and 15.2 s against 20.6 s, but the X switch's charge chg_dq_c went from 2.568e-16 to 2.371e-16 C (-8 %) and
+the OTA's input charge by +10 %: those integrals need the fine steps. With TMAX 2 ns: 3075 points, 15.7 s. The
+charge deck, the block decks (AC and .noise, 36 s a corner) and the parts deck are unchanged.
+
+## Attempt 6: the trim procedure's step 3 — kept (commit 2dbfdf5)
+
+The procedure measured the interpolated code and both neighbours (6 conversions in the bench, 6 N on silicon).
+Since the gain falls with the code, the code nearest 8 sits where the slopes cross 8: step 3 now measures the
+interpolated code and its neighbour on the interpolated side, and only if both slopes lie on one side of 8 goes on
+one code at a time towards 8. Noiseless, it returns the code nearest 8 of all codes (the earlier step 3 only of
+the three it measured); in the bench it is 4 conversions, and on silicon 8 N a die instead of 10 N.
+
+Commands: `signoff sim signoff/rotaz.toml trim --corner tt --samples 2 -j 1` and `--corner ss_cold --samples 0`,
+against the previous commit (b01ab72):
+
+| run | gain_err_pct | code | slope_trim before / after | cpu_s before / after |
+|---|---|---|---|---|
+| tt | 0.01467188, the same | 17, 17 | 8.00103625 / 8.00117375 | 61.8 / 50.7 |
+| tt sample 1 | 0.06673438, the same | 17, 17 | 8.00508375 / 8.00533875 | 62.9 / 53.4 |
+| tt sample 2 | -0.00104688, the same | 17, 17 | 7.99973875 / 7.99973875 | 71.7 / 54.6 |
+| ss_cold | 0.04203125, the same | 17, 17 | 7.99965125 / 8.00057000 | 62.2 / 47.8 |
+
+gain_err_pct is the corner's own measurement, so it is the same to the last digit. slope_trim, the picked code's
+slope in the procedure, moved where the order of the conversions moved: code 17 is now the first conversion of its
+transient, right after the operating point, where before it came after two conversions of code 16. At tt it now
+equals the corner's measurement of the same code under the same conditions (8.00117375 both); at ss_cold the
+first conversion after the operating point reads 0.0115 % higher than one after 300 ns of power-down (74 uV at
+OUT, 9 uV at the input). That is a property of the macro's power-down, not of the procedure: see "Found on the
+way".
+
+**Over dice** (`make model-trim`: the model bench at tt, ss_cold and ff_hot with -j 3, then 400 model dice with
+118.5 uV a conversion, seed 20261226, run MODEL-2dbfdf5): the N = 32 worst went from 0.104 % to 0.164 %, one die
+(360, gains 0.084 % and -0.164 % at codes 17 and 18) read one code off; 99.7 % of the dice stayed within 0.104 %.
+Since the two procedures use the noise stream differently, the same 400 dice were trimmed under ten more seeds
+with each procedure (the earlier one from the reference copy's rotaz/trim.py), with this script, run from the
+worktree after `make model-trim`:
+
+```python
+import importlib.util, sys
+import numpy as np
+from rotaz import model, model_uses, trim as new_trim
+spec = importlib.util.spec_from_file_location("old_trim", "/tmp/rotaz-base/rotaz/trim.py")   # de68729's
+old_trim = importlib.util.module_from_spec(spec); spec.loader.exec_module(old_trim)
+runs = model_uses.corner_params(model_uses.CORNERS, 0.8)
+noise_uv = max(model.noise(p, model.convert(p, 0.05).gain).total_uv for p in runs.values())
+p = runs["tt"]
+dice, _ = model_uses.make_dice(p, model_uses.DICE, np.random.default_rng(model_uses.SEED))
+best = [min(range(32), key=lambda c: abs(g[c] - 8)) for g, _ in dice]
+for n_avg in (32, 16, 1):
+    for name, module in (("old", old_trim), ("new", new_trim)):
+        misses, worst, convs = 0, 0.0, 0
+        for seed in range(10):
+            rng = np.random.default_rng(1000 + seed)
+            for die, (gains, vos) in enumerate(dice):
+                def convert_many(pairs):
+                    return [p.vref_v + gains[c] * (v + vos + rng.normal(0, noise_uv * 1e-6)) for c, v in pairs]
+                r = module.trim_batched(convert_many, n_avg=n_avg)
+                misses += r.code != best[die]
+                worst = max(worst, abs(100 * (gains[r.code] / 8 - 1)))
+                convs += r.conversions
+        print(n_avg, name, misses, f"{worst:.4f}", convs / (10 * len(dice)) / n_avg)
+```
+
+| N | trims one code off or more, of 4000: earlier / this step 3 | worst: earlier / this | conversions a die: earlier / this |
+|---|---|---|---|
+| 32 | 16 / 14 | 0.192 % / 0.197 % | 10 N / 8.67 N |
+| 16 | 47 / 46 | 0.262 % / 0.246 % | 10 N / 8.77 N |
+| 1 | 1788 / 1684 | 0.684 % / 0.549 % | 10 N / 9.26 N |
+
+The two procedures miss as often; the earlier one's 0.104 % at N = 32 on seed 20261226 was that seed's luck, since
+either one read some die one code off on other seeds. The datasheet's trim section, doc/model.md and
+doc/design_review.rst (R8) give the new step 3 and these figures.
+
+## CPU, before and after
+
+Paired runs at tt: the reference's deck (or trim bench) and this branch's, started together and alone on the
+machine apart from the two other workers, CPU as user + system time of the process (`/usr/bin/time`), after
+commit 2dbfdf5 (build/exp/paired.sh of the worktree, not committed: the trim bench through the experiment driver
+on the header and cells of each side's signoff run at tt, the decks in their signoff run folders).
+
+| bench (one run at tt) | CPU before (s) | after (s) | after / before | same figure |
+|---|---|---|---|---|
+| trim (12 conversions, then 10) | 123.3 | 56.3 | 0.46 | gain_err_pct 0.01459375 / 0.01467188 |
+| offset (sample 1) | 10.8 | 5.6 | 0.52 | vos_mv -0.112975 / -0.113194 |
+| droop | 199.4 | 84.3 | 0.42 | droop_mv -0.483330 / -0.484873 |
+| func (0.8 V) | 20.0 | 10.5 | 0.52 | gain_raw 8.02127 / 8.02130 |
+| wake | 23.8 | 7.2 | 0.30 | (wake_us as in attempt 3) |
+| power | 201.4 | 124.7 | 0.62 | (active_mw as in attempt 3) |
+| model, macro deck only | 45.1 | 41.2 | 0.91 | OUT 0.7993175 / 0.7993176 V |
+
+The model bench's other decks (36 s of blocks and parts, 21 s of charge at tt) are unchanged, so the bench as a
+whole takes about 0.96 of its time. pdn, phase, loop and bias are unchanged.
+
+**Estimate at five corners.** The CI's time a run (its table over the runs it made at three corners) times the
+runs that the lock asks at five, times the ratio above:
+
+| bench | runs at five corners | CI s a run | before (s) | ratio | after (s) |
+|---|---|---|---|---|---|
+| trim | 25 (20 samples at tt, 5 corners) | 278 | 6950 | 0.46 | 3176 |
+| offset | 150 (30 samples at 5 corners) | 20.7 | 3112 | 0.52 | 1612 |
+| droop | 5 | 427 | 2133 | 0.42 | 902 |
+| model | 5 | 264 | 1322 | 0.96 | 1269 |
+| func | 11 (0.2 and 1.4 V at 5 corners, func_tt) | 50.6 | 556 | 0.52 | 290 |
+| phase | 6 (5 corners, phase_gap_hiv) | 70 | 420 | 1 | 420 |
+| pdn | 1 | 388 | 388 | 1 | 388 |
+| wake | 5 | 70 | 350 | 0.30 | 105 |
+| power | 1 | 333 | 333 | 0.62 | 205 |
+| loop | 5 | 47 | 235 | 1 | 235 |
+| bias | 6 (5 corners, bias_start_hiv) | 9.5 | 57 | 1 | 57 |
+| all | | | 15856 | | 8659 |
+
+Besides these, the planted faults simulate their rows again: core_az_on_ph the model bench at five corners (about
+1269 s after, 1322 before) and ota_cc_az_swapped the loop bench (235 s); the CI's table did not count them. With
+them, about 10160 s of ngspice against about 17400 s before, and against about 13000 s in the CI run of three
+corners that took 2196 s: if the wall time scales with the ngspice time, about 1700 to 1800 s, near the aim of
+1800 s. An estimate, not a run: the lead's CI run is the measure, and the new OTA will move every figure a little.
+
+## Found on the way
+
+- **fs_cold with this OTA** (attempt 1): its auto-zero loop rings through auto-zero, and every figure read after
+  it depends on numerical settings: the trim bench's corner slope moved by -0.0055 % when the reference's own 1 ns
+  cap was halved and by 0.25 % at 20 ns. Until the new OTA holds its margin there, no figure at fs_cold is better
+  than that, whatever the step.
+- **The power-down does not clear the macro's history.** The first conversion of a transient (after the operating
+  point, a long power-down) and a later one of the same code and input (after 300 ns with EN low, the datasheet's
+  least) differ: 12.5 uV at OUT at tt (code 17, 10 mV), 0.0115 % of slope at ss_cold under the trim conditions
+  (74 uV at OUT for 80 mV, 9 uV input-referred). Shorter gaps made it grow (attempt 2). The offset, func, wake and
+  model benches all read a first conversion; a host converting back to back sees the other value. Not
+  investigated further (the droop note names the OTA's held bias still settling at tt).
+- **The trim's worst case over dice is seed luck** (attempt 6): the 0.104 % at N = 32 of the earlier procedure
+  held on seed 20261226; under ten further seeds it read 16 of 4000 dice one code off, the worst 0.192 %, against
+  the gain_mc row's 0.2 % (which is noiseless and not affected).
+- **The phase bench needs its 0.02 ns cap**: at 0.01 ns min_gap_ns at ss_cold and 1.98 V came out 1.11782 ns
+  against 1.12185 ns (4 ps), at 0.1 ns 1.27038 ns (attempt 3). The row phase_gap_hiv's margin (0.12 ns) is far
+  above the first and of the order of the second.
+- **pdn's mean current moved by 9 % with 20 ns steps** (attempt 3). Whether the 1 ns cap is itself converged was
+  not checked (a 0.5 ns run takes about 550 s).
+- The trim bench's corner decks log "Warning: redefinition of .subckt sky130_fd_sc_hd__inv_1, ignored": the
+  bench's kit-cell copy (Simulator._kit_cells) adds a cell that signoff's netlist already brings through an
+  include. The same cell; harmless, left as it was.
+
+## Not run
+
+A whole `signoff run`, `.ci/run`, the corners ff_hot and sf_hot for any changed bench, fs_cold for any bench but
+trim, the 18 other trim samples and the 28 other offset samples per corner, `make datasheet-plots` (whose wake
+records now have steps of up to 5 ns) and `make model-uses` other than model-trim (the source-impedance use runs the
+model's macro deck, changed here). The README's CPU table is left for the CI run.
