@@ -161,7 +161,7 @@ one code at a time towards 8. Noiseless, it returns the code nearest 8 of all co
 the three it measured); in the bench it is 4 conversions, and on silicon 8 N a die instead of 10 N.
 
 Commands: `signoff sim signoff/rotaz.toml trim --corner tt --samples 2 -j 1` and `--corner ss_cold --samples 0`,
-against the previous commit (b01ab72):
+against the previous commit (d7f15bb):
 
 | run | gain_err_pct | code | slope_trim before / after | cpu_s before / after |
 |---|---|---|---|---|
