@@ -22,7 +22,8 @@ points, one per 0.74 ns. With TMAX 20 ns, the steps are set by truncation error 
 things remain:
 
 - the clock: its 1 ns edges are four breakpoints a period. After each, ngspice cuts the step to a tenth of the
-  previous one and may then only double it, so each edge costs about 13 points: 26 a period, about half of all
+  smaller of the last step and the time to the next breakpoint, and may then only double it from step to step,
+  so each edge costs about 13 points: 26 a period, about half of all
   points of a conversion (raw time points of the trim bench's second transient, tt, binned per clock period);
 - the phase changes: P1E, P1 and P2 switching, the bias starting, the power-down: about 200 points each, in steps
   down to 0.03 ns, whatever the cap.
