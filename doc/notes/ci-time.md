@@ -296,3 +296,19 @@ A whole `signoff run`, `.ci/run`, the corners ff_hot and sf_hot for any changed 
 trim, the 18 other trim samples and the 28 other offset samples per corner, `make datasheet-plots` (whose wake
 records now have steps of up to 5 ns) and `make model-uses` other than model-trim (the source-impedance use runs the
 model's macro deck, changed here). The README's CPU table is left for the CI run.
+
+## The trim bench at the skewed and hot corners, after the OTA's redesign
+
+With the redesigned OTA (S1's lvt PMOS, commit 9d2d72d) the auto-zero loop holds at fs_cold, and the comparison
+that attempt 1 could not make was made on main: the trim bench before this branch (1 ns cap, the old step 3;
+`signoff sim signoff/rotaz.toml trim --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 2` on e2432eb)
+against the merged bench (20 ns cap, the new step 3; the same command at fs_cold, sf_hot and ff_hot on 1f68a78),
+2026-12-26, OTA and bias extracted:
+
+| corner | gain_err_pct, 1 ns cap | gain_err_pct, 20 ns cap | change | code |
+|---|---|---|---|---|
+| ff_hot | -0.041172 | -0.0405 | 0.0007 % | 17, 17 |
+| fs_cold | 0.029656 | 0.02875 | 0.0009 % | 17, 17 |
+| sf_hot | 0.089906 | 0.089531 | 0.0004 % | 17, 17 |
+
+Every change is within the 0.005 % tolerance; the merged bench took 59 to 60 s of CPU a run at these corners.
