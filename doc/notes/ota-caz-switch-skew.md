@@ -38,3 +38,13 @@ sf_hot (`signoff sim signoff/rotaz.toml loop --corner tt,ss_cold,ff_hot,fs_cold,
 of the auto-zero connection did not move (noise bench, az_q_in_uv at ff_hot 106.0 against 105.4 uV); at fs_cold
 it fell from 199 to 82 uV, since the loop no longer peaks. The planted fault ota_cc_az_swapped was regenerated
 against the new schematic and layout: pm_az -0.48 deg at fs_cold with it.
+
+**Side effect: bias_start at tt.** The bias bench (its load is the OTA in auto-zero) read bias_start 0.350 us at tt
+after the change, against 0.095 us before (`signoff sim signoff/rotaz_bias.toml bias --corner
+tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3`, commit 9d2d72d; row 0.5 us). A scratch run of the same deck with the old
+and the new extracted OTA, the mirror current recorded: both dip when the start-up timer ST falls (0.35 us after
+EN at tt) and MHT's channel charge leaves VBN, by -0.988 % with the old OTA and -1.005 % with the new one; the row's
+1 % band reads the later dip as the start. The dip is the same event in both and lasts about 25 ns; nothing but
+the bench's sense units reads VBN at that moment (the OTA's VBNF is held from then on). The other corners read
+0.13 to 0.30 us, bias_start_hiv 0.380 us (unchanged), and the five earlier crossings 0.12 to 0.38 us
+(`signoff sim signoff/crossings/crossings.toml bias --corner ss_cold_hiv,ff_hot_lowv,ss_cold_rclow,ff_hot_rchigh,ss_hot -j 2`).
