@@ -109,9 +109,11 @@ class Params:
     cx_f: float                 # all of X at the sampling instant (AC)
     cf_main_f: float            # Cf's own units
     bank_f: tuple               # the trim bank's X-to-Z capacitance at codes 0..31 (AC)
-    cxo_f: float                # X to OUT through the OTA, at the conversion's time scale (AC, above the hold corner)
-    tau_hold_s: float           # relaxation of the held bias node (from C_XO at two frequencies)
+    cxo_f: float                # X to OUT through the OTA as the conversion reads it: the charge that the OTA's input
+                                # gives X per volt of OUT, t_amp after OUT's step, the OTA holding OUT (transient)
     levels: tuple               # the OTA's static input offset at output levels: ((out_v, offset_v), ...)
+    fast_off_1: float           # the OTA's input offset in the conversion beyond its static one, per volt of OUT
+    fast_off_2: float           # from OUT_az, and per volt squared (amplify steps down and up, transient)
     out_az_v: float             # OUT (= X) in auto-zero
     dq_c: float                 # net charge that the X switch and its dummy deliver into X (transient)
     dq_ota_c: float             # net charge that the OTA's input delivers into X over the same window (transient)
@@ -152,7 +154,7 @@ class Params:
                     _finite("levels out_v", out)
                     _finite("levels offset_v", off)
             elif field.name in ("dq_c", "dq_ota_c", "out_chg_v", "dx_chg_v", "dy_chg_v", "dz_chg_v", "cxo_f",
-                                "out_az_v", "vref_v"):
+                                "out_az_v", "vref_v", "fast_off_1", "fast_off_2"):
                 _finite(field.name, value)
             else:
                 _positive(field.name, value)
@@ -162,6 +164,17 @@ class Params:
         if isinstance(code, bool) or not isinstance(code, int) or not CODE_MIN <= code <= CODE_MAX:
             raise ValueError(f"trim code {code!r} is not an integer in 0..31")
         return self.cf_main_f + self.bank_f[code]
+
+    def fast_off_v(self, out_v):
+        """What the OTA's input offset at output level out_v gains in the conversion beyond its static value:
+        delta = fast_off_1 d + fast_off_2 d^2, d = out_v - OUT_az (zero at the auto-zero level)."""
+        d = _finite("out_v", out_v) - self.out_az_v
+        return self.fast_off_1 * d + self.fast_off_2 * d * d
+
+    @property
+    def conv_levels(self):
+        """The OTA's input offset at each output level as the conversion reads it: static plus fast_off_v."""
+        return tuple((out, off + self.fast_off_v(out)) for out, off in self.levels)
 
     @property
     def c_y_f(self):
@@ -195,15 +208,47 @@ class Conversion:
     settle_v: float
 
 
-def cxo_at_valid_f(p):
-    """C_XO as the conversion reads it: the held bias node has relaxed by exp(-t_amp / tau_hold)."""
-    return p.cxo_f * math.exp(-p.t_amp_s / p.tau_hold_s)
-
-
 def kick_charge_c(p):
-    """dq_kick = dq_ota - C_XO(t) (OUT_chg - OUT_az): the OTA input's charge into X over the phase change that
+    """dq_kick = dq_ota - C_XO (OUT_chg - OUT_az): the OTA input's charge into X over the phase change that
     is not C_XO's answer to OUT's own step in the transient."""
-    return p.dq_ota_c - cxo_at_valid_f(p) * (p.out_chg_v - p.out_az_v)
+    return p.dq_ota_c - p.cxo_f * (p.out_chg_v - p.out_az_v)
+
+
+STEP_MIN_V = 0.1   # a step of OUT smaller than this does not resolve C_XO to the needed 1 %
+
+
+def fast_offset_terms(levels, out_az_v, steps):
+    """(fast_off_1, fast_off_2) from two amplify steps, one down and one up: each (out_start_v, out_end_v, dx_v),
+    OUT at both ends of the window and how far X moved. The OTA holds X at VCM - v_off(OUT), so X moved by
+    v_off(start) - v_off(end); beyond the static offsets (levels) that is delta(start) - delta(end), with
+    delta = f1 d + f2 d^2, d = OUT - OUT_az. Two steps give f1 and f2 exactly. A positive delta is an offset that
+    X must make up by sitting lower. Steps under STEP_MIN_V or both to the same side raise ValueError."""
+    if len(steps) != 2:
+        raise ValueError("the fast offset needs two amplify steps, one down and one up")
+    rows = []
+    for start, end, dx in steps:
+        start, end, dx = _finite("out_start_v", start), _finite("out_end_v", end), _finite("dx_v", dx)
+        if not abs(end - start) >= STEP_MIN_V:
+            raise ValueError(f"an amplify step moved OUT by {(end - start) * 1e3:.3g} mV, under {STEP_MIN_V:g} V")
+        beyond = dx - (input_offset_v(levels, start) - input_offset_v(levels, end))
+        ds, de = start - out_az_v, end - out_az_v
+        rows.append((de - ds, de * de - ds * ds, -beyond))
+    (a1, b1, r1), (a2, b2, r2) = rows
+    if not a1 * a2 < 0:
+        raise ValueError("the two amplify steps go the same way: no fast offset from them")
+    det = a1 * b2 - a2 * b1
+    return (r1 * b2 - r2 * b1) / det, (a1 * r2 - a2 * r1) / det
+
+
+def step_cxo_f(dq_ota_c, dout_v):
+    """C_XO as the conversion reads it, from the amplify connection stepped in time: dq_ota / dOUT, the charge
+    that the OTA's input gave X (C, from X's balance) over the step of OUT (V), both read t_amp after the step.
+    A step under STEP_MIN_V raises ValueError (the step did not reach the core)."""
+    dq, dout = _finite("dq_ota_c", dq_ota_c), _finite("dout_v", dout_v)
+    if not abs(dout) >= STEP_MIN_V:
+        raise ValueError(f"the amplify connection's OUT stepped by {dout * 1e3:.3g} mV, under {STEP_MIN_V:g} V: "
+                         f"no C_XO from it")
+    return dq / dout
 
 
 def y_charge_c(p, code=16):
@@ -243,19 +288,29 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
             vos_y      = -(Cb / C_Y) dq_y / Cs          the charge that Y's reset switch left on the bank's node Y
             vos_az     = C_X (X_az - X_P1E) / Cs        what auto-zero had still to settle at P1E (-delta)
 
-    A0 is the OTA's static gain between the auto-zero level and OUT (a secant through its input offset at each
-    output level), so the equations are solved for OUT by iteration; its change over the output range is the
-    model's non-linearity. OUT is then read at VALID, t_amp after P2, less what the amplify loop has not settled:
+    A0 is the OTA's gain between the auto-zero level and OUT as the conversion reads it: a secant through its
+    input offset at each output level, the static offset (operating points, open loop) plus what the conversion
+    adds to it, fast_off_v(OUT) = f1 d + f2 d^2 with d = OUT - OUT_az. In the conversion OUT drags the held VBNF
+    (C_XO above), the tail and sink currents follow and the OTA's offset with them; at its operating points the
+    bias holds VBNF. Two amplify steps in the charge transient, OUT down to ~VREF and up to ~1.2 V, read X's level
+    t_amp after the step and give f1 and f2 (fast_offset_terms). So the equations are solved for OUT by
+    iteration; the offset's change over the output range is the model's non-linearity. OUT is then read at VALID, t_amp after P2, less what the amplify loop has not settled:
     slewing at the OTA's tail current into Cc, then a single pole at the closed loop's -3 dB frequency; a source
     impedance adds the pole of the bottom plate B (R_source + R_on) C_B in each phase.
 
     C_XO: the OTA holds its own copy of the bias, VBNF, on a node that tracks the bias only through tens of MOhm.
     OUT drags VBNF through their coupling (a few % of OUT's movement), the tail current follows VBNF, the tail node
     moves, and the input pair's gate capacitance on X takes charge: X sees a negative capacitance of about 1 fF to
-    OUT, which raises the gain by ~0.25 % and shifts the offset. It relaxes with the hold's time constant tau_hold,
-    long against a conversion (C_XO(t) = C_XO exp(-t / tau_hold)). The phase edges kick the same held nodes: the
+    OUT, which raises the gain by ~0.25 % and shifts the offset. C_XO is read as the conversion reads it: the
+    amplify connection, the OTA holding OUT itself, its INN stepped so that OUT falls from X's level to about VREF,
+    and C_XO = dq_ota / dOUT from X's charge balance t_amp after the step (step_cxo_f). Read with the OTA's input
+    pinned and OUT forced by a source it comes out smaller (at sf_hot -1.31 fF at 500 kHz, -1.39 fF 490 ns after a
+    step, against -1.52 fF with the OTA holding OUT): a forced OUT lets the first stage run off (N1 by -89 mV for
+    OUT's -0.5 V, where the loop moves it by +26 mV), the pair's currents and so the tail answer differently, and
+    one frequency times the hold's relaxation is not the step response. The phase edges kick the same held
+    nodes: the
     charge transient reads the charge that X takes through the OTA's input between P1E and VALID (dq_ota, with OUT
-    stepping to OUT_chg), and dq_kick = dq_ota - C_XO(t) (OUT_chg - OUT_az) is what the edges left. dq_ota is
+    stepping to OUT_chg), and dq_kick = dq_ota - C_XO (OUT_chg - OUT_az) is what the edges left. dq_ota is
     taken from X's charge balance over that window, the charge that X's capacitors gained less the switches'
     (Cs (dX - dB) + Cf (dX - dZ) + Cb (dX - dY) + C_rest dX - dq): the integral of the OTA input's current, a train
     of ns spikes, moves by tens of aC with the simulator's time steps, the voltages do not. The bank's node
@@ -265,7 +320,7 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
     r_source_ohm: the input source impedance of each input; None is the harness's 1 kOhm, which the amplify
     connection's -3 dB frequency already holds. Returns a Conversion."""
     vin = _finite("vin_v", vin_v)
-    cxo = cxo_at_valid_f(p)
+    cxo = p.cxo_f
     cf_e = p.cf_f(code) + cxo
     if not cf_e > 0:
         raise ValueError(f"the effective feedback capacitance {cf_e:.4g} F is not positive")
@@ -277,7 +332,7 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
     vos_az = cx * (p.x_az_v - p.x_p1e_v) / p.cs_f
     out = p.vref_v + (p.cs_f / cf_e) * vin
     for _ in range(iterations):
-        a0 = secant_a0(p.levels, p.out_az_v, out)
+        a0 = secant_a0(p.conv_levels, p.out_az_v, out)
         gain = closed_loop_gain(p.cs_f, cf_e, cx, a0)
         vos_level = (p.out_az_v - p.vref_v) * cx / (a0 * p.cs_f)
         vos = vos_charge + vos_kick + vos_y + vos_level + vos_held + vos_az
@@ -438,20 +493,28 @@ def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
 
     c_unit = need(blk, "blk_c_unit_f")
     bank = bank_by_code({code: need(blk, f"blk_bank_{code:02d}_f") for code in BANK_CODES})
-    cxo_hi, cxo_lo = need(blk, "blk_cxo_hi_f"), need(blk, "blk_cxo_lo_f")
-    cxo_dc = need(blk, "blk_cxo_dc_f")
-    tau_hold = hold_time_constant_s(cxo_lo - cxo_dc, cxo_hi - cxo_dc, need(blk, "blk_f_cxo_lo_hz"))
     cx = need(blk, "blk_cx_f")
-    cs = cx / need(blk, "blk_cx_over_cs")
+    cs = sampling_capacitance_f(need(blk, "blk_n_cs_units"), c_unit, cx / need(blk, "blk_cx_over_cs"))
+    cf_main = need(blk, "blk_n_cf_units") * c_unit
+    cxo = step_cxo_f(ota_charge_from_balance(cs, cx, cf_main, c_unit, need(chg, "chg_down_dq_sw_c"),
+                                             need(chg, "chg_down_dx_v"), need(chg, "chg_down_db_v"),
+                                             need(chg, "chg_down_dy_v"), need(chg, "chg_down_dz_v")),
+                     need(chg, "chg_down_dout_v"))
     levels = tuple((lv, need(blk, level_name(lv))) for lv in LEVELS_V)
+    out_az = 0.9 + need(blk, "blk_out_az_dev_v")
+    steps = []
+    for way in ("down", "up"):
+        start = vref_v + need(chg, f"chg_{way}_out_start_dev_v")
+        steps.append((start, start + need(chg, f"chg_{way}_dout_v"), need(chg, f"chg_{way}_dx_v")))
+    fast_1, fast_2 = fast_offset_terms(levels, out_az, steps)
     i_tail = need(blk, "blk_i_tail_a")
     cc = need(blk, "blk_cc_f")
     t_amp = _positive("t_valid_after_ph_s", t_valid_after_ph_s) - need(chg, "chg_ph_to_p2_s")
     return Params(
         corner=corner, temp_k=need(blk, "blk_temp_k"), vref_v=vref_v, c_unit_f=c_unit, cs_f=cs, cx_f=cx,
-        cf_main_f=need(blk, "blk_n_cf_units") * c_unit, bank_f=bank, cxo_f=cxo_hi, tau_hold_s=tau_hold,
-        levels=levels, out_az_v=0.9 + need(blk, "blk_out_az_dev_v"), dq_c=need(chg, "chg_dq_c"),
-        dq_ota_c=ota_charge_from_balance(cs, cx, need(blk, "blk_n_cf_units") * c_unit, c_unit, need(chg, "chg_dq_c"),
+        cf_main_f=cf_main, bank_f=bank, cxo_f=cxo,
+        levels=levels, fast_off_1=fast_1, fast_off_2=fast_2, out_az_v=out_az, dq_c=need(chg, "chg_dq_c"),
+        dq_ota_c=ota_charge_from_balance(cs, cx, cf_main, c_unit, need(chg, "chg_dq_c"),
                                          need(chg, "chg_dx_v"), need(chg, "chg_db_v"), need(chg, "chg_dy_v"),
                                          need(chg, "chg_dz_v")),
         out_chg_v=vref_v + need(chg, "chg_out_read_dev_v"), dx_chg_v=need(chg, "chg_dx_v"),
@@ -463,6 +526,22 @@ def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
         az_q_c=need(blk, "blk_az_q_c"), az_x_v=need(blk, "blk_az_x_v"),
         amp_out_v=need(blk, "blk_amp_out_v"), gm1_s=need(blk, "blk_gm1_s"), gm3_s=need(blk, "blk_gm3_s"),
         c_miller_az_f=cc + need(blk, "blk_ccaz_f"))
+
+
+CS_AC_AGREEMENT = 1e-3   # Cs read at the sampling instant (AC) against its counted units
+
+
+def sampling_capacitance_f(n_units, c_unit_f, cs_ac_f):
+    """Cs = n_units x Cu: X and B meet only through Cs's MIM units, which are linear. The AC reading of the
+    sampling instant, C_X over v(X) / v(B), is a check: the OTA's in-phase answer at 100 kHz biases its
+    magnitude (0.025 % low at sf_hot, 0.1 mV at OUT for 50 mV), so it is not the value; off the units by more
+    than CS_AC_AGREEMENT it means capacitance between X and B that the model does not know (ValueError)."""
+    cs = _positive("n_units", n_units) * _positive("c_unit_f", c_unit_f)
+    cs_ac = _positive("cs_ac_f", cs_ac_f)
+    if abs(cs_ac / cs - 1) > CS_AC_AGREEMENT:
+        raise ValueError(f"Cs at the sampling instant is {cs_ac * 1e12:.5g} pF, off its {n_units:g} units "
+                         f"({cs * 1e12:.5g} pF) by more than {CS_AC_AGREEMENT * 100:g} %")
+    return cs
 
 
 RHO_LONG = 0.999   # a high-pass this close to its full value at f_lo has a corner far below it
@@ -478,7 +557,9 @@ def ota_charge_from_balance(cs_f, cx_f, cf_main_f, cb_f, dq_c, dx_v, db_v, dy_v,
 
 
 def hold_time_constant_s(c_lo, c_hi, f_lo_hz):
-    """Time constant of a first-order high-pass from its value c_lo at f_lo_hz and c_hi far above its corner
+    """The hold's time constant, printed by the bench beside C_XO read with the OTA's input pinned and its output
+    forced (AC); no equation of the conversion uses either since the step reading (step_cxo_f) replaced them.
+    Time constant of a first-order high-pass from its value c_lo at f_lo_hz and c_hi far above its corner
     (each less what passes at DC): c_lo / c_hi = x^2 / (1 + x^2) for the in-phase part, x = 2 pi f tau. A ratio
     from RHO_LONG up to 1.02 (numerical spread around 1) gives the time constant of RHO_LONG: so long that the
     node relaxes by under 0.2 % in a conversion at f_lo = 10 kHz."""

@@ -24,6 +24,8 @@ T_VALID_AFTER_PH_S = N_AMP_CYCLES * T_CLOCK_S
 F_CXO_HI_HZ = 500e3       # C_XO read here: above the held node's corner, at the conversion's time scale
 F_CXO_LO_HZ = 10e3        # and here, for the hold's time constant
 F_CXO_DC_HZ = 10.0        # and here, far below the hold's corner: what does not relax
+V_STEP_DOWN_V = 0.0625    # INN steps of the amplify connections in the charge deck: OUT from X's level to ~VREF,
+V_STEP_UP_V = -0.0375     # and to ~1.2 V, the top of the output range
 T_EN_MACRO_S = 260e-9     # EN of the comparison, 10 ns after a clock edge
 T_VALID_MACRO_S = T_EN_MACRO_S + 90e-9 + 800e-9 + 500e-9
 T_VALID_WINDOW_S = 60e-9
@@ -204,14 +206,19 @@ def block_deck(sim, core_file, ota, vicm, code=CODE, x_az_v=None):
 
 def charge_deck(sim, core_file, vicm, code=CODE):
     """The X switch's charge transient, from benches/model_charge.sp: BIAS_EN at 100 ns (power-down before,
-    from the operating point), PH N_AZ cycles later, run to 490 ns after PH."""
+    from the operating point), PH N_AZ cycles later, run to 490 ns after PH; beside it the amplify connection
+    twice, its INN stepped by V_STEP_DOWN_V and V_STEP_UP_V with the conversion's P2, its DC paths on X and Y
+    opened at PH."""
     t_ben, t_ph = 100e-9, 100e-9 + model.N_AZ_CYCLES * T_CLOCK_S
     fields = {"HEADER": str(sim.header), "NETLIST": str(sim.netlist), "KIT": str(sim.includes[0]),
               "CORE": str(core_file), "VICM": f"{vicm:g}", "TBEN": _ns(t_ben), "TBEN2": _ns(t_ben + 0.2e-9),
               "TPH": _ns(t_ph), "TPH2": _ns(t_ph + 0.2e-9), "TREAD": f"{T_VALID_AFTER_PH_S - 10e-9:g}",
               "TSTOP": _ns(t_ph + T_VALID_AFTER_PH_S),
               "VHALF": f"{sim.vdd / 2:g}", "VDHALF": f"{sim.vddd / 2:g}",
-              "TQ": " ".join("vddd" if (code >> bit) & 1 else "0" for bit in range(5))}
+              "TQ": " ".join("vddd" if (code >> bit) & 1 else "0" for bit in range(5)),
+              "TD": " ".join("vdda_d" if (code >> bit) & 1 else "0" for bit in range(5)),
+              "TU": " ".join("vdda_u" if (code >> bit) & 1 else "0" for bit in range(5)),
+              "VDOWN": f"{V_STEP_DOWN_V:g}", "VUP": f"{V_STEP_UP_V:g}", "TGATE": f"{t_ph:.6g}"}
     return _fill((BENCHES / "model_charge.sp").read_text(), fields)
 
 
@@ -266,7 +273,9 @@ def block_names():
 
 
 CHARGE_NAMES = ["chg_dq_c", "chg_dq_ota_int_c", "chg_out_read_dev_v", "chg_db_v", "chg_dx_v", "chg_dy_v", "chg_dz_v",
-                "chg_dxdt_v_per_s", "chg_x_p1e_dev_v", "chg_ph_to_p2_s"]
+                "chg_dxdt_v_per_s", "chg_x_p1e_dev_v", "chg_ph_to_p2_s",
+                *[f"chg_{d}_{n}" for d in ("down", "up") for n in
+                  ("dq_sw_c", "dq_ota_int_c", "dx_v", "db_v", "dy_v", "dz_v", "dout_v", "out_start_dev_v")]]
 
 
 def corner_params(sim, vicm):
@@ -282,7 +291,8 @@ def corner_params(sim, vicm):
     blk.update(parts)
     chg, cpu2 = run_deck(sim, "model_charge", charge_deck(sim, core_file, vicm), CHARGE_NAMES, sim.temp)
     cpu1 += cpu3
-    blk = dict(blk, blk_n_cf_units=float(info["cf_units"]), blk_c_b_wire_f=info["c_b_wire_f"],
+    blk = dict(blk, blk_n_cf_units=float(info["cf_units"]), blk_n_cs_units=float(info["cs_units"]),
+               blk_c_b_wire_f=info["c_b_wire_f"],
                blk_f_cxo_hi_hz=F_CXO_HI_HZ, blk_f_cxo_lo_hz=F_CXO_LO_HZ, blk_f_cxo_dc_hz=F_CXO_DC_HZ)
     try:
         params = model.params_from_figures(sim.env.get("SIGNOFF_CORNER", "?"), blk, chg, T_VALID_AFTER_PH_S)
@@ -359,7 +369,19 @@ def figures_of(params, conv, tran_out_v, blk, chg, info):
         "cf16_pf": params.cf_f(CODE) * 1e12,
         "c_unit_ff": params.c_unit_f * 1e15,
         "cxo_ff": params.cxo_f * 1e15,
-        "tau_hold_us": params.tau_hold_s * 1e6,
+        "cxo_ac_ff": blk["blk_cxo_hi_f"] * 1e15,
+        "tau_hold_us": model.hold_time_constant_s(blk["blk_cxo_lo_f"] - blk["blk_cxo_dc_f"],
+                                                  blk["blk_cxo_hi_f"] - blk["blk_cxo_dc_f"], F_CXO_LO_HZ) * 1e6,
+        "cs_ac_pf": blk["blk_cx_f"] / blk["blk_cx_over_cs"] * 1e12,
+        "cxo_step_integrated_ff": chg["chg_down_dq_ota_int_c"] / chg["chg_down_dout_v"] * 1e15,
+        "cxo_up_ff": model.step_cxo_f(model.ota_charge_from_balance(
+            params.cs_f, params.cx_f, params.cf_main_f, params.c_unit_f, chg["chg_up_dq_sw_c"], chg["chg_up_dx_v"],
+            chg["chg_up_db_v"], chg["chg_up_dy_v"], chg["chg_up_dz_v"]), chg["chg_up_dout_v"]) * 1e15,
+        "step_down_dout_v": chg["chg_down_dout_v"],
+        "step_up_dout_v": chg["chg_up_dout_v"],
+        "fast_off_down_uv": params.fast_off_v(params.out_az_v + chg["chg_down_dout_v"]) * 1e6,
+        "fast_off_up_uv": params.fast_off_v(params.out_az_v + chg["chg_up_dout_v"]) * 1e6,
+        "dq_sw_up_less_down_fc": (chg["chg_up_dq_sw_c"] - chg["chg_down_dq_sw_c"]) * 1e15,
         "dq_fc": params.dq_c * 1e15,
         "dq_kick_fc": model.kick_charge_c(params) * 1e15,
         "dq_ota_fc": params.dq_ota_c * 1e15,

@@ -21,8 +21,8 @@ def params(**changes):
     per_code = CU / 32
     base = dict(
         corner="test", temp_k=300.0, vref_v=0.4, c_unit_f=CU, cs_f=100 * CU, cx_f=116 * CU, cf_main_f=12 * CU,
-        bank_f=tuple(per_code * n for n in range(32)), cxo_f=0.0, tau_hold_s=1e-5,
-        levels=((0.35, -0.55e-9), (1.25, 0.35e-9)), out_az_v=0.9, dq_c=0.0, dq_ota_c=0.0, out_chg_v=0.4, dx_chg_v=0.0, dy_chg_v=0.0, dz_chg_v=0.0,
+        bank_f=tuple(per_code * n for n in range(32)), cxo_f=0.0,
+        levels=((0.35, -0.55e-9), (1.25, 0.35e-9)), fast_off_1=0.0, fast_off_2=0.0, out_az_v=0.9, dq_c=0.0, dq_ota_c=0.0, out_chg_v=0.4, dx_chg_v=0.0, dy_chg_v=0.0, dz_chg_v=0.0,
         x_az_v=0.9, x_p1e_v=0.9,
         f_az_hz=5e6, f_amp_hz=5e6, t_amp_s=495e-9, slew_v_per_s=20e6, c_b_f=101 * CU, r_on_in_ohm=300.0,
         az_q_c=300e-18, az_x_v=100e-6, amp_out_v=400e-6, gm1_s=360e-6, gm3_s=140e-6, c_miller_az_f=11.5e-12)
@@ -77,7 +77,7 @@ def test_conversion_ideal_and_each_offset_term_with_its_sign():
     assert q.out_final_v - c.out_final_v == pytest.approx(-1e-15 / (12.5 * CU), rel=1e-5)
     assert q.vos_charge_v == pytest.approx(-1e-15 / (100 * CU))
     # a negative capacitance from X to OUT (held bias) raises the gain and shifts the offset by C_XO (OUT_az - VREF) / Cs
-    h = model.convert(params(cxo_f=-1e-15, tau_hold_s=1.0), 0.050)
+    h = model.convert(params(cxo_f=-1e-15), 0.050)
     assert h.gain == pytest.approx(100 / (12.5 - 1e-15 / CU), rel=1e-6)
     assert h.vos_held_v == pytest.approx(-1e-15 * 0.5 / (100 * CU))
     # X still 5 uV short of its settled level at P1E: the residual makes OUT higher by C_X / Cs of it at the input
@@ -154,10 +154,16 @@ def _figures():
     blk.update({f"blk_bank_{c:02d}_f": c * 1e-15 for c in model.BANK_CODES})
     blk.update({model.level_name(lv): (lv - 0.9) * 1e-4 for lv in model.LEVELS_V})
     blk.update(blk_cxo_hi_f=-1e-15, blk_cxo_lo_f=-0.8e-15, blk_cx_over_cs=1.17, blk_cx_f=4e-12, blk_out_az_dev_v=0.0, blk_x_az_dev_v=3e-6,
-               blk_n_cf_units=12.0, blk_c_b_wire_f=70e-15, blk_f_cxo_hi_hz=5e5, blk_f_cxo_lo_hz=1e4,
-               blk_cxo_dc_f=0.1e-15, blk_f_cxo_dc_hz=10.0)
+               blk_n_cf_units=12.0, blk_n_cs_units=100.0, blk_c_unit_f=4e-12 / 1.17 / 100, blk_c_b_wire_f=70e-15,
+               blk_f_cxo_hi_hz=5e5, blk_f_cxo_lo_hz=1e4, blk_cxo_dc_f=0.1e-15, blk_f_cxo_dc_hz=10.0)
     chg = {"chg_dq_c": 1e-15, "chg_dq_ota_int_c": -0.5e-15, "chg_out_read_dev_v": -1.7e-3, "chg_db_v": 0.0, "chg_dx_v": 16e-6, "chg_dy_v": -1e-3,
-           "chg_dz_v": -1.7e-3, "chg_dxdt_v_per_s": 10.0, "chg_x_p1e_dev_v": -2e-6, "chg_ph_to_p2_s": 3e-9}
+           "chg_dz_v": -1.7e-3, "chg_dxdt_v_per_s": 10.0, "chg_x_p1e_dev_v": -2e-6, "chg_ph_to_p2_s": 3e-9,
+           # the amplify connection stepped down: only Z (= OUT) moves, by -0.5 V; the switches gave X 0.2 fC; X
+           # moves by the static offsets' difference (levels 1e-4 per volt) and nothing beyond; likewise up by 0.3 V
+           "chg_down_dq_sw_c": 0.2e-15, "chg_down_dq_ota_int_c": 0.7e-15, "chg_down_dx_v": 0.5e-4, "chg_down_db_v": 0.0,
+           "chg_down_dy_v": 0.0, "chg_down_dz_v": -0.5, "chg_down_dout_v": -0.5, "chg_down_out_start_dev_v": 0.5,
+           "chg_up_dq_sw_c": 0.2e-15, "chg_up_dq_ota_int_c": -0.4e-15, "chg_up_dx_v": -0.3e-4, "chg_up_db_v": 0.0,
+           "chg_up_dy_v": 0.0, "chg_up_dz_v": 0.3, "chg_up_dout_v": 0.3, "chg_up_out_start_dev_v": 0.5}
     return blk, chg
 
 
@@ -166,7 +172,12 @@ def test_params_from_complete_figures():
     p = model.params_from_figures("tt", blk, chg, 500e-9)
     assert p.t_amp_s == pytest.approx(497e-9)
     assert p.cs_f == pytest.approx(4e-12 / 1.17)
-    assert p.cf_f(16) == pytest.approx(12.0 + 16e-15)
+    cu = 4e-12 / 1.17 / 100
+    assert p.cf_f(16) == pytest.approx(12 * cu + 16e-15)
+    # C_XO from the step: X's capacitors gained Cf 0.5 V (only Z moved, down), less the switches' 0.2 fC, per -0.5 V
+    # (X's own 50 uV adds C_X 50 uV)
+    assert p.cxo_f == pytest.approx((12 * cu * 0.5 + 4e-12 * 0.5e-4 - 0.2e-15) / -0.5)
+    assert p.fast_off_1 == pytest.approx(0.0, abs=1e-12) and p.fast_off_2 == pytest.approx(0.0, abs=1e-12)
     assert p.x_p1e_v - p.x_az_v == pytest.approx(-5e-6, abs=1e-12)
     assert p.out_chg_v == pytest.approx(0.4 - 1.7e-3)
 
@@ -271,9 +282,9 @@ def test_params_survive_their_json():
 
 def test_kick_is_what_the_otas_input_gave_beyond_cxo():
     # the transient's OTA charge is C_XO's own answer to OUT's step (0.9 V to 0.4 V): nothing left for the edges
-    p = params(cxo_f=-1e-15, tau_hold_s=1.0, dq_ota_c=-1e-15 * (0.4 - 0.9), out_chg_v=0.4)
+    p = params(cxo_f=-1e-15, dq_ota_c=-1e-15 * (0.4 - 0.9), out_chg_v=0.4)
     assert model.kick_charge_c(p) == pytest.approx(0.0, abs=1e-20)
-    q = params(cxo_f=-1e-15, tau_hold_s=1.0, dq_ota_c=0.5e-15 + 0.2e-15, out_chg_v=0.4)
+    q = params(cxo_f=-1e-15, dq_ota_c=0.5e-15 + 0.2e-15, out_chg_v=0.4)
     assert model.kick_charge_c(q) == pytest.approx(0.2e-15)
     assert model.convert(q, 0.05).vos_kick_v == pytest.approx(-0.2e-15 / (100 * CU), rel=1e-5)
 
@@ -285,3 +296,93 @@ def test_ota_charge_from_balance():
     # X, B, Y and Z all move together by 1 mV: only the capacitance to ground gains charge
     assert model.ota_charge_from_balance(3e-12, 4e-12, 0.4e-12, 0.03e-12, 0.0, 1e-3, 1e-3, 1e-3, 1e-3) == \
         pytest.approx((4e-12 - 3e-12 - 0.4e-12 - 0.03e-12) * 1e-3)
+
+
+def test_cxo_from_the_amplify_step():
+    # the OTA's input gave X +0.76 fC as OUT fell by 0.5 V: C_XO = -1.52 fF (negative: the held-bias coupling)
+    assert model.step_cxo_f(0.76e-15, -0.5) == pytest.approx(-1.52e-15)
+    assert model.step_cxo_f(-0.76e-15, -0.5) == pytest.approx(1.52e-15)          # a swapped sign shows
+    assert model.step_cxo_f(0.76e-15, -0.25) == pytest.approx(-3.04e-15)         # a halved step shows
+    with pytest.raises(ValueError):
+        model.step_cxo_f(0.76e-15, -0.02)                                         # the step did not happen
+    for bad in (math.nan, "garbled", None):
+        with pytest.raises(ValueError):
+            model.step_cxo_f(bad, -0.5)
+        with pytest.raises(ValueError):
+            model.step_cxo_f(0.76e-15, bad)
+
+
+def test_cxo_from_the_step_sets_the_gain():
+    # C_XO -1.5 fF on Cf(16) = 12.5 Cu: G = 100 / (12.5 - 1.5 fF / Cu); twice C_XO moves the gain twice as far
+    p = model.params_from_figures("tt", *_figures(), 500e-9)
+    g1 = model.convert(dataclasses.replace(p, cxo_f=-1.5e-15), 0.05).gain
+    g2 = model.convert(dataclasses.replace(p, cxo_f=-3.0e-15), 0.05).gain
+    g0 = model.convert(dataclasses.replace(p, cxo_f=0.0), 0.05).gain
+    assert g1 / g0 - 1 == pytest.approx(1.5e-15 / p.cf_f(16), rel=0.01)
+    assert g2 / g0 - 1 == pytest.approx(3.0e-15 / p.cf_f(16), rel=0.02)
+
+
+def test_cs_is_its_units_and_the_ac_reading_a_check():
+    # 100 units of 34.4 fF; the AC reading 0.025 % low (the OTA's in-phase answer) passes, 0.2 % does not
+    assert model.sampling_capacitance_f(100, CU, 100 * CU * (1 - 0.00025)) == pytest.approx(100 * CU, rel=1e-12)
+    assert model.sampling_capacitance_f(50, CU, 50 * CU) == pytest.approx(50 * CU, rel=1e-12)
+    with pytest.raises(ValueError, match="off its"):
+        model.sampling_capacitance_f(100, CU, 100 * CU * 1.002)
+    with pytest.raises(ValueError):
+        model.sampling_capacitance_f(100, math.nan, 100 * CU)
+    with pytest.raises(ValueError):
+        model.sampling_capacitance_f(0, CU, 100 * CU)
+
+
+@pytest.mark.parametrize("drop", ["chg_down_dout_v", "chg_down_dq_sw_c", "chg_up_dx_v", "blk_n_cs_units"])
+def test_missing_step_or_unit_figure_fails(drop):
+    blk, chg = _figures()
+    (chg if drop in chg else blk).pop(drop)
+    with pytest.raises(ValueError, match=drop):
+        model.params_from_figures("tt", blk, chg, 500e-9)
+
+
+LEVELS = ((0.35, -55e-6), (0.4, -50e-6), (0.9, 0.0), (1.2, 30e-6), (1.25, 35e-6))    # 1e-4 per volt: A0 = 1e4
+
+
+def test_fast_offset_from_two_steps_known_answer():
+    # delta = f1 d + f2 d^2 with f1 = -5 uV/V, f2 = -60 uV/V^2; X moves by the static difference less delta(end)
+    f1, f2 = -5e-6, -60e-6
+
+    def step(start, end):
+        static = model.input_offset_v(LEVELS, start) - model.input_offset_v(LEVELS, end)
+        delta = lambda o: f1 * (o - 0.9) + f2 * (o - 0.9) ** 2
+        return (start, end, static + delta(start) - delta(end))
+    got = model.fast_offset_terms(LEVELS, 0.9, [step(0.902, 0.4), step(0.903, 1.2)])
+    assert got == pytest.approx((f1, f2), rel=1e-6)
+    # X 13 uV lower than the static offsets put it at 0.4 V and 8 uV lower at 1.2 V (as at sf_hot): delta is
+    # +13 uV at d = -0.5 V and +8 uV at d = +0.3 V, so f2 = (13 x 0.3 + 8 x 0.5) uV / (0.25 x 0.3 + 0.09 x 0.5)
+    s = [(0.9, 0.4, 50e-6 - 13e-6), (0.9, 1.2, -30e-6 - 8e-6)]
+    f1, f2 = model.fast_offset_terms(LEVELS, 0.9, s)
+    assert f2 == pytest.approx(7.9e-6 / 0.12, rel=1e-9)
+    assert f1 == pytest.approx((8e-6 - 0.09 * f2) / 0.3, rel=1e-9)
+    # a sign swapped in dX shows as a changed answer, not the same one
+    assert model.fast_offset_terms(LEVELS, 0.9, [(0.9, 0.4, -(50e-6 - 13e-6)), s[1]])[1] != pytest.approx(f2)
+
+
+def test_fast_offset_refuses_bad_steps():
+    with pytest.raises(ValueError):
+        model.fast_offset_terms(LEVELS, 0.9, [(0.9, 0.4, 40e-6), (0.9, 0.45, 35e-6)])     # both down
+    with pytest.raises(ValueError):
+        model.fast_offset_terms(LEVELS, 0.9, [(0.9, 0.4, 40e-6), (0.9, 0.95, 1e-6)])      # a step too small
+    with pytest.raises(ValueError):
+        model.fast_offset_terms(LEVELS, 0.9, [(0.9, 0.4, math.nan), (0.9, 1.2, -30e-6)])
+    with pytest.raises(ValueError):
+        model.fast_offset_terms(LEVELS, 0.9, [(0.9, 0.4, 40e-6)])
+
+
+def test_fast_offset_enters_the_conversion():
+    # f2 = +60 uV/V^2: at OUT = 0.4 V (0 V in) the OTA's offset is 15 uV above its static value, so X sits 15 uV
+    # lower and OUT lower by C_X / Cf_e of it; at OUT_az nothing changes
+    p = params(levels=LEVELS)
+    q = params(levels=LEVELS, fast_off_2=60e-6)
+    assert q.fast_off_v(0.9) == 0.0 and q.fast_off_v(0.4) == pytest.approx(15e-6)
+    d = model.convert(q, 0.0).out_v - model.convert(p, 0.0).out_v
+    assert d == pytest.approx(-15e-6 * 116 / 12.5, rel=0.02)
+    assert model.convert(q, 0.0).out_v - model.convert(params(levels=LEVELS, fast_off_2=-60e-6), 0.0).out_v == \
+        pytest.approx(2 * d, rel=0.02)
