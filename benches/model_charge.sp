@@ -135,6 +135,11 @@ echo "chg_dy_v = $&dyw"
 echo "chg_dz_v = $&dzw"
 echo "chg_dxdt_v_per_s = $&dxdt"
 echo "chg_x_p1e_dev_v = $&x2d"
+* X, B, Z and Y off their auto-zero levels at the window's start: the state that auto-zero left
+echo "chg_x_start_dev_v = $&xa"
+echo "chg_b_start_dev_v = $&ba"
+echo "chg_z_start_dev_v = $&za"
+echo "chg_y_start_dev_v = $&ya"
 echo "chg_ph_to_p2_s = $&dph2"
 * ---- the amplify connections (d, u) over the same window: their switches' charge, the OTA input's current
 * integrated (a check), and X, B, Y, Z and OUT at both ends for X's charge balance

@@ -110,7 +110,8 @@ class Params:
     cf_main_f: float            # Cf's own units
     bank_f: tuple               # the trim bank's X-to-Z capacitance at codes 0..31 (AC)
     cxo_f: float                # X to OUT through the OTA as the conversion reads it: the charge that the OTA's input
-                                # gives X per volt of OUT, t_amp after OUT's step, the OTA holding OUT (transient)
+                                # gives X per volt of OUT, t_amp after OUT's step, the OTA holding OUT (transient),
+    cxo2_f_per_v: float         # q(d) = cxo_f d + cxo2_f_per_v d^2 with d = OUT - OUT_az (two steps)
     levels: tuple               # the OTA's static input offset at output levels: ((out_v, offset_v), ...)
     fast_off_1: float           # the OTA's input offset in the conversion beyond its static one, per volt of OUT
     fast_off_2: float           # from OUT_az, and per volt squared (amplify steps down and up, transient)
@@ -122,7 +123,10 @@ class Params:
     dy_chg_v: float
     dz_chg_v: float
     x_az_v: float               # X in auto-zero, settled (operating point of the auto-zero connection)
-    x_p1e_v: float              # X just before P1E opens (transient, after a wake-up)
+    x_p1e_v: float              # X as P1E opens, at the charge window's start (transient, after a wake-up)
+    b_start_dev_v: float        # B, Z and Y off INP, VREF and VREF at the same instant (what auto-zero left on the
+    z_start_dev_v: float        # other plates of X's capacitors; zero once the loop has settled)
+    y_start_dev_v: float
     f_az_hz: float              # auto-zero loop: -3 dB frequency of X following VCM
     f_amp_hz: float             # amplify loop: -3 dB frequency of OUT against the INN source
     t_amp_s: float              # from P2 to VALID
@@ -154,7 +158,8 @@ class Params:
                     _finite("levels out_v", out)
                     _finite("levels offset_v", off)
             elif field.name in ("dq_c", "dq_ota_c", "out_chg_v", "dx_chg_v", "dy_chg_v", "dz_chg_v", "cxo_f",
-                                "out_az_v", "vref_v", "fast_off_1", "fast_off_2"):
+                                "out_az_v", "vref_v", "fast_off_1", "fast_off_2", "b_start_dev_v", "z_start_dev_v",
+                                "y_start_dev_v", "cxo2_f_per_v"):
                 _finite(field.name, value)
             else:
                 _positive(field.name, value)
@@ -164,6 +169,10 @@ class Params:
         if isinstance(code, bool) or not isinstance(code, int) or not CODE_MIN <= code <= CODE_MAX:
             raise ValueError(f"trim code {code!r} is not an integer in 0..31")
         return self.cf_main_f + self.bank_f[code]
+
+    def cxo_at_f(self, out_v):
+        """C_XO as a secant from OUT_az to out_v: q(d) / d = cxo_f + cxo2_f_per_v d."""
+        return self.cxo_f + self.cxo2_f_per_v * (_finite("out_v", out_v) - self.out_az_v)
 
     def fast_off_v(self, out_v):
         """What the OTA's input offset at output level out_v gains in the conversion beyond its static value:
@@ -208,13 +217,42 @@ class Conversion:
     settle_v: float
 
 
+def az_residual_v(p):
+    """vos_az = [C_X (X_az - X_0) + Cs dB_0 + Cf dZ_0 + Cb dY_0] / Cs: the charge that X held at the start of the
+    charge window short of the settled auto-zero's, input-referred. X_0 is X then; dB_0, dZ_0, dY_0 are B, Z and
+    Y off INP, VREF and VREF (Cf: Cf's own units; Cb: the bridge). Once the loop has settled only X's own
+    residual is left (a few uV); a ringing loop leaves its other plates off too (fs_cold: B 57 uV)."""
+    return (p.cx_f * (p.x_az_v - p.x_p1e_v) + p.cs_f * p.b_start_dev_v + p.cf_main_f * p.z_start_dev_v
+            + p.c_unit_f * p.y_start_dev_v) / p.cs_f
+
+
 def kick_charge_c(p):
-    """dq_kick = dq_ota - C_XO (OUT_chg - OUT_az): the OTA input's charge into X over the phase change that
-    is not C_XO's answer to OUT's own step in the transient."""
-    return p.dq_ota_c - p.cxo_f * (p.out_chg_v - p.out_az_v)
+    """dq_kick = dq_ota - C_XO(OUT_chg) (OUT_chg - OUT_az): the OTA input's charge into X over the phase change
+    that is not C_XO's answer to OUT's own step in the transient."""
+    return p.dq_ota_c - p.cxo_at_f(p.out_chg_v) * (p.out_chg_v - p.out_az_v)
 
 
 STEP_MIN_V = 0.1   # a step of OUT smaller than this does not resolve C_XO to the needed 1 %
+
+
+def two_step_quadratic(steps, what):
+    """(a1, a2) of y(d) = a1 d + a2 d^2, d = OUT - OUT_az, from two amplify steps, one down and one up: each
+    (d_start, d_end, dy) with dy = y(d_end) - y(d_start). Steps under STEP_MIN_V, both to the same side, or not
+    two raise ValueError (what names the quantity)."""
+    if len(steps) != 2:
+        raise ValueError(f"{what} needs two amplify steps, one down and one up")
+    rows = []
+    for ds, de, dy in steps:
+        ds, de, dy = _finite("d_start_v", ds), _finite("d_end_v", de), _finite(f"{what} step", dy)
+        if not abs(de - ds) >= STEP_MIN_V:
+            raise ValueError(f"an amplify step moved OUT by {(de - ds) * 1e3:.3g} mV, under {STEP_MIN_V:g} V: "
+                             f"no {what} from it")
+        rows.append((de - ds, de * de - ds * ds, dy))
+    (a1, b1, r1), (a2, b2, r2) = rows
+    if not a1 * a2 < 0:
+        raise ValueError(f"the two amplify steps go the same way: no {what} from them")
+    det = a1 * b2 - a2 * b1
+    return (r1 * b2 - r2 * b1) / det, (a1 * r2 - a2 * r1) / det
 
 
 def fast_offset_terms(levels, out_az_v, steps):
@@ -223,32 +261,21 @@ def fast_offset_terms(levels, out_az_v, steps):
     v_off(start) - v_off(end); beyond the static offsets (levels) that is delta(start) - delta(end), with
     delta = f1 d + f2 d^2, d = OUT - OUT_az. Two steps give f1 and f2 exactly. A positive delta is an offset that
     X must make up by sitting lower. Steps under STEP_MIN_V or both to the same side raise ValueError."""
-    if len(steps) != 2:
-        raise ValueError("the fast offset needs two amplify steps, one down and one up")
     rows = []
     for start, end, dx in steps:
         start, end, dx = _finite("out_start_v", start), _finite("out_end_v", end), _finite("dx_v", dx)
-        if not abs(end - start) >= STEP_MIN_V:
-            raise ValueError(f"an amplify step moved OUT by {(end - start) * 1e3:.3g} mV, under {STEP_MIN_V:g} V")
         beyond = dx - (input_offset_v(levels, start) - input_offset_v(levels, end))
-        ds, de = start - out_az_v, end - out_az_v
-        rows.append((de - ds, de * de - ds * ds, -beyond))
-    (a1, b1, r1), (a2, b2, r2) = rows
-    if not a1 * a2 < 0:
-        raise ValueError("the two amplify steps go the same way: no fast offset from them")
-    det = a1 * b2 - a2 * b1
-    return (r1 * b2 - r2 * b1) / det, (a1 * r2 - a2 * r1) / det
+        rows.append((start - out_az_v, end - out_az_v, -beyond))
+    return two_step_quadratic(rows, "the fast offset")
 
 
-def step_cxo_f(dq_ota_c, dout_v):
-    """C_XO as the conversion reads it, from the amplify connection stepped in time: dq_ota / dOUT, the charge
-    that the OTA's input gave X (C, from X's balance) over the step of OUT (V), both read t_amp after the step.
-    A step under STEP_MIN_V raises ValueError (the step did not reach the core)."""
-    dq, dout = _finite("dq_ota_c", dq_ota_c), _finite("dout_v", dout_v)
-    if not abs(dout) >= STEP_MIN_V:
-        raise ValueError(f"the amplify connection's OUT stepped by {dout * 1e3:.3g} mV, under {STEP_MIN_V:g} V: "
-                         f"no C_XO from it")
-    return dq / dout
+def step_cxo_terms(out_az_v, steps):
+    """(C_XO, C_XO2) from the same two amplify steps: each (out_start_v, out_end_v, dq_ota_c), the charge that the
+    OTA's input gave X (from X's balance) as OUT stepped, read t_amp after the step. The OTA's input charge is
+    q(d) = C_XO d + C_XO2 d^2, d = OUT - OUT_az: C_XO is the held-bias coupling at the auto-zero level, C_XO2 how
+    it changes with OUT's step (the up step reads 2.5 to 10 % less per volt than the down step)."""
+    rows = [(_finite("out_start_v", s) - out_az_v, _finite("out_end_v", e) - out_az_v, q) for s, e, q in steps]
+    return two_step_quadratic(rows, "C_XO")
 
 
 def y_charge_c(p, code=16):
@@ -275,7 +302,7 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
     delta the residual, as the charge transient shows it after a wake-up with the macro's timing), and C_XO the
     capacitance that X
     sees to OUT through the OTA at the conversion's time scale (below). With vin = INP - INN, u = OUT - VREF,
-    C_X = Cs + Cf + C_XO + C_p (all that hangs on X at the sampling instant) and Cf_e = Cf(code) + C_XO:
+    C_X = Cs + Cf + C_XO + C_p (all that hangs on X at the sampling instant) and Cf_e = Cf(code) + C_XO(OUT):
 
         OUT = VREF + G (vin + vos)
         G   = (Cs / Cf_e) / (1 + 1 / (A0 beta)),       beta = Cf_e / C_X
@@ -284,9 +311,11 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
             vos_kick   = -dq_kick / Cs                  what the OTA's input gives back to X over the phase change
                                                         beyond C_XO's part: its held nodes kicked by the edges
             vos_level  = (OUT_az - VREF) C_X / (A0 Cs)  the OTA's input moves 1/A0 of OUT's step from OUT_az
-            vos_held   = (OUT_az - VREF) C_XO / Cs      the charge C_XO takes as OUT steps from OUT_az
+            vos_held   = (OUT_az - VREF) C_XO(OUT) / Cs the charge C_XO takes as OUT steps from OUT_az
             vos_y      = -(Cb / C_Y) dq_y / Cs          the charge that Y's reset switch left on the bank's node Y
-            vos_az     = C_X (X_az - X_P1E) / Cs        what auto-zero had still to settle at P1E (-delta)
+            vos_az     = [C_X (X_az - X_P1E) + Cs dB_0 + Cf dZ_0 + Cb dY_0] / Cs
+                                                        what auto-zero had still to settle at P1E: X short of
+                                                        X_az by delta, and B, Z, Y off their levels
 
     A0 is the OTA's gain between the auto-zero level and OUT as the conversion reads it: a secant through its
     input offset at each output level, the static offset (operating points, open loop) plus what the conversion
@@ -303,7 +332,9 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
     moves, and the input pair's gate capacitance on X takes charge: X sees a negative capacitance of about 1 fF to
     OUT, which raises the gain by ~0.25 % and shifts the offset. C_XO is read as the conversion reads it: the
     amplify connection, the OTA holding OUT itself, its INN stepped so that OUT falls from X's level to about VREF,
-    and C_XO = dq_ota / dOUT from X's charge balance t_amp after the step (step_cxo_f). Read with the OTA's input
+    and a second time so that OUT rises to ~1.2 V; X's charge balance t_amp after each step gives the OTA input's
+    charge q(d) = C_XO d + C_XO2 d^2, d = OUT - OUT_az (step_cxo_terms), and C_XO(OUT) = q(d) / d in every term
+    below. Read with the OTA's input
     pinned and OUT forced by a source it comes out smaller (at sf_hot -1.31 fF at 500 kHz, -1.39 fF 490 ns after a
     step, against -1.52 fF with the OTA holding OUT): a forced OUT lets the first stage run off (N1 by -89 mV for
     OUT's -0.5 V, where the loop moves it by +26 mV), the pair's currents and so the tail answer differently, and
@@ -320,18 +351,18 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
     r_source_ohm: the input source impedance of each input; None is the harness's 1 kOhm, which the amplify
     connection's -3 dB frequency already holds. Returns a Conversion."""
     vin = _finite("vin_v", vin_v)
-    cxo = p.cxo_f
-    cf_e = p.cf_f(code) + cxo
-    if not cf_e > 0:
-        raise ValueError(f"the effective feedback capacitance {cf_e:.4g} F is not positive")
     cx = p.cx_f
     vos_charge = -p.dq_c / p.cs_f
     vos_kick = -kick_charge_c(p) / p.cs_f
     vos_y = -(p.c_unit_f / p.c_y_f) * y_charge_c(p, code) / p.cs_f
-    vos_held = (p.out_az_v - p.vref_v) * cxo / p.cs_f
-    vos_az = cx * (p.x_az_v - p.x_p1e_v) / p.cs_f
-    out = p.vref_v + (p.cs_f / cf_e) * vin
+    vos_az = az_residual_v(p)
+    out = p.vref_v + (p.cs_f / p.cf_f(code)) * vin
     for _ in range(iterations):
+        cxo = p.cxo_at_f(out)
+        cf_e = p.cf_f(code) + cxo
+        if not cf_e > 0:
+            raise ValueError(f"the effective feedback capacitance {cf_e:.4g} F is not positive")
+        vos_held = (p.out_az_v - p.vref_v) * cxo / p.cs_f
         a0 = secant_a0(p.conv_levels, p.out_az_v, out)
         gain = closed_loop_gain(p.cs_f, cf_e, cx, a0)
         vos_level = (p.out_az_v - p.vref_v) * cx / (a0 * p.cs_f)
@@ -496,30 +527,32 @@ def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
     cx = need(blk, "blk_cx_f")
     cs = sampling_capacitance_f(need(blk, "blk_n_cs_units"), c_unit, cx / need(blk, "blk_cx_over_cs"))
     cf_main = need(blk, "blk_n_cf_units") * c_unit
-    cxo = step_cxo_f(ota_charge_from_balance(cs, cx, cf_main, c_unit, need(chg, "chg_down_dq_sw_c"),
-                                             need(chg, "chg_down_dx_v"), need(chg, "chg_down_db_v"),
-                                             need(chg, "chg_down_dy_v"), need(chg, "chg_down_dz_v")),
-                     need(chg, "chg_down_dout_v"))
     levels = tuple((lv, need(blk, level_name(lv))) for lv in LEVELS_V)
     out_az = 0.9 + need(blk, "blk_out_az_dev_v")
-    steps = []
+    x_steps, q_steps = [], []
     for way in ("down", "up"):
         start = vref_v + need(chg, f"chg_{way}_out_start_dev_v")
-        steps.append((start, start + need(chg, f"chg_{way}_dout_v"), need(chg, f"chg_{way}_dx_v")))
-    fast_1, fast_2 = fast_offset_terms(levels, out_az, steps)
+        end = start + need(chg, f"chg_{way}_dout_v")
+        x_steps.append((start, end, need(chg, f"chg_{way}_dx_v")))
+        q_steps.append((start, end, ota_charge_from_balance(
+            cs, cx, cf_main, c_unit, need(chg, f"chg_{way}_dq_sw_c"), need(chg, f"chg_{way}_dx_v"),
+            need(chg, f"chg_{way}_db_v"), need(chg, f"chg_{way}_dy_v"), need(chg, f"chg_{way}_dz_v"))))
+    fast_1, fast_2 = fast_offset_terms(levels, out_az, x_steps)
+    cxo, cxo2 = step_cxo_terms(out_az, q_steps)
     i_tail = need(blk, "blk_i_tail_a")
     cc = need(blk, "blk_cc_f")
     t_amp = _positive("t_valid_after_ph_s", t_valid_after_ph_s) - need(chg, "chg_ph_to_p2_s")
     return Params(
         corner=corner, temp_k=need(blk, "blk_temp_k"), vref_v=vref_v, c_unit_f=c_unit, cs_f=cs, cx_f=cx,
-        cf_main_f=cf_main, bank_f=bank, cxo_f=cxo,
+        cf_main_f=cf_main, bank_f=bank, cxo_f=cxo, cxo2_f_per_v=cxo2,
         levels=levels, fast_off_1=fast_1, fast_off_2=fast_2, out_az_v=out_az, dq_c=need(chg, "chg_dq_c"),
         dq_ota_c=ota_charge_from_balance(cs, cx, cf_main, c_unit, need(chg, "chg_dq_c"),
                                          need(chg, "chg_dx_v"), need(chg, "chg_db_v"), need(chg, "chg_dy_v"),
                                          need(chg, "chg_dz_v")),
         out_chg_v=vref_v + need(chg, "chg_out_read_dev_v"), dx_chg_v=need(chg, "chg_dx_v"),
         dy_chg_v=need(chg, "chg_dy_v"), dz_chg_v=need(chg, "chg_dz_v"), x_az_v=0.9 + need(blk, "blk_x_az_dev_v"),
-        x_p1e_v=0.9 + need(chg, "chg_x_p1e_dev_v"),
+        x_p1e_v=0.9 + need(chg, "chg_x_start_dev_v"), b_start_dev_v=need(chg, "chg_b_start_dev_v"),
+        z_start_dev_v=need(chg, "chg_z_start_dev_v"), y_start_dev_v=need(chg, "chg_y_start_dev_v"),
         f_az_hz=need(blk, "blk_f_az_hz"),
         f_amp_hz=need(blk, "blk_f_amp_hz"), t_amp_s=t_amp, slew_v_per_s=abs(i_tail) / cc,
         c_b_f=cs + need(blk, "blk_c_b_wire_f"), r_on_in_ohm=need(blk, "blk_r_on_in_ohm"),
@@ -558,7 +591,7 @@ def ota_charge_from_balance(cs_f, cx_f, cf_main_f, cb_f, dq_c, dx_v, db_v, dy_v,
 
 def hold_time_constant_s(c_lo, c_hi, f_lo_hz):
     """The hold's time constant, printed by the bench beside C_XO read with the OTA's input pinned and its output
-    forced (AC); no equation of the conversion uses either since the step reading (step_cxo_f) replaced them.
+    forced (AC); no equation of the conversion uses either since the step reading (step_cxo_terms) replaced them.
     Time constant of a first-order high-pass from its value c_lo at f_lo_hz and c_hi far above its corner
     (each less what passes at DC): c_lo / c_hi = x^2 / (1 + x^2) for the in-phase part, x = 2 pi f tau. A ratio
     from RHO_LONG up to 1.02 (numerical spread around 1) gives the time constant of RHO_LONG: so long that the

@@ -273,7 +273,8 @@ def block_names():
 
 
 CHARGE_NAMES = ["chg_dq_c", "chg_dq_ota_int_c", "chg_out_read_dev_v", "chg_db_v", "chg_dx_v", "chg_dy_v", "chg_dz_v",
-                "chg_dxdt_v_per_s", "chg_x_p1e_dev_v", "chg_ph_to_p2_s",
+                "chg_dxdt_v_per_s", "chg_x_p1e_dev_v", "chg_ph_to_p2_s", "chg_x_start_dev_v", "chg_b_start_dev_v",
+                "chg_z_start_dev_v", "chg_y_start_dev_v",
                 *[f"chg_{d}_{n}" for d in ("down", "up") for n in
                   ("dq_sw_c", "dq_ota_int_c", "dx_v", "db_v", "dy_v", "dz_v", "dout_v", "out_start_dev_v")]]
 
@@ -374,9 +375,9 @@ def figures_of(params, conv, tran_out_v, blk, chg, info):
                                                   blk["blk_cxo_hi_f"] - blk["blk_cxo_dc_f"], F_CXO_LO_HZ) * 1e6,
         "cs_ac_pf": blk["blk_cx_f"] / blk["blk_cx_over_cs"] * 1e12,
         "cxo_step_integrated_ff": chg["chg_down_dq_ota_int_c"] / chg["chg_down_dout_v"] * 1e15,
-        "cxo_up_ff": model.step_cxo_f(model.ota_charge_from_balance(
-            params.cs_f, params.cx_f, params.cf_main_f, params.c_unit_f, chg["chg_up_dq_sw_c"], chg["chg_up_dx_v"],
-            chg["chg_up_db_v"], chg["chg_up_dy_v"], chg["chg_up_dz_v"]), chg["chg_up_dout_v"]) * 1e15,
+        "cxo2_ff_per_v": params.cxo2_f_per_v * 1e15,
+        "cxo_down_ff": params.cxo_at_f(params.out_az_v + chg["chg_down_dout_v"]) * 1e15,
+        "cxo_up_ff": params.cxo_at_f(params.out_az_v + chg["chg_up_dout_v"]) * 1e15,
         "step_down_dout_v": chg["chg_down_dout_v"],
         "step_up_dout_v": chg["chg_up_dout_v"],
         "fast_off_down_uv": params.fast_off_v(params.out_az_v + chg["chg_down_dout_v"]) * 1e6,
@@ -389,6 +390,10 @@ def figures_of(params, conv, tran_out_v, blk, chg, info):
         "dq_y_fc": model.y_charge_c(params) * 1e15,
         "vos_y_mv": conv.vos_y_v * 1e3,
         "x_az_residual_uv": (params.x_p1e_v - params.x_az_v) * 1e6,
+        "x_p1e_less_5ns_residual_uv": (0.9 + chg["chg_x_p1e_dev_v"] - params.x_az_v) * 1e6,
+        "b_start_uv": params.b_start_dev_v * 1e6,
+        "z_start_uv": params.z_start_dev_v * 1e6,
+        "y_start_uv": params.y_start_dev_v * 1e6,
         "az_drift_v_per_s": chg["chg_dxdt_v_per_s"],
         "f_az_mhz": params.f_az_hz / 1e6,
         "f_amp_mhz": params.f_amp_hz / 1e6,

@@ -256,7 +256,7 @@ def trim_dice(p, noise_uv, n_avg, rng, dice):
 def make_dice(p, count, rng):
     s = mim_sigma_rel(p.c_unit_f)
     a0 = model.secant_a0(p.conv_levels, p.out_az_v, 0.8)
-    cxo = p.cxo_f
+    cxo = p.cxo_at_f(0.8)
     dice = []
     for _ in range(count):
         cu = p.c_unit_f * (1 + s * rng.standard_normal(100 + 12 + 1 + 31))

@@ -16,24 +16,36 @@ only through its switches. Amplify moves Cs's bottom plate from INP to INN and C
 conservation at X gives
 
     OUT = VREF + G (vin + vos)
-    G   = (Cs / Cf_e) / (1 + 1 / (A0 beta)),     Cf_e = Cf(code) + C_XO,   beta = Cf_e / C_X
+    G   = (Cs / Cf_e) / (1 + 1 / (A0 beta)),     Cf_e = Cf(code) + C_XO(OUT),   beta = Cf_e / C_X
 
 | term | equation | what it is |
 |---|---|---|
 | vos_charge | -dq / Cs | net charge that the X switch, its dummy and the power-down hold switch leave on X between P1E and VALID |
-| vos_kick | -(dq_ota - C_XO (OUT_chg - OUT_az)) / Cs | charge that the OTA's input gives X over the phase change beyond C_XO's part: its held nodes kicked by the edges |
+| vos_kick | -(dq_ota - C_XO(OUT_chg) (OUT_chg - OUT_az)) / Cs | charge that the OTA's input gives X over the phase change beyond C_XO's part: its held nodes kicked by the edges |
 | vos_y | -(Cb / C_Y) dq_y / Cs | charge that the bank's reset switch leaves on the bridge node Y |
 | vos_level | (OUT_az - VREF) C_X / (A0 Cs) | the OTA's input moves 1/A0 of OUT's step from its auto-zero level |
-| vos_held | (OUT_az - VREF) C_XO / Cs | the charge that C_XO takes as OUT steps from its auto-zero level |
-| vos_az | (X_az - X_P1E) C_X / Cs | what auto-zero had still to settle when P1E opened |
+| vos_held | (OUT_az - VREF) C_XO(OUT) / Cs | the charge that C_XO takes as OUT steps from its auto-zero level |
+| vos_az | [C_X (X_az - X_0) + Cs dB_0 + Cf dZ_0 + Cb dY_0] / Cs | what auto-zero had still to settle when P1E opened: X short of its settled level, and B, Z, Y off INP, VREF, VREF (the plates of X's capacitors), read at the start of the charge window |
 
 - **C_XO**, the held-bias coupling: the OTA keeps its own copy of the bias, VBNF, on a node that reaches the bias
   only through tens of MOhm. OUT drags VBNF through their capacitance (about 3 % of OUT's movement), the tail
-  follows, and the input pair's gates on X take charge from the tail: X sees about -1 fF to OUT through the OTA.
-  It raises the gain by about 0.27 % and moves the offset by about -0.16 mV. It relaxes with the hold's time
-  constant (4 us at ff_hot to 0.4 ms at ss_cold), long against a conversion.
-- **A0** is the OTA's static gain between its auto-zero level and OUT (a secant through its input offset at eight
-  output levels), so the model is solved by iteration and its non-linearity is the OTA's.
+  follows, and the input pair's gates on X take charge from the tail: X sees -0.8 to -1.5 fF to OUT through the
+  OTA. It raises the gain by 0.23 to 0.41 % and moves the offset by -0.14 to -0.26 mV. C_XO is read as the
+  conversion reads it: in the amplify connection, with the OTA holding OUT itself, INN stepped so that OUT falls
+  from X's level to about VREF, and again so that it rises to about 1.2 V, X's charge balance t_amp after each step
+  gives the OTA input's charge q(d) = C_XO d + C_XO2 d^2, d = OUT - OUT_az, and C_XO(OUT) = q(d) / d (it reads
+  2.5 to 10 % less per volt upwards than downwards). Read with the
+  OTA's input pinned and OUT forced by a source (the first model's reading, still printed as cxo_ac_ff with the
+  hold's time constant tau_hold_us) it is off by -14 % (sf_hot) to +7 % (fs_cold): with OUT forced the first
+  stage runs off and the tail answers differently (doc/notes/model-skew.md).
+- **Cs** is its counted MIM units times the unit (X and B meet only through them); the sampling instant's AC
+  reading, C_X over |v(X) / v(B)|, is a check within 0.1 % (it reads up to 0.025 % low: the OTA's in-phase answer).
+- **A0** is the OTA's gain between its auto-zero level and OUT as the conversion reads it: a secant through its
+  input offset at eight output levels (its open loop at each, the static offset) plus delta(OUT) = f1 d + f2 d^2,
+  d = OUT - OUT_az. In the conversion OUT drags VBNF, the tail's and sink's currents follow and the offset with
+  them, which the operating points cannot show; two amplify steps (OUT down to ~VREF and up to ~1.2 V) read X's
+  level and give f1 and f2. delta is +12 uV at 0.4 V at sf_hot, within 1.2 uV at the other locked corners. The
+  model is solved by iteration and its non-linearity is the OTA's.
 - **Settling at VALID** (t_amp = 500 ns less the PH-to-P2 delay): slewing at the tail current into Cc, then a
   single pole at the amplify connection's -3 dB frequency. With a source impedance R, Cs's bottom plate B adds
   the pole (R + R_on) C_B in each phase: in amplify in cascade with the loop, and in auto-zero B starts at INN
@@ -57,10 +69,12 @@ header and cells (nothing is shared with another bench or cached):
 
 | deck | circuit | gives |
 |---|---|---|
-| model_blocks | the core of spice/rotaz_core.spice as it stands, its phase lines held at each phase's levels: auto-zero, amplify and the sampling instant | C_X, Cs, OUT_az, X_az; the loops' -3 dB frequencies; .noise at X and of X's charge in auto-zero, at OUT in amplify; gm of the pair and mirror, tail current |
-| model_parts | the OTA alone (input pinned, output moved; open loop at eight output levels), the trim bank, six input switches, MIM units | C_XO at 10 Hz, 10 kHz and 500 kHz; the OTA's input offset at each output level; the bank at codes 1, 16, 31; R_on; Cu, Cc, Cc_AZ |
-| model_charge | the core on real P1E and P2 edges from its phase generator, woken from power-down with the macro's timing, 0 V in | dq (switches on X), dq_ota (the OTA's input), X at P1E, Y's charge, the PH-to-P2 delay |
+| model_blocks | the core of spice/rotaz_core.spice as it stands, its phase lines held at each phase's levels: auto-zero, amplify and the sampling instant | C_X (and Cs's AC reading, a check); OUT_az, X_az; the loops' -3 dB frequencies; .noise at X and of X's charge in auto-zero, at OUT in amplify; gm of the pair and mirror, tail current |
+| model_parts | the OTA alone (input pinned, output moved; open loop at eight output levels), the trim bank, six input switches, MIM units | the OTA's static input offset at each output level; the bank at codes 1, 16, 31; R_on; Cu, Cc, Cc_AZ; C_XO pinned at 10 Hz, 10 kHz and 500 kHz (printed only) |
+| model_charge | the core on real P1E and P2 edges from its phase generator, woken from power-down with the macro's timing, 0 V in; beside it, in the same transient, the amplify connection twice, its INN stepped with the conversion's P2 so that OUT falls to ~VREF or rises to ~1.2 V | dq (switches on X), dq_ota (the OTA's input), X, B, Z and Y at P1E, Y's charge, the PH-to-P2 delay; from the steps C_XO and the fast offset terms f1, f2 |
 | model_macro | the macro (harness, sequencer co-simulated), 50 mV at 0.8 V common mode, code 16 | the transistors' OUT at VALID: the comparison, never an input |
+
+Cs and Cf's own units are counted in spice/rotaz_core.spice and multiplied by the MIM unit's capacitance.
 
 The charge transient and the macro run at reltol 1e-4 and chgtol 1e-18 C: at ngspice's defaults the switches'
 charge comes out wrong by hundreds of aC and OUT 0.2 mV high, a quarter of the row's window. The bench derives
@@ -69,66 +83,87 @@ model, and it fails if a device on X is not sensed. It prints model.err_mv (|mod
 model.err_signed_mv, model.out_v, model.tran_out_v, model.gain, model.vos_mv and each vos term, model.noise_uv and
 each noise term, model.az_noise_uv beside model.az_noise_formula_uv, and the parameters.
 
-## Results at the three corners
+## Results at the five corners
 
-`signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot -j 3`, 2026-12-26, OTA and bias extracted.
+`signoff sim signoff/rotaz.toml model --corner C --out build/sim/model_C4` for each corner C, one at a time (two
+at once), 2026-12-26, branch model-skew, OTA and bias extracted, the code of this page's commit. The transistors'
+OUT is **extracted**; everything else in these tables is **model** (the noise is an estimate from .noise and kT/C).
+Not a CI run: the CI run of commit 954394b printed the first model's figures (0.084 / 0.101 / 0.112 mV at tt /
+ss_cold / ff_hot; the note "Model against transistors: the attempts").
 
-Commit 028fcd7; the same run on commit 6567446 (comments and layout of the code only) gave every figure to the
-last digit. The CI run of commit 954394b (2026-12-26, `signoff run signoff/rotaz.toml` on a clean clone) printed
-the same model.err_mv and model.noise_uv at each corner to the last digit. The transistors' OUT is **extracted**; everything else in these tables is **model** (the noise is an
-estimate from .noise and kT/C).
+| figure | tt | ss_cold | ff_hot | fs_cold | sf_hot | row |
+|---|---|---|---|---|---|---|
+| OUT, transistors (V) | 0.7993175 | 0.7994267 | 0.7993781 | 0.8035443 | 0.7992946 | |
+| OUT, model (V) | 0.7993351 | 0.7994408 | 0.7994077 | 0.8034052 | 0.7993014 | |
+| model.err_mv, \|model - transistors\| | **0.018** | **0.014** | **0.030** | **0.139** | **0.007** | <= 0.8 (aim 0.3) |
+| model.noise_uv | **99.7** | **66.3** | **118.5** | **194.8** | **113.0** | <= 150 (aim 100) |
+| gain G (at 50 mV) | 8.0210 | 8.0226 | 8.0172 | 8.0224 | 8.0273 | |
+| vos (mV, input) | -0.214 | -0.211 | -0.181 | +0.285 | -0.257 | |
 
-| figure | tt | ss_cold | ff_hot | row |
-|---|---|---|---|---|
-| OUT, transistors (V) | 0.7993175 | 0.7994267 | 0.7993781 | |
-| OUT, model (V) | 0.7992337 | 0.7993258 | 0.7992662 | |
-| model.err_mv, \|model - transistors\| | **0.084** | **0.101** | **0.112** | <= 0.8 (aim 0.3) |
-| model.noise_uv | **99.7** | **66.3** | **118.5** | <= 150 (aim 100) |
-| gain G | 8.0198 | 8.0218 | 8.0156 | |
-| vos (mV, input) | -0.219 | -0.220 | -0.189 | |
+At fs_cold the auto-zero loop rings (2 deg of phase margin; 17.9 MHz, 190 uV at X when P1E opens): the model
+meets its own core transient at 0 V to 2 uV there, but the macro's ring is 15 to 20 uV lower at X as P1E opens,
+and the noise misses its row. Both wait for the OTA's loop to be mended (doc/notes/model-skew.md, section 4).
+
+Against the macro at 0 and 100 mV too (scratch copies of the bench's macro deck, same tolerances):
+
+| | tt | sf_hot |
+|---|---|---|
+| model - transistors at 0 / 50 / 100 mV (mV) | +0.033 / +0.018 / +0.023 | +0.032 / +0.007 / +0.024 |
+| slope 0 to 100 mV, transistors; model against them | 8.02120; -0.0013 % | 8.02636; -0.0010 % |
+| OUT at 50 mV less the line through 0 and 100 mV, model / transistors (mV) | +0.036 / +0.046 | +0.151 / +0.173 |
 
 The offset term by term (mV at the input):
 
-| term | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| vos_charge (switches on X; dq 0.257 / 0.226 / 0.245 fC) | -0.075 | -0.056 | -0.084 |
-| vos_kick (the OTA's held nodes kicked by the edges) | -0.006 | -0.014 | -0.014 |
-| vos_y (the bank's reset switch; dq_y -0.33 / -0.25 / -0.41 fC) | +0.003 | +0.002 | +0.004 |
-| vos_level (A0 93.0 / 92.7 / 88.8 dB) | +0.013 | +0.013 | +0.021 |
-| vos_held (C_XO -1.16 / -1.41 / -0.89 fF) | -0.160 | -0.176 | -0.136 |
-| vos_az (X 5.1 / 9.2 / 15.7 uV short of its settled level at P1E) | +0.006 | +0.011 | +0.019 |
+| term | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| vos_charge (switches on X; dq 0.247 / 0.229 / 0.247 / 0.211 / 0.212 fC) | -0.072 | -0.057 | -0.085 | -0.072 | -0.072 |
+| vos_kick (the OTA's held nodes kicked by the edges) | +0.001 | -0.002 | +0.000 | +0.006 | +0.004 |
+| vos_y (the bank's reset switch) | +0.003 | +0.002 | +0.004 | +0.003 | +0.003 |
+| vos_level (A0 93.9 / 92.4 / 88.5 / 93.0 / 80.1 dB) | +0.012 | +0.014 | +0.022 | +0.013 | +0.059 |
+| vos_held (C_XO at OUT 0.8 V) | -0.164 | -0.180 | -0.142 | -0.173 | -0.257 |
+| vos_az (X 5 / 9 / 16 / 385 / 5 uV short of its settled level as P1E opens) | +0.006 | +0.012 | +0.019 | +0.509 | +0.006 |
+
+The split between vos_charge and vos_kick carries the integral of the switches' current, which moves by some
+10 aC with the transient's time steps (0.195 fC at sf_hot with the conversion alone in the transient, 0.212 fC
+with the two amplify connections beside it); their sum comes from X's charge balance and does not.
 
 The noise term by term (uV rms at the input):
 
-| term | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| az_q_in: charge at X when P1E opens, over Cs | 87.5 | 55.4 | 103.1 |
-| amp_in: OUT in amplify, over G | 47.8 | 36.5 | 58.4 |
-| ktc_y_in: the bridge node's kT/C through Cb | 0.6 | 0.5 | 0.7 |
-| **noise_uv** (the three, root-sum-square) | **99.7** | **66.3** | **118.5** |
-| the noise bench's total_uv, for comparison (az_in, amp_in, kT/Cs of INP and INN) | 148.6 | 121.1 | 165.9 |
-| az_x: the noise voltage at X in auto-zero (.noise, integrated) | 112.1 | 93.7 | 122.1 |
-| 2 gamma (1 + gm3/gm1) kT / (Cc + Cc_AZ), at X (gm3/gm1 0.38 / 0.44 / 0.34) | 25.7 | 21.8 | 29.5 |
+| term | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| az_q_in: charge at X when P1E opens, over Cs | 87.5 | 55.4 | 103.1 | 189.7 | 97.3 |
+| amp_in: OUT in amplify, over G | 47.8 | 36.5 | 58.4 | 44.2 | 57.5 |
+| ktc_y_in: the bridge node's kT/C through Cb | 0.6 | 0.5 | 0.7 | 0.6 | 0.7 |
+| **noise_uv** (the three, root-sum-square) | **99.7** | **66.3** | **118.5** | **194.8** | **113.0** |
+| the noise bench's total_uv, for comparison (az_in, amp_in, kT/Cs of INP and INN) | 148.6 | 121.1 | 165.9 | 236.1 | 169.8 |
+| az_x: the noise voltage at X in auto-zero (.noise, integrated) | 112.1 | 93.7 | 122.1 | 193.5 | 125.7 |
+| 2 gamma (1 + gm3/gm1) kT / (Cc + Cc_AZ), at X (gm3/gm1 0.38 / 0.44 / 0.34 / 0.35 / 0.38) | 25.7 | 21.8 | 29.5 | 23.9 | 29.9 |
 
 The textbook estimate of the auto-zero term is four times short of the integrated .noise: it leaves out the X
-switch, the loop's peaking near the X pole, the second stage's own noise at OUT and the input sources.
+switch, the loop's peaking near the X pole, the second stage's own noise at OUT and the input sources. At fs_cold
+the peaking of the ringing loop doubles the auto-zero term.
 
 The parameters (all from the block runs of the corner):
 
-| parameter | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| MIM unit Cu (fF) | 34.45 | 40.18 | 29.27 |
-| Cs / C_X at the sampling instant (pF) | 3.444 / 4.054 | 4.018 / 4.645 | 2.927 / 3.453 |
-| Cf(16) (pF) | 0.4305 | 0.5022 | 0.3658 |
-| C_XO (fF); hold time constant (us) | -1.156; 10.9 | -1.413; 395 | -0.892; 4.3 |
-| auto-zero loop, amplify loop -3 dB (MHz) | 11.8, 5.94 | 4.32, 3.55 | 10.2, 8.37 |
-| slew (tail current / Cc, V/us) | 32.1 | 18.7 | 54.4 |
-| input switches' R_on at 0.8 V (Ohm, six units) | 295 | 1819 | 187 |
-| amplify connection's closed-loop gain at 100 kHz (a check, not used) | 8.0211 | 8.0203 | 8.0163 |
+| parameter | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| MIM unit Cu (fF) | 34.45 | 40.18 | 29.27 | 29.27 | 29.27 |
+| Cs = 100 Cu; its AC reading, a check (pF) | 3.4445; 3.4442 | 4.0185; 4.0183 | 2.9269; 2.9266 | 2.9269; 2.9267 | 2.9269; 2.9261 |
+| C_X at the sampling instant (pF) | 4.054 | 4.645 | 3.453 | 3.434 | 3.463 |
+| Cf(16) (pF) | 0.4305 | 0.5022 | 0.3658 | 0.3658 | 0.3658 |
+| C_XO; C_XO2 (fF; fF/V) | -1.115; +0.107 | -1.428; +0.150 | -0.821; +0.106 | -1.004; +0.096 | -1.500; +0.047 |
+| C_XO per volt of the step down / up (fF) | -1.169 / -1.083 | -1.503 / -1.383 | -0.874 / -0.789 | -1.052 / -0.976 | -1.523 / -1.486 |
+| C_XO pinned at 500 kHz; hold time constant (fF; us; printed only) | -1.156; 10.9 | -1.413; 395 | -0.892; 4.3 | -1.127; 3.9 | -1.307; 17.6 |
+| fast offset delta at the down / up step's end (uV) | +1.2 / -0.6 | -0.9 / -0.2 | -0.6 / +0.4 | +0.1 / -0.2 | +12.1 / +9.0 |
+| auto-zero loop, amplify loop -3 dB (MHz) | 11.8, 5.94 | 4.32, 3.55 | 10.2, 8.37 | 25.9, 7.74 | 9.45, 7.78 |
+| slew (tail current / Cc, V/us) | 32.1 | 18.7 | 54.4 | 36.5 | 52.0 |
+| input switches' R_on at 0.8 V (Ohm, six units) | 295 | 1819 | 187 | 596 | 457 |
+| amplify connection's closed-loop gain at 100 kHz (a check, not used) | 8.0211 | 8.0203 | 8.0163 | 8.0214 | 8.0265 |
 
-CPU time per corner (four ngspice runs, one thread each, as the bench's cpu_s): 147 s at tt, 181 s at ss_cold,
-158 s at ff_hot. By deck (ngspice's elapsed time, tt / ss_cold / ff_hot): model_blocks 35 / 92 / 50 s,
-model_parts 14 / 15 / 17 s, model_charge 35 / 29 / 35 s, model_macro 63 / 47 / 57 s.
+CPU time per corner (four ngspice runs, one thread each, as the bench's cpu_s): 155 / 164 / 156 / 148 / 156 s
+(tt / ss_cold / ff_hot / fs_cold / sf_hot), with two runs on the machine at once. By deck (ngspice's elapsed
+time, the same order): model_blocks 22 / 45 / 26 / 20 / 22 s, model_parts 9 / 10 / 8 / 9 / 8 s, model_charge
+79 / 75 / 83 / 81 / 78 s (35 s before it held the two amplify connections), model_macro 46 / 34 / 40 / 39 / 48 s.
 
 How the agreement was reached, attempt by attempt, with the runs: the note "Model against transistors: the
 attempts".
@@ -138,7 +173,11 @@ attempts".
 Three make targets use the model where a transient would take too long or cannot see the effect. Each makes the
 model bench's block runs at the corners it needs (under build/model/runs/; a run is made again when it is older
 than the model's sources or the built netlists), writes its CSV under build/model/ for the datasheet's plots, and
-prints what is below. `make model-uses` runs all three. The runs below are of 2026-12-26, commit 028fcd7.
+prints what is below. `make model-uses` runs all three. The runs below are of 2026-12-26, commit 028fcd7: **the
+first model**, before C_XO was read with the OTA holding OUT, Cs counted in units and the OTA's offset read at
+the conversion's time scale (doc/notes/model-skew.md). They were not run again on this model, which moves the
+gain at 50 mV by +0.010 to +0.020 % (tt, ss_cold, ff_hot) and OUT at 50 mV against the line through 0 and
+100 mV by +0.041 mV at tt (-0.005 to +0.036 mV); the targets cover tt, ss_cold and ff_hot only.
 
 ### Linearity: `make model-linearity`
 

@@ -126,3 +126,11 @@ going from INN to INP within the auto-zero. The transistors' three points fit ex
 about 10 kOhm and C about 4.4 pF at t = 495 ns. The next step is to write the kick as an equation (Z's step through Cf onto X
 with B floating behind R, then the recovery of X, B and OUT through the source and the loop) and to check it
 against these four runs. Until then the datasheet takes the source limits from the transistor runs.
+
+## 7. The skewed corners (2026-12-26)
+
+At sf_hot the model missed by 0.38 mV: C_XO read with the OTA's input pinned and OUT forced, and Cs read from an
+AC magnitude, both off. The model now reads C_XO in the amplify connection with the OTA holding OUT, counts Cs in
+units, adds the OTA's offset at the conversion's time scale, and takes the auto-zero residual of every plate on X;
+0.007 to 0.030 mV at tt, ss_cold, ff_hot and sf_hot, 0.139 mV at fs_cold, where the loop rings. The attempts and
+their runs: the note "Model at the skewed corners" (doc/notes/model-skew.md).
