@@ -3,7 +3,7 @@ SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS   := rotaz_bias rotaz_ota rotaz_tg rotaz_phase rotaz_trim
+CELLS   := rotaz_bias rotaz_ota rotaz_tg rotaz_tgx rotaz_phase rotaz_trim
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
 # Drawn blocks: each has a Magic script layout/NAME.tcl that writes build/layout/NAME.gds, and its extracted
 # netlist (capacitance only) in build/extracted/NAME.spice, which the benches of its neighbours include.

@@ -6,6 +6,7 @@
 * writes it; signoff fails the run if the file is missing), the switches from their schematic.
 .include ../build/extracted/rotaz_bias.spice
 .include ../build/netlists/rotaz_tg.spice
+.include ../build/netlists/rotaz_tgx.spice
 
 * ================= auto-zero loop (suffix z): AZ high, X switch on =================
 * Switches are rotaz_tg units (ports A B CK VDDA VSSA, on while CK is high); capacitors are kit MIM with the
@@ -27,12 +28,12 @@ xzo4z z_z out_z 0 vdda_z 0 rotaz_tg
 vprz ox_z out_z dc 0 ac 0
 iinz 0 out_z dc 0 ac 0
 * X switch: 4 units (on), and its dummy: 2 units with A = B = X (off)
-xsx1z ox_z x_z vdda_z vdda_z 0 rotaz_tg
-xsx2z ox_z x_z vdda_z vdda_z 0 rotaz_tg
-xsx3z ox_z x_z vdda_z vdda_z 0 rotaz_tg
-xsx4z ox_z x_z vdda_z vdda_z 0 rotaz_tg
-xdx1z x_z x_z 0 vdda_z 0 rotaz_tg
-xdx2z x_z x_z 0 vdda_z 0 rotaz_tg
+xsx1z ox_z x_z vdda_z vdda_z 0 rotaz_tgx
+xsx2z ox_z x_z vdda_z vdda_z 0 rotaz_tgx
+xsx3z ox_z x_z vdda_z vdda_z 0 rotaz_tgx
+xsx4z ox_z x_z vdda_z vdda_z 0 rotaz_tgx
+xdx1z x_z x_z 0 vdda_z 0 rotaz_tgx
+xdx2z x_z x_z 0 vdda_z 0 rotaz_tgx
 cwxz x_z 0 20f
 * Cs = 3.44 pF; its bottom plate B through 6 units (on) and R_src to INP = 0.85 V
 xcsz x_z b_z sky130_fd_pr__cap_mim_m3_1 W=41.3 L=41.3 MF=1
@@ -64,12 +65,12 @@ rcma cma inp_a 1k
 xotaa vdda_a 0 inp_a x_a out_a vbn_a vdda_a 0 rotaz_ota
 xcla out_a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 * X switch (off) and its dummy
-xsx1a out_a x_a 0 vdda_a 0 rotaz_tg
-xsx2a out_a x_a 0 vdda_a 0 rotaz_tg
-xsx3a out_a x_a 0 vdda_a 0 rotaz_tg
-xsx4a out_a x_a 0 vdda_a 0 rotaz_tg
-xdx1a x_a x_a 0 vdda_a 0 rotaz_tg
-xdx2a x_a x_a 0 vdda_a 0 rotaz_tg
+xsx1a out_a x_a 0 vdda_a 0 rotaz_tgx
+xsx2a out_a x_a 0 vdda_a 0 rotaz_tgx
+xsx3a out_a x_a 0 vdda_a 0 rotaz_tgx
+xsx4a out_a x_a 0 vdda_a 0 rotaz_tgx
+xdx1a x_a x_a 0 vdda_a 0 rotaz_tgx
+xdx2a x_a x_a 0 vdda_a 0 rotaz_tgx
 cwxa x_a 0 20f
 * loop break before the Z switch
 vpra oz_a out_a dc 0 ac 0

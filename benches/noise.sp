@@ -6,6 +6,7 @@
 * Neighbours of the OTA from their own netlists: signoff supplies them itself in rotaz.toml and drops these copies.
 .include ../build/netlists/rotaz_bias.spice
 .include ../build/netlists/rotaz_tg.spice
+.include ../build/netlists/rotaz_tgx.spice
 .include ../build/netlists/rotaz_trim.spice
 * rotaz_cs10, the ten-unit block of Cs, as the core has it (the core's own subcircuit is not instantiated here)
 .include ../spice/rotaz_core.spice
@@ -37,12 +38,12 @@ xshoz out_z vcm_z 0 vdda_z 0 rotaz_tg
 * that X holds when P1E opens (hqz gives it as a voltage, 1 V per A, for .noise).
 vsxz out_z oxs_z 0
 hqz qz 0 vsxz 1
-xsx0z oxs_z x_z vdda_z vdda_z 0 rotaz_tg
-xsx1z oxs_z x_z vdda_z vdda_z 0 rotaz_tg
-xsx2z oxs_z x_z vdda_z vdda_z 0 rotaz_tg
-xsx3z oxs_z x_z vdda_z vdda_z 0 rotaz_tg
-xsxd0z x_z x_z 0 vdda_z 0 rotaz_tg
-xsxd1z x_z x_z 0 vdda_z 0 rotaz_tg
+xsx0z oxs_z x_z vdda_z vdda_z 0 rotaz_tgx
+xsx1z oxs_z x_z vdda_z vdda_z 0 rotaz_tgx
+xsx2z oxs_z x_z vdda_z vdda_z 0 rotaz_tgx
+xsx3z oxs_z x_z vdda_z vdda_z 0 rotaz_tgx
+xsxd0z x_z x_z 0 vdda_z 0 rotaz_tgx
+xsxd1z x_z x_z 0 vdda_z 0 rotaz_tgx
 xshxz x_z vcm_z 0 vdda_z 0 rotaz_tg
 cwxz x_z 0 40f
 * Cs: X to B; B to INP through 6 units (on, P1), to INN through 6 units (off, P2)
@@ -110,12 +111,12 @@ xotaa vdda_a 0 vcm_a x_a out_a vbn_a vdda_a 0 rotaz_ota
 xcla out_a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 cwoa out_a 0 30f
 xshoa out_a vcm_a 0 vdda_a 0 rotaz_tg
-xsx0a out_a x_a 0 vdda_a 0 rotaz_tg
-xsx1a out_a x_a 0 vdda_a 0 rotaz_tg
-xsx2a out_a x_a 0 vdda_a 0 rotaz_tg
-xsx3a out_a x_a 0 vdda_a 0 rotaz_tg
-xsxd0a x_a x_a vdda_a vdda_a 0 rotaz_tg
-xsxd1a x_a x_a vdda_a vdda_a 0 rotaz_tg
+xsx0a out_a x_a 0 vdda_a 0 rotaz_tgx
+xsx1a out_a x_a 0 vdda_a 0 rotaz_tgx
+xsx2a out_a x_a 0 vdda_a 0 rotaz_tgx
+xsx3a out_a x_a 0 vdda_a 0 rotaz_tgx
+xsxd0a x_a x_a vdda_a vdda_a 0 rotaz_tgx
+xsxd1a x_a x_a vdda_a vdda_a 0 rotaz_tgx
 xshxa x_a vcm_a 0 vdda_a 0 rotaz_tg
 cwxa x_a 0 40f
 * X's DC level (in the circuit, the charge left by auto-zero): a noiseless 1 GOhm from OUT, a bench device whose
@@ -187,12 +188,12 @@ xotac vdda_c 0 vcm_c x_c out_c vbn_c vdda_c vdda_c rotaz_ota
 xclc out_c 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 cwoc out_c 0 30f
 xshoc out_c vcm_c 0 vdda_c 0 rotaz_tg
-xsx0c out_c x_c 0 vdda_c 0 rotaz_tg
-xsx1c out_c x_c 0 vdda_c 0 rotaz_tg
-xsx2c out_c x_c 0 vdda_c 0 rotaz_tg
-xsx3c out_c x_c 0 vdda_c 0 rotaz_tg
-xsxd0c x_c x_c 0 vdda_c 0 rotaz_tg
-xsxd1c x_c x_c 0 vdda_c 0 rotaz_tg
+xsx0c out_c x_c 0 vdda_c 0 rotaz_tgx
+xsx1c out_c x_c 0 vdda_c 0 rotaz_tgx
+xsx2c out_c x_c 0 vdda_c 0 rotaz_tgx
+xsx3c out_c x_c 0 vdda_c 0 rotaz_tgx
+xsxd0c x_c x_c 0 vdda_c 0 rotaz_tgx
+xsxd1c x_c x_c 0 vdda_c 0 rotaz_tgx
 xshxc x_c vcm_c 0 vdda_c 0 rotaz_tg
 cwxc x_c 0 40f
 rdcc out_c x_c 1T noisy=0

@@ -7,12 +7,13 @@ rph phs phb 50
 xbuf phb 0 0 vdda vdda ph sky130_fd_sc_hd__buf_2
 xdut ph vdda 0 p1e p1 p2 rotaz_phase
 vsig sig 0 0.9
-* Each phase line carries the rotaz_tg units that the core hangs on it: P1E 5 (X switch, Y reset),
-* P1 8 (input and Z-to-VREF switches) plus the OTA's AZ pin (~5 fF), P2 12 (input, Z-to-OUT, dummy).
-xl1e1 sig n1e p1e vdda 0 rotaz_tg
-xl1e2 sig n1e p1e vdda 0 rotaz_tg
-xl1e3 sig n1e p1e vdda 0 rotaz_tg
-xl1e4 sig n1e p1e vdda 0 rotaz_tg
+* Each phase line carries the switch units that the core hangs on it: P1E 5 (X switch: 4 rotaz_tgx; Y reset: 1
+* rotaz_tg), P1 8 rotaz_tg (input and Z-to-VREF switches) plus the OTA's AZ pin (~5 fF), P2 12 (input and
+* Z-to-OUT: 10 rotaz_tg; the X switch's dummy: 2 rotaz_tgx).
+xl1e1 sig n1e p1e vdda 0 rotaz_tgx
+xl1e2 sig n1e p1e vdda 0 rotaz_tgx
+xl1e3 sig n1e p1e vdda 0 rotaz_tgx
+xl1e4 sig n1e p1e vdda 0 rotaz_tgx
 xl1e5 sig n1e p1e vdda 0 rotaz_tg
 xl11 sig n1 p1 vdda 0 rotaz_tg
 xl12 sig n1 p1 vdda 0 rotaz_tg
@@ -33,8 +34,8 @@ xl27 sig n2 p2 vdda 0 rotaz_tg
 xl28 sig n2 p2 vdda 0 rotaz_tg
 xl29 sig n2 p2 vdda 0 rotaz_tg
 xl210 sig n2 p2 vdda 0 rotaz_tg
-xl211 sig n2 p2 vdda 0 rotaz_tg
-xl212 sig n2 p2 vdda 0 rotaz_tg
+xl211 sig n2 p2 vdda 0 rotaz_tgx
+xl212 sig n2 p2 vdda 0 rotaz_tgx
 cn1e n1e 0 100f
 cn1 n1 0 100f
 cn2 n2 0 100f

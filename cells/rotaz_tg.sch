@@ -9,7 +9,8 @@ Conducts A-B while CK is high. Every switch of the core is a number of these uni
 (repeated instances, no m=): xschem writes no parameters on a top-level .subckt line, so a
 switch's width is set by its count of units.
 Unit Ron (PMOS lvt + NMOS in parallel), sized at ss_cold, where it is highest:
-~1.9 kOhm at 0.8 V, ~3 kOhm at 0.9 V (PMOS alone); 4 units make the X switch (R_X <= 1.5 kOhm).} -300 -420 0 0 0.25 0.25 {}
+~10.6 kOhm at 0.8 V, ~6.4 kOhm at 0.9 V; 6 units make each input switch. The X switch and its dummy
+are units of rotaz_tgx, whose PMOS leaks less into the floating X.} -300 -420 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=A}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=B}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=CK}
@@ -23,7 +24,7 @@ C {lab_pin.sym} 80 -200 0 0 {name=l2 lab=CK}
 C {lab_pin.sym} 120 -170 0 0 {name=l3 lab=B}
 C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=VSSA}
 T {PMOS of the gate: low-Vt so that it still conducts at 0.9 V with a 1.62 V supply at -40 C
-(ss |Vt| of the plain device leaves under 0.2 V of overdrive there); W=2 for ~3 kOhm a unit at 0.9 V.} 300 -300 0 0 0.2 0.2 {}
+(ss |Vt| of the plain device leaves under 0.2 V of overdrive there); W=4 for ~6 kOhm a unit at 0.9 V at ss_cold.} 300 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 380 -200 0 0 {name=l6 lab=CKB}

@@ -30,12 +30,12 @@ T_EN_MACRO_S = 260e-9     # EN of the comparison, 10 ns after a clock edge
 T_VALID_MACRO_S = T_EN_MACRO_S + 90e-9 + 800e-9 + 500e-9
 T_VALID_WINDOW_S = 60e-9
 
-_X_SWITCH = re.compile(r"^(x\S+)\s+OUT\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tg)\s*$", re.I)
-_DUMMY = re.compile(r"^(x\S+)\s+X\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tg)\s*$", re.I)
+_X_SWITCH = re.compile(r"^(x\S+)\s+OUT\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tgx?)\s*$", re.I)
+_DUMMY = re.compile(r"^(x\S+)\s+X\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tgx?)\s*$", re.I)
 _PHASE = re.compile(r"^x\S+\s+PH\s+VDDA\s+VSSA\s+P1E\s+P1\s+P2\s+rotaz_phase\s*$", re.I)
 _UNIT = re.compile(r"^x\S+\s+X\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=4\s+l=4\s*$", re.I)
 _BLOCK10 = re.compile(r"^x\S+\s+X\s+B\s+rotaz_cs10\s*$", re.I)
-_OTHER_ON_X = re.compile(r"^(x\S+)\s+X\s+(\S+\s+\S+\s+VDDA\s+VSSA\s+rotaz_tg)\s*$", re.I)
+_OTHER_ON_X = re.compile(r"^(x\S+)\s+X\s+(\S+\s+\S+\s+VDDA\s+VSSA\s+rotaz_tgx?)\s*$", re.I)
 _OTA = re.compile(r"^(x\S+\s+VDDA\s+VSSA\s+\S+\s+)X(\s+OUT\s+.*\brotaz_ota)\s*$", re.I)
 _B_WIRE = re.compile(r"^c\S*\s+B\s+VSSA\s+(\S+)\s*$", re.I)
 

@@ -22,7 +22,7 @@ xc9 top bot sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends rotaz_cs10
 
 * The switched-capacitor gain-8 stage around the OTA (hand-written SPICE; leaves from xschem: rotaz_bias,
-* rotaz_ota, rotaz_tg, rotaz_phase, rotaz_trim).
+* rotaz_ota, rotaz_tg, rotaz_tgx, rotaz_phase, rotaz_trim).
 * Auto-zero (PH = 0: P1E = P1 = 1): OTA in unity gain through the X switch (X = OUT = VCM + Vos),
 *   B (bottom of Cs) on INP, Z (bottom of Cf) and the trim bank on VREF, Y of the bank on VREF.
 * Transition: P1E opens X first (bottom-plate sampling), then P1 opens B and Z and removes Cc_AZ,
@@ -82,15 +82,16 @@ xsn3 INN B P2 VDDA VSSA rotaz_tg
 xsn4 INN B P2 VDDA VSSA rotaz_tg
 xsn5 INN B P2 VDDA VSSA rotaz_tg
 
-* -- X switch: 4 units (R_X ~1.7 kOhm at 0.9 V at ss_cold), opened first by P1E ------------------
-xsx0 OUT X P1E VDDA VSSA rotaz_tg
-xsx1 OUT X P1E VDDA VSSA rotaz_tg
-xsx2 OUT X P1E VDDA VSSA rotaz_tg
-xsx3 OUT X P1E VDDA VSSA rotaz_tg
+* -- X switch: 4 units of rotaz_tgx (R_X ~2 kOhm at 0.9 V at ss_cold), opened first by P1E; their PMOS
+*    leaks little into X while it floats through the read window ------------------------------------------
+xsx0 OUT X P1E VDDA VSSA rotaz_tgx
+xsx1 OUT X P1E VDDA VSSA rotaz_tgx
+xsx2 OUT X P1E VDDA VSSA rotaz_tgx
+xsx3 OUT X P1E VDDA VSSA rotaz_tgx
 * Its half-size dummy: 2 units with both ends on X. It turns on with P2, once X floats, and then takes
 * from X the channel charge that the X switch left there when it opened (X returns to the same level).
-xsxd0 X X P2 VDDA VSSA rotaz_tg
-xsxd1 X X P2 VDDA VSSA rotaz_tg
+xsxd0 X X P2 VDDA VSSA rotaz_tgx
+xsxd1 X X P2 VDDA VSSA rotaz_tgx
 
 * -- Z switches: Cf bottom to VREF in auto-zero (2 units, 0.4 V), to OUT in amplify (4 units) ---
 xszr0 Z VREF P1 VDDA VSSA rotaz_tg
