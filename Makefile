@@ -61,7 +61,7 @@ layout-png: $(LAYOUTS)
 	klayout -zz -r layout/plot_rotaz_bias.py
 	klayout -zz -r layout/plot_rotaz_ota.py
 
-# The datasheet's plots, doc/plot_NAME.png: the wake bench at three corners and the loop bench at tt run into
+# The datasheet's plots, doc/plot_NAME.png: the wake bench at the five corners and the loop bench at tt run into
 # build/plots/ (each folder's run.txt names the commit and the day, for the plot's title), then
 # scripts/datasheet_plots.py draws them and the model's from build/model/*.csv. PLOTS picks some of
 # wake loop trim source; the benches run only for the first two. Any missing or garbled input fails the target.
@@ -70,7 +70,7 @@ RUN_NAME = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || e
 datasheet-plots: netlists seq layout
 	@if [ -n "$(filter wake,$(PLOTS))" ]; then \
 	    rm -rf build/plots/wake && \
-	    signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot -j 2 --out build/plots/wake && \
+	    signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/plots/wake && \
 	    echo "$(RUN_NAME)" >build/plots/wake/run.txt || exit 1; fi
 	@if [ -n "$(filter loop,$(PLOTS))" ]; then \
 	    rm -rf build/plots/loop && \
@@ -80,8 +80,9 @@ datasheet-plots: netlists seq layout
 
 # Uses of the model (outside CI; each makes the model bench's block runs at the corners it needs, under
 # build/model/runs/, and writes its CSV under build/model/ for the datasheet): OUT over 0..100 mV at 0.2, 0.8 and
-# 1.4 V common mode at every corner, and the gain at each trim code; the gain against the input source impedance
-# at ss_cold, with a check on the transistors; the trim procedure over many dice with the model's noise.
+# 1.4 V common mode at each of the five corners, and the gain at each trim code; the gain against the input source
+# impedance at ss_cold, with a check on the transistors; the trim procedure over many dice with the model's noise.
+# At most three ngspice processes run at once (rotaz.model_uses.JOBS), one thread each.
 model-linearity: netlists seq layout
 	$(PYTHON) -m rotaz.model_uses linearity
 model-source: netlists seq layout

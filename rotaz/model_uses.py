@@ -16,11 +16,12 @@ from rotaz.model_bench import BenchError, Simulator, macro_out, params_from_json
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "model"
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")   # the lock's five (signoff/rotaz.limits.toml)
 VICMS = (0.2, 0.8, 1.4)
 SOURCES = ["rotaz/model.py", "rotaz/model_bench.py", "benches/model_blocks.sp", "benches/model_parts.sp",
            "benches/model_charge.sp", "benches/model_macro.sp", "spice/rotaz_core.spice", "benches/harness.inc"]
-JOBS = 4                  # ngspice processes at once
+JOBS = 3                  # ngspice processes at once: the model bench runs its decks one after another, so
+                          # signoff's -j is the count; the source check's pool of macro runs takes the same
 
 
 def _newest_source():
@@ -132,52 +133,69 @@ def largest_source_ohm(p, limit_pct, ref):
     return lo
 
 
-def source(check_ohm=(1e3, 3e3, 10e3, 30e3)):
-    """Gain error against the source impedance at ss_cold, and one check on the transistors."""
-    OUT.mkdir(parents=True, exist_ok=True)
-    p = corner_params(("ss_cold",), 0.8)["ss_cold"]
-    ref = model.gain_at(p, r_source_ohm=SOURCE_OHMS[0])
-    rows = []
-    for r in SOURCE_OHMS:
-        err = 100 * (model.gain_at(p, r_source_ohm=r) / ref - 1)
-        rows.append(("ss_cold", f"{r:g}", f"{err:.6f}"))
-    with open(OUT / "source.csv", "w", newline="") as handle:
+SOURCE_CORNERS = ("ss_cold",)            # the slowest amplify loop and the largest R_on of the five corners
+CHECK_OHMS = (1e3, 3e3, 10e3, 30e3)      # the transistor check's sources (the harness's 1 kOhm is the least)
+
+
+def source(corners=SOURCE_CORNERS, check_ohm=CHECK_OHMS, folder=None):
+    """Gain error against the source impedance at each of corners (model), and a check on the transistors at
+    each (check_ohm; none if empty). Writes source.csv and source_check.csv into folder (build/model/)."""
+    folder = OUT if folder is None else Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = corner_params(tuple(corners), 0.8)
+    rows, checks = [], []
+    for corner in corners:
+        p = runs[corner]
+        ref = model.gain_at(p, r_source_ohm=SOURCE_OHMS[0])
+        errs = [(r, 100 * (model.gain_at(p, r_source_ohm=r) / ref - 1)) for r in SOURCE_OHMS]
+        rows += [(corner, f"{r:g}", f"{e:.6f}") for r, e in errs]
+        print(f"source: gain error against 10 Ohm at {corner} (model)")
+        for r, e in errs:
+            print(f"  {r:8.0f} Ohm: {e:+.6f} %")
+        r_settle = largest_source_ohm(p, SETTLING_BUDGET_PCT, ref)
+        r_row = largest_source_ohm(p, GAIN_ROW_PCT - TRIMMED_WORST_PCT, ref)
+        print(f"largest source within the settling share ({SETTLING_BUDGET_PCT} %): {r_settle / 1e3:.1f} kOhm; "
+              f"within the gain row less its trimmed worst ({GAIN_ROW_PCT - TRIMMED_WORST_PCT:.3f} %): "
+              f"{r_row / 1e3:.1f} kOhm")
+        if check_ohm:
+            checks += check_source(p, check_ohm, corner, folder)
+    with open(folder / "source.csv", "w", newline="") as handle:
         w = csv.writer(handle)
         w.writerow(["corner", "rsource_ohm", "gain_err_pct"])
         w.writerows(rows)
-    print("source: gain error against 10 Ohm at ss_cold (model)")
-    for _, r, e in rows:
-        print(f"  {float(r):8.0f} Ohm: {float(e):+.6f} %")
-    r_settle = largest_source_ohm(p, SETTLING_BUDGET_PCT, ref)
-    r_row = largest_source_ohm(p, GAIN_ROW_PCT - TRIMMED_WORST_PCT, ref)
-    print(f"largest source within the settling share ({SETTLING_BUDGET_PCT} %): {r_settle / 1e3:.1f} kOhm; "
-          f"within the gain row less its trimmed worst ({GAIN_ROW_PCT - TRIMMED_WORST_PCT:.3f} %): "
-          f"{r_row / 1e3:.1f} kOhm")
+    print(f"wrote {folder / 'source.csv'}")
     if check_ohm:
-        check_source(p, check_ohm)
-    print(f"wrote {OUT / 'source.csv'}")
+        with open(folder / "source_check.csv", "w", newline="") as handle:
+            w = csv.writer(handle)
+            w.writerow(["corner", "rsource_ohm", "gain_err_pct"])
+            w.writerows(checks)
+        print(f"wrote {folder / 'source_check.csv'}")
 
 
-def check_source(p, ohms):
-    """The transistors' 10/90 mV slope at ss_cold with each source impedance in ohms (the harness's 1 kOhm plus a
-    series resistor), against the model's: four macro transients."""
+def check_source(p, ohms, corner="ss_cold", folder=None):
+    """The transistors' 10/90 mV slope at corner with each source impedance in ohms (the harness's 1 kOhm plus a
+    series resistor), against the model's p: two macro transients a source, JOBS at once. Returns the rows of
+    source_check.csv: (corner, ohms, the slope's change in % against the lowest source checked)."""
     import concurrent.futures
     import os
-    folder = OUT / "source_check"
-    header = sorted(run_folder(0.8).glob("spec/model/ss_cold*/header.spice"))
-    cells = sorted(run_folder(0.8).glob("spec/model/ss_cold*/cells.spice"))
-    if not header or not cells:
-        raise BenchError("the ss_cold run folder has no header.spice or cells.spice")
+    folder = (OUT if folder is None else Path(folder)) / "source_check" / corner
+    header = sorted(run_folder(0.8).glob(f"spec/model/{corner}*/header.spice"))
+    cells = sorted(run_folder(0.8).glob(f"spec/model/{corner}*/cells.spice"))
+    if len(header) != 1 or len(cells) != 1:
+        raise BenchError(f"the {corner} run folder has {len(header)} header.spice and {len(cells)} cells.spice, "
+                         "not one each")
     text = header[0].read_text()
     temp = float(re.search(r"(?m)^\.temp\s+(\S+)", text)[1])
     vdd = float(re.findall(r"(?m)^\.param\s+vdd=(\S+)", text)[-1])
     jobs = []
     for r in ohms:
+        if not r >= 1e3:
+            raise BenchError(f"source {r:g} Ohm: the harness already puts 1 kOhm on each input")
         for vin in (0.010, 0.090):
             sub = folder / f"r{r:g}_v{vin * 1e3:g}"
             sub.mkdir(parents=True, exist_ok=True)
             env = dict(os.environ, SIGNOFF_HEADER=str(header[0]), SIGNOFF_NETLIST=str(cells[0]), SIGNOFF_DIR=str(sub),
-                       SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_VDDD=f"{vdd:g}", SIGNOFF_CORNER="ss_cold")
+                       SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_VDDD=f"{vdd:g}", SIGNOFF_CORNER=corner)
             spiceinit = run_folder(0.8) / "spice"
             if (spiceinit / ".spiceinit").exists():
                 env["SPICE_USERINIT_DIR"] = str(spiceinit)
@@ -192,7 +210,7 @@ def check_source(p, ohms):
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         results = list(pool.map(one, jobs))
     outs = {(r, vin): out for r, vin, out in results}
-    print("source check at ss_cold, 10/90 mV slope (transistors against the model):")
+    print(f"source check at {corner}, 10/90 mV slope (transistors against the model):")
     slopes = {r: (outs[(r, 0.090)] - outs[(r, 0.010)]) / 0.080 for r in ohms}
     for r in ohms:
         mod = model.gain_at(p, r_source_ohm=r)
@@ -200,10 +218,7 @@ def check_source(p, ohms):
     # The transistors' gain error against their own at the lowest source checked, for the datasheet's plot
     # beside the model's curve (the harness's 1 kOhm is the least a transistor run has).
     base = min(ohms)
-    with open(OUT / "source_check.csv", "w", newline="") as handle:
-        w = csv.writer(handle)
-        w.writerow(["corner", "rsource_ohm", "gain_err_pct"])
-        w.writerows(("ss_cold", f"{r:g}", f"{100 * (slopes[r] / slopes[base] - 1):.6f}") for r in ohms)
+    return [(corner, f"{r:g}", f"{100 * (slopes[r] / slopes[base] - 1):.6f}") for r in ohms]
 
 
 DICE = 400

@@ -16,8 +16,9 @@ sys.path.insert(0, str(ROOT))
 
 from rotaz.wake import crossing, wake_time  # noqa: E402  (the wake bench's own measure)
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")   # the lock's five (signoff/rotaz.limits.toml)
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "fs_cold": "tab:purple",
+           "sf_hot": "tab:orange"}
 PLOTS = ("wake", "loop", "trim", "source")
 VID_WAKE = 0.09          # the wake bench's input (V): the band is 0.1 % of 8 x 90 mV
 BAND_MV = 0.001 * 8 * VID_WAKE * 1e3

@@ -177,10 +177,19 @@ def _linearity(path, leave_out=None):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_linearity_record_reads_nine_curves(tmp_path):
+def test_the_plots_draw_the_locks_five_corners_each_in_its_own_colour():
+    import tomllib
+    with open(SCRIPT.parents[1] / "signoff" / "rotaz.limits.toml", "rb") as handle:
+        lock = tuple(c["name"] for c in tomllib.load(handle)["corner"])
+    assert plots.CORNERS == lock == ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")
+    assert set(plots.COLOURS) == set(plots.CORNERS)
+    assert len(set(plots.COLOURS.values())) == len(plots.CORNERS)
+
+
+def test_linearity_record_reads_fifteen_curves(tmp_path):
     _linearity(tmp_path / "l.csv")
     curves = plots.linearity_record(tmp_path / "l.csv")
-    assert len(curves) == 9
+    assert len(curves) == 15
     vin, err = curves[("ss_cold", 1.4)]
     assert list(vin) == [0, 25, 50, 75, 100] and err[0] == pytest.approx(0.01) and err[2] == 0
 
@@ -188,6 +197,12 @@ def test_linearity_record_reads_nine_curves(tmp_path):
 def test_linearity_record_fails_without_a_common_mode(tmp_path):
     _linearity(tmp_path / "l.csv", leave_out=("ff_hot", 0.2))
     with pytest.raises(plots.PlotInputError, match="ff_hot at 0.2 V has 0 points"):
+        plots.linearity_record(tmp_path / "l.csv")
+
+
+def test_linearity_record_fails_without_a_skewed_corner(tmp_path):
+    _linearity(tmp_path / "l.csv", leave_out=("sf_hot", 1.4))
+    with pytest.raises(plots.PlotInputError, match="sf_hot at 1.4 V has 0 points"):
         plots.linearity_record(tmp_path / "l.csv")
 
 
@@ -226,6 +241,15 @@ def test_main_fails_without_the_run_name(tmp_path, capsys):
         _write_wake(tmp_path / "wake/spec/wake" / corner)
     assert plots.main(["wake", "--runs", str(tmp_path), "--out", str(tmp_path / "doc")]) == 1
     assert "run.txt is missing" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+def test_main_fails_when_the_wake_run_lacks_a_corner(tmp_path, capsys):
+    for corner in ("tt", "ss_cold", "ff_hot", "sf_hot"):
+        _write_wake(tmp_path / "wake/spec/wake" / corner)
+    (tmp_path / "wake/run.txt").write_text("commit 0000000, 2026-12-26\n")
+    assert plots.main(["wake", "--runs", str(tmp_path), "--out", str(tmp_path / "doc")]) == 1
+    assert "fs_cold/wake.txt is missing" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
 
 
