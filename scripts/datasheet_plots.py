@@ -319,7 +319,8 @@ def draw_trim(gains, linearity, run, path):
     left.set_ylabel("gain (V/V)")
     left.legend(fontsize=7)
     styles = {0.2: ":", 0.8: "-", 1.4: "--"}
-    for (corner, vicm), (vin, err) in sorted(linearity.items()):
+    # a legend column per common mode, a row per corner in the lock's order
+    for (corner, vicm), (vin, err) in sorted(linearity.items(), key=lambda item: (item[0][1], CORNERS.index(item[0][0]))):
         right.plot(vin, err * 1e3, color=COLOURS[corner], ls=styles[vicm], lw=1, label=f"{corner}, {vicm} V")
     right.set_xlabel("input (mV)")
     right.set_ylabel("OUT less its best straight line (uV)")
@@ -332,10 +333,10 @@ def draw_trim(gains, linearity, run, path):
 
 def draw_source(sources, checks, run, path):
     plt, fig, ax = figure()
-    for corner, (r, err) in sorted(sources.items()):
+    for corner, (r, err) in sorted(sources.items(), key=lambda item: CORNERS.index(item[0])):
         ax.semilogx(r, err, "o-", ms=3, lw=1, color=COLOURS[corner], label=f"{corner}, model")
     # The transistor check beside the model: above a few kOhm the model misses what the transistors do.
-    for corner, (r, err) in sorted(checks.items()):
+    for corner, (r, err) in sorted(checks.items(), key=lambda item: CORNERS.index(item[0])):
         ax.semilogx(r, err, "s--", ms=5, lw=1, color="k", label=f"{corner}, transistors (extracted)")
     ax.axvline(1e3, color="0.5", ls="--", lw=0.8, label="the benches' 1 kOhm")
     ax.set_xlabel("source impedance of INP and INN, each (Ohm)")

@@ -261,3 +261,17 @@ def test_main_draws_a_small_png_from_good_records(tmp_path):
     png = (tmp_path / "doc/plot_wake.png").read_bytes()
     assert png[:8] == b"\x89PNG\r\n\x1a\n" and len(png) < 100_000
     assert int.from_bytes(png[16:20], "big") == 800 and int.from_bytes(png[20:24], "big") == 500
+
+
+def test_main_draws_trim_and_source_at_the_five_corners(tmp_path):
+    model = tmp_path / "model"
+    model.mkdir()
+    _gain_code(model / "gain_code.csv", corners=plots.CORNERS)
+    _linearity(model / "linearity.csv")
+    rows = "".join(f"{c},{r},{-0.001 * r}\n" for c in ("ss_cold", "fs_cold") for r in (10, 100, 1000, 10000))
+    (model / "source.csv").write_text("corner,rsource_ohm,gain_err_pct\n" + rows)
+    (model / "source_check.csv").write_text("corner,rsource_ohm,gain_err_pct\n" + rows)
+    assert plots.main(["trim", "source", "--model", str(model), "--out", str(tmp_path / "doc")]) == 0
+    for name in ("plot_trim.png", "plot_source.png"):
+        png = (tmp_path / "doc" / name).read_bytes()
+        assert png[:8] == b"\x89PNG\r\n\x1a\n" and len(png) < 150_000
