@@ -268,6 +268,14 @@ def trim_dice(p, noise_uv, n_avg, rng, dice):
     return result
 
 
+def nearest_code(gains):
+    """The code whose gain is nearest the target, 8: what a noiseless trim should pick."""
+    errs = [abs(g / trim.GAIN_TARGET - 1) for g in gains]
+    if len(errs) != trim.CODE_MAX + 1 or not all(math.isfinite(e) for e in errs):
+        raise ValueError(f"a die needs {trim.CODE_MAX + 1} finite gains, not {gains!r}")
+    return errs.index(min(errs))
+
+
 def make_dice(p, count, rng):
     s = mim_sigma_rel(p.c_unit_f)
     a0 = model.secant_a0(p.conv_levels, p.out_az_v, 0.8)
@@ -296,19 +304,24 @@ def trim_use():
           f"offset sigma 0.06 mV, seed {SEED}")
     untrimmed = [100 * (g[16] / 8 - 1) for g, _ in dice]
     print(f"  untrimmed gain error at code 16: mean {np.mean(untrimmed):+.3f} %, sigma {np.std(untrimmed):.3f} %")
+    best = [nearest_code(g) for g, _ in dice]
     rows, summary = [], {}
     for n in N_SWEEP:
         res = trim_dice(p, noise_uv, n, np.random.default_rng(SEED + n), dice)
         errs = np.array([e for _, _, e in res])
-        summary[n] = (float(np.std(errs)), float(np.max(np.abs(errs))), float(np.percentile(np.abs(errs), 99.7)))
+        off = sum(code != best[die] for die, code, _ in res)
+        summary[n] = (float(np.std(errs)), float(np.max(np.abs(errs))), float(np.percentile(np.abs(errs), 99.7)), off)
         if n in (1, trim.N_DEFAULT):
             rows += [(n, die, code, f"{e:.5f}") for die, code, e in res]
     noiseless = trim_dice(p, 0.0, 1, np.random.default_rng(SEED), dice)
     e0 = np.array([e for _, _, e in noiseless])
-    print(f"  noiseless (quantisation only): sigma {np.std(e0):.4f} %, worst {np.max(np.abs(e0)):.4f} %")
-    for n, (sd, wmax, p997) in summary.items():
+    off0 = sum(code != best[die] for die, code, _ in noiseless)
+    print(f"  noiseless (quantisation only): sigma {np.std(e0):.4f} %, 99.7 % of dice within "
+          f"{np.percentile(np.abs(e0), 99.7):.4f} %, worst {np.max(np.abs(e0)):.4f} %, {off0} dice off the nearest code")
+    for n, (sd, wmax, p997, off) in summary.items():
         mark = "  <- N_DEFAULT" if n == trim.N_DEFAULT else ""
-        print(f"  N = {n:2d}: sigma {sd:.4f} %, 99.7 % of dice within {p997:.4f} %, worst {wmax:.4f} %{mark}")
+        print(f"  N = {n:2d}: sigma {sd:.4f} %, 99.7 % of dice within {p997:.4f} %, worst {wmax:.4f} %, "
+              f"{off} dice off the nearest code{mark}")
     rule = trim.n_avg_for_noise(noise_uv)
     print(f"  the sizing rule gives N = {rule} for {noise_uv:.1f} uV (rotaz.trim.N_DEFAULT = {trim.N_DEFAULT})")
     with open(OUT / "trim_dice.csv", "w", newline="") as handle:

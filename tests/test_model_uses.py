@@ -136,3 +136,19 @@ def test_source_writes_the_models_curve_of_each_corner(tmp_path, monkeypatch):
     assert at[("fs_cold", 10.0)] == 0
     assert at[("fs_cold", 1e4)] == pytest.approx(100 * (0.9 / 0.9999 - 1), abs=1e-5)
     assert not (tmp_path / "source_check.csv").exists()
+
+
+# ---- the trim over dice: the code a noiseless trim should pick ---------------------------------------------
+
+def test_nearest_code_known_answer():
+    # the gain falls 0.25 % a code from 8.36: 8 lies at code 18.0 (8.36 / 8 - 1 = 0.045 = 18 x 0.0025)
+    gains = [8.36 / (1 + 0.0025 * k) for k in range(32)]
+    assert model_uses.nearest_code(gains) == 18
+    # a gain that rises with the code puts 8 at the other end of the range
+    assert model_uses.nearest_code([7.7 + 0.01 * k for k in range(32)]) == 30
+
+
+@pytest.mark.parametrize("gains", [[8.0] * 31, [8.0] * 31 + [float("nan")], []])
+def test_nearest_code_fails_on_a_short_or_garbled_die(gains):
+    with pytest.raises(ValueError):
+        model_uses.nearest_code(gains)
