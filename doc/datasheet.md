@@ -109,8 +109,8 @@ circuit that the figure comes from:
 | trim step | gain change per code, from codes 0 and 31 | none (designed for 0.20 to 0.25 %) | 0.2492 % (ss_cold) | 0.2488 % | extracted | CI-954394b |
 | gain at code 16 | 0 to 100 mV slope at 0.8 V common mode, untrimmed | 7.92 to 8.08 (tt) | | 8.0213 | extracted | CI-954394b |
 | gain at code 16 over common mode | 0 to 100 mV slope at 0.2 and 1.4 V common mode, untrimmed | 7.72 to 8.28 | 8.0236 (ss_cold, 1.4 V); least 8.0169 (ff_hot, 0.2 V) | 8.0212 (0.2 V), 8.0213 (1.4 V) | extracted | CI-954394b |
-| linearity | OUT less its best straight line over 0 to 100 mV, at 0.2, 0.8 and 1.4 V common mode | none | 0.019 mV at OUT, 2.4 uV at the input (ff_hot) | 0.005 mV at OUT | model | MODEL-02a1c2c |
-| gain change against source impedance | INP and INN each through 3, 10 and 30 kOhm against 1 kOhm, ss_cold | none (see limits of use) | -0.014 % at 3 kOhm, -0.36 % at 10 kOhm, -6.0 % at 30 kOhm | | extracted (the model misses above 3 kOhm) | MODEL-02a1c2c |
+| linearity | OUT less its best straight line over 0 to 100 mV, at 0.2, 0.8 and 1.4 V common mode, the five corners | none | 0.119 mV at OUT, 14.9 uV at the input (sf_hot); 0.020 to 0.031 mV at the other corners | 0.024 mV at OUT | model | MODEL-65ae1a0 |
+| gain change against source impedance | INP and INN each through 3, 10 and 30 kOhm against 1 kOhm, ss_cold; 10 and 30 kOhm at fs_cold and sf_hot | none (see limits of use) | -0.0135 % at 3 kOhm, -0.358 % at 10 kOhm, -5.97 % at 30 kOhm (ss_cold); -0.004 % and -1.44 % at most at 10 and 30 kOhm at fs_cold and sf_hot | | extracted (the model misses above 3 kOhm) | MODEL-65ae1a0 |
 | noise, input-referred, per sample | an estimate: kT/C and .noise of each phase's connection, each connection counted once | at most 150 uV rms | 118.5 uV (ff_hot) | 99.7 uV | model | CI-954394b |
 | model agreement | \|model - transistors\| at OUT, 50 mV in, code 16, model parameters from the corner's block runs | at most 0.8 mV | 0.112 mV (ff_hot) | 0.084 mV | model and extracted | CI-954394b |
 | active power | one conversion, all supply pins, sequencer included | at most 0.8 mW (tt) | | 0.2219 mW (VDDA 115.7 uA, VDDD 7.54 uA) | extracted, the routed sequencer as kit cells | CI-954394b |
@@ -126,26 +126,31 @@ circuit that the figure comes from:
 
 The noise row comes from the model (rotaz/model.py), an estimate: ngspice has no periodic noise analysis, so each
 phase is frozen in its own connection and its .noise integrated. A conversion samples twice: P1E freezes the charge
-on X, and your ADC reads OUT. The terms, in uV rms at the input (run MODEL-02a1c2c):
+on X, and your ADC reads OUT. The terms, in uV rms at the input, at 0.8 V common mode (run MODEL-65ae1a0, the
+model bench's runs of `make model-uses` on the redesigned OTA; the row above is the CI's):
 
 | corner | charge on X when P1E opens, over Cs | OUT in amplify, over the gain | kT/C of the bank's bridge node | noise per sample |
 |---|---|---|---|---|
-| tt | 87.5 | 47.8 | 0.6 | 99.7 |
-| ss_cold | 55.4 | 36.5 | 0.5 | 66.3 |
-| ff_hot | 103.1 | 58.4 | 0.7 | 118.5 |
+| tt | 84.1 | 47.8 | 0.6 | 96.8 |
+| ss_cold | 55.3 | 36.5 | 0.5 | 66.2 |
+| ff_hot | 103.7 | 58.4 | 0.7 | 119.0 |
+| fs_cold | 79.5 | 44.2 | 0.6 | 91.0 |
+| sf_hot | 95.5 | 57.6 | 0.7 | 111.5 |
 
 Each connection is counted once. The INP source and its switches move X and B together through Cs and leave no
 charge on X; the INN connection is in the amplify term. A sum that adds the voltage noise at X (times C_X / Cs) to
-kT/Cs of the INP and of the INN connection counts those twice: it gives 148.6 / 121.1 / 165.9 uV.
+kT/Cs of the INP and of the INN connection counts those twice: it gives 145.4 / 122.4 / 166.6 / 137.2 / 169.9 uV
+(tt / ss_cold / ff_hot / fs_cold / sf_hot, run MODEL-65ae1a0).
 
 ### Runs
 
 | run | what was run | date |
 |---|---|---|
 | CI-954394b | `.ci/run` on a clean clone of commit 954394b: `make all` (with `make flow`, the stock OpenROAD flow), then `make test` (pytest, then `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml: SIGNOFF PASS on each, every row met, every planted fault caught), on an 8-core machine, 2196 s | 2026-12-26 |
-| SHEET-b5f39ff | `make datasheet-plots PLOTS="wake loop"` on commit b5f39ff (908404d with the loop bench also writing its loop gains; its printed figures at tt are the same as without): `signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot -j 2` and `signoff sim signoff/rotaz.toml loop --corner tt`; wake-up 1.0735 / 1.1508 / 1.0384 us and pm_deg 68.80 deg at tt, as in CI-954394b | 2026-12-26 |
+| SHEET-65ae1a0 | `make datasheet-plots` on commit 65ae1a0: `signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3` and `signoff sim signoff/rotaz.toml loop --corner tt`, OTA (redesigned, 9d2d72d) and bias extracted; wake-up 1.0742 / 1.1498 / 1.0395 / 1.0529 / 1.0439 us (tt / ss_cold / ff_hot / fs_cold / sf_hot), OUT as VALID rises 1.1201 / 1.1203 / 1.1200 / 1.1207 / 1.1203 V; at tt pm_deg 75.21 deg (auto-zero, 10 Ohm; 77.6 at 1 kOhm), amplify 69.33 deg (10 Ohm; 73.9 at 1 kOhm), auto-zero crossover 5.90 MHz, a0_db 88.47, gbw_mhz 43.37. Not the CI | 2026-12-26 |
 | MODES-tt | `signoff sim signoff/rotaz.toml modes --corner tt -j 1` and `signoff sim signoff/rotaz.toml ramp --corner tt -j 1`, the macro with the sequencer as the kit's cells, schematic (the design note on mode changes on the gate-level macro) | 2026-12-25 |
-| MODEL-02a1c2c | `make model-uses` on commit 02a1c2c: `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot` at 0.2, 0.8 and 1.4 V common mode (the model's parameters and its agreement with the macro at 50 mV), then the model's linearity and gain at each code, its gain against source impedance at ss_cold with four transistor runs of the macro at 1, 3, 10 and 30 kOhm, and the trim procedure on 400 model dice; OTA and bias extracted | 2026-12-26 |
+| MODEL-65ae1a0 | `make model-uses` on commit 65ae1a0 (the model and benches of 8fb11f6), OTA (redesigned, 9d2d72d) and bias extracted: `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3` at 0.2, 0.8 and 1.4 V common mode (made by `make model-linearity` on the same code just before the commit, and taken as they stood), then the model's linearity and gain at each code, its gain against source impedance at ss_cold with eight transistor runs of the macro at 1, 3, 10 and 30 kOhm, and the trim procedure on 400 model dice (seed 20261226); beside it, on 8b9c6a1 with the same rotaz/model_uses.py, the transistor check at fs_cold and sf_hot at 1, 10 and 30 kOhm (doc/model.md). Not the CI | 2026-12-26 |
+| MODEL-2dbfdf5 | `make model-trim` on commit 2dbfdf5 (the model before 8fb11f6, the OTA before 9d2d72d; 400 model dice, seed 20261226), and the same dice under ten further noise seeds with both versions of step 3 (doc/notes/ci-time.md) | 2026-12-26 |
 
 ## Timing
 
@@ -236,7 +241,7 @@ supply and temperature.
 
 | parameter | value |
 |---|---|
-| N, conversions averaged per measured point | 32 (rotaz.trim.N_DEFAULT): with the model's 118.5 uV per conversion, 400 model dice trimmed with N = 32 kept 99.7 % of their gains within 0.104 % of 8, as without noise, and the worst within 0.164 % (one die one code off); N = 16 gave 0.215 % at worst, N = 1 0.508 % (run MODEL-2dbfdf5, seed 20261226). Under ten further noise seeds on the same dice, 14 of 4000 trims at N = 32 missed the best code by one, the worst 0.197 %, against 16 and 0.192 % with the earlier step 3 (both neighbours; doc/notes/ci-time.md) |
+| N, conversions averaged per measured point | 32 (rotaz.trim.N_DEFAULT): with the model's 119.0 uV per conversion (ff_hot, the worst of the five corners), 400 model dice trimmed with N = 32 kept 99.7 % of their gains within 0.133 % of 8 (0.108 % without noise) and the worst within 0.157 % (two dice one code off); N = 16 gave 0.208 % at worst, N = 1 0.515 % (run MODEL-65ae1a0, seed 20261226). On the earlier model's dice (run MODEL-2dbfdf5) under ten further noise seeds, 14 of 4000 trims at N = 32 missed the best code by one, the worst 0.197 %, against 16 and 0.192 % with the earlier step 3 (both neighbours; doc/notes/ci-time.md) |
 | conversions per die | 8 N, 2 N more for each further code of step 3 (8.7 N on average over those 4000 trims at N = 32), 6 N when step 3 stays at code 0 or 31 |
 | quantisation | +-half a step: +-0.125 % with the 0.249 % step |
 | codes picked in the sign-off runs | 17 at every corner and for every one of 20 mismatch samples (run CI-954394b) |
@@ -250,7 +255,7 @@ silicon each point carries the noise of its N conversions (see the noise row).
 |---|---|---|
 | input common mode | 0.2 to 1.4 V: the untrimmed gain at code 16 is 8.0169 to 8.0236 at 0.2 and 1.4 V over the corners, against 8.0213 at 0.8 V (run CI-954394b) | offset, trim, wake-up and droop only at 0.8 V |
 | differential input | 0 to 100 mV, INP above INN: OUT 0.4 to 1.2 V | negative inputs, inputs over 100 mV (OUT leaves the range where the OTA's gain was checked, 0.35 to 1.2 V) |
-| source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; at ss_cold, INP and INN each through 3, 10 and 30 kOhm, the gain moved by -0.014, -0.36 and -6.0 % from its value at 1 kOhm (transistors, run MODEL-02a1c2c). Keep each source at or below 3 kOhm if the gain must stay within 0.02 % of its trimmed value, and at or below 10 kOhm to keep the gain rows (+-0.5 % with the 0.042 % trimmed worst). Trim with the source you will use. The model's source term misses the transistors above 3 kOhm (at 10 kOhm it gives -0.026 %): use the transistor figures | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
+| source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; at ss_cold, INP and INN each through 3, 10 and 30 kOhm, the gain moved by -0.0135, -0.358 and -5.97 % from its value at 1 kOhm (transistors, run MODEL-65ae1a0); at fs_cold and sf_hot by at most -0.004 % at 10 kOhm and -1.44 % at 30 kOhm. Keep each source at or below 3 kOhm if the gain must stay within 0.02 % of its trimmed value, and at or below 10 kOhm to keep the gain rows (+-0.5 % with the 0.042 % trimmed worst). Trim with the source you will use. The model's source term misses the transistors above 3 kOhm (at 10 kOhm it gives -0.026 %): use the transistor figures | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
 | references | VCM and VREF from 1 kOhm | their currents were not characterised; treat them as loads that take charge at every phase change |
 | read window | 100 us from VALID's rise; OUT moves by at most 0.483 mV (tt) over it at the three corners, against the 0.72 mV of the 0.1 % band (run CI-954394b) | OUT after VALID falls (EN still high) |
 | supply and temperature | 1.62 to 1.98 V, -40 to 85 C: the three corners, and the crossings outside CI | VDDA and VDDD at different levels; supply ramps other than 10 us at tt with RSTN low |
@@ -261,22 +266,25 @@ silicon each point carries the noise of its N conversions (see the noise row).
 
 ## Curves
 
-![Wake-up at three corners](plot_wake.png)
+![Wake-up at the five corners](plot_wake.png)
 
-*Wake-up:* OUT against the time from EN at tt, ss_cold and ff_hot, 90 mV in; below, OUT less its settled value
-with the 0.72 mV band, VALID's rise (dashed) and the last exit from the band (dotted). Run SHEET-b5f39ff,
-extracted.
+*Wake-up:* OUT against the time from EN at tt, ss_cold, ff_hot, fs_cold and sf_hot, 90 mV in; below, OUT less
+its settled value with the 0.72 mV band, VALID's rise (dashed) and the last exit from the band (dotted). Run
+SHEET-65ae1a0, extracted.
 
 ![Loop gain of both phases](plot_loop.png)
 
 *Loop gain:* magnitude and phase of the auto-zero and amplify loops at tt, the input source at 1 kOhm and at 10 Ohm,
-with each crossover and phase margin (the row takes the worse source). Run SHEET-b5f39ff, extracted.
+with each crossover and phase margin (the row takes the worse source). Run SHEET-65ae1a0, extracted.
 
 ![Gain against trim code, and linearity](plot_trim.png)
 
-*Gain against trim code and linearity:* the model's gain at each code 0..31, and OUT less its best straight line
-over 0 to 100 mV at 0.2, 0.8 and 1.4 V common mode (the three common modes fall on one curve at each corner).
-Model, run MODEL-02a1c2c.
+*Gain against trim code and linearity:* the model's gain at each code 0..31 at the five corners (they lie within
+0.12 % of each other, a step of 0.250 % at each), and OUT less its best straight line over 0 to 100 mV at 0.2, 0.8
+and 1.4 V common mode (the three common modes fall on one curve at each corner, within 2.4 uV at ss_cold). sf_hot,
+whose OTA has the least gain (80 dB), bows most: 0.119 mV at OUT at 100 mV; its corners at 50 and 75 mV are the
+model's, which interpolates the OTA's offset between eight output levels. The model's bow was 13 to 22 % short of
+the transistors' at 50 mV on the earlier OTA (doc/model.md). Model, run MODEL-65ae1a0.
 
 ![Gain error against source impedance](plot_source.png)
 
@@ -284,7 +292,8 @@ Model, run MODEL-02a1c2c.
 (against 10 Ohm), and the transistors at 1, 3, 10 and 30 kOhm (against 1 kOhm, the least a transistor run has).
 Above 3 kOhm the model misses: at the change to amplify the Z plate's 0.5 V step kicks X by about 0.18 V while Cs's
 bottom plate, behind the source, does not hold, and X recovers through the source, which the model's equations
-do not yet have. Model and extracted, run MODEL-02a1c2c.
+do not yet have. ss_cold is the worst corner for it: the transistors at fs_cold and sf_hot lost at most 0.004 % at
+10 kOhm and 1.44 % at 30 kOhm (not drawn). Model and extracted, run MODEL-65ae1a0.
 
 `make datasheet-plots` runs the two benches into build/plots/ and draws the four plots with
 scripts/datasheet_plots.py (matplotlib); a missing or garbled input fails it, and no plot is drawn from it.

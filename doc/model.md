@@ -104,6 +104,23 @@ At fs_cold the auto-zero loop rings (2 deg of phase margin; 17.9 MHz, 190 uV at 
 meets its own core transient at 0 V to 2 uV there, but the macro's ring is 15 to 20 uV lower at X as P1E opens,
 and the noise misses its row. Both wait for the OTA's loop to be mended (doc/notes/model-skew.md, section 4).
 
+**On the redesigned OTA** (Cc_AZ's switch of commit 9d2d72d, whose loop holds at fs_cold). The tables of this
+section are of the OTA before it and were not run again. The model bench's runs that `make model-uses` made at
+0.8 V common mode (run MODEL-65ae1a0, below, 2026-12-26: the model and block decks of this section, the macro
+deck with the 20 ns step cap of d7f15bb) gave:
+
+| figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| OUT, transistors (V) | 0.7993318 | 0.7994590 | 0.7993734 | 0.7997607 | 0.7992875 |
+| OUT, model (V) | 0.7993485 | 0.7994721 | 0.7994021 | 0.7997727 | 0.7992960 |
+| model.err_mv | 0.017 | 0.013 | 0.029 | 0.012 | 0.008 |
+| model.noise_uv (az_q_in, amp_in) | 96.8 (84.1, 47.8) | 66.2 (55.3, 36.5) | 119.0 (103.7, 58.4) | 91.0 (79.5, 44.2) | 111.5 (95.5, 57.6) |
+| gain G (at 50 mV); vos (mV) | 8.0210; -0.212 | 8.0226; -0.207 | 8.0172; -0.182 | 8.0224; -0.168 | 8.0273; -0.258 |
+| vos_az (mV); auto-zero loop -3 dB (MHz) | +0.009; 8.74 | +0.015; 4.39 | +0.019; 12.1 | +0.017; 13.0 | +0.006; 10.8 |
+
+At fs_cold the ring is gone: vos_az +0.017 mV (+0.509 mV before), the auto-zero term of the noise 79.5 uV (189.7 uV
+before), err_mv 0.012 mV (0.139 mV before). The bench's CPU time was 154 to 177 s a corner, three runs at once.
+
 Against the macro at 0 and 100 mV too (scratch copies of the bench's macro deck, same tolerances):
 
 | | tt | sf_hot |
@@ -173,40 +190,58 @@ attempts".
 Three make targets use the model where a transient would take too long or cannot see the effect. Each makes the
 model bench's block runs at the corners it needs (under build/model/runs/; a run is made again when it is older
 than the model's sources or the built netlists), writes its CSV under build/model/ for the datasheet's plots, and
-prints what is below. `make model-uses` runs all three. The runs below are of 2026-12-26, commit 028fcd7: **the
-first model**, before C_XO was read with the OTA holding OUT, Cs counted in units and the OTA's offset read at
-the conversion's time scale (doc/notes/model-skew.md). They were not run again on this model, which moves the
-gain at 50 mV by +0.010 to +0.020 % (tt, ss_cold, ff_hot) and OUT at 50 mV against the line through 0 and
-100 mV by +0.041 mV at tt (-0.005 to +0.036 mV); the targets cover tt, ss_cold and ff_hot only.
+prints what is below. `make model-uses` runs all three, at most three ngspice processes at once
+(rotaz.model_uses.JOBS), one thread each.
+
+**Run MODEL-65ae1a0**, 2026-12-26, OTA (redesigned, commit 9d2d72d) and bias extracted: `make model-uses` on commit
+65ae1a0, the model and benches of 8fb11f6 (C_XO from two amplify steps, Cs in units, the auto-zero residual from
+the nodes at P1E; the macro deck's 20 ns step cap). Its 15 block runs (`signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3`
+at 0.2, 0.8 and 1.4 V common mode, under build/model/runs/) were made by `make model-linearity` on the tree of
+700c614 before that commit (the same bench, decks and model; 17 min, 2.3 to 3.2 min of CPU a run) and were taken
+as they stood by the later targets, which found them newer than every source. The source check's eight macro
+transients and the trim over dice ran on 65ae1a0 itself. The figures of the first model (run MODEL-02a1c2c) and of
+the earlier step 3 (run MODEL-2dbfdf5) are in this page's history.
 
 ### Linearity: `make model-linearity`
 
-OUT over 0 to 100 mV in 5 mV steps at 0.2, 0.8 and 1.4 V common mode at every corner (build/model/linearity.csv:
-corner, vicm_v, vin_mv, out_v, fit_err_mv, the last OUT less the best straight line, in mV at OUT), and the gain
-at each trim code (build/model/gain_code.csv: corner, code, gain).
+OUT over 0 to 100 mV in 5 mV steps at 0.2, 0.8 and 1.4 V common mode at the five corners (build/model/
+linearity.csv: corner, vicm_v, vin_mv, out_v, fit_err_mv, the last OUT less the best straight line, in mV at OUT),
+and the gain at each trim code (build/model/gain_code.csv: corner, code, gain).
 
-| corner | largest deviation from the best line, at OUT (mV, model) | gain at code 0 / 16 / 31 (model) | step at code 16 |
+| corner | largest deviation from the best line, at OUT, at 0.2 / 0.8 / 1.4 V (mV, model) | gain at code 0 / 16 / 31 (model) | step at code 16 |
 |---|---|---|---|
-| tt | 0.005 | 8.3530 / 8.0197 / 7.7305 | 0.250 % |
-| ss_cold | 0.001 | 8.3553 / 8.0216 / 7.7320 | 0.250 % |
-| ff_hot | 0.019 | 8.3481 / 8.0153 / 7.7266 | 0.250 % |
+| tt | 0.024 / 0.024 / 0.024 | 8.3545 / 8.0211 / 7.7319 | 0.250 % |
+| ss_cold | 0.031 / 0.029 / 0.031 | 8.3564 / 8.0227 / 7.7331 | 0.250 % |
+| ff_hot | 0.020 / 0.020 / 0.020 | 8.3499 / 8.0171 / 7.7284 | 0.250 % |
+| fs_cold | 0.029 / 0.029 / 0.030 | 8.3557 / 8.0225 / 7.7334 | 0.250 % |
+| sf_hot | **0.119** / **0.119** / **0.119** | 8.3600 / 8.0267 / 7.7375 | 0.250 % |
 
-The three common modes give the same deviation to 0.1 uV: in the model the input common mode reaches OUT only
-through the input switches (their resistance and junctions on B, which the loop holds). The deviation is the
-OTA's: its static gain changes over the output range (A0 88.8 dB at ff_hot). The model bench itself ran at each
-common mode, so its comparison with the transistors stands at all nine points:
+The deviation is the OTA's: its gain changes over the output range, and sf_hot's OTA has the least (A0 80.1 dB
+against 88.5 to 93.9 dB at the other corners), so its bow is about four to six times the others'; the largest deviation
+is at 100 mV (OUT 1.2 V) at every corner. sf_hot's curve has corners at 50 and 75 mV, where OUT passes 0.8 and
+1.0 V: the model interpolates the OTA's static offset linearly between its eight output levels. In the model the
+input common mode reaches OUT only through the input switches (their resistance and junctions on B, which the
+loop holds); the common modes agree to 0.4 uV at every corner but ss_cold, where the fast offset terms f1, f2 that
+the block run at 0.8 V read from its transient differ from those at 0.2 and 1.4 V (f1 by 1.2 uV/V, f2 by
+2.5 uV/V^2) and move the deviation by 2.4 uV. The bench's comparison with the transistors at 50 mV stands at all fifteen points:
 
-| model.err_mv (mV) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 0.2 V | 0.078 | 0.071 | 0.108 |
-| 0.8 V | 0.084 | 0.101 | 0.112 |
-| 1.4 V | 0.083 | 0.075 | 0.112 |
+| model.err_mv (mV) | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| 0.2 V | 0.022 | 0.022 | 0.033 | 0.021 | 0.014 |
+| 0.8 V | 0.017 | 0.013 | 0.029 | 0.012 | 0.008 |
+| 1.4 V | 0.017 | 0.018 | 0.028 | 0.018 | 0.009 |
 
-model.noise_uv is 100.8 / 71.8 / 118.8 uV at 0.2 V and 100.0 / 71.5 / 118.0 uV at 1.4 V (tt / ss_cold / ff_hot).
+model.noise_uv is 97.7 / 72.6 / 119.3 / 94.2 / 113.5 uV at 0.2 V, 96.8 / 66.2 / 119.0 / 91.0 / 111.5 uV at
+0.8 V and 97.0 / 72.2 / 118.4 / 94.0 / 112.6 uV at 1.4 V (tt / ss_cold / ff_hot / fs_cold / sf_hot).
+
+The linearity is the model's alone; the macro was run at 0 and 100 mV only on the OTA before 9d2d72d, at tt and
+sf_hot (the tables above): there OUT at 50 mV stood 0.046 mV (tt) and 0.173 mV (sf_hot) above the transistors'
+line through 0 and 100 mV, against the model's 0.036 and 0.151 mV, so the model's bow was 13 to 22 % short of the
+transistors'. Not run on the redesigned OTA.
 
 ### Source impedance: `make model-source`
 
-The 10 to 90 mV slope at ss_cold (the slowest amplify loop: 3.55 MHz, and input switches of 1.8 kOhm) against a
+The 10 to 90 mV slope at ss_cold (the slowest amplify loop: 3.56 MHz, and input switches of 1.8 kOhm) against a
 source impedance R on each input, relative to 10 Ohm (build/model/source.csv: corner, rsource_ohm, gain_err_pct).
 The term is the bottom plate B settling through (R + R_on) C_B in each phase: in amplify in cascade with the
 loop, in auto-zero from INN to INP within N_AZ cycles.
@@ -216,55 +251,70 @@ loop, in auto-zero from INN to INP within N_AZ cycles.
 | gain error (%, model) | 0 | -0.00002 | -0.0002 | -0.0005 | -0.0022 | -0.026 |
 
 The model puts the largest source at 8.1 kOhm for the settling share of the gain-error budget (0.01 %) and at
-17.7 kOhm for the gain row (0.5 % less the trim's worst at ss_cold, 0.042 %). **Check on the transistors** (the
-macro at ss_cold, 10 and 90 mV, the source's resistance in series with each input, the harness's 1 kOhm
-included; `make model-source` runs 1 and 30 kOhm, and 3 and 10 kOhm were run the same way with
-rotaz.model_uses.check_source):
+17.7 kOhm for the gain row (0.5 % less the trim's worst at ss_cold, 0.042 %, CI-954394b). **Check on the
+transistors** (the macro at ss_cold, 10 and 90 mV, the source's resistance in series with each input, the
+harness's 1 kOhm included; `make model-source` runs 1, 3, 10 and 30 kOhm, build/model/source_check.csv):
 
 | source R | 1 kOhm | 3 kOhm | 10 kOhm | 30 kOhm |
 |---|---|---|---|---|
-| slope, transistors (extracted) | 8.02245 | 8.02133 | 7.99348 | 7.54247 |
-| change against 1 kOhm, transistors | | -0.014 % | -0.361 % | -5.98 % |
-| slope, model | 8.02153 | 8.02148 | 8.01946 | 7.73453 |
-| change against 1 kOhm, model | | -0.0006 % | -0.026 % | -3.58 % |
+| slope, transistors (extracted) | 8.02254 | 8.02145 | 7.99384 | 7.54371 |
+| change against 1 kOhm, transistors | | -0.0135 % | -0.358 % | -5.97 % |
+| slope, model | 8.02263 | 8.02257 | 8.02055 | 7.73569 |
+| change against 1 kOhm, model | | -0.0007 % | -0.026 % | -3.58 % |
 
-**The model's source term fails this check**: the transistors lose gain to a large source much sooner than the
-model says. Their three points fit one pole whose resistance is the source's plus about 10 kOhm, into about
-4.4 pF, where the model has the source's plus the switches' 1.8 kOhm. A probe of the 30 kOhm run shows why: as
-P2 closes, Z's 0.5 V step kicks X up by 0.18 V through Cf, since B behind a large source does not hold Cs, and the
-loop and B then recover through the source; the model has only the input step settling through it (the note
-"Model against transistors: the attempts"). Take the source limits from the transistors, not from the
-model's curve: at ss_cold the gain moves by 0.01 % (the settling share) at about 2.2 kOhm (between the 1 and 3
-kOhm runs, on the one-pole fit), and by 0.458 % (the gain row less the trim's worst) at about 11 kOhm (10.9 kOhm
-on the fit, 11.7 kOhm interpolating the logarithm of the loss between the 10 and 30 kOhm runs). A source of up to
-about 2 kOhm keeps the gain as the rows measured it (at 1 kOhm). build/model/source.csv holds the model's curve,
-which agrees with the transistors only below about 3 kOhm.
+**The model's source term fails this check**, as on the OTA before 9d2d72d (whose transistors gave -0.014 /
+-0.361 / -5.98 %): the transistors lose gain to a large source much sooner than the model says. Their points at
+10 and 30 kOhm fit one pole whose resistance is the source's plus 10.0 kOhm, into 4.4 pF over t_amp (496 ns),
+where the model has the source's plus the switches' 1.8 kOhm; that pole puts 0.017 % at 3 kOhm against the 0.0135 %
+run. A probe of a 30 kOhm run on the earlier OTA showed why: as P2 closes, Z's 0.5 V step kicks X up by 0.18 V
+through Cf, since B behind a large source does not hold Cs, and the loop and B then recover through the source;
+the model has only the input step settling through it (the note "Model against transistors: the attempts"). Take
+the source limits from the transistors, not from the model's curve: at ss_cold the gain moves by 0.01 % (the
+settling share) at about 2.2 kOhm (2.22 kOhm on the one-pole fit; the 3 kOhm run lost 0.0135 %), and by 0.458 %
+(the gain row less the trim's worst) at about 11 kOhm (10.9 kOhm on the fit, 11.8 kOhm interpolating the logarithm
+of the loss between the 10 and 30 kOhm runs). A source of up to about 2 kOhm keeps the gain as the rows measured
+it (at 1 kOhm). build/model/source.csv holds the model's curve, which agrees with the transistors only below about
+3 kOhm.
+
+**ss_cold is the corner for it.** The model's term at 10 / 30 kOhm is -0.0004 / -1.32 % at tt, -0.026 / -3.58 % at
+ss_cold, and -0.00002 to -0.00005 / -0.54 to -0.60 % at ff_hot, fs_cold and sf_hot. The transistors at the skewed corners
+(`python3 -c "from rotaz import model_uses as m; m.source(corners=('fs_cold', 'sf_hot'), check_ohm=(1e3, 10e3,
+30e3), folder='build/model/spot')"` on commit 8b9c6a1, whose rotaz/model_uses.py is that of 65ae1a0; twelve macro
+transients, three at once, 158 s):
+
+| change against 1 kOhm, transistors (model) | 10 kOhm | 30 kOhm |
+|---|---|---|
+| ss_cold (above) | -0.358 % (-0.026 %) | -5.97 % (-3.58 %) |
+| fs_cold | -0.0033 % (-0.0000 %) | -1.44 % (-0.60 %) |
+| sf_hot | -0.0036 % (-0.0000 %) | -1.37 % (-0.59 %) |
+
+Neither skewed corner comes near ss_cold, so the use and its check stay there; tt and ff_hot were not run on the
+transistors.
 
 ### Trim over dice: `make model-trim`
 
-The production trim procedure (rotaz.trim) on 400 dice of the model at tt, each with its own MIM units (the kit's
-mismatch, 0.113 % per 4 x 4 um unit) and offset (0.06 mV), and Gaussian noise of model.noise_uv at its worst
-corner (118.5 uV, ff_hot) on every conversion; fixed seed 20261226 (build/model/trim_dice.csv: n_avg, die, code,
-gain_err_pct, the true gain error at the chosen code, for N = 1 and N = 32). The procedure's step 3 measures the
-nearest code and its neighbour on the interpolated side, and goes on one code at a time until two slopes straddle
-8 (run MODEL-2dbfdf5, 2026-12-26); the figures of the earlier step 3, which measured both neighbours, are beside
-them (run MODEL-02a1c2c, and the same again on the models of this run).
+The production trim procedure (rotaz.trim, step 3 of commit 2dbfdf5) on 400 dice of the model at tt, each with its
+own MIM units (the kit's mismatch, 0.113 % per 4 x 4 um unit) and offset (0.06 mV), and Gaussian noise of
+model.noise_uv at its worst corner (119.0 uV, ff_hot; 111.5 at sf_hot, 91.0 at fs_cold) on every conversion;
+fixed seed 20261226 (build/model/trim_dice.csv: n_avg, die, code, gain_err_pct, the true gain error at the chosen
+code, for N = 1 and N = 32). "Off" counts the dice whose chosen code is not the one whose gain is nearest 8.
 
-| conversions per point N | sigma of the trimmed gain error | 99.7 % of dice within | worst | the earlier step 3: sigma, 99.7 %, worst |
+| conversions per point N | sigma of the trimmed gain error | 99.7 % of dice within | worst | dice off the nearest code |
 |---|---|---|---|---|
-| noiseless (quantisation alone) | 0.033 % | 0.101 % | 0.104 % | 0.033 %, 0.101 %, 0.104 % |
-| 1 | 0.169 % | 0.493 % | 0.508 % | 0.178 %, 0.531 %, 0.559 % |
-| 4 | 0.083 % | 0.295 % | 0.300 % | 0.093 %, 0.304 %, 0.315 % |
-| 8 | 0.054 % | 0.241 % | 0.249 % | 0.063 %, 0.262 %, 0.269 % |
-| 16 | 0.040 % | 0.203 % | 0.215 % | 0.039 %, 0.199 %, 0.217 % |
-| **32 (the default)** | **0.034 %** | **0.104 %** | **0.164 %** | 0.033 %, 0.101 %, 0.104 % |
+| noiseless (quantisation alone) | 0.033 % | 0.108 % | 0.111 % | 0 |
+| 1 | 0.167 % | 0.486 % | 0.515 % | 172 |
+| 4 | 0.094 % | 0.305 % | 0.313 % | 65 |
+| 8 | 0.057 % | 0.260 % | 0.267 % | 20 |
+| 16 | 0.039 % | 0.184 % | 0.208 % | 6 |
+| **32 (the default)** | **0.034 %** | **0.133 %** | **0.157 %** | **2** |
+| 64 | 0.033 % | 0.111 % | 0.151 % | 1 |
 
-At N = 32 the noise no longer moves 99.7 % of the trimmed gains beyond what quantisation does. Its worst case is a
-matter of luck for either step 3: the worst die of this seed (die 360, gains 0.084 % and -0.164 % at codes 17 and
-18) was read one code off, which the earlier step 3 had not met on this seed; over ten further noise seeds on the
-same 400 dice (doc/notes/ci-time.md, with the script), 14 of 4000 trims at N = 32 were
-one code off with this step 3 and 16 with the earlier one, the worst 0.197 % and 0.192 %; at N = 16, 46 and 47. rotaz.trim sizes N by a rule
+At N = 32 two dice of 400 were read one code off (die 360 at -0.157 %, die 395 at -0.138 %, each at code 18 where
+17 was nearest), and the 99.7 % figure of 400 dice is set by its second-worst die: 0.133 % against the noiseless
+0.108 %. On the model before (run MODEL-2dbfdf5, 118.5 uV) one die was off at N = 32 and 99.7 % lay within
+0.104 %; over ten further noise seeds on those dice (doc/notes/ci-time.md) 14 of 4000 trims at N = 32 were one
+code off, so one or two a seed is the expected count, not a change of the procedure. rotaz.trim sizes N by a rule
 that you can use for another noise figure: the least power of two for which three sigma of the slope's noise,
-sqrt(2) x noise / (sqrt(N) x 80 mV), stays within half a trim step (0.125 %); for 118.5 uV that is 32. The
-untrimmed gain at code 16 is 0.256 % high on average over these dice (the held-bias coupling), well inside the
-trim range (8.353 to 7.731).
+sqrt(2) x noise / (sqrt(N) x 80 mV), stays within half a trim step (0.125 %); for 119.0 uV that is 32 (it stays
+32 up to 133 uV). The untrimmed gain at code 16 is 0.263 % high on average over these dice (the held-bias
+coupling), well inside the trim range (8.3545 to 7.7319 at tt).

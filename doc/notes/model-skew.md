@@ -184,6 +184,8 @@ The model row on this model (the same `model_C4` runs; model.err_mv, then model.
   from the best line, the first model, run MODEL-02a1c2c) is below what the transistors show here: OUT at 50 mV
   lies 0.046 mV (tt) and 0.173 mV (sf_hot) above the line through OUT at 0 and 100 mV (the macro runs of
   sections 1 and 5). The datasheet was not changed here.
+  Since run again on this model and the redesigned OTA at the five corners: run MODEL-65ae1a0 in doc/model.md
+  (branch model-uses; the datasheet's linearity row now 0.119 mV at sf_hot).
 - fs_cold's noise (194.8 uV) misses the noise row; its auto-zero term (189.7 uV) is the ringing loop's peaking.
 
 ## 8. What the model reads of the OTA by name
