@@ -177,10 +177,19 @@ def _linearity(path, leave_out=None):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_linearity_record_reads_nine_curves(tmp_path):
+def test_the_plots_draw_the_locks_five_corners_each_in_its_own_colour():
+    import tomllib
+    with open(SCRIPT.parents[1] / "signoff" / "rotaz.limits.toml", "rb") as handle:
+        lock = tuple(c["name"] for c in tomllib.load(handle)["corner"])
+    assert plots.CORNERS == lock == ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")
+    assert set(plots.COLOURS) == set(plots.CORNERS)
+    assert len(set(plots.COLOURS.values())) == len(plots.CORNERS)
+
+
+def test_linearity_record_reads_fifteen_curves(tmp_path):
     _linearity(tmp_path / "l.csv")
     curves = plots.linearity_record(tmp_path / "l.csv")
-    assert len(curves) == 9
+    assert len(curves) == 15
     vin, err = curves[("ss_cold", 1.4)]
     assert list(vin) == [0, 25, 50, 75, 100] and err[0] == pytest.approx(0.01) and err[2] == 0
 
@@ -188,6 +197,12 @@ def test_linearity_record_reads_nine_curves(tmp_path):
 def test_linearity_record_fails_without_a_common_mode(tmp_path):
     _linearity(tmp_path / "l.csv", leave_out=("ff_hot", 0.2))
     with pytest.raises(plots.PlotInputError, match="ff_hot at 0.2 V has 0 points"):
+        plots.linearity_record(tmp_path / "l.csv")
+
+
+def test_linearity_record_fails_without_a_skewed_corner(tmp_path):
+    _linearity(tmp_path / "l.csv", leave_out=("sf_hot", 1.4))
+    with pytest.raises(plots.PlotInputError, match="sf_hot at 1.4 V has 0 points"):
         plots.linearity_record(tmp_path / "l.csv")
 
 
@@ -229,6 +244,15 @@ def test_main_fails_without_the_run_name(tmp_path, capsys):
     assert not (tmp_path / "doc").exists()
 
 
+def test_main_fails_when_the_wake_run_lacks_a_corner(tmp_path, capsys):
+    for corner in ("tt", "ss_cold", "ff_hot", "sf_hot"):
+        _write_wake(tmp_path / "wake/spec/wake" / corner)
+    (tmp_path / "wake/run.txt").write_text("commit 0000000, 2026-12-26\n")
+    assert plots.main(["wake", "--runs", str(tmp_path), "--out", str(tmp_path / "doc")]) == 1
+    assert "fs_cold/wake.txt is missing" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
 def test_main_draws_a_small_png_from_good_records(tmp_path):
     for corner in plots.CORNERS:
         _write_wake(tmp_path / "wake/spec/wake" / corner)
@@ -237,3 +261,17 @@ def test_main_draws_a_small_png_from_good_records(tmp_path):
     png = (tmp_path / "doc/plot_wake.png").read_bytes()
     assert png[:8] == b"\x89PNG\r\n\x1a\n" and len(png) < 100_000
     assert int.from_bytes(png[16:20], "big") == 800 and int.from_bytes(png[20:24], "big") == 500
+
+
+def test_main_draws_trim_and_source_at_the_five_corners(tmp_path):
+    model = tmp_path / "model"
+    model.mkdir()
+    _gain_code(model / "gain_code.csv", corners=plots.CORNERS)
+    _linearity(model / "linearity.csv")
+    rows = "".join(f"{c},{r},{-0.001 * r}\n" for c in ("ss_cold", "fs_cold") for r in (10, 100, 1000, 10000))
+    (model / "source.csv").write_text("corner,rsource_ohm,gain_err_pct\n" + rows)
+    (model / "source_check.csv").write_text("corner,rsource_ohm,gain_err_pct\n" + rows)
+    assert plots.main(["trim", "source", "--model", str(model), "--out", str(tmp_path / "doc")]) == 0
+    for name in ("plot_trim.png", "plot_source.png"):
+        png = (tmp_path / "doc" / name).read_bytes()
+        assert png[:8] == b"\x89PNG\r\n\x1a\n" and len(png) < 150_000
