@@ -374,6 +374,8 @@ def figures_of(params, conv, tran_out_v, blk, chg, info):
         "tau_hold_us": model.hold_time_constant_s(blk["blk_cxo_lo_f"] - blk["blk_cxo_dc_f"],
                                                   blk["blk_cxo_hi_f"] - blk["blk_cxo_dc_f"], F_CXO_LO_HZ) * 1e6,
         "cs_ac_pf": blk["blk_cx_f"] / blk["blk_cx_over_cs"] * 1e12,
+        "cs_ac_dev_pct": 100 * model.cs_ac_deviation(blk["blk_n_cs_units"], params.c_unit_f,
+                                                     blk["blk_cx_f"] / blk["blk_cx_over_cs"]),
         "cxo_step_integrated_ff": chg["chg_down_dq_ota_int_c"] / chg["chg_down_dout_v"] * 1e15,
         "cxo2_ff_per_v": params.cxo2_f_per_v * 1e15,
         "cxo_down_ff": params.cxo_at_f(params.out_az_v + chg["chg_down_dout_v"]) * 1e15,
@@ -431,6 +433,10 @@ def main(env=None):
     figures["cpu_s"] = cpu_blocks + cpu_macro
     print(f"model at {env.get('SIGNOFF_CORNER', '?')}, {VID_V * 1e3:g} mV at {vicm:g} V common mode, code {CODE}: "
           f"model {conv.out_v:.6f} V, transistors {tran:.6f} V")
+    if abs(figures["cs_ac_dev_pct"]) > 100 * model.CS_AC_AGREEMENT:
+        print(f"warning: Cs at the sampling instant (AC) is {figures['cs_ac_dev_pct']:+.3f} % off its counted units: "
+              "capacitance between X and B that the model does not know, or an auto-zero loop that answers at "
+              "100 kHz; err_mv judges what it does to the conversion", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.10g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

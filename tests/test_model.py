@@ -349,16 +349,21 @@ def test_cxo_from_the_step_sets_the_gain():
     assert g2 / g0 - 1 == approx(3.0e-15 / p.cf_f(16), rel=0.02)
 
 
-def test_cs_is_its_units_and_the_ac_reading_a_check():
-    # 100 units of 34.4 fF; the AC reading 0.025 % low (the OTA's in-phase answer) passes, 0.2 % does not
+def test_cs_is_its_units_and_the_ac_reading_a_printed_check():
+    # 100 units of 34.4 fF; the AC reading 0.025 % low (the OTA's in-phase answer) or 0.2 % high: Cs is the units
     assert model.sampling_capacitance_f(100, CU, 100 * CU * (1 - 0.00025)) == approx(100 * CU, rel=1e-12)
+    assert model.sampling_capacitance_f(100, CU, 100 * CU * 1.002) == approx(100 * CU, rel=1e-12)
     assert model.sampling_capacitance_f(50, CU, 50 * CU) == approx(50 * CU, rel=1e-12)
-    with pytest.raises(ValueError, match="off its"):
-        model.sampling_capacitance_f(100, CU, 100 * CU * 1.002)
+    assert model.cs_ac_deviation(100, CU, 100 * CU * 1.002) == approx(0.002, rel=1e-9)
+    assert model.cs_ac_deviation(100, CU, 100 * CU * (1 - 0.0076)) == approx(-0.0076, rel=1e-9)
     with pytest.raises(ValueError):
         model.sampling_capacitance_f(100, math.nan, 100 * CU)
     with pytest.raises(ValueError):
         model.sampling_capacitance_f(0, CU, 100 * CU)
+    with pytest.raises(ValueError):
+        model.sampling_capacitance_f(100, CU, -1.0)
+    with pytest.raises(ValueError):
+        model.cs_ac_deviation(100, CU, math.nan)
 
 
 @pytest.mark.parametrize("drop", ["chg_down_dout_v", "chg_down_dq_sw_c", "chg_up_dx_v", "blk_n_cs_units",

@@ -15,3 +15,18 @@ while the slack and route rows were met.
 
 The way to regenerate a fault patch without this slip: write the new patch to a separate file and move it over the
 old one only after it is whole (copy the header from the old file first).
+
+## The model bench's Cs cross-check turned the noise fault into an error (2026-12-26)
+
+**Seen.** With the model's new terms (doc/notes/model-skew.md) the model bench compared Cs read at the sampling
+instant (AC) with its 100 counted units and exited 1 when they differed by more than 0.1 %. With the planted
+fault core_az_on_ph applied to a copy (`signoff sim signoff/rotaz.toml model --corner tt,fs_cold`, commit 67c7490)
+the AC reading was 0.76 % low at tt: the bench stopped there, and signoff would count the row as not measured, an
+error, not the fail that the fault must cause (the note above).
+
+**Cause.** The cross-check reads the auto-zero connection at 100 kHz; with Cc_AZ left out the loop answers there
+and biases the reading. Cs itself is the counted units in the model, whatever the reading.
+
+**Fix (bench).** The reading's deviation is a printed figure (model.cs_ac_dev_pct) with a warning beyond 0.1 %,
+and the rows judge what it does: with the fault, noise 205.2 / 286.6 uV and err_mv 18.3 / 39.7 mV at tt / ff_hot
+(same command on the fixed bench, both corners): caught.
