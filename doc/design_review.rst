@@ -4,7 +4,7 @@ ROTAZ design review
 The plan of ROTAZ (the ROTAZ plan) was reviewed before design work, in one round, by reviewers who had no part
 in it and read only the ROTAZ specification, its limits and the plan. Their findings R1 to R10 were fixed in the
 plan before design work. A second reading of the plan (nothing simulated) added one more case, S1. A second round,
-by one reviewer who had the plan's section 5 and the first circuit's figures, added R11 to R15. The cases D1 to D12
+by one reviewer who had the plan's section 5 and the first circuit's figures, added R11 to R15. The cases D1 to D13
 were found in design work on this circuit, by its own benches; each has a note in doc/notes/.
 
 This table keeps each case with the test or run that covers it, and whether that test exists now. Unless a row
@@ -31,8 +31,13 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        7.8 MHz at the three corners (3.4 to 9.4 MHz at the crossings).
      - Loop bench (pm_deg, row pm_az) at every corner, switches as transistors, loop broken at the OTA output
        before the X switch, real bias: exists (62.9 to 71.2 deg; 58.7 deg at the crossing ss_cold_rclow).
-       The auto-zero step transient (benches/azstep.sp, outside CI) was run on the first circuit only
-       (doc/notes/r1-az-step.md); not rerun on the redesigned OTA.
+       With the five locked corners and S1's redesign (commit 9d2d72d; loop bench on e2432eb, 2026-12-26):
+       67.2 to 82.7 deg (fs_cold the least); at the 14 skewed crossings 65.8 to 83.0 deg (fs_lv_hot_rclow the
+       least; doc/notes/crossings.md). The auto-zero step transient (benches/azstep.sp, outside CI): rerun on
+       the redesigned OTA at tt, ss_cold, ff_hot, fs_cold and sf_hot, OTA and bias extracted (e2432eb,
+       2026-12-26): no overshoot of X at any corner (65.8 % and ringing at fs_cold on the OTA before the
+       redesign); 3.2 to 11.4 % of the step left after 100 ns and 0.010 to 0.85 % after 300 ns, ss_cold the
+       slowest, a tail of 35 to 77 ns that follows Cc_AZ's zero (doc/notes/r1-az-step.md).
    * - R2
      - Auto-zero noise is set by the Miller capacitor, ~2 gamma (1 + gm3/gm1) kT/Cc at X: over 150 uV at ff_hot
        with Cc alone.
@@ -57,8 +62,11 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Serious
      - N_AZ = 8 cycles (800 ns) at 10 MHz; auto-zero starts from the VCM-held state (R5); the OTA's start no
        longer dives (doc/notes/ota-startup-dive-ccaz.md, ota-az-settling-ss.md).
-     - Offset at ss_cold with N_AZ = 6, 8 and 10, outside CI (scripts/r4_naz.sh): run on the first circuit,
-       recorded in doc/notes/r4-auto-zero-residual.md; not rerun on the redesigned OTA. The offset row at
+     - Offset with N_AZ = 6, 8 and 10, outside CI (scripts/r4_naz.sh): rerun on the redesigned OTA at ss_cold
+       and fs_cold, 10 samples each, OTA and bias extracted in the script's copies (e2432eb, 2026-12-26): the
+       row is met with all three (ss_cold 0.495 / 0.330 / 0.336 mV, fs_cold 0.278 / 0.278 / 0.280 mV); the
+       residual at N_AZ = 8 (against 10) is 8 to 33 uV at ss_cold, over the plan's 10 uV aim, and under 2 uV at
+       fs_cold (doc/notes/r4-auto-zero-residual.md, with the first circuit's record). The offset row at
        ss_cold: exists (mean -0.208 mV, sigma 0.046 mV over 10 samples).
    * - R5
      - Wake-up: OUT pulled to VSSA in power-down makes auto-zero slew 0.9 V at the reduced auto-zero slew rate.
@@ -111,8 +119,8 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - The sequencer drops VALID after N_VALID = 1000 cycles (100 us at 10 MHz) in a state that keeps the
        output but flags it stale; the datasheet states the read window.
      - Droop bench at ff_hot (row droop, the project's own, +-0.72 mV over the window): exists (0.433 mV;
-       -0.504 mV at the crossing ss_cold_rclow, the worst; see D9); the seq bench checks the window's expiry:
-       exists.
+       -0.504 mV at the crossing ss_cold_rclow on 306d236; at the skewed crossings of e2432eb it misses at fs,
+       1.62 V, 85 C: -1.734 mV, see D13); the seq bench checks the window's expiry: exists.
    * - R11
      - Sampled noise at X about twice the noise row: 243 uV at X at ff_hot on the first circuit, about 275 uV at
        the input against 150 uV; the bias's noise reaches OUT through the sink.
@@ -208,7 +216,7 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - ``.options gmin=1e-15`` in the droop deck; what is left is the kit's junction leakage and the VBNF
        hold's settling (doc/notes/droop-gmin.md).
      - Row droop, now at every corner: exists (-0.483 mV at tt, 0.433 mV at ff_hot); the crossings were run once outside CI (-0.504 mV at
-       ss_cold_rclow, the worst of them; doc/notes/droop-gmin.md).
+       ss_cold_rclow, the worst of the first five; doc/notes/droop-gmin.md; the skewed ones in D13).
    * - D10
      - VBNF, the OTA's held bias for its tail and sink, still settled through its MOS resistor (~1 us) when
        auto-zero ended; its drift asked a Miller current of the first stage and froze X up to 0.4 mV off. At ff,
@@ -238,3 +246,12 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        ``.options trtol=1`` (doc/notes/flow-sequencer.md).
      - The modes and ramp benches on the routed netlist, outside CI: run (VALID at 5.5513 us and 12.551 us,
        OUT 1.1201 V); power and pdn in CI with the same option.
+   * - D13
+     - Droop at the skewed crossings fs, 1.62 V, 85 C (res and cap low, high): -1.734 and -1.326 mV against
+       +-0.72 mV. The X switch's lvt PMOS (gate at VDDA, 0.5 V beyond off at 1.62 V) is fast at the kit's fs and
+       feeds 6.1 pA from OUT into X against 1.7 pA of junction outflow; the VBNF hold's settling adds ~-0.48 mV.
+       Not caused by S1's redesign (the OTA before it gives the same figure).
+     - Serious (droop at a crossing)
+     - Not mended yet: open for the lead (doc/notes/droop-x-switch-fs-hot.md).
+     - The droop bench at the seven hot skewed crossings, outside CI (doc/notes/crossings.md): run, missed at
+       fs_lv_hot_rclow and fs_lv_hot_rchigh. The locked corners hold no such crossing (fs_cold is at -40 C).

@@ -1,11 +1,16 @@
 #!/usr/bin/env bash
 # ROTAZ auto-zero residual against N_AZ
-# Usage: [NAZ_LIST="6 8 10"] bash scripts/r4_naz.sh [SAMPLES], outside CI. The residual at ss_cold is read as
-# the change of the offset between numbers of auto-zero cycles on the same mismatch samples (same seeds, same
-# netlist); figures go to build/r4/nazN.txt.
+# Usage: [NAZ_LIST="6 8 10"] [CORNERS=ss_cold,fs_cold] bash scripts/r4_naz.sh [SAMPLES], outside CI. The residual
+# is read as the change of the offset between numbers of auto-zero cycles on the same mismatch samples (same
+# seeds, same netlist) at each corner of CORNERS (default ss_cold); figures go to build/r4/nazN.txt.
+# Each copy builds the leaf netlists, the sequencer and the drawn blocks' GDS (make netlists seq layout), so that
+# signoff extracts the OTA and the bias from their layouts in the copy as the benches of the tree do; a build
+# that fails, or a run that did not simulate both extracted, stops the script. A missed row is a result here.
 set -euo pipefail
 samples=${1:-10}
+corners=${CORNERS:-ss_cold}
 root=$(pwd)
+mkdir -p build/r4
 for naz in ${NAZ_LIST:-6 8}; do
     # Each variant in its own copy of the tree: the d_cosim model card names one Icarus build.
     tree=build/r4/tree$naz
@@ -13,8 +18,18 @@ for naz in ${NAZ_LIST:-6 8}; do
     rsync -a --exclude build --exclude spec --exclude .git ./ "$tree/"
     # a longer transient in the copy, for VALID as late as N_AZ = 10 puts it
     sed -i 's/^\.tran 1n 1800n$/.tran 1n 2400n/' "$tree/benches/offset.sp"
-    (cd "$tree" && make -s netlists seq >/dev/null &&
-     make -s -B build/seq/rotaz_seq.vvp SEQ_PARAMS=-Protaz_seq.N_AZ=$naz >/dev/null &&
-     signoff sim signoff/rotaz.toml offset --corner ss_cold --samples "$samples" -j 2 --out build/naz) \
-        | tee "$root/build/r4/naz$naz.txt" || true   # a missed row is a result here; a run that failed shows in the file
+    grep -q '^\.tran 1n 2400n$' "$tree/benches/offset.sp" \
+        || { echo "r4_naz: the offset deck's .tran line is not the one this script lengthens"; exit 1; }
+    (cd "$tree" && make -s netlists seq layout >/dev/null &&
+     make -s -B build/seq/rotaz_seq.vvp SEQ_PARAMS=-Protaz_seq.N_AZ=$naz >/dev/null)
+    out=$root/build/r4/naz$naz.txt
+    echo "r4_naz: N_AZ = $naz, corners $corners, $samples samples; tree of commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- || echo ' with local changes'), $(date -u +%F)" >"$out"
+    (cd "$tree" && signoff sim signoff/rotaz.toml offset --corner "$corners" --samples "$samples" -j 2 --out build/naz) \
+        >>"$out" 2>&1 || echo "r4_naz: signoff sim exited non-zero (a missed row, or a failed run: see above)" >>"$out"
+    cat "$out"
+    for cell in rotaz_ota rotaz_bias; do
+        test -s "$tree/build/naz/cells/$cell/flat.spice" \
+            || { echo "r4_naz: the copy's run has no extracted $cell (build/naz/cells/$cell/flat.spice)"; exit 1; }
+    done
+    echo "r4_naz: OTA and bias extracted from the copy's layouts (build/naz/cells/*/flat.spice)" | tee -a "$out"
 done

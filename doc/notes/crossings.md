@@ -186,3 +186,185 @@ whose VBNF hold still settled when auto-zero ended, and then, with a slower hold
 ss_cold_rclow (limit 0.72 mV), and the offset's mean of about -0.2 mV, which leaves 0.2 mV for 3 sigma of mismatch.
 No row of the locked configuration can hold the rc crossings: `at` moves supply and temperature, not the resistor
 and capacitor corner.
+
+## The skewed processes at the crossings (OTA and bias extracted)
+
+The lock now holds five corners, with the skewed fs_cold (fs, 1.62 V, -40 C, res and cap low) and sf_hot (sf,
+1.62 V, 85 C, low). signoff/crossings/crossings.toml adds the other 14 crossings of fs and sf: both supply ends
+(lv 1.62 V, hv 1.98 V), both temperature ends (cold -40 C, hot 85 C) and passives both ways (rclow, rchigh), named
+PROCESS_SUPPLY_TEMPERATURE_PASSIVES; fs_lv_cold_rclow and sf_lv_hot_rclow are fs_cold and sf_hot and are left out.
+
+**What fs and sf are in this kit.** The kit's corner files under PDK_ROOT (libs.tech/combined, which signoff
+includes) make fs a slow-NMOS, fast-PMOS corner and sf the reverse: parameters_fet_fs.spice moves vth0 of
+nfet_01v8 and nfet_01v8_lvt by +27 mV and their u0 by -5 %, and vth0 of pfet_01v8 by +37 mV and of pfet_01v8_lvt
+by +155 mV (less negative) with u0 +10 %. An operating point of one device of each kind (W=1, |Vgs| = |Vds| =
+1.8 V, 27 C; build/probe/tg_leak, not committed) gives nfet_01v8 438 / 476 / 514 uA and pfet_01v8 207 / 183 /
+159 uA at fs / tt / sf. The project's comments (the lock's and this file's corner comments, and
+doc/notes/ota-caz-switch-skew.md) call fs "fast NMOS, slow PMOS"; the figures below are the kit's fs and sf as
+they are, whatever the name says.
+
+All runs below: commit e2432eb (branch crossings, the tree as merged from main with the redesigned S1 of commit
+9d2d72d), 2026-12-26, OTA and bias extracted by signoff from build/layout (the phase generator, switches and trim
+bank schematic), at most 2 ngspice runs at a time, none in CI. Command, for each BENCH:
+`signoff sim signoff/crossings/crossings.toml BENCH --corner fs_lv_cold_rchigh,fs_lv_hot_rclow,fs_lv_hot_rchigh,fs_hv_cold_rclow,fs_hv_cold_rchigh,fs_hv_hot_rclow,fs_hv_hot_rchigh,sf_lv_cold_rclow,sf_lv_cold_rchigh,sf_lv_hot_rchigh,sf_hv_cold_rclow,sf_hv_cold_rchigh,sf_hv_hot_rclow,sf_hv_hot_rchigh -j 2 --out build/sim/skew_BENCH`
+(loop, wake, bias, phase, tg); offset and droop at the crossings named in their tables. The locked corners'
+rows beside them: `signoff sim signoff/rotaz.toml loop --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 2` and
+the same for bias, same commit and day.
+
+### loop (auto-zero loop, 1 pF load)
+
+| corner | pm_az (deg) | pm_amp (deg) | A0 at 0.35 / 0.4 / 1.2 V (dB) | GBW (MHz) | AZ crossover (MHz) |
+|---|---|---|---|---|---|
+| tt | 75.2 | 69.3 | 88.5 / 89.9 / 92.3 | 43.4 | 5.9 |
+| ss_cold | 82.7 | 79.7 | 90.5 / 91.2 / 90.9 | 31.3 | 4.1 |
+| ff_hot | 69.0 | 63.8 | 79.2 / 82.4 / 88.9 | 60.2 | 7.6 |
+| fs_cold | 67.2 | 64.9 | 89.8 / 90.8 / 89.1 | 56.7 | 8.1 |
+| sf_hot | 70.4 | 67.5 | **73.1 / 75.8 / 72.2** | 57.8 | 6.9 |
+| fs_lv_cold_rchigh | 78.1 | 72.0 | 90.1 / 90.8 / 90.0 | 31.3 | 4.1 |
+| fs_lv_hot_rclow | **65.8** | 63.5 | **76.0** / 79.2 / **74.4** | 59.1 | 7.7 |
+| fs_lv_hot_rchigh | 74.4 | 70.1 | 79.0 / 81.0 / 78.4 | 32.8 | 4.1 |
+| fs_hv_cold_rclow | 69.0 | 63.6 | 90.0 / 91.0 / 93.7 | 59.8 | 7.0 |
+| fs_hv_cold_rchigh | 76.6 | 70.9 | 90.4 / 91.1 / 93.1 | 33.2 | 3.9 |
+| fs_hv_hot_rclow | 67.3 | **62.8** | **75.7** / 79.1 / 86.3 | 61.2 | 7.5 |
+| fs_hv_hot_rchigh | 74.6 | 69.5 | 78.8 / 80.9 / 85.9 | 34.1 | 4.1 |
+| sf_lv_cold_rclow | 69.7 | 72.1 | 88.5 / 89.4 / 88.4 | 56.0 | 6.0 |
+| sf_lv_cold_rchigh | 78.7 | 78.4 | 90.0 / 90.6 / 90.3 | 32.2 | 3.6 |
+| sf_lv_hot_rchigh | 79.6 | 74.0 | 85.4 / 87.2 / 85.5 | 32.1 | 4.1 |
+| sf_hv_cold_rclow | 75.7 | 69.9 | 90.6 / 91.6 / 94.2 | 65.1 | 8.1 |
+| sf_hv_cold_rchigh | 83.0 | 77.1 | 90.8 / 91.8 / 94.0 | 44.5 | 6.8 |
+| sf_hv_hot_rclow | 72.0 | 66.8 | 83.6 / 86.7 / 93.0 | 60.9 | 7.6 |
+| sf_hv_hot_rchigh | 80.8 | 73.6 | 87.1 / 89.0 / 93.2 | 33.6 | 4.4 |
+
+pm_az (row, >= 55 deg) is met at every crossing, 65.8 deg at fs_lv_hot_rclow the least. A0 is under the plan's
+78 dB (the budget of review findings R3 and R14; not a row) at the locked sf_hot (72.2 to 75.8 dB) and at
+fs_lv_hot_rclow and fs_hv_hot_rclow (74.4 to 79 dB); the offset row, which carries A0's cost, is met where it was
+run (below). GBW is over the plan's 60 MHz at fs_hv_hot_rclow and sf_hv_cold_rclow (61.2, 65.1; ota_gbw in
+signoff/pending).
+
+### wake (EN to OUT within 0.72 mV, 90 mV in)
+
+| corner | wake_us | OUT at VALID (V) |
+|---|---|---|
+| fs_lv_cold_rchigh | 1.065 | 1.1206 |
+| fs_lv_hot_rclow | 1.053 | 1.1212 |
+| fs_lv_hot_rchigh | **1.136** | 1.1211 |
+| fs_hv_cold_rclow | 1.040 | 1.1200 |
+| fs_hv_cold_rchigh | 1.100 | 1.1204 |
+| fs_hv_hot_rclow | 1.040 | 1.1202 |
+| fs_hv_hot_rchigh | 1.121 | 1.1204 |
+| sf_lv_cold_rclow | 1.025 | 1.1204 |
+| sf_lv_cold_rchigh | 1.129 | 1.1205 |
+| sf_lv_hot_rchigh | 1.081 | 1.1201 |
+| sf_hv_cold_rclow | 1.016 | 1.1204 |
+| sf_hv_cold_rchigh | 1.106 | 1.1205 |
+| sf_hv_hot_rclow | 1.031 | 1.1199 |
+| sf_hv_hot_rchigh | 1.070 | 1.1200 |
+
+wake (<= 2.5 us) and wake_stretch (<= 1.5 us) are met everywhere: 1.016 to 1.136 us.
+
+### bias (start-up, us; unit current, uA; the bias's own supply pin with EN low, nA)
+
+| corner | start_us | EN part | ramp part | unit current | off current | overshoot (%) |
+|---|---|---|---|---|---|---|
+| tt | 0.350 | 0.350 | 0 | 9.89 | 0.038 | 20 |
+| ss_cold | 0.130 | 0.130 | 0 | 6.52 | 0.016 | 65 |
+| ff_hot | 0.268 | 0.268 | 0 | 14.80 | 4.69 | 0 |
+| fs_cold | 0.295 | 0.295 | 0 | 10.10 | 0.021 | 22 |
+| sf_hot | 0.154 | 0.154 | 0 | 14.12 | 0.182 | 0 |
+| fs_lv_cold_rchigh | 0.299 | 0.299 | 0 | 6.59 | 0.021 | 91 |
+| fs_lv_hot_rclow | 0.253 | 0.253 | 0 | 14.73 | **14.4** | 0 |
+| fs_lv_hot_rchigh | 0.257 | 0.257 | 0 | 9.35 | 14.4 | 0 |
+| fs_hv_cold_rclow | 0.226 | 0.226 | 0 | 10.78 | 0.025 | 56 |
+| fs_hv_cold_rchigh | 0.231 | 0.231 | 0 | 7.05 | 0.025 | 149 |
+| fs_hv_hot_rclow | 0.211 | 0.211 | 0 | 15.55 | **15.2** | 0 |
+| fs_hv_hot_rchigh | 0.303 | 0.303 | 0 | 9.82 | 15.2 | 32 |
+| sf_lv_cold_rclow | 0.126 | 0.126 | 0 | 9.67 | 0.016 | 8 |
+| sf_lv_cold_rchigh | **0.458** | 0.458 | 0 | 6.30 | 0.016 | 74 |
+| sf_lv_hot_rchigh | 0.060 | 0.060 | 0 | 8.94 | 0.182 | 0 |
+| sf_hv_cold_rclow | 0.369 | 0.369 | 0 | 10.41 | 0.020 | 64 |
+| sf_hv_cold_rchigh | 0.372 | 0.372 | 0 | 6.81 | 0.020 | 165 |
+| sf_hv_hot_rclow | 0.110 | 0.110 | 0 | 14.93 | 0.198 | 0 |
+| sf_hv_hot_rchigh | 0.413 | 0.413 | 0 | 9.44 | 0.198 | 42 |
+
+bias_start (<= 0.5 us) is met everywhere; sf_lv_cold_rchigh, 0.458 us, leaves 42 ns. The run also judged
+bias_start_hiv at each named corner with the supply at 1.98 V (0.380 us at ss_cold, the row's own case; the
+crossings' hv figures repeat the table's). Two comparisons on a copy of commit de68729 (the OTA before S1's
+redesign; `git archive de68729` into build/probe/de68729, `make netlists seq layout` there, the same commands):
+sf_lv_cold_rchigh gave the same 0.458 us, so that margin is not S1's; tt gave 0.095 us there against 0.350 us
+now, so S1's redesign moved the start at tt (still within the row; the CI of 954394b read 0.095 us at tt). Not
+probed further. The bias's off current at fs and 85 C is 14 to 15 nA, three times ff_hot's 4.7 nA (the pdn row
+is judged at ff_hot only; the pdn bench was not run at these crossings).
+
+### phase (non-overlap gaps, ns) and tg (one unit switch, Ohm)
+
+| corner | P1E to P1 | P1 to P2 | P2 to P1E | shortest |
+|---|---|---|---|---|
+| fs_lv_cold | 2.255 | 2.384 | 2.312 | 2.255 |
+| fs_lv_hot | 2.316 | 2.413 | 2.344 | 2.316 |
+| fs_hv_cold | 1.378 | 1.465 | 1.407 | **1.378** |
+| fs_hv_hot | 1.590 | 1.658 | 1.602 | 1.590 |
+| sf_lv_cold | 3.157 | 3.393 | 3.275 | 3.157 |
+| sf_lv_hot | 2.757 | 2.919 | 2.823 | 2.757 |
+| sf_hv_cold | 1.682 | 1.824 | 1.741 | 1.682 |
+| sf_hv_hot | 1.775 | 1.885 | 1.810 | 1.775 |
+
+| corner | 0.2 V | 0.4 V | 0.8 V | 0.9 V | 1.2 V | 1.4 V |
+|---|---|---|---|---|---|---|
+| fs_lv_cold | 1035 | 1375 | 3574 | 2846 | 1540 | 1207 |
+| fs_lv_hot | 1443 | 1738 | 2900 | 2874 | 1896 | 1528 |
+| fs_hv_cold | 833 | 934 | 1178 | 1287 | 1554 | 1222 |
+| fs_hv_hot | 1156 | 1256 | 1401 | 1482 | 1814 | 1549 |
+| sf_lv_cold | 895 | 1091 | 3573 | **5607** | 2292 | 1621 |
+| sf_lv_hot | 1245 | 1526 | 2704 | 3147 | 2443 | 1875 |
+| sf_hv_cold | 758 | 829 | 1180 | 1306 | 1878 | 1715 |
+| sf_hv_hot | 1034 | 1145 | 1424 | 1471 | 1821 | 1914 |
+
+Neither block has a passive: each rclow and rchigh pair gave the same figures to the last digit, so the tables
+name the pair once. phase_gap and phase_gap_hiv (>= 1 ns) are met: 1.378 ns at fs_hv_cold the shortest. The worst
+unit, 5607 Ohm at 0.9 V at sf_lv_cold, makes the X switch (4 units) 1.40 kOhm and the input switches (6 units)
+0.93 kOhm, within the 2 kOhm of the first table (ss_cold's 10647 Ohm at 0.8 V stays the worst unit).
+
+### offset (5 mismatch samples, seeds 1 to 5; vos_mv)
+
+`signoff sim signoff/crossings/crossings.toml offset --corner fs_lv_hot_rclow,fs_hv_hot_rclow,sf_hv_hot_rclow,sf_lv_cold_rchigh,fs_lv_cold_rchigh --samples 5 -j 2`:
+the least pm_az and A0 (fs_lv_hot_rclow, fs_hv_hot_rclow), the most leakage (the hot hv crossings), the slowest
+auto-zero (sf_lv_cold_rchigh: crossover 3.6 MHz, the least bias current) and fs at -40 C with high passives.
+
+| corner | samples 1 to 5 (mV) | mean, sigma (mV) | \|mean\| + 3 sigma (mV) |
+|---|---|---|---|
+| fs_lv_hot_rclow | -0.0376 -0.0508 -0.0331 0.0292 0.0325 | -0.012, 0.040 | 0.131 |
+| fs_hv_hot_rclow | -0.0976 -0.1133 -0.0995 -0.0338 -0.0169 | -0.072, 0.044 | 0.203 |
+| sf_hv_hot_rclow | -0.2363 -0.2435 -0.2411 -0.1792 -0.1667 | -0.213, 0.037 | **0.325** |
+| sf_lv_cold_rchigh | -0.2105 -0.1689 -0.2027 -0.1604 -0.2009 | -0.189, 0.022 | 0.256 |
+| fs_lv_cold_rchigh | -0.1521 -0.1232 -0.1421 -0.0847 -0.1163 | -0.124, 0.026 | 0.202 |
+
+Met (within 0.6 mV) at each; 5 samples, not the row's 30. Not run: the other nine skewed crossings.
+
+### droop (OUT over the 100 us read window, 90 mV in)
+
+`signoff sim signoff/crossings/crossings.toml droop --corner fs_lv_hot_rclow,fs_lv_hot_rchigh,fs_hv_hot_rclow,fs_hv_hot_rchigh,sf_lv_hot_rchigh,sf_hv_hot_rclow,sf_hv_hot_rchigh -j 2`
+(14 min 23 s; each run 202 to 228 s of CPU):
+
+| corner | droop_mv | OUT at VALID (V) | at the input (uV) |
+|---|---|---|---|
+| fs_lv_hot_rclow | **-1.734, missed** | 1.1212 | -216.7 |
+| fs_lv_hot_rchigh | **-1.326, missed** | 1.1211 | -165.8 |
+| fs_hv_hot_rclow | 0.475 | 1.1202 | 59.4 |
+| fs_hv_hot_rchigh | 0.289 | 1.1204 | 36.1 |
+| sf_lv_hot_rchigh | 0.067 | 1.1201 | 8.4 |
+| sf_hv_hot_rclow | 0.330 | 1.1199 | 41.2 |
+| sf_hv_hot_rchigh | 0.251 | 1.1200 | 31.3 |
+
+**The row droop (+-0.72 mV) misses at fs, 1.62 V, 85 C, with passives low and high.** Cause, from three probe
+runs (doc/notes/droop-x-switch-fs-hot.md): the X switch's lvt PMOS (4 units of W=4 L=0.35, gate at VDDA, OUT side
+at 1.12 V) is only 0.5 V beyond off at 1.62 V, and the kit's fs makes the lvt PMOS fast (|Vth| 0.13 V at that bias
+against 0.19 V at ff and 0.48 V at sf); its channel carries 1.9 pA a unit from OUT into the floating X, and the
+X switch puts 6.1 pA into X in all. The dummy, the hold switch and the trim bank take 1.7 pA out; 4.4 pA net flows
+in and OUT ramps at -12.5 uV/us: -1.25 mV over the window.
+The OTA's held bias VBNF settling in the window's first 20 us adds about -0.48 mV, as at tt. The same run on a copy
+of de68729 (the OTA before S1's redesign) gave -1.734 mV: the miss is not S1's. At 1.98 V the PMOS is 0.86 V
+beyond off and the junctions' outflow makes OUT rise (0.475 mV). Not mended here (no circuit is changed on this
+branch); reported to the lead.
+
+Not run at the skewed crossings: droop at the seven cold crossings (no leakage at -40 C; the VBNF settling part
+is what tt shows), func, trim, noise, model, power and pdn, and offset at nine of them.
