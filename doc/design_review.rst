@@ -82,8 +82,12 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        EN or an unreleased reset.
      - Seq bench (rows seq_bench, seq_reset): exists. The pdn bench prints the clock-stopped current beside the
        row: exists. Gate-level macro runs with EN dropped mid-amplify, RSTN mid-conversion and a supply ramp
-       (benches/modes.sp, benches/ramp.sp, outside CI): run on the first circuit, recorded in
-       doc/notes/r6-mode-changes.md; not rerun on the redesigned OTA.
+       (benches/modes.sp, benches/ramp.sp, outside CI): rerun on the redesigned OTA with the routed sequencer
+       at tt, fs_cold and sf_hot, OTA and bias extracted (e2432eb, 2026-12-26): as designed at all three
+       (with EN low and no clock VALID at most 0.16 mV and 7 to 15 nA in all; after the RSTN pulse VALID at
+       5.551 us, OUT 1.1202 to 1.1206 V; during the ramp nothing above 0.2 V while RSTN is low, first VALID at
+       12.551 us), recorded in doc/notes/r6-mode-changes.md with the first circuit's record. Not run at
+       ss_cold and ff_hot.
    * - R7
      - Power-down judged on a netlist without the clock tree: a clock buffer and the gate's internals take most
        of the sequencer's 0.4 uA at ff_hot.

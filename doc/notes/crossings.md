@@ -199,9 +199,10 @@ includes) make fs a slow-NMOS, fast-PMOS corner and sf the reverse: parameters_f
 nfet_01v8 and nfet_01v8_lvt by +27 mV and their u0 by -5 %, and vth0 of pfet_01v8 by +37 mV and of pfet_01v8_lvt
 by +155 mV (less negative) with u0 +10 %. An operating point of one device of each kind (W=1, |Vgs| = |Vds| =
 1.8 V, 27 C; build/probe/tg_leak, not committed) gives nfet_01v8 438 / 476 / 514 uA and pfet_01v8 207 / 183 /
-159 uA at fs / tt / sf. The project's comments (the lock's and this file's corner comments, and
-doc/notes/ota-caz-switch-skew.md) call fs "fast NMOS, slow PMOS"; the figures below are the kit's fs and sf as
-they are, whatever the name says.
+159 uA at fs / tt / sf. The lock's comment on fs_cold (signoff/rotaz.limits.toml and its copies, locked), the
+OTA schematic's note on S1 and doc/notes/ota-caz-switch-skew.md speak of fast NMOS and slow PMOS at fs; the
+comment in signoff/crossings/crossings.toml now says what the kit does. The figures below are the kit's fs and
+sf as they are, whatever the name says.
 
 All runs below: commit e2432eb (branch crossings, the tree as merged from main with the redesigned S1 of commit
 9d2d72d), 2026-12-26, OTA and bias extracted by signoff from build/layout (the phase generator, switches and trim
@@ -236,10 +237,24 @@ the same for bias, same commit and day.
 | sf_hv_hot_rchigh | 80.8 | 73.6 | 87.1 / 89.0 / 93.2 | 33.6 | 4.4 |
 
 pm_az (row, >= 55 deg) is met at every crossing, 65.8 deg at fs_lv_hot_rclow the least. A0 is under the plan's
-78 dB (the budget of review findings R3 and R14; not a row) at the locked sf_hot (72.2 to 75.8 dB) and at
-fs_lv_hot_rclow and fs_hv_hot_rclow (74.4 to 79 dB); the offset row, which carries A0's cost, is met where it was
+78 dB (the budget of review findings R3 and R14; not a row) at the locked sf_hot (72.2 to 75.8 dB), at
+fs_lv_hot_rclow (74.4 dB at 1.2 V, 76.0 dB at 0.35 V) and at fs_hv_hot_rclow (75.7 dB at 0.35 V); the offset row, which carries A0's cost, is met where it was
 run (below). GBW is over the plan's 60 MHz at fs_hv_hot_rclow and sf_hv_cold_rclow (61.2, 65.1; ota_gbw in
 signoff/pending).
+
+The first five crossings on this OTA (`signoff sim signoff/crossings/crossings.toml loop --corner
+ss_cold_hiv,ff_hot_lowv,ss_cold_rclow,ff_hot_rchigh,ss_hot -j 1`, same commit and day; the other benches were
+not rerun there):
+
+| corner | pm_az (deg) | pm_amp (deg) | A0 at 0.35 / 0.4 / 1.2 V (dB) | GBW (MHz) | AZ crossover (MHz) |
+|---|---|---|---|---|---|
+| ss_cold_hiv | 84.1 | 75.7 | 91.1 / 91.8 / 93.7 | 33.9 | 4.7 |
+| ff_hot_lowv | 67.3 | 64.1 | 79.3 / 82.3 / 78.1 | 58.2 | 7.8 |
+| ss_cold_rclow | 72.7 | 74.1 | 90.1 / 91.0 / 90.3 | 56.7 | 6.4 |
+| ff_hot_rchigh | 77.2 | 70.7 | 82.3 / 84.3 / 88.8 | 33.4 | 4.2 |
+| ss_hot | 76.0 | 73.9 | 85.9 / 87.9 / 86.3 | 32.9 | 5.3 |
+
+ss_cold_rclow, the thinnest of them on the first OTA (58.7 deg), now has 72.7 deg.
 
 ### wake (EN to OUT within 0.72 mV, 90 mV in)
 
@@ -288,12 +303,36 @@ wake (<= 2.5 us) and wake_stretch (<= 1.5 us) are met everywhere: 1.016 to 1.136
 
 bias_start (<= 0.5 us) is met everywhere; sf_lv_cold_rchigh, 0.458 us, leaves 42 ns. The run also judged
 bias_start_hiv at each named corner with the supply at 1.98 V (0.380 us at ss_cold, the row's own case; the
-crossings' hv figures repeat the table's). Two comparisons on a copy of commit de68729 (the OTA before S1's
+crossings' hv figures repeat the table's). The bias's own configuration, whose bench includes the OTA as
+build/extracted/rotaz_ota.spice, reaches three of the rclow crossings with `at`: `signoff sim
+signoff/rotaz_bias.toml bias --corner fs_cold --at temp=85` and `... --corner fs_cold,sf_hot --at vdd=1.98` gave
+0.25261 / 0.22601 / 0.11038 us, the table's fs_lv_hot_rclow, fs_hv_cold_rclow and sf_hv_hot_rclow to the last
+digit. Two comparisons on a copy of commit de68729 (the OTA before S1's
 redesign; `git archive de68729` into build/probe/de68729, `make netlists seq layout` there, the same commands):
 sf_lv_cold_rchigh gave the same 0.458 us, so that margin is not S1's; tt gave 0.095 us there against 0.350 us
-now, so S1's redesign moved the start at tt (still within the row; the CI of 954394b read 0.095 us at tt). Not
-probed further. The bias's off current at fs and 85 C is 14 to 15 nA, three times ff_hot's 4.7 nA (the pdn row
-is judged at ff_hot only; the pdn bench was not run at these crossings).
+now (the CI of 954394b read 0.095 us at tt). A probe of both tt runs (the deck's waveforms written out, build/probe)
+shows the same start on both OTAs: the mirror current is within 0.2 % from 0.15 us, and at 0.35 us, when the
+OTA's start-up switch releases VBNF, VBN takes a ~1 mV kick and the current dips by 1.005 % on this OTA against
+0.988 % on de68729. The dip sits on the edge of the 1 % band, so start_us reads the release (0.350 us) or the
+start (0.095 us): a knife-edge of the measure, not a slower start. Whether sf_lv_cold_rchigh's 0.458 us is that
+corner's release was not probed. The bias's off current at fs and 85 C is 14 to 15 nA, three times ff_hot's
+4.7 nA; the pdn bench at two of them follows.
+
+### pdn (EN low, clock running; routed sequencer; uA)
+
+`signoff sim signoff/crossings/crossings.toml pdn --corner fs_hv_hot_rclow,fs_lv_hot_rclow,ff_hot -j 2`
+(8 min 58 s; 249 to 286 s of CPU a run):
+
+| corner | VDDA | VDDD | all | all, clock stopped |
+|---|---|---|---|---|
+| ff_hot | 0.040 | 0.130 | 0.169 | 0.059 |
+| fs_hv_hot_rclow | 0.104 | 0.108 | **0.212** | 0.116 |
+| fs_lv_hot_rclow | 0.093 | 0.084 | 0.177 | 0.102 |
+
+The row pdn (<= 1 uA, judged at ff_hot only, "its worst" in the lock's words) holds at both, but ff_hot is not
+the worst in this kit: VDDA at fs, 85 C is 2.6 times ff_hot's (the bias alone 15 nA of it; the rest not probed).
+VDDA at ff_hot was 0.0157 uA in the CI of 954394b, before S1's redesign; S1's lvt PMOS W=16 L=1, 15 nA at ff_hot
+by doc/notes/ota-caz-switch-skew.md, accounts for most of the rise to 0.040 uA (not probed).
 
 ### phase (non-overlap gaps, ns) and tg (one unit switch, Ohm)
 
@@ -366,5 +405,5 @@ of de68729 (the OTA before S1's redesign) gave -1.734 mV: the miss is not S1's. 
 beyond off and the junctions' outflow makes OUT rise (0.475 mV). Not mended here (no circuit is changed on this
 branch); reported to the lead.
 
-Not run at the skewed crossings: droop at the seven cold crossings (no leakage at -40 C; the VBNF settling part
-is what tt shows), func, trim, noise, model, power and pdn, and offset at nine of them.
+Not run at the skewed crossings: droop at the seven cold crossings (at -40 C the junctions and channels leak
+orders of magnitude less; fs_cold, a locked corner, has the droop row in CI), func, trim, noise, model and power, pdn at twelve of them, and offset at nine of them.

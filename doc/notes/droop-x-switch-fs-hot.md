@@ -41,7 +41,7 @@ commit e2432eb, OTA and bias extracted, 2026-12-26; doc/notes/crossings.md).
 
 So at fs, 1.62 V, 85 C the X switch's lvt PMOS feeds X from OUT (1.12 V for the 90 mV reading) faster than the
 junctions drain it, and OUT ramps down. The signed-off corners and the earlier crossings missed it: ff_hot and
-ff_hot_rchigh are at 1.98 V, and ff_hot_lowv (ff, 1.62 V, 85 C: -0.279 mV) leaks a third as much a unit.
+ff_hot_rchigh are at 1.98 V, and ff_hot_lowv (ff, 1.62 V, 85 C: -0.279 mV on the first drawn OTA) has a quarter of the channel current a unit.
 
 **Fix.** Not made here: this branch runs benches and changes no circuit. For the lead. Whatever mends it must keep
 the X switch's on-resistance where it is needed (1.7 kOhm at 0.9 V at ss_cold, the reason for lvt devices,
