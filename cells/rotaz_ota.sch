@@ -161,10 +161,11 @@ C {lab_pin.sym} 2500 -280 0 0 {name=l80 lab=NA}
 C {lab_pin.sym} 2500 -220 0 0 {name=l81 lab=OUT}
 T {S1: Cc_AZ switch, TG NS-NA, on while AZE (AZ and EN) is high. N1 sits at 0.68 to 1.48 V over the corners,
 where neither device of a TG is fully on: NMOS lvt W=4 L=0.15 carries the low end (0.77 V at ss_cold); PMOS lvt
-W=16 L=1 the high end (0.98 V with slow PMOS at 1.62 V, -40 C, where the plain PMOS W=8 L=0.35 gave 160 kOhm and
-the loop 2 deg). L=1, not 0.35: the lvt PMOS at L=0.35 leaked 0.97 uA from N1 (VDDA) to OUT in power-down at
-ff_hot, at L=1 15 nA. S1 is 0.4 to 2.2 kOhm over the corners; RAZ (res_high_po W=0.35 L=3, 3.3 to 4.2 kOhm)
-sets the zero of Cc_AZ with it, so that S1 is the smaller share: pm_az 65.9 to 84 deg over 24 corners.} 2360 100 0 0 0.2 0.2 {}
+W=16 L=1 the high end (0.93 V at fs_cold, where the plain PMOS W=8 L=0.35, its body 0.69 V above its source,
+gave 160 kOhm at -40 C, the lvt NMOS of the kit's slow-NMOS fs was off, and the loop kept 2 deg). L=1, not
+0.35: the lvt PMOS at L=0.35 leaked 0.97 uA from N1 (VDDA) to OUT in power-down at ff_hot, at L=1 15 nA. S1 is
+0.4 to 2.2 kOhm over the corners; RAZ (res_high_po W=0.35 L=3, 3.3 to 4.2 kOhm) sets the zero of Cc_AZ with it,
+so that S1 is the smaller share: pm_az 65.8 to 84.1 deg over 24 corners.} 2360 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 250 0 0 {name=MS1N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 220 0 0 {name=l82 lab=NS}
 C {lab_pin.sym} 2380 250 0 0 {name=l83 lab=AZE}

@@ -172,8 +172,9 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        bias extracted): pm_az 2.2 deg at fs, 1.62 V, -40 C, res and cap low (9.4 deg with them high) and 56.5
        deg at sf, 1.62 V, 85 C; X rang by about +-10 mV through auto-zero, the offset over 30 samples there was
        0.82 mV (sigma three times the other corners'), and the model's noise 194.8 uV. The switch S1 that joins
-       Cc_AZ sits at N1 (0.68 to 1.48 V over the corners), where its plain PMOS had 160 kOhm with slow PMOS at
-       -40 C and its lvt NMOS was off; the lock's three corners never skewed NMOS against PMOS.
+       Cc_AZ sits at N1 (0.68 to 1.48 V over the corners), where its plain PMOS (body at VDDA) had 160 kOhm at
+       -40 C and its lvt NMOS, slow at the kit's fs (slow NMOS, fast PMOS), was off; the lock's three corners
+       never skewed NMOS against PMOS.
      - Fatal (pm_az, offset)
      - S1's PMOS lvt W=16 L=1 (an lvt PMOS at L=0.35 held the loop but leaked 0.97 uA into OUT in power-down at
        ff_hot), RAZ res_high_po L=3 (3.3 to 4.2 kOhm), so that the switch (0.4 to 2.2 kOhm) is the smaller share

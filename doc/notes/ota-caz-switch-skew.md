@@ -8,8 +8,10 @@ on the 14 skewed crossings, commit de68729, 2026-12-26).
 
 **Cause.** The zero of Cc_AZ rests on RAZ (res_high_po L=1, about 1.3 kOhm) plus S1, the switch that joins Cc_AZ
 while AZ is high. S1's channel sits at N1, the first stage's output, 0.68 to 1.48 V over the corners. Its plain
-PMOS W=8 L=0.35 had 160 kOhm at fs_cold (slow PMOS, -40 C, 0.93 V of gate drive less its body effect), and its
-lvt NMOS is off at that level; Cc_AZ dropped out above a few MHz and the crossover moved onto the X pole (16.7 MHz).
+PMOS W=8 L=0.35 had 160 kOhm at fs_cold (-40 C, 0.93 V of gate drive less its body effect: its body at VDDA
+sits 0.69 V above its source), and its lvt NMOS, slow at the kit's fs (which is slow NMOS and fast PMOS, whatever
+the lock's comment says; doc/notes/crossings.md), is off at that level with 0.69 V of drive; Cc_AZ dropped out
+above a few MHz and the crossover moved onto the X pole (16.7 MHz).
 
 **Attempts** (scratch copies of the loop bench's decks with the extracted OTA's S1 and RAZ replaced; build/exp,
 not committed; on-resistance and power-down leakage from an operating point of S1 alone at each corner's N1 level,
