@@ -33,101 +33,122 @@ drawn in Magic and every bench simulates them as extracted.
 You will find the IP described for its user in **doc/datasheet.md** (pins, timing, the electrical characteristics
 with their sources, the production trim procedure, limits of use, curves) and its model in **doc/model.md**.
 
-Figures of the rows from `.ci/run` on a clean clone of commit 954394b (the CI run: `make all`, then `make test`,
-so pytest and `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml), 2026-12-26, on this 8-core
-machine: 2196 s of build and test. Verdicts: **SIGNOFF PASS** for rotaz (22 of 22 rows met, 4 of 4 planted faults
-caught), **SIGNOFF PASS** for rotaz_bias and **SIGNOFF PASS** for rotaz_ota (drc, lvs, pex and their one row). The
-CI run of commit 91d1dd1 (make test also prints signoff/pending; 3898 s, beside the release runs) gave the same
-verdicts and every figure of spec/values.csv the same. `signoff run --release` on each configuration, in the clone of
-954394b after its CI, 2026-12-26: **SIGNOFF PASS** for rotaz_ota, rotaz_bias and rotaz (22 of 22 rows, 4 of 4
-faults); the release bars found nothing open.
+Figures of the rows from `.ci/run` on a clean clone of commit 2066b4d with an empty HOME (the CI run: `make all`,
+then `make test`, so pytest and `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml),
+2026-12-26, on this 8-core machine: 1360 s of build and test, 22 min 43 s with the tools' checks and pip. Verdicts:
+**SIGNOFF PASS** for rotaz (22 of 22 rows met at the five corners, 4 of 4 planted faults caught), **SIGNOFF PASS**
+for rotaz_bias (drc, lvs, pex, its row at the five corners, its planted fault caught) and **SIGNOFF PASS** for
+rotaz_ota (drc, lvs, pex and its row at the five corners). After that run only documents changed.
 
 The OTA and the bias are simulated **extracted** from their layouts (capacitance only) in every bench of the macro;
 the switches, the phase generator and the trim bank are xschem schematics with junction areas and estimated wire
 loads, hand-written SPICE above them, and the sequencer co-simulated in Icarus (function benches) or as the flow's
 routed block of kit cells at transistor level with each net's wire capacitance (power, pdn). signoff labels these
 rows "met on the schematic", since the other cells are not drawn (doc/notes/tool-signoff-schematic-label.md).
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res/cap high), ff_hot (ff, 1.98 V, 85 C, res/cap low).
+Corners (the lock's five): tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res/cap high), ff_hot (ff, 1.98 V, 85 C,
+res/cap low), fs_cold (fs, 1.62 V, -40 C, res/cap low) and sf_hot (sf, 1.62 V, 85 C, res/cap low). In this kit fs
+is slow NMOS and fast PMOS, sf the reverse (its corner files; doc/notes/crossings.md).
 
-| row | limit | worst figure (range over the corners) | where | source |
-|---|---|---|---|---|
-| wake (EN to OUT within 0.72 mV, 90 mV in) | <= 2.5 us (stretch 1.5) | 1.1508 us (1.0384 to 1.1508) | ss_cold | extracted |
-| pm_az (auto-zero loop, 1 pF load) | >= 55 deg | 62.930 deg (62.930 to 71.214) | ff_hot | extracted |
-| offset (\|mean\| + 3 sigma, 30 samples a corner) | within +-0.6 mV | -0.3817 mV (mean -0.224, tt) | tt | extracted |
-| gain_mc (after trim, 20 samples) | within +-0.2 % | 0.0870 % (-0.0423 to 0.0870) | tt sample 12 | extracted |
-| gain (after trim, each corner) | within +-0.5 % (stretch 0.25) | 0.0412 % (-0.0412 to 0.0412) | ss_cold | extracted |
-| power (one conversion, sequencer included) | <= 0.8 mW | 0.2219 mW (VDDA 115.7 uA, VDDD 7.54 uA) | tt | extracted, routed sequencer |
-| pdn (EN low, clock running) | <= 1 uA | 0.1458 uA (VDDA 0.0157, VDDD 0.1301) | ff_hot | extracted, routed sequencer |
-| noise (input-referred per sample, an estimate) | <= 150 uV | 118.51 uV (66.35 to 118.51) | ff_hot | model |
-| model (\|model - transistors\| at OUT, 50 mV in) | <= 0.8 mV | 0.1119 mV (0.0838 to 0.1119) | ff_hot | model against extracted |
-| func_tt (untrimmed slope, code 16) | 7.92 to 8.08 | 8.0213 | tt | extracted |
-| func (slope at 0.2 and 1.4 V common mode) | 7.72 to 8.28 | 8.0236 (8.0169 to 8.0236) | ss_cold vicm=1.4 | extracted |
-| bias_start | <= 0.5 us | 0.2701 us (0.0949 to 0.2701) | ff_hot | extracted |
-| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | (logic) | Icarus |
-| flow_setup, flow_hold (slow and fast Liberty, 5 % derate) | >= 0 ns | setup 67.966 ns, hold 0.1801 ns | (flow) | routed |
-| flow_route | 0 | 0 | (flow) | routed |
-| droop (own row: OUT over the 100 us read window) | within +-0.72 mV | -0.4833 mV (-0.4833, -0.2575, +0.4340) | tt | extracted |
-| flow_clock_bare (own row: cells on the ungated clock net) | 0 | 0 | (flow) | routed |
-| phase_gap (own row: shortest non-overlap gap) | >= 1 ns | 1.415 ns (1.415 to 1.948) | ff_hot | schematic |
-| phase_gap_hiv (own row: the same at ss_cold, 1.98 V) | >= 1 ns | 1.1219 ns | ss_cold vdd=1.98 | schematic |
-| bias_start_hiv (own row: bias start at ss_cold, 1.98 V) | <= 0.5 us | 0.3807 us | ss_cold vdd=1.98 | extracted |
+| row | limit | worst figure | where (worst corner) | tt / ss_cold / ff_hot / fs_cold / sf_hot | source |
+|---|---|---|---|---|---|
+| wake (EN to OUT within 0.72 mV, 90 mV in) | <= 2.5 us (stretch 1.5) | 1.1507 us | ss_cold | 1.0754 / 1.1507 / 1.0415 / 1.0547 / 1.0455 | extracted |
+| pm_az (auto-zero loop, 1 pF load) | >= 55 deg | 67.40 deg | fs_cold | 75.10 / 81.21 / 68.79 / 67.40 / 70.41 | extracted |
+| offset (\|mean\| + 3 sigma, 30 samples a corner) | within +-0.6 mV | -0.3660 mV | sf_hot | 0.322 / 0.314 / 0.223 / 0.276 / 0.366 (means -0.159 / -0.199 / +0.008 / +0.062 / -0.194) | extracted |
+| gain_mc (after trim, 20 samples) | within +-0.2 % | -0.1208 % | tt sample 11 | -0.1208 to +0.1062 over the 20 samples (tt only) | extracted |
+| gain (after trim, each corner) | within +-0.5 % (stretch 0.25) | 0.0905 % | sf_hot | +0.0141 / +0.0422 / -0.0406 / +0.0163 / +0.0905 | extracted |
+| power (one conversion, sequencer included) | <= 0.8 mW | 0.2220 mW (VDDA 115.8 uA, VDDD 7.53 uA) | tt | (tt only) | extracted, routed sequencer |
+| pdn (EN low, clock running) | <= 1 uA | 0.1692 uA (VDDA 0.0398, VDDD 0.1294) | ff_hot | (ff_hot only) | extracted, routed sequencer |
+| noise (input-referred per sample, an estimate) | <= 150 uV | 118.97 uV | ff_hot | 96.78 / 65.52 / 118.97 / 91.45 / 111.67 | model |
+| model (\|model - transistors\| at OUT, 50 mV in) | <= 0.8 mV | 0.0409 mV | ff_hot | 0.0216 / 0.0123 / 0.0409 / 0.0269 / 0.0182 | model against extracted |
+| func_tt (untrimmed slope, code 16) | 7.92 to 8.08 | 8.0212 | tt | (tt only) | extracted |
+| func (slope at 0.2 and 1.4 V common mode) | 7.72 to 8.28 | 8.0266 | sf_hot vicm=1.4 | least 8.0167 (ff_hot, 0.2 V) | extracted |
+| bias_start | <= 0.5 us | 0.3499 us | tt | 0.3499 / 0.1295 / 0.2684 / 0.2955 / 0.1544 | extracted |
+| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | (logic) | | Icarus |
+| flow_setup, flow_hold (slow and fast Liberty, 5 % derate) | >= 0 ns | setup 67.966 ns, hold 0.1801 ns | (flow) | | routed |
+| flow_route | 0 | 0 | (flow) | | routed |
+| droop (own row: OUT over the 100 us read window) | within +-0.72 mV | -0.4960 mV | fs_cold | -0.4878 / -0.2644 / -0.0116 / -0.4960 / -0.4070 | extracted |
+| flow_clock_bare (own row: cells on the ungated clock net) | 0 | 0 | (flow) | | routed |
+| phase_gap (own row: shortest non-overlap gap) | >= 1 ns | 1.415 ns | ff_hot | 1.948 / 1.698 / 1.415 / 2.255 / 2.757 | schematic |
+| phase_gap_hiv (own row: the same at ss_cold, 1.98 V) | >= 1 ns | 1.1218 ns | ss_cold vdd=1.98 | | schematic |
+| bias_start_hiv (own row: bias start at ss_cold, 1.98 V) | <= 0.5 us | 0.3803 us | ss_cold vdd=1.98 | | extracted |
+
+bias_start at tt (0.350 us, 0.095 us before the OTA's redesign) reads the 1 % dip of the mirror current when the
+OTA's start-up timer releases its held bias, 1.005 % now against 0.988 % before (doc/notes/ota-caz-switch-skew.md).
+
+**The auto-zero loop at the skewed processes** (issue: hold the loop at fs_cold and sf_hot). The signed-off OTA kept
+2.2 deg at fs_cold: the switch S1 that joins Cc_AZ sits at the first stage's output, where its plain PMOS gave
+160 kOhm and its NMOS was off. S1's PMOS is now lvt W=16 L=1 and the zero's resistor RAZ three times longer, so that
+the switch is its smaller share; the OTA was redrawn (doc/notes/ota-caz-switch-skew.md, with the attempts). At the
+crossings of fs and sf with both supplies, both temperatures and passives both ways, the droop then missed at fs,
+1.62 V, 85 C (-1.73 mV): the X switch's lvt PMOS, fast at the kit's fs, leaked into the floating X. The X switch and
+its dummy are now units of rotaz_tgx, with that PMOS at L=0.5 (doc/notes/droop-x-switch-fs-hot.md). Every row is
+met at the 24 corners and crossings that were run outside CI (doc/notes/crossings.md); pm_az is 65.8 deg at the
+least (fs, 1.62 V, 85 C, passives low).
 
 **The model** (rotaz/model.py; bench `model`, which makes its own block runs at each corner and compares with the
-macro at 50 mV; doc/model.md): gain 8.0198 / 8.0218 / 8.0156 at code 16 and vos -0.219 / -0.220 / -0.189 mV
-(tt / ss_cold / ff_hot), beside the offset bench's means over 30 samples in the same CI run, -0.224 / -0.219 /
--0.187 mV. The noise per sample counts each connection once: the charge on X when P1E opens (87.5 / 55.4 /
-103.1 uV at the input), OUT in amplify over the gain (47.8 / 36.5 / 58.4 uV) and the bank's bridge node (under
-1 uV). The plan's own sum, which counts the INP and INN connections twice, is 148.6 / 121.1 / 165.9 uV; it stays
-listed in signoff/pending (noise_total), as does the aim of 100 uV at ff_hot. Outside CI, `make model-uses` (commit
-02a1c2c): OUT within 0.019 mV of a straight line over 0 to 100 mV at 0.2, 0.8 and 1.4 V common mode at every
-corner; a trim step of 0.250 %; trim on 400 model dice with 118.5 uV a conversion within 0.104 % at N = 32 (0.559 %
-at N = 1), so the procedure's default N is 32. Its source-impedance term misses the transistors above 3 kOhm
-(listed as model_source): at ss_cold the transistors' gain moves by -0.014 / -0.36 / -6.0 % at 3 / 10 / 30 kOhm
-against 1 kOhm.
+macro at 50 mV; doc/model.md): gain 8.0210 / 8.0226 / 8.0172 / 8.0224 / 8.0273 at code 16 and vos -0.176 / -0.197
+/ -0.023 / +0.034 / -0.211 mV (tt / ss_cold / ff_hot / fs_cold / sf_hot) in the same CI run, beside the offset
+bench's means over 30 samples, -0.159 / -0.199 / +0.008 / +0.062 / -0.194 mV. The model now measures the held
+bias's coupling of X to OUT on two amplify steps of the conversion's own edge, and counts Cs in units
+(doc/notes/model-skew.md): err_mv was 0.38 mV at sf_hot on the previous model. The noise per sample counts each
+connection once: the charge on X when P1E opens (84.0 / 54.4 / 103.4 / 79.9 / 95.5 uV at the input), OUT in
+amplify over the gain (48.0 / 36.5 / 58.8 / 44.5 / 57.9 uV) and the bank's bridge node (under 1 uV). The plan's
+own sum, which counts the INP and INN connections twice, is 143.6 / 120.5 / 165.3 / 135.9 / 167.7 uV; it stays
+listed in signoff/pending (noise_total), as does the aim of 100 uV at ff_hot and sf_hot. Outside CI, `make
+model-uses` (commit 65ae1a0, before the X switch's new unit): OUT within 0.119 mV of a straight line over 0 to 100
+mV (sf_hot; 0.020 to 0.031 mV at the other corners) at 0.2, 0.8 and 1.4 V common mode; a trim step of 0.250 %; trim
+on 400 model dice with 119.0 uV a conversion: 99.7 % within 0.133 % at N = 32, the worst 0.157 % (0.515 % at N =
+1), so the procedure's default N is 32. Its source-impedance term misses the transistors above 3 kOhm (listed as
+model_source): at ss_cold the transistors' gain moves by -0.0135 / -0.358 / -5.97 % at 3 / 10 / 30 kOhm against 1
+kOhm.
 
 **The flow** (`make flow`: the sequencer through the stock OpenROAD flow, sky130hd, slow ss_n40C_1v60 and fast
 ff_100C_1v95 Liberty, 5 % derate, 10 MHz, 2 threads, about 90 s; doc/notes/flow-sequencer.md): 60.9 x 60.9 um, 154
 cells before fill (23 flops, the clock gate, a tree of three clkbuf_16 below it, buf_2 port buffers, seven hold
 delays), net clk 2.4 um of met2 and 0.25 fF from the pin to the gate and nothing else on it. The power benches run
-the routed block as the kit's cells at transistor level with each net's wire capacitance from the flow's SPEF; pdn
-rose from 0.119 uA on the synthesised netlist to 0.146 uA, power from 0.2164 to 0.2219 mW.
+the routed block as the kit's cells at transistor level with each net's wire capacitance from the flow's SPEF.
 
 **CPU time of each bench**, from the ngspice logs of the same CI run (`python3 scripts/bench_times.py
 build/signoff/rotaz`; each ngspice run is single-threaded, so its elapsed time is its CPU time). The model bench
-runs four decks a corner.
+runs four decks a corner. The macro benches cap their steps at 20 ns (5 ns in wake) instead of ngspice's default
+of TSTEP, and the trim procedure checks the nearest code and its neighbour on the interpolated side instead of both
+neighbours (doc/notes/ci-time.md,
+with the comparisons that show the figures unchanged); at three corners the previous CI took 12076 s of ngspice.
+The faults rerun their rows at every corner (the noise fault the model bench: 558 s of the run's time).
 
 | bench | runs | ngspice CPU time (s) |
 |---|---|---|
-| bias | 4 | 38 |
-| droop | 3 | 1280 |
+| bias | 6 | 31 |
+| droop | 5 | 602 |
 | flow | 1 | (no ngspice) |
-| func | 7 | 354 |
-| loop | 3 | 141 |
-| model | 3 | 793 |
-| offset | 90 | 1867 |
-| pdn | 1 | 388 |
-| phase | 4 | 280 |
-| power | 1 | 333 |
+| func | 11 | 124 |
+| loop | 5 | 110 |
+| model | 5 | 1045 |
+| offset | 150 | 957 |
+| pdn | 1 | 315 |
+| phase | 6 | 168 |
+| power | 1 | 136 |
 | seq | 1 | (no ngspice) |
-| trim | 23 | 6394 |
-| wake | 3 | 210 |
-| all | | 12076 |
+| trim | 25 | 1734 |
+| wake | 5 | 66 |
+| all | | 5288 |
 
 **Planted faults**, each a patch that signoff applies to a copy (tests/faults/; its first lines say it is a
 deliberate test bug), all caught in the same run:
 
 | fault | kind | the slip | caught by |
 |---|---|---|---|
-| ota_cc_az_swapped | circuit (OTA schematic and layout) | the gates of Cc_AZ's switch and of its parking switch swapped between AZ and its inverse | pm_az: -0.28 deg at ff_hot |
-| core_az_on_ph | circuit (core netlist) | the OTA's AZ pin wired to PH instead of P1: Cc_AZ out in auto-zero | noise: 283.0 uV at ff_hot (204.5 at tt) |
+| ota_cc_az_swapped | circuit (OTA schematic and layout) | the gates of Cc_AZ's switch and of its parking switch swapped between AZ and its inverse | pm_az: -0.55 deg at ff_hot, -0.08 at fs_cold (3.82 at tt) |
+| core_az_on_ph | circuit (core netlist) | the OTA's AZ pin wired to PH instead of P1: Cc_AZ out in auto-zero | noise: 286.6 uV at ff_hot (205.2 at tt) |
 | bias_mirror_abab_diode | layout (bias; in rotaz_bias.toml) | the PMOS mirror's diode links drawn for an ABAB row in an ABBA row | lvs:rotaz_bias |
 | seq_trim_unsampled | logic | TRIM copied on every gated edge instead of at the conversion's start | seq_bench: 59835 failures |
 | flow_clk_port_buffer | flow | a clock buffer on the ungated clock net | flow_clock_bare: 1 cell |
 
 **Not met** (signoff/pending, printed by CI): the plan's noise sum and the 100 uV aim (noise_total), the model's
-source-impedance term above 3 kOhm (model_source), and two OTA budgets of the plan that the rows do not need
-(ota_gbw: 31.3 to 60.2 MHz against 40 to 60; ota_slew: 14.8 to 20.4 V/us against 20). The plan's aim of wake-up
-within 1.0 us is not reached either (1.04 to 1.15 us).
+source-impedance term above 3 kOhm (model_source), the offset's mean within 0.1 mV (offset_mean: -0.199 mV at
+ss_cold over 30 samples; four recorded attempts), and three budgets of the plan that the rows do not need (ota_gbw:
+31.3 to 60.2 MHz against 40 to 60; ota_slew: 14.8 to 20.4 V/us against 20; x_switch_ron: 2.14 kOhm at ss_cold
+against 1.5). The plan's aim of wake-up within 1.0 us is not reached either (1.04 to 1.15 us).
 
 ## Layouts
 
@@ -139,7 +160,7 @@ signoff/rotaz_ota.toml`, `signoff run signoff/rotaz_bias.toml`).
 
 | block | size | wiring (extracted) | how it is drawn | note |
 |---|---|---|---|---|
-| OTA | 117.2 x 65.5 um (7677 um2) | 1426 fF | input pair A B B A / B A A B with cascodes in a p-tap ring; PMOS mirror dummy A B B A A B B A dummy in an n-tap ring; Cc and Cc_AZ as MIM over the cell; INN kept from under the OUT plate | doc/notes/layout-ota.md |
+| OTA | 117.2 x 65.5 um (7677 um2) | 1435 fF | input pair A B B A / B A A B with cascodes in a p-tap ring; PMOS mirror dummy A B B A A B B A dummy in an n-tap ring; Cc and Cc_AZ as MIM over the cell; INN kept from under the OUT plate | doc/notes/layout-ota.md |
 | bias | 35.5 x 14.6 um (517 um2) | 88 fF | the matched NMOS row with M1 on its axis, ABBA PMOS mirror, dummies at both ends | doc/notes/layout-bias.md |
 
 ![OTA layout](doc/layout_rotaz_ota.png)
@@ -150,21 +171,25 @@ The pictures are drawn from the GDS by layout/plot_rotaz_ota.py and layout/plot_
 
 ## Crossings of the corners
 
-The specification's ranges allow corners beyond the lock's three: signoff/crossings/crossings.toml adds slow and
-cold at 1.98 V, fast and hot at 1.62 V, the passives' corners against the devices', and slow and hot. Every bench
-of the macro was run once at each, outside CI, with the OTA and the bias extracted; every row is met at every
-crossing (doc/notes/crossings.md, with the commands and every figure). Two misses on the way, the offset and then the
-droop at ff with high resistors, were mended in the OTA's VBNF hold (doc/notes/ota-vbnf-sink-coupling.md). The
-cases that a locked corner can hold with `at` stand as rows of signoff/rotaz.toml: phase_gap_hiv and
-bias_start_hiv.
+The specification's ranges allow corners beyond the lock's five: signoff/crossings/crossings.toml adds slow and
+cold at 1.98 V, fast and hot at 1.62 V, the passives' corners against the devices', slow and hot, and the skewed
+processes fs and sf at both supply ends, both temperature ends and passives both ways (14 more). The shortest
+benches were run once at each, outside CI, with the OTA and the bias extracted (doc/notes/crossings.md, with the
+commands and every figure): at the skewed crossings loop, wake, bias, phase and tg at all 14, offset at five, droop
+at the seven hot ones, pdn at two; at the first five every bench of the macro (on the OTA before its redesign) and
+the loop again after it. Misses on the way: the offset and then the droop at ff with high resistors, mended in the
+OTA's VBNF hold (doc/notes/ota-vbnf-sink-coupling.md); the auto-zero loop at the skewed processes, mended in S1
+(doc/notes/ota-caz-switch-skew.md); the droop at fs, 1.62 V, 85 C, mended in the X switch's unit
+(doc/notes/droop-x-switch-fs-hot.md). The cases that a locked corner can hold with `at` stand as rows of
+signoff/rotaz.toml: phase_gap_hiv and bias_start_hiv; fs_cold and sf_hot are now locked corners.
 
 ## Use
 
     make sim     # one conversion of 50 mV at typical: prints OUT as VALID rises and the wake-up time
     make test    # pytest, then `signoff run` on each configuration in signoff/
 
-`make sim` on commit 306d236 (2026-12-25, OTA and bias extracted, tt) printed `wake_us=1.0492,
-vout_valid=0.79931`: OUT 0.79931 V for 50 mV in (ideal 0.8 V), valid 1.05 us after EN. It runs the wake bench
+`make sim` in the CI's clone of commit 2066b4d (2026-12-26, OTA and bias extracted, tt) printed `wake_us=1.0446,
+vout_valid=0.79961`: OUT 0.79961 V for 50 mV in (ideal 0.8 V), valid 1.04 us after EN. It runs the wake bench
 through `signoff sim`, with the input set to 50 mV.
 
 `make test` needs `signoff`, the project's sign-off tool (on this kind of machine at /usr/local/bin/signoff). Only a
@@ -184,7 +209,7 @@ Other targets:
 | `make seq` | the sequencer for d_cosim and its Yosys netlist of kit cells, build/seq/ |
 | `make layout` | the drawn blocks' GDS and extracted netlists, build/layout/ and build/extracted/ |
 | `make flow` | the sequencer through the stock OpenROAD flow (sky130hd, slow and fast Liberty, 5 % derate, 10 MHz) into build/flow/, and the routed block as kit-cell SPICE for the power benches |
-| `make model-uses` | the model's uses, outside CI: linearity at three common modes and every corner, gain at each trim code, gain against source impedance at ss_cold with a transistor check, the trim procedure over 400 model dice (doc/model.md) |
+| `make model-uses` | the model's uses, outside CI: linearity at three common modes and the five corners, gain at each trim code, gain against source impedance at ss_cold with a transistor check, the trim procedure over 400 model dice (doc/model.md) |
 | `make datasheet-plots` | the wake and loop benches into build/plots/, then the datasheet's four curves from them and from the model's CSVs |
 | `make layout-png` | the two layout pictures |
 
@@ -192,7 +217,7 @@ Other targets:
 
 | folder | what |
 |---|---|
-| cells/ | the leaf blocks as xschem schematics: rotaz_bias, rotaz_ota, rotaz_tg, rotaz_phase, rotaz_trim |
+| cells/ | the leaf blocks as xschem schematics: rotaz_bias, rotaz_ota, rotaz_tg, rotaz_tgx (the X switch's unit), rotaz_phase, rotaz_trim |
 | layout/ | the Magic scripts of the drawn blocks (OTA, bias) and the KLayout scripts that draw their pictures |
 | spice/ | hand-written SPICE above them: rotaz_core, the macro with the sequencer co-simulated (rotaz_cosim) or as kit cells (rotaz_gates), and the two sequencer wrappers |
 | rtl/ | the sequencer in SystemVerilog, its bench, reference model and build fragment |
