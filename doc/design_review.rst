@@ -46,7 +46,8 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Cc_AZ of R1 during auto-zero; R11's redesign.
      - The noise bench (.noise of each phase's connection) at every corner: exists (see R11). model.noise_uv
        (row noise) at every corner from the model bench: exists (99.7 / 66.3 / 118.5 uV, tt / ss_cold /
-       ff_hot), with the integrated auto-zero noise at X printed beside 2 gamma (1 + gm3/gm1) kT / (Cc +
+       ff_hot, on the signed-off design; 96.8 / 65.5 / 119.0 / 91.4 / 111.7 uV at the five corners in the CI run
+       of 2066b4d), with the integrated auto-zero noise at X printed beside 2 gamma (1 + gm3/gm1) kT / (Cc +
        Cc_AZ): 112.1 / 93.7 / 122.1 against 25.7 / 21.8 / 29.5 uV; the formula leaves out the X switch, the
        loop's peaking near the X pole, the second stage and the sources (doc/model.md). The unit test of kT/C
        of 1 pF at 300 K (64.4 uV): exists (tests/test_model.py).
@@ -56,8 +57,9 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Serious
      - A0 >= 78 dB over OUT 0.35 to 1.2 V (two-stage OTA with a cascoded input pair; restated by R14).
      - Loop bench prints A0 at OUT = 0.35, 0.4 and 1.2 V at every corner: exists (79.2 dB at ff_hot, the
-       lowest; 78.1 dB at 1.2 V at the crossing ff_hot_lowv). The offset row at every corner: exists (the worst of mean
-       -+ 3 sigma 0.398 mV, 10 samples at ff_hot; CI runs 30).
+       lowest of the first three corners; 72.2 dB at sf_hot, under the 78 dB budget, listed as ota_a0; 74.4 dB
+       at the crossing fs_lv_hot_rclow). The offset row at every corner: exists (the worst of mean -+ 3 sigma
+       0.366 mV over 30 samples at sf_hot, CI run of 2066b4d).
    * - R4
      - Offset: the auto-zero settling residual enters the offset 1:1 (x 1.17); the wake budget let it be 0.1 mV.
      - Serious
@@ -97,7 +99,8 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        power and pdn move to the routed netlist once the flow exists.
      - pdn at ff_hot with VDDA and VDDD printed apart, on the flow's routed netlist (clock tree, port buffers,
        tap and fill cells, each net's wire capacitance from the flow's SPEF): exists (0.0157 / 0.1300 uA,
-       0.146 uA in all; 0.119 uA on the synthesised netlist before; doc/notes/flow-sequencer.md).
+       0.146 uA in all; 0.119 uA on the synthesised netlist before; doc/notes/flow-sequencer.md). With S1's lvt
+       PMOS (R21): 0.0398 / 0.1294 uA, 0.169 uA (CI run of 2066b4d).
    * - R8
      - Trim procedure: one conversion per point moves the slope by ~0.18% on silicon; simulation is noiseless.
      - Serious (product)
@@ -109,6 +112,8 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        at N = 32, as without noise; N_DEFAULT is now 32, sized from the model's noise (doc/model.md). With the
        step 3 of commit 2dbfdf5 (one neighbour, then on until 8 is straddled): 0.508 %, 0.215 % and 0.164 % (one
        die one code off; 99.7 % within 0.104 %), and over ten more noise seeds as many dice one code off as before.
+       On the redesigned OTA and the new model (run MODEL-65ae1a0, 119.0 uV): 0.515 %, 0.208 % and 0.157 % at
+       N = 1, 16 and 32; 99.7 % within 0.133 % at N = 32 (two dice one code off).
    * - R9
      - CI time: trim searches were counted as one run each; ~24 min before power, pdn and the flow.
      - Serious

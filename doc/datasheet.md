@@ -64,9 +64,9 @@ These are the conditions that the sign-off benches cover; outside them nothing w
 
 | parameter | range | how the benches cover it |
 |---|---|---|
-| VDDA = VDDD | 1.62 to 1.98 V | corners tt (1.8 V), ss_cold (1.62 V), ff_hot (1.98 V); supplies through 0.5 Ohm |
-| temperature | -40 to 85 C | tt 27 C, ss_cold -40 C, ff_hot 85 C |
-| process | ss to ff | ss_cold: ss devices, resistors and capacitors high; ff_hot: ff, resistors and capacitors low |
+| VDDA = VDDD | 1.62 to 1.98 V | corners tt (1.8 V), ss_cold, fs_cold and sf_hot (1.62 V), ff_hot (1.98 V); supplies through 0.5 Ohm |
+| temperature | -40 to 85 C | tt 27 C, ss_cold and fs_cold -40 C, ff_hot and sf_hot 85 C |
+| process | ss to ff, and the skewed fs and sf | ss_cold: ss devices, resistors and capacitors high; ff_hot: ff, resistors and capacitors low; fs_cold and sf_hot: the kit's fs (slow NMOS, fast PMOS) and sf (the reverse), resistors and capacitors low |
 | INP - INN | 0 to 100 mV | trim at 10 and 90 mV, function at 0 and 100 mV, wake-up at 90 mV, offset at 0 mV |
 | input common mode | 0.2 to 1.4 V | the function rows at 0.2, 0.8 and 1.4 V; every other bench at 0.8 V |
 | source impedance of INP, INN | 1 kOhm each | every transient bench; the loop bench also at 10 Ohm |
@@ -77,12 +77,14 @@ These are the conditions that the sign-off benches cover; outside them nothing w
 | VALID load | 10 fF | an estimate of your flop's input and wire |
 
 The corners also run where the ranges cross (slow devices at 1.98 V and -40 C, fast devices at 1.62 V and 85 C,
-resistors and capacitors against the devices, slow devices at 85 C): every row is met there too, with its figures
-in the design note *Crossings of the corners*. Those runs are outside CI.
+resistors and capacitors against the devices, slow devices at 85 C, and fs and sf at both supply ends, both
+temperature ends and passives both ways): every row that was run there is met, with its figures in the design note
+*Crossings of the corners*. Those runs are outside CI, and not every bench ran at every crossing (the note lists
+them).
 
 ## Electrical characteristics
 
-Worst is over the three corners tt, ss_cold and ff_hot (the corner in brackets); typical is tt. The source is the
+Worst is over the five corners tt, ss_cold, ff_hot, fs_cold and sf_hot (the corner in brackets); typical is tt. The source is the
 circuit that the figure comes from:
 
 - **extracted**: the whole macro at transistor level, the OTA and the bias extracted from their layout
@@ -93,36 +95,36 @@ circuit that the figure comes from:
 
 | parameter | conditions | limit | worst | typical (tt) | source | run |
 |---|---|---|---|---|---|---|
-| wake-up time | EN rising to OUT within 0.1 % (0.72 mV) of its settled value, 90 mV in, 0.8 V common mode, code 16 | at most 2.5 us (stretch 1.5 us) | 1.151 us (ss_cold) | 1.073 us | extracted | CI-954394b |
-| EN to VALID | EN rising 10 ns after a CLK edge, 10 MHz | none: 14 CLK edges after the one that launched EN | 1.391 us (every corner) | 1.391 us | extracted | CI-954394b |
-| OUT as VALID rises | 90 mV in, code 16 (untrimmed; ideal 1.12 V) | none | 1.1203 V (ss_cold) | 1.1201 V | extracted | CI-954394b |
-| phase margin, auto-zero loop | unity gain through the X switch, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | at least 55 deg | 62.93 deg (ff_hot) | 68.80 deg | extracted | CI-954394b |
-| phase margin, amplify loop | feedback factor ~0.11, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | none (designed for 55 deg) | 63.81 deg (ff_hot) | 69.37 deg | extracted | CI-954394b |
-| auto-zero loop crossover | as above, at the worse R_src | none | least 3.16 MHz (ss_cold) | 7.78 MHz | extracted | CI-954394b |
-| OTA open-loop DC gain | OUT at 0.35, 0.4 and 1.2 V, the least | none (designed for 78 dB) | 79.25 dB (ff_hot) | 88.47 dB | extracted | CI-954394b |
-| OTA gain x frequency at 1 MHz | amplify, 1 pF | none (designed for 40 to 60 MHz) | 31.3 MHz (ss_cold), 60.2 MHz (ff_hot) | 43.4 MHz | extracted | CI-954394b |
-| residual offset, input-referred | after auto-zero, never trimmed, 0 mV at 0.8 V common mode; \|mean\| + 3 sigma of 30 mismatch samples a corner | within +-0.6 mV | 0.382 mV (tt) | 0.382 mV (mean -0.224, sigma 0.053 mV) | extracted | CI-954394b |
-| gain error after trim, each corner | 10 to 90 mV slope against 8, with the code that the trim procedure picked at 27 C and 1.8 V | within +-0.5 % (stretch +-0.25 %) | +0.041 % (ss_cold) | +0.015 % | extracted | CI-954394b |
-| gain error after trim, mismatch | as above, 20 mismatch samples at tt, each trimmed on its own | within +-0.2 % | +0.087 % (sample 12) | -0.042 to +0.087 % (the 20 samples) | extracted | CI-954394b |
-| trim code picked | trim at 27 C and 1.8 V | none | 17 (every corner and each of 20 samples) | 17 | extracted | CI-954394b |
-| gain at codes 0 and 31 | 10 to 90 mV slope at 27 C and 1.8 V on each corner's process: the trim range | none | 8.354 and 7.730 (ss_cold) | 8.355 and 7.732 | extracted | CI-954394b |
-| trim step | gain change per code, from codes 0 and 31 | none (designed for 0.20 to 0.25 %) | 0.2492 % (ss_cold) | 0.2488 % | extracted | CI-954394b |
-| gain at code 16 | 0 to 100 mV slope at 0.8 V common mode, untrimmed | 7.92 to 8.08 (tt) | | 8.0213 | extracted | CI-954394b |
-| gain at code 16 over common mode | 0 to 100 mV slope at 0.2 and 1.4 V common mode, untrimmed | 7.72 to 8.28 | 8.0236 (ss_cold, 1.4 V); least 8.0169 (ff_hot, 0.2 V) | 8.0212 (0.2 V), 8.0213 (1.4 V) | extracted | CI-954394b |
+| wake-up time | EN rising to OUT within 0.1 % (0.72 mV) of its settled value, 90 mV in, 0.8 V common mode, code 16 | at most 2.5 us (stretch 1.5 us) | 1.151 us (ss_cold) | 1.075 us | extracted | CI-2066b4d |
+| EN to VALID | EN rising 10 ns after a CLK edge, 10 MHz | none: 14 CLK edges after the one that launched EN | 1.391 us (every corner) | 1.391 us | extracted | CI-2066b4d |
+| OUT as VALID rises | 90 mV in, code 16 (untrimmed; ideal 1.12 V) | none | 1.1223 V (fs_cold); 1.1204 to 1.1213 V at the others | 1.1204 V | extracted | CI-2066b4d |
+| phase margin, auto-zero loop | unity gain through the X switch, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | at least 55 deg | 67.40 deg (fs_cold) | 75.10 deg | extracted | CI-2066b4d |
+| phase margin, amplify loop | feedback factor ~0.11, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | none (designed for 55 deg) | 63.79 deg (ff_hot) | 69.35 deg | extracted | CI-2066b4d |
+| auto-zero loop crossover | as above, at the worse R_src | none | least 4.00 MHz (ss_cold), most 8.18 MHz (fs_cold) | 5.89 MHz | extracted | CI-2066b4d |
+| OTA open-loop DC gain | OUT at 0.35, 0.4 and 1.2 V, the least | none (designed for 78 dB) | 72.16 dB (sf_hot); 79.25 dB at ff_hot | 88.47 dB | extracted | CI-2066b4d |
+| OTA gain x frequency at 1 MHz | amplify, 1 pF | none (designed for 40 to 60 MHz) | 31.3 MHz (ss_cold), 60.2 MHz (ff_hot) | 43.4 MHz | extracted | CI-2066b4d |
+| residual offset, input-referred | after auto-zero, never trimmed, 0 mV at 0.8 V common mode; \|mean\| + 3 sigma of 30 mismatch samples a corner | within +-0.6 mV | 0.366 mV (sf_hot: mean -0.194, sigma 0.057 mV) | 0.322 mV (mean -0.159, sigma 0.054 mV) | extracted | CI-2066b4d |
+| gain error after trim, each corner | 10 to 90 mV slope against 8, with the code that the trim procedure picked at 27 C and 1.8 V | within +-0.5 % (stretch +-0.25 %) | +0.090 % (sf_hot) | +0.014 % | extracted | CI-2066b4d |
+| gain error after trim, mismatch | as above, 20 mismatch samples at tt, each trimmed on its own | within +-0.2 % | -0.121 % (sample 11) | -0.121 to +0.106 % (the 20 samples) | extracted | CI-2066b4d |
+| trim code picked | trim at 27 C and 1.8 V | none | 17 at every corner and for 19 of 20 samples; 18 for sample 11 | 17 | extracted | CI-2066b4d |
+| gain at codes 0 and 31 | 10 to 90 mV slope at 27 C and 1.8 V on each corner's process: the trim range | none | 8.359 and 7.735 (sf_hot); 8.350 and 7.729 (fs_cold) | 8.354 and 7.732 | extracted | CI-2066b4d |
+| trim step | gain change per code, from codes 0 and 31 | none (designed for 0.20 to 0.25 %) | 0.2493 % (ss_cold); least 0.2485 % (ff_hot, fs_cold) | 0.2488 % | extracted | CI-2066b4d |
+| gain at code 16 | 0 to 100 mV slope at 0.8 V common mode, untrimmed | 7.92 to 8.08 (tt) | | 8.0212 | extracted | CI-2066b4d |
+| gain at code 16 over common mode | 0 to 100 mV slope at 0.2 and 1.4 V common mode, untrimmed | 7.72 to 8.28 | 8.0266 (sf_hot, 1.4 V); least 8.0167 (ff_hot, 0.2 V) | 8.0212 (0.2 V), 8.0212 (1.4 V) | extracted | CI-2066b4d |
 | linearity | OUT less its best straight line over 0 to 100 mV, at 0.2, 0.8 and 1.4 V common mode, the five corners | none | 0.119 mV at OUT, 14.9 uV at the input (sf_hot); 0.020 to 0.031 mV at the other corners | 0.024 mV at OUT | model | MODEL-65ae1a0 |
 | gain change against source impedance | INP and INN each through 3, 10 and 30 kOhm against 1 kOhm, ss_cold; 10 and 30 kOhm at fs_cold and sf_hot | none (see limits of use) | -0.0135 % at 3 kOhm, -0.358 % at 10 kOhm, -5.97 % at 30 kOhm (ss_cold); -0.004 % and -1.44 % at most at 10 and 30 kOhm at fs_cold and sf_hot | | extracted (the model misses above 3 kOhm) | MODEL-65ae1a0 |
-| noise, input-referred, per sample | an estimate: kT/C and .noise of each phase's connection, each connection counted once | at most 150 uV rms | 118.5 uV (ff_hot) | 99.7 uV | model | CI-954394b |
-| model agreement | \|model - transistors\| at OUT, 50 mV in, code 16, model parameters from the corner's block runs | at most 0.8 mV | 0.112 mV (ff_hot) | 0.084 mV | model and extracted | CI-954394b |
-| active power | one conversion, all supply pins, sequencer included | at most 0.8 mW (tt) | | 0.2219 mW (VDDA 115.7 uA, VDDD 7.54 uA) | extracted, the routed sequencer as kit cells | CI-954394b |
-| power-down current | EN low, CLK running, all supply pins | at most 1 uA (ff_hot) | 0.146 uA (ff_hot: VDDA 0.016, VDDD 0.130 uA) | | extracted, the routed sequencer as kit cells | CI-954394b |
-| power-down current, clock stopped | EN low, CLK held low | none | 0.035 uA (ff_hot) | | extracted, the routed sequencer as kit cells | CI-954394b |
-| bias start-up | bias current within 1 % of its final value after EN, and after a 10 us supply ramp with EN high | at most 0.5 us | 0.270 us (ff_hot); 0.381 us at ss_cold and 1.98 V | 0.095 us | extracted | CI-954394b |
-| droop over the read window | change of OUT from VALID's rise to 10 ns before its fall (100 us), 90 mV in | within +-0.72 mV | -0.483 mV (tt); +0.434 mV at ff_hot | -0.483 mV | extracted | CI-954394b |
-| non-overlap gap of the phases | the shortest of P1E to P1, P1 to P2, P2 to P1E, each loaded by its switches | at least 1 ns | 1.415 ns (ff_hot); 1.122 ns at ss_cold and 1.98 V | 1.948 ns | schematic | CI-954394b |
-| sequencer against its model | self-checking bench of the RTL | 0 failures | 0 | | RTL (Icarus) | CI-954394b |
-| unknown outputs after reset | reset test | 0 | 0 | | RTL (Icarus) | CI-954394b |
-| setup slack, hold slack | the sequencer through the kit's stock OpenROAD flow, slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty, 5 % derate, 10 MHz | at least 0 ns | setup 67.966 ns, hold 0.180 ns | | routed netlist | CI-954394b |
-| route violations | the same flow, detailed routing | 0 | 0 | | routed netlist | CI-954394b |
+| noise, input-referred, per sample | an estimate: kT/C and .noise of each phase's connection, each connection counted once | at most 150 uV rms | 119.0 uV (ff_hot); 111.7 uV at sf_hot | 96.8 uV | model | CI-2066b4d |
+| model agreement | \|model - transistors\| at OUT, 50 mV in, code 16, model parameters from the corner's block runs | at most 0.8 mV | 0.041 mV (ff_hot) | 0.022 mV | model and extracted | CI-2066b4d |
+| active power | one conversion, all supply pins, sequencer included | at most 0.8 mW (tt) | | 0.2220 mW (VDDA 115.8 uA, VDDD 7.53 uA) | extracted, the routed sequencer as kit cells | CI-2066b4d |
+| power-down current | EN low, CLK running, all supply pins | at most 1 uA (ff_hot) | 0.169 uA (ff_hot: VDDA 0.040, VDDD 0.129 uA) | | extracted, the routed sequencer as kit cells | CI-2066b4d |
+| power-down current, clock stopped | EN low, CLK held low | none | 0.059 uA (ff_hot) | | extracted, the routed sequencer as kit cells | CI-2066b4d |
+| bias start-up | bias current within 1 % of its final value after EN, and after a 10 us supply ramp with EN high | at most 0.5 us | 0.350 us (tt); 0.380 us at ss_cold and 1.98 V | 0.350 us | extracted | CI-2066b4d |
+| droop over the read window | change of OUT from VALID's rise to 10 ns before its fall (100 us), 90 mV in | within +-0.72 mV | -0.496 mV (fs_cold); -0.012 mV at ff_hot | -0.488 mV | extracted | CI-2066b4d |
+| non-overlap gap of the phases | the shortest of P1E to P1, P1 to P2, P2 to P1E, each loaded by its switches | at least 1 ns | 1.415 ns (ff_hot); 1.122 ns at ss_cold and 1.98 V | 1.948 ns | schematic | CI-2066b4d |
+| sequencer against its model | self-checking bench of the RTL | 0 failures | 0 | | RTL (Icarus) | CI-2066b4d |
+| unknown outputs after reset | reset test | 0 | 0 | | RTL (Icarus) | CI-2066b4d |
+| setup slack, hold slack | the sequencer through the kit's stock OpenROAD flow, slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty, 5 % derate, 10 MHz | at least 0 ns | setup 67.966 ns, hold 0.180 ns | | routed netlist | CI-2066b4d |
+| route violations | the same flow, detailed routing | 0 | 0 | | routed netlist | CI-2066b4d |
 
 The noise row comes from the model (rotaz/model.py), an estimate: ngspice has no periodic noise analysis, so each
 phase is frozen in its own connection and its .noise integrated. A conversion samples twice: P1E freezes the charge
@@ -146,11 +148,14 @@ kT/Cs of the INP and of the INN connection counts those twice: it gives 145.4 / 
 
 | run | what was run | date |
 |---|---|---|
-| CI-954394b | `.ci/run` on a clean clone of commit 954394b: `make all` (with `make flow`, the stock OpenROAD flow), then `make test` (pytest, then `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml: SIGNOFF PASS on each, every row met, every planted fault caught), on an 8-core machine, 2196 s | 2026-12-26 |
+| CI-2066b4d | `.ci/run` on a clean clone of commit 2066b4d with an empty HOME: `make all` (with `make flow`, the stock OpenROAD flow), then `make test` (pytest, then `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml at the lock's five corners: SIGNOFF PASS on each, every row met, every planted fault caught), on an 8-core machine, 1360 s of build and test | 2026-12-26 |
 | SHEET-65ae1a0 | `make datasheet-plots` on commit 65ae1a0: `signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3` and `signoff sim signoff/rotaz.toml loop --corner tt`, OTA (redesigned, 9d2d72d) and bias extracted; wake-up 1.0742 / 1.1498 / 1.0395 / 1.0529 / 1.0439 us (tt / ss_cold / ff_hot / fs_cold / sf_hot), OUT as VALID rises 1.1201 / 1.1203 / 1.1200 / 1.1207 / 1.1203 V; at tt pm_deg 75.21 deg (auto-zero, 10 Ohm; 77.6 at 1 kOhm), amplify 69.33 deg (10 Ohm; 73.9 at 1 kOhm), auto-zero crossover 5.90 MHz, a0_db 88.47, gbw_mhz 43.37. Not the CI | 2026-12-26 |
 | MODES-tt | `signoff sim signoff/rotaz.toml modes --corner tt -j 1` and `signoff sim signoff/rotaz.toml ramp --corner tt -j 1`, the macro with the sequencer as the kit's cells, schematic (the design note on mode changes on the gate-level macro) | 2026-12-25 |
 | MODEL-65ae1a0 | `make model-uses` on commit 65ae1a0 (the model and benches of 8fb11f6), OTA (redesigned, 9d2d72d) and bias extracted: `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3` at 0.2, 0.8 and 1.4 V common mode (made by `make model-linearity` on the same code just before the commit, and taken as they stood), then the model's linearity and gain at each code, its gain against source impedance at ss_cold with eight transistor runs of the macro at 1, 3, 10 and 30 kOhm, and the trim procedure on 400 model dice (seed 20261226); beside it, on 8b9c6a1 with the same rotaz/model_uses.py, the transistor check at fs_cold and sf_hot at 1, 10 and 30 kOhm (doc/model.md). Not the CI | 2026-12-26 |
 | MODEL-2dbfdf5 | `make model-trim` on commit 2dbfdf5 (the model before 8fb11f6, the OTA before 9d2d72d; 400 model dice, seed 20261226), and the same dice under ten further noise seeds with both versions of step 3 (doc/notes/ci-time.md) | 2026-12-26 |
+
+SHEET-65ae1a0 and MODEL-65ae1a0 ran before the X switch and its dummy became units of rotaz_tgx (commit 8fa5ac6):
+the curves and the model's uses were not run again after it. The CI run's figures above are after it.
 
 ## Timing
 
@@ -175,9 +180,9 @@ INN                           steady from E9 until you have read OUT
 |---|---|---|
 | EN rises | just after a CLK rising edge (E0): drive EN from a register clocked by CLK | set TRIM and the inputs first |
 | E1: the first edge after EN | the next CLK rising edge, 90 ns after EN in the benches; the clock gate lets it through | TRIM is sampled here: hold it steady through E1 |
-| auto-zero | E1 to E9, 800 ns; the bias starts within 0.1 to 0.27 us (0.38 us at ss_cold and 1.98 V) | hold INP steady: Cs takes it until E9 |
+| auto-zero | E1 to E9, 800 ns; the bias starts within 0.13 to 0.35 us (0.38 us at ss_cold and 1.98 V) | hold INP steady: Cs takes it until E9 |
 | amplify | from E9 (890 ns after EN): Cs switches from INP to INN | hold INN steady: OUT follows it, with gain -8, until EN falls |
-| OUT settled | 1.04 to 1.15 us after EN at the three corners (the wake-up row) | nothing |
+| OUT settled | 1.04 to 1.15 us after EN at the five corners (the wake-up row) | nothing |
 | VALID rises | E14, 1.391 us after EN in the benches | sample OUT |
 | VALID falls | E1014, 100 us after it rose | read OUT before this; after it OUT is still driven, but not characterised |
 | EN falls | any time: VALID, PH and BIAS_EN clear at once, without a clock edge; OUT returns to VCM | keep EN low 300 ns or more before the next conversion (the shortest the benches ran) |
@@ -190,14 +195,18 @@ The droop bench reads OUT as VALID rises and 10 ns before it falls, 90 mV in:
 
 | corner | change of OUT over the window | input-referred | source | run |
 |---|---|---|---|---|
-| tt | -0.483 mV | -60.4 uV | extracted | CI-954394b |
-| ss_cold | -0.257 mV | -32.2 uV | extracted | CI-954394b |
-| ff_hot | +0.434 mV | +54.2 uV | extracted | CI-954394b |
+| tt | -0.488 mV | -61.0 uV | extracted | CI-2066b4d |
+| ss_cold | -0.264 mV | -33.0 uV | extracted | CI-2066b4d |
+| ff_hot | -0.012 mV | -1.5 uV | extracted | CI-2066b4d |
+| fs_cold | -0.496 mV | -62.0 uV | extracted | CI-2066b4d |
+| sf_hot | -0.407 mV | -50.9 uV | extracted | CI-2066b4d |
 
-At ff_hot about 2.8 pA of junction leakage at 85 C drives the change upwards; at tt, where nothing leaks, the OTA's
-internal bias hold still settles in the first 10 us of the window and moves OUT downwards, so the largest change is
-at tt (design note *droop: the bench read ngspice's gmin as leakage at X*). Every corner stays inside the 0.72 mV
-band of a 90 mV reading; read OUT early in the window if you can.
+At the cold and typical corners, where nothing leaks, the OTA's internal bias hold still settles in the first 10 us
+of the window and moves OUT downwards (design note *droop: the bench read ngspice's gmin as leakage at X*); at 85 C
+the junctions on X leak too. The X switch's off PMOS was the largest leak at fs, 1.62 V, 85 C (-1.73 mV over the
+window, a crossing outside CI); its unit now has a longer PMOS and that crossing reads -0.24 mV (design note *Droop
+at fs, 1.62 V, 85 C*). Every corner stays inside the 0.72 mV band of a 90 mV reading; read OUT early in the window
+if you can.
 
 ### RSTN
 
@@ -214,8 +223,8 @@ RSTN clears the sequencer asynchronously while it is low and is released through
 | case | what happens |
 |---|---|
 | EN high | CLK must run at 10 MHz: every time above is a count of its cycles; no other frequency was run |
-| EN low | CLK may run or stop (low). The sequencer's clock is gated, so with the reset released no flop toggles; the clock gate's own toggling costs 0.11 uA at ff_hot (0.146 uA running, 0.035 uA stopped, run CI-954394b) |
-| restart | with CLK stopped, EN may rise before the clock restarts; the conversion then starts with a whole auto-zero, never with a stale VALID (sequencer bench, run CI-954394b) |
+| EN low | CLK may run or stop (low). The sequencer's clock is gated, so with the reset released no flop toggles; the clock gate's own toggling costs 0.11 uA at ff_hot (0.169 uA running, 0.059 uA stopped, run CI-2066b4d) |
+| restart | with CLK stopped, EN may rise before the clock restarts; the conversion then starts with a whole auto-zero, never with a stale VALID (sequencer bench, run CI-2066b4d) |
 
 ### TRIM
 
@@ -223,7 +232,7 @@ The sequencer copies TRIM[4:0] at E1, the first clock edge of a conversion, and 
 in power-down the bank sits at code 0. A change of TRIM while EN is high takes effect at the next conversion
 (sequencer bench). In the benches TRIM moves only while EN is low, settled 200 ns before EN rises. The code
 comes from the production trim procedure below; the gain rows show that one code, picked at 27 C and 1.8 V, holds
-the gain within 0.041 % of 8 over the three corners, and within 0.087 % over 20 mismatch samples at tt.
+the gain within 0.090 % of 8 over the five corners, and within 0.121 % over 20 mismatch samples at tt.
 
 ## Production trim procedure
 
@@ -244,7 +253,7 @@ supply and temperature.
 | N, conversions averaged per measured point | 32 (rotaz.trim.N_DEFAULT): with the model's 119.0 uV per conversion (ff_hot, the worst of the five corners), 400 model dice trimmed with N = 32 kept 99.7 % of their gains within 0.133 % of 8 (0.108 % without noise) and the worst within 0.157 % (two dice one code off); N = 16 gave 0.208 % at worst, N = 1 0.515 % (run MODEL-65ae1a0, seed 20261226). On the earlier model's dice (run MODEL-2dbfdf5) under ten further noise seeds, 14 of 4000 trims at N = 32 missed the best code by one, the worst 0.197 %, against 16 and 0.192 % with the earlier step 3 (both neighbours; doc/notes/ci-time.md) |
 | conversions per die | 8 N, 2 N more for each further code of step 3 (8.7 N on average over those 4000 trims at N = 32), 6 N when step 3 stays at code 0 or 31 |
 | quantisation | +-half a step: +-0.125 % with the 0.249 % step |
-| codes picked in the sign-off runs | 17 at every corner and for every one of 20 mismatch samples (run CI-954394b) |
+| codes picked in the sign-off runs | 17 at every corner and for 19 of 20 mismatch samples, 18 for sample 11 (run CI-2066b4d) |
 
 In simulation a conversion has no noise, so the sign-off bench runs the procedure with one conversion a point; on
 silicon each point carries the noise of its N conversions (see the noise row).
@@ -253,12 +262,12 @@ silicon each point carries the noise of its N conversions (see the noise row).
 
 | limit | what holds | what was not run |
 |---|---|---|
-| input common mode | 0.2 to 1.4 V: the untrimmed gain at code 16 is 8.0169 to 8.0236 at 0.2 and 1.4 V over the corners, against 8.0213 at 0.8 V (run CI-954394b) | offset, trim, wake-up and droop only at 0.8 V |
+| input common mode | 0.2 to 1.4 V: the untrimmed gain at code 16 is 8.0167 to 8.0266 at 0.2 and 1.4 V over the corners, against 8.0212 at 0.8 V (run CI-2066b4d) | offset, trim, wake-up and droop only at 0.8 V |
 | differential input | 0 to 100 mV, INP above INN: OUT 0.4 to 1.2 V | negative inputs, inputs over 100 mV (OUT leaves the range where the OTA's gain was checked, 0.35 to 1.2 V) |
-| source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; at ss_cold, INP and INN each through 3, 10 and 30 kOhm, the gain moved by -0.0135, -0.358 and -5.97 % from its value at 1 kOhm (transistors, run MODEL-65ae1a0); at fs_cold and sf_hot by at most -0.004 % at 10 kOhm and -1.44 % at 30 kOhm. Keep each source at or below 3 kOhm if the gain must stay within 0.02 % of its trimmed value, and at or below 10 kOhm to keep the gain rows (+-0.5 % with the 0.042 % trimmed worst). Trim with the source you will use. The model's source term misses the transistors above 3 kOhm (at 10 kOhm it gives -0.026 %): use the transistor figures | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
+| source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; at ss_cold, INP and INN each through 3, 10 and 30 kOhm, the gain moved by -0.0135, -0.358 and -5.97 % from its value at 1 kOhm (transistors, run MODEL-65ae1a0); at fs_cold and sf_hot by at most -0.004 % at 10 kOhm and -1.44 % at 30 kOhm. Keep each source at or below 3 kOhm if the gain must stay within 0.02 % of its trimmed value, and at or below 10 kOhm to keep the gain rows (+-0.5 % with the 0.090 % trimmed worst). Trim with the source you will use. The model's source term misses the transistors above 3 kOhm (at 10 kOhm it gives -0.026 %): use the transistor figures | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
 | references | VCM and VREF from 1 kOhm | their currents were not characterised; treat them as loads that take charge at every phase change |
-| read window | 100 us from VALID's rise; OUT moves by at most 0.483 mV (tt) over it at the three corners, against the 0.72 mV of the 0.1 % band (run CI-954394b) | OUT after VALID falls (EN still high) |
-| supply and temperature | 1.62 to 1.98 V, -40 to 85 C: the three corners, and the crossings outside CI | VDDA and VDDD at different levels; supply ramps other than 10 us at tt with RSTN low |
+| read window | 100 us from VALID's rise; OUT moves by at most 0.496 mV (fs_cold) over it at the five corners, against the 0.72 mV of the 0.1 % band (run CI-2066b4d) | OUT after VALID falls (EN still high) |
+| supply and temperature | 1.62 to 1.98 V, -40 to 85 C: the five corners, and the crossings outside CI | VDDA and VDDD at different levels; supply ramps other than 10 us at tt with RSTN low |
 | clock | 10 MHz, EN launched from a CLK register | other frequencies; EN rising at other points of the cycle in the analog benches (the sequencer bench covers 2 ns after an edge) |
 | noise | an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so every transient figure is noiseless and the noise figures come from .noise of each phase's connection and kT/C | a periodic noise analysis; noise on silicon |
 | mismatch | offset over 30 samples at each corner, gain after trim over 20 samples at tt | mismatch at the other rows |
@@ -301,12 +310,12 @@ scripts/datasheet_plots.py (matplotlib); a missing or garbled input fails it, an
 ## Layouts
 
 The OTA and the bias are drawn, each by a short Magic script that places the kit's device generators and wires
-them; both pass DRC and LVS (run CI-954394b) and every bench simulates them extracted. The pictures are drawn from
+them; both pass DRC and LVS (run CI-2066b4d) and every bench simulates them extracted. The pictures are drawn from
 the GDS (`make layout-png`).
 
 | block | size | wiring (extracted) | how it is drawn |
 |---|---|---|---|
-| OTA | 117.2 x 65.5 um (7677 um2) | 1426 fF | input pair A B B A / B A A B with its cascodes in a p-tap ring; PMOS mirror dummy A B B A A B B A dummy in an n-tap ring; Cc and Cc_AZ as MIM over the cell |
+| OTA | 117.2 x 65.5 um (7677 um2) | 1435 fF | input pair A B B A / B A A B with its cascodes in a p-tap ring; PMOS mirror dummy A B B A A B B A dummy in an n-tap ring; Cc and Cc_AZ as MIM over the cell |
 | bias | 35.5 x 14.6 um (517 um2) | 88 fF | the matched NMOS row, A B B A PMOS mirror, dummies at both ends |
 
 ![OTA layout](layout_rotaz_ota.png)
