@@ -402,8 +402,14 @@ X switch puts 6.1 pA into X in all. The dummy, the hold switch and the trim bank
 in and OUT ramps at -12.5 uV/us: -1.25 mV over the window.
 The OTA's held bias VBNF settling in the window's first 20 us adds about -0.48 mV, as at tt. The same run on a copy
 of de68729 (the OTA before S1's redesign) gave -1.734 mV: the miss is not S1's. At 1.98 V the PMOS is 0.86 V
-beyond off and the junctions' outflow makes OUT rise (0.475 mV). Not mended here (no circuit is changed on this
-branch); reported to the lead.
+beyond off and the junctions' outflow makes OUT rise (0.475 mV). Not mended on the branch that ran these.
+
+**Mended on main** (commit 8fa5ac6 and the inverter's sizes after it): the X switch and its dummy are units of
+rotaz_tgx, whose lvt PMOS is W=8 L=0.5 (doc/notes/droop-x-switch-fs-hot.md). Rerun, 2026-12-26:
+`signoff sim signoff/crossings/crossings.toml droop --corner fs_lv_hot_rclow,fs_lv_hot_rchigh -j 3`: -0.243 and
+-0.233 mV (were -1.734 and -1.326); the five locked corners in the CI run of 2066b4d: -0.488 / -0.264 / -0.012 /
+-0.496 / -0.407 mV (tt / ss_cold / ff_hot / fs_cold / sf_hot). The other five hot skewed crossings were not rerun
+after the fix; every other figure in this section is on the OTA of e2432eb, before the X switch's new unit.
 
 Not run at the skewed crossings: droop at the seven cold crossings (at -40 C the junctions and channels leak
 orders of magnitude less; fs_cold, a locked corner, has the droop row in CI), func, trim, noise, model and power, pdn at twelve of them, and offset at nine of them.
