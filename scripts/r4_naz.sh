@@ -17,8 +17,8 @@ for naz in ${NAZ_LIST:-6 8}; do
     rm -rf "$tree"; mkdir -p "$tree"
     rsync -a --exclude build --exclude spec --exclude .git ./ "$tree/"
     # a longer transient in the copy, for VALID as late as N_AZ = 10 puts it
-    sed -i 's/^\.tran 1n 1800n$/.tran 1n 2400n/' "$tree/benches/offset.sp"
-    grep -q '^\.tran 1n 2400n$' "$tree/benches/offset.sp" \
+    sed -i 's/^\.tran 1n 1720n 0 20n$/.tran 1n 2320n 0 20n/' "$tree/benches/offset.sp"
+    grep -q '^\.tran 1n 2320n 0 20n$' "$tree/benches/offset.sp" \
         || { echo "r4_naz: the offset deck's .tran line is not the one this script lengthens"; exit 1; }
     (cd "$tree" && make -s netlists seq layout >/dev/null &&
      make -s -B build/seq/rotaz_seq.vvp SEQ_PARAMS=-Protaz_seq.N_AZ=$naz >/dev/null)
