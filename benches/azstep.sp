@@ -25,7 +25,7 @@ vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
-xdut vdda vssa inp inn vcm vref out bias_en ph t0 t1 t2 t3 t4 rotaz_core
+xdut vdda vssa inp inn vcm vref out bias_en ph 0 t0 t1 t2 t3 t4 rotaz_core
 xcl out vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .include ../spice/rotaz_core.spice
 .tran 0.2n 3u

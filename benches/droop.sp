@@ -2,7 +2,7 @@
 .param vdd=1.8 vicm=0.8 vid=0.09
 .include harness.inc
 .include ../spice/rotaz_cosim.spice
-xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
+xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en gain trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
 * One conversion of 90 mV at 0.8 V common mode, EN held high. In amplify X floats, so leakage at X moves OUT
 * by I_leak / Cf; the sequencer drops VALID after N_VALID cycles (100 us at 10 MHz), so that no output older
 * than that is flagged valid.
@@ -14,6 +14,8 @@ vt1 trim1_s 0 0
 vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
+* GAIN low: gain 8
+vgain gain_s 0 0
 * ngspice puts gmin (default 1e-12 S) across every pn junction: each NMOS junction on X then carries 0.9 pA
 * out of X and each PMOS junction (VDD - 0.9) pA into it, which stop cancelling below 1.8 V; at 1.62 V that
 * was as much as the kit's own junction model gives at 85 C (about 0.6 pA a transmission-gate unit on X) and

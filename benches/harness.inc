@@ -32,6 +32,7 @@ rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 20n 0 21n {vddd})
 rrst rst_s rstn 1k
 ren en_s en 1k
+rgain gain_s gain 1k
 rt0 trim0_s trim0 1k
 rt1 trim1_s trim1 1k
 rt2 trim2_s trim2 1k

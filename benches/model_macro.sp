@@ -7,11 +7,13 @@
 .include @KIT@
 .include @HARNESS@
 .include @MACRO@
-xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
+xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en gain trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
 ven en_s 0 pwl(0 0 260n 0 261n {vddd})
 vinp inp_s 0 {@VICM@ + @VID@ / 2}
 vinn inn_s 0 {@VICM@ - @VID@ / 2}
 @TRIMLINES@
+* GAIN low: gain 8
+vgain gain_s 0 0
 * the last .param wins: the harness's vddd default is overridden here
 @PARAMS@
 * The harness's KLU, with the tolerances of the charge transient: at the default reltol (1e-3) and chgtol

@@ -2,7 +2,7 @@
 .param vdd=1.8 vicm=0.8 vid=0.09
 .include harness.inc
 .include ../spice/rotaz_gates.spice
-xdut vdda vssa vddd vssd inp inn vcm vref out clk_g rstn_m en trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
+xdut vdda vssa vddd vssd inp inn vcm vref out clk_g rstn_m en gain trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
 * Recorded outside CI, the macro with its routed sequencer. Case A: EN drops mid-amplify (1300 ns) and the host stops the
 * clock at the same time (low from 1305 ns): the sequencer must clear BIAS_EN, PH and VALID with no clock edge,
 * and the macro fall to power-down current. Case B: the clock restarts at 3.0 us, EN rises at 3.26 us: a whole
@@ -20,6 +20,8 @@ vt1 trim1_s 0 0
 vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
+* GAIN low: gain 8
+vgain gain_s 0 0
 .tran 1n 6.5u
 * VALID's peak while EN is low (valid_max_off_v), the supply currents with the clock stopped (ia_stop_ua,
 * id_stop_ua), the time VALID rises in case B (t_valid_b_us) and OUT then (vout_b, 90 mV in).

@@ -2,7 +2,7 @@
 .param vdd=1.8 vicm=0.8
 .include harness.inc
 .include ../spice/rotaz_cosim.spice
-xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
+xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en gain trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
 * One conversion of 0 mV at 0.8 V common mode, code 16. Each mismatch sample draws its own die; the row takes
 * |mean| + 3 sigma over 30 samples at every corner, never trimmed.
 ven en_s 0 pwl(0 0 260n 0 261n {vddd})
@@ -13,6 +13,8 @@ vt1 trim1_s 0 0
 vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
+* GAIN low: gain 8
+vgain gain_s 0 0
 * Steps of at most 20 ns (ngspice's default cap is the smaller of TSTEP and a fiftieth of the span, 1 ns here);
 * truncation error control sets them wherever something moves. The transient ends 70 ns after VALID rises
 * (about 1651 ns), before which OUT is read. Against `.tran 1n 1800n`, vos_mv within 0.0016 mV on the same dice

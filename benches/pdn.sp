@@ -3,7 +3,7 @@
 .include harness.inc
 * the macro with the flow's routed sequencer at transistor level; RSTN is released at 20 ns, EN stays low
 .include ../spice/rotaz_gates.spice
-xdut vdda vssa vddd vssd inp inn vcm vref out clk_g rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
+xdut vdda vssa vddd vssd inp inn vcm vref out clk_g rstn en gain trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
 * the clock stops (low) after the edge at 4.45 us: a switch-free way is a second source gating it, so the
 * macro's CLK is driven from the harness clock through a kit AND gate whose other input falls at 4.5 us.
 * The gate is the host's, not the macro's: it runs on a supply and ground of its own, so that its switching
@@ -19,6 +19,8 @@ vt1 trim1_s 0 0
 vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
+* GAIN low: gain 8
+vgain gain_s 0 0
 .tran 1n 7u
 * idd_ua: the mean of I(VDDA) + I(VDDD) over 20 whole clock periods (2.05 to 4.05 us), from this transient, since
 * an operating point would leave the flops' state to chance; each supply apart (ia_ua from VDDA, id_ua from VDDD),

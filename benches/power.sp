@@ -3,7 +3,7 @@
 .include harness.inc
 * the macro with the flow's routed sequencer at transistor level
 .include ../spice/rotaz_gates.spice
-xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
+xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en gain trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
 * one conversion of 90 mV at 0.8 V common mode, code 16: EN rises at 260 ns, VALID about 1.35 us later
 ven en_s 0 pwl(0 0 260n 0 261n {vddd})
 vinp inp_s 0 {vicm + vid/2}
@@ -13,6 +13,8 @@ vt1 trim1_s 0 0
 vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
+* GAIN low: gain 8
+vgain gain_s 0 0
 * Steps of at most 20 ns (ngspice's default cap was TSTEP, 0.5 ns); truncation error control sets them below that
 * wherever the gates or the core switch, and the means below integrate the currents over those steps. Against
 * the 0.5 ns cap, active_mw within 0.00002 mW at tt and ss_cold (doc/notes/ci-time.md).

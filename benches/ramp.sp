@@ -30,8 +30,10 @@ vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 0 {vddd}
+* GAIN low: gain 8
+vgain gain 0 0
 .include ../spice/rotaz_gates.spice
-xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
+xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en gain trim0 trim1 trim2 trim3 trim4 valid rotaz_gates
 xcl out vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 cvalid valid vssd 10f
 .tran 2n 13.5u

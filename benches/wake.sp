@@ -2,7 +2,7 @@
 .param vdd=1.8 vicm=0.8 vid=0.09
 .include harness.inc
 .include ../spice/rotaz_cosim.spice
-xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
+xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en gain trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim
 * The macro starts powered down (OUT and X held at VCM); EN rises 10 ns after a clock edge. 90 mV at 0.8 V
 * common mode, code 16.
 ven en_s 0 pwl(0 0 260n 0 261n {vddd})
@@ -13,6 +13,8 @@ vt1 trim1_s 0 0
 vt2 trim2_s 0 0
 vt3 trim3_s 0 0
 vt4 trim4_s 0 {vddd}
+* GAIN low: gain 8
+vgain gain_s 0 0
 * Steps of at most 5 ns (ngspice's default cap was TSTEP, 0.5 ns): wake_us is read between the time points of the
 * record, by linear interpolation, so the cap stays at 5 ns where OUT's tail enters the band; at 20 ns the
 * interpolation moved wake_us by 1.1 ns at tt; at 5 ns by 0.05 ns at tt and 0.35 ns at ss_cold

@@ -6,7 +6,8 @@ S {}
 E {}
 T {rotaz_phase: non-overlapping phases of ROTAZ from the sequencer's PH.
 PH low: auto-zero, P1E = P1 = 1, P2 = 0. PH rising: P1E falls, then P1, then P2 rises.
-PH falling: P2 falls, then P1E and P1 rise. Each gap comes from kit delay gates in the cross-coupled
+PH falling: P2 falls, then P1E and P1 rise. P1B and P2B (the switches of the sampling capacitor's second half,
+node BB) are copies of P1 and P2 while G4 is low (gain 8) and stay low while G4 is high (gain 4). Each gap comes from kit delay gates in the cross-coupled
 NOR pair's feedback, not from clock half-cycles (a gap leaves the OTA open-loop, so it is kept short).
 Kit standard cells at transistor level on VDDA; loads: P1E ~30 fF (X switch, Y reset), P1 ~50 fF,
 P2 ~60 fF of switch gates plus wire.} -400 -560 0 0 0.25 0.25 {}
@@ -16,6 +17,9 @@ C {iopin.sym} -400 -240 0 0 {name=p3 lab=VSSA}
 C {opin.sym} -400 -210 0 0 {name=p4 lab=P1E}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=P1}
 C {opin.sym} -400 -150 0 0 {name=p6 lab=P2}
+C {ipin.sym} -400 -120 0 0 {name=p7 lab=G4}
+C {opin.sym} -400 -90 0 0 {name=p8 lab=P1B}
+C {opin.sym} -400 -60 0 0 {name=p9 lab=P2B}
 C {sky130_stdcells/inv_1.sym} 0 -300 0 0 {name=xinv VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 -300 0 0 {name=l1 lab=PH}
 C {lab_pin.sym} 40 -300 0 0 {name=l2 lab=PHB}
@@ -100,3 +104,27 @@ C {lab_pin.sym} 1440 0 0 0 {name=ldb4b lab=P1FB}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1400 200 0 0 {name=xdb4b VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1360 200 0 0 {name=ldc4a lab=DB4}
 C {lab_pin.sym} 1440 200 0 0 {name=ldc4b lab=P2FB}
+T {P1B and P2B: P1's and P2's own gate signals (DA5G, NB) ANDed with G4's inverse, so that they follow P1 and P2
+after the non-overlap and in the same order (P1E opens X before either bottom node moves), and are low in gain 4.
+and2_4 as P1's and P2's buf_4: each drives half of the input switches (3 units of INP, 3 of INN), as P1 and P2 now do.
+G4 changes only in power-down (the sequencer freezes it through a conversion), so the gate adds no hazard.} 1600 -260 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_4.sym} 1700 -100 0 0 {name=xbp1b VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1640 -120 0 0 {name=lg1 lab=DA5G}
+C {lab_pin.sym} 1640 -80 0 0 {name=lg2 lab=G4B}
+C {lab_pin.sym} 1760 -100 0 0 {name=lg3 lab=P1B}
+C {sky130_stdcells/and2_4.sym} 1700 100 0 0 {name=xbp2b VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1640 80 0 0 {name=lg4 lab=NB}
+C {lab_pin.sym} 1640 120 0 0 {name=lg5 lab=G4B}
+C {lab_pin.sym} 1760 100 0 0 {name=lg6 lab=P2B}
+T {G4's inverse on VDDA (G4 comes from the sequencer's buffer on VDDD, at the same level): a minimum inverter, since
+G4 is static through a conversion.} 1600 220 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1700 300 0 0 {name=xinvg VGND=VSSA VNB=VSSA VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1660 300 0 0 {name=lg7 lab=G4}
+C {lab_pin.sym} 1740 300 0 0 {name=lg8 lab=G4B}
+C {capa.sym} 1900 -100 0 0 {name=Cw4 m=1 value=15f}
+C {lab_pin.sym} 1900 -130 0 0 {name=lg9 lab=P1B}
+C {lab_pin.sym} 1900 -70 0 0 {name=lg10 lab=VSSA}
+C {capa.sym} 2000 -100 0 0 {name=Cw5 m=1 value=15f}
+C {lab_pin.sym} 2000 -130 0 0 {name=lg11 lab=P2B}
+C {lab_pin.sym} 2000 -70 0 0 {name=lg12 lab=VSSA}
+T {Cw4, Cw5: estimated wire loads of P1B and P2B (~60 um of met1/met2 to the second half's switches).} 1850 -20 0 0 0.2 0.2 {}

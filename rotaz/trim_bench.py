@@ -109,6 +109,8 @@ def stimulus(conversions):
     for bit in range(5):
         levels = [(t, "{vddd}" if (code >> bit) & 1 else "0") for t, (code, _) in zip(moves, conversions)]
         lines.append(f"vt{bit} trim{bit}_s 0 {_pwl(levels[0][1], levels[1:], T_EDGE_DIGITAL)}")
+    lines.append("* GAIN low: gain 8")
+    lines.append("vgain gain_s 0 0")
     return lines, starts[-1] + T_STOP_AFTER_LAST_EN
 
 
@@ -149,7 +151,7 @@ def deck_text(conversions, header, netlist, includes, at_trim, params):
     if at_trim:
         lines += [f".temp {TRIM_TEMP_C:g}", f".param vdd={TRIM_VDD_V:g} vddd={TRIM_VDD_V:g}"]
     lines += [f".include {netlist}", *(f".include {path}" for path in includes),
-              "xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim"]
+              "xdut vdda vssa vddd vssd inp inn vcm vref out clk rstn en gain trim0 trim1 trim2 trim3 trim4 valid rotaz_cosim"]
     sources, t_stop = stimulus(conversions)
     lines += sources
     lines.append("* the last .param wins: the harness's vddd default is overridden here")

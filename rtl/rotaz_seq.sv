@@ -11,10 +11,12 @@ module rotaz_seq #(
     input  wire       rst_n,       // asserts asynchronously, released through two flops
     input  wire       en,          // synchronous to clk; its release is timed as an input
     input  wire [4:0] trim_in,     // sampled at OFF -> AZ and held: a change while en is high waits
+    input  wire       gain,        // 0 = gain 8, 1 = gain 4: passed to g4 in OFF, frozen through a conversion
     output logic      bias_en,
     output logic      ph,
     output logic      valid,
-    output logic [4:0] trim
+    output logic [4:0] trim,
+    output wire       g4           // the core's gain-4 select (BB on VREF, P1B and P2B low)
 );
     // One down-counter serves all three timed states; it is wide enough for the longest.
     localparam int NMAX = (N_VALID > N_AZ) ? ((N_VALID > N_AMP) ? N_VALID : N_AMP)
@@ -88,6 +90,14 @@ module rotaz_seq #(
             valid   <= (state_nx == VALID);
             if (state == OFF) trim <= trim_in;      // sampled when a conversion starts
         end
+
+    // ---- gain select ---------------------------------------------------------------------------
+    // g4 follows GAIN while the sequencer is in OFF (bias_en low: EN low, reset, or the cycle after an illegal
+    // code), so that the core's BB already rests in its mode's position in power-down, and freezes as bias_en
+    // rises at a conversion's first edge: nothing in the core moves at that edge but the bias. A kit latch,
+    // transparent while GATE_N (bias_en) is low; it closes with its output equal to its input, so g4 cannot
+    // glitch there. It is instantiated, as the clock gate is, so that synthesis keeps it as written.
+    sky130_fd_sc_hd__dlxtn_1 u_g4 (.Q(g4), .D(gain), .GATE_N(bias_en));
 
 `ifndef SYNTHESIS
     initial begin

@@ -10,8 +10,8 @@ TOP = "rotaz_seq"
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 # Cells' supply pins: the wells sit on their rails, as in the kit's tap cells.
 SUPPLY = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSSD", "VNB": "VSSD"}
-PORT_ORDER = ["clk", "rst_n", "en"] + [f"trim_in[{i}]" for i in range(5)] + \
-             ["bias_en", "ph", "valid"] + [f"trim[{i}]" for i in range(5)]
+PORT_ORDER = ["clk", "rst_n", "en", "gain"] + [f"trim_in[{i}]" for i in range(5)] + \
+             ["bias_en", "ph", "valid", "g4"] + [f"trim[{i}]" for i in range(5)]
 # Cells that pass a clock on unchanged, between the clock gate and the flops (the routed netlist's tree).
 CLOCK_BUFFER = re.compile(r"sky130_fd_sc_hd__(clkbuf|buf)_\d+$")
 FLOP = re.compile(r"sky130_fd_sc_hd__(df|edf|sdf|dlx|dlr)")     # flops and latches, not delay cells

@@ -7,12 +7,13 @@
 * the routed sequencer's flops switch before their clock, and its counter skipped codes (6 to 3)
 .options trtol=1
 * Ports: analog supply and ground, digital supply and ground, signal inputs, references, output, and the
-* digital pins. TRIM0 is the least significant bit.
-.subckt rotaz_gates VDDA VSSA VDDD VSSD INP INN VCM VREF OUT CLK RSTN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VALID
+* digital pins. GAIN selects gain 4 when high (gain 8 when low); TRIM0 is the least significant bit.
+.subckt rotaz_gates VDDA VSSA VDDD VSSD INP INN VCM VREF OUT CLK RSTN EN GAIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VALID
 * the routed block's own output port buffers drive the lines to the core and the VALID pin
-xseq VDDD VSSD CLK RSTN EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIAS_EN PH VALID T0 T1 T2 T3 T4 rotaz_seq_routed
-xcore VDDA VSSA INP INN VCM VREF OUT BIAS_EN PH T0 T1 T2 T3 T4 rotaz_core
+xseq VDDD VSSD CLK RSTN EN GAIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIAS_EN PH VALID G4 T0 T1 T2 T3 T4 rotaz_seq_routed
+xcore VDDA VSSA INP INN VCM VREF OUT BIAS_EN PH G4 T0 T1 T2 T3 T4 rotaz_core
 * estimated wire loads of the logic-to-core lines (~200 um of met2 each; plain capacitors, as in the core)
 cwben BIAS_EN VSSA 20f
 cwph PH VSSA 20f
+cwg4 G4 VSSA 20f
 .ends rotaz_gates
