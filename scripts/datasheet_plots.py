@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rotaz.wake import crossing, wake_time  # noqa: E402  (the wake bench's own measure)
+from rotaz.wake import conversions, crossing, wake_time  # noqa: E402  (the wake bench's own measure)
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")   # the lock's five (signoff/rotaz.limits.toml)
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "fs_cold": "tab:purple",
@@ -85,9 +85,13 @@ def wake_record(folder, corner):
     """One corner of the wake bench: times from EN (us), OUT (V), its settled value, VALID's rise and the
     wake-up time (us), checked against the wake-up time that the bench printed."""
     t, (out, en, valid) = read_pairs(folder / "wake.txt", 3)
-    vddd = float(en[-1])
+    vddd = float(en.max())
+    if vddd > 1.0:
+        # the record's first conversion, gain 8 (the deck's second, gain 4, follows EN's fall)
+        first = conversions(t, en, vddd)[0]
+        t, out, en, valid = t[first], out[first], en[first], valid[first]
     if not vddd > 1.0:
-        raise PlotInputError(f"{folder / 'wake.txt'}: EN ends at {vddd:.3g} V, so it never rose")
+        raise PlotInputError(f"{folder / 'wake.txt'}: EN peaks at {vddd:.3g} V, so it never rose")
     try:
         t_en = crossing(t, en, vddd / 2)
         t_valid = crossing(t, valid, vddd / 2)

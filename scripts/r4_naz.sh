@@ -16,10 +16,14 @@ for naz in ${NAZ_LIST:-6 8}; do
     tree=build/r4/tree$naz
     rm -rf "$tree"; mkdir -p "$tree"
     rsync -a --exclude build --exclude spec --exclude .git ./ "$tree/"
-    # a longer transient in the copy, for VALID as late as N_AZ = 10 puts it
-    sed -i 's/^\.tran 1n 1720n 0 20n$/.tran 1n 2320n 0 20n/' "$tree/benches/offset.sp"
-    grep -q '^\.tran 1n 2320n 0 20n$' "$tree/benches/offset.sp" \
-        || { echo "r4_naz: the offset deck's .tran line is not the one this script lengthens"; exit 1; }
+    # the gain-8 conversion alone in the copy (EN high to the end, no gain-4 conversion and its measures), and a
+    # longer transient, for VALID as late as N_AZ = 10 puts it
+    sed -i -e 's/^ven en_s 0 pwl(0 0 260n 0 261n {vddd} 1700n .*$/ven en_s 0 pwl(0 0 260n 0 261n {vddd})/' \
+        -e '/^\.meas tran vout4 /d' -e '/^\.meas tran vos4_mv /d' \
+        -e 's/^\.tran 1n 3420n 0 20n$/.tran 1n 2320n 0 20n/' "$tree/benches/offset.sp"
+    grep -q '^\.tran 1n 2320n 0 20n$' "$tree/benches/offset.sp" && grep -q '^ven en_s 0 pwl(0 0 260n 0 261n {vddd})$' "$tree/benches/offset.sp" \
+        && ! grep -q 'vos4_mv' <(grep '^\.meas' "$tree/benches/offset.sp") \
+        || { echo "r4_naz: the offset deck's EN, .tran or .meas lines are not the ones this script rewrites"; exit 1; }
     (cd "$tree" && make -s netlists seq layout >/dev/null &&
      make -s -B build/seq/rotaz_seq.vvp SEQ_PARAMS=-Protaz_seq.N_AZ=$naz >/dev/null)
     out=$root/build/r4/naz$naz.txt
