@@ -12,9 +12,13 @@ CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 SUPPLY = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSSD", "VNB": "VSSD"}
 PORT_ORDER = ["clk", "rst_n", "en", "gain"] + [f"trim_in[{i}]" for i in range(5)] + \
              ["bias_en", "ph", "valid", "g4"] + [f"trim[{i}]" for i in range(5)]
-# Cells that pass a clock on unchanged, between the clock gate and the flops (the routed netlist's tree).
+# Cells that pass a net on unchanged: the routed netlist's clock tree, its port and repair buffers.
 CLOCK_BUFFER = re.compile(r"sky130_fd_sc_hd__(clkbuf|buf)_\d+$")
-FLOP = re.compile(r"sky130_fd_sc_hd__(df|edf|sdf|dlx|dlr)")     # flops and latches, not delay cells
+FLOP = re.compile(r"sky130_fd_sc_hd__(df|edf|sdf)")             # edge-triggered flops, not delay cells
+LATCH = re.compile(r"sky130_fd_sc_hd__(dlx|dlr)")               # level-sensitive latches (not the clock gate)
+# The one latch the design has: g4 (rtl/rotaz_seq.sv), transparent while the bias_en register's output is low.
+# Its enable is that register's output, not a clock; the rule checks it by instance and net.
+GAIN_LATCH = ("u_g4", "sky130_fd_sc_hd__dlxtn_1")
 
 
 def kit_pin_orders(path):
@@ -115,7 +119,7 @@ def main():
     # Instances, and the clock rule: the ungated clock drives the clock gate alone, every flop on its output.
     lines, loads, driver = [], {}, {}
     clk_bit = ports["clk"]["bits"][0]
-    gclk_bits, flops = set(), []
+    gclk_bits, flops, latches = set(), [], []
     for k, (cname, c) in enumerate(sorted(mod["cells"].items())):
         typ = c["type"]
         if typ not in orders:
@@ -140,8 +144,10 @@ def main():
                 conns[pin] = "NC"
         if typ == CLOCK_GATE:
             gclk_bits.add(c["connections"]["GCLK"][0])
-        if FLOP.match(typ) and typ != CLOCK_GATE:
-            flops.append((cname, typ, c["connections"].get("CLK", c["connections"].get("GATE", [None]))[0]))
+        if FLOP.match(typ):
+            flops.append((cname, typ, c["connections"].get("CLK", [None])[0]))
+        elif LATCH.match(typ):
+            latches.append((cname, typ))
         inst = f"x{k}_{typ.split('__')[1]}"
         lines.append(f"{inst} " + " ".join(conns[p] for p in orders[typ]) + f" {typ}")
 
@@ -156,6 +162,20 @@ def main():
             bit = mod["cells"][cname]["connections"]["A"][0]
         return False
 
+    def source(bit):
+        """Follow a net back through non-inverting buffers: (cell, pin) of its first other driver, or the
+        input port it comes from as (None, port)."""
+        for _ in range(len(mod["cells"]) + 1):
+            if bit not in driver:
+                port = [p for p in PORT_ORDER if ports[p]["bits"][0] == bit]
+                return (None, port[0] if port else None)
+            cname, typ = driver[bit]
+            if not CLOCK_BUFFER.match(typ):
+                outs = [p for p, b in mod["cells"][cname]["connections"].items() if b and b[0] == bit]
+                return (cname, outs[0] if outs else None)
+            bit = mod["cells"][cname]["connections"]["A"][0]
+        return (None, None)
+
     clk_loads = loads.get(clk_bit, [])
     if clk_loads != [(CLOCK_GATE, "CLK")]:
         errors.append(f"the ungated clock drives {clk_loads}, not the clock-gate cell alone")
@@ -164,6 +184,23 @@ def main():
             errors.append(f"flop {cname} ({typ}) is not on the gated clock")
     if not flops:
         errors.append("no flops found")
+    # The latches: u_g4 alone, D from port gain, Q to port g4, and GATE_N on the output of the very flop (on the
+    # gated clock, checked above) that drives port bias_en, each through buffers only. This is a clock rule, not a
+    # check of function: what g4 does (follow GAIN in off, hold through a conversion) is the seq bench's.
+    for cname, typ in latches:
+        if (cname.lstrip("\\"), typ) != GAIN_LATCH:
+            errors.append(f"latch {cname} ({typ}) is not the gain latch {GAIN_LATCH[0]} ({GAIN_LATCH[1]})")
+            continue
+        conn = mod["cells"][cname]["connections"]
+        gate_src = source(conn["GATE_N"][0])
+        bias_src = source(ports["bias_en"]["bits"][0])
+        if gate_src != bias_src or gate_src[1] != "Q" or gate_src[0] not in {f for f, _, _ in flops}:
+            errors.append(f"latch {cname}: GATE_N comes from {gate_src}, not from the Q of the flop that drives "
+                          f"bias_en ({bias_src})")
+        if source(conn["D"][0]) != (None, "gain"):
+            errors.append(f"latch {cname}: D comes from {source(conn['D'][0])}, not from port gain")
+        if source(ports["g4"]["bits"][0]) != (cname, "Q"):
+            errors.append(f"latch {cname}: port g4 comes from {source(ports['g4']['bits'][0])}, not from its Q")
 
     # Wire capacitance of each net, lumped to VSSD (the extractor's total: ground and coupling parts).
     wires = []
@@ -187,7 +224,7 @@ def main():
                 + (f" and {a.spef}" if a.spef else "") + ": generated, do not edit or commit\n")
         f.write(f"* ROTAZ sequencer as sky130_fd_sc_hd cells: {sum(cells.values())} cells, "
                 f"{len(flops)} flops, all on the gated clock; the ungated clock reaches only "
-                f"{CLOCK_GATE}.\n")
+                f"{CLOCK_GATE}; {len(latches)} latch ({GAIN_LATCH[0]}, enabled by the bias_en flop's output).\n")
         f.write("* cells: " + ", ".join(f"{t.split('__')[1]} {n}" for t, n in sorted(cells.items())) + "\n")
         f.write(".subckt " + a.subckt + " VDDD VSSD " + " ".join(spice_name(p) for p in PORT_ORDER) + "\n")
         f.write("\n".join(lines) + "\n")
@@ -197,7 +234,8 @@ def main():
             for k, (n, cap) in enumerate(wires):
                 f.write(f"cw{k} {n} VSSD {cap * 1e15:.4f}f\n")
         f.write(".ends " + a.subckt + "\n")
-    print(f"seq_netlist: {a.out}: {sum(cells.values())} cells, {len(flops)} flops, clock rule met"
+    print(f"seq_netlist: {a.out}: {sum(cells.values())} cells, {len(flops)} flops, "
+          f"{len(latches)} latch{'' if len(latches) == 1 else 'es'}, clock rule met"
           + (f", {len(wires)} wire capacitors" if wires else ""))
 
 

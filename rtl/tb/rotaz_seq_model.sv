@@ -7,8 +7,10 @@
 module rotaz_seq_model #(parameter int N_AZ = 8, N_AMP = 5, N_VALID = 1000) (
     input  wire       clk, rst_n, en,
     input  wire [4:0] trim_in,
+    input  wire       gain,
     output wire       bias_en, ph, valid,
     output wire [4:0] trim,
+    output wire       g4,
     output wire       defined       // 0 while the design holds an illegal code
 );
     localparam int K_END = N_AZ + N_AMP + N_VALID + 1;   // k saturates here: window expired
@@ -18,6 +20,7 @@ module rotaz_seq_model #(parameter int N_AZ = 8, N_AMP = 5, N_VALID = 1000) (
     int        edges;      // edges since rst_n rose, up to 2: the reset is released on the second
     logic      illegal;
     logic [4:0] trim_held;
+    logic       g4_held;   // GAIN as it stood at the edge that started the conversion
 
     wire released = (edges >= 2);
 
@@ -34,7 +37,10 @@ module rotaz_seq_model #(parameter int N_AZ = 8, N_AMP = 5, N_VALID = 1000) (
             k         <= 0;            // an illegal code goes to off
             illegal   <= 1'b0;
         end else begin
-            if (k == 0) trim_held <= trim_in;   // taken on the edge that starts the conversion
+            if (k == 0) begin                   // taken on the edge that starts the conversion
+                trim_held <= trim_in;
+                g4_held   <= gain;
+            end
             if (k < K_END) k <= k + 1;
         end
 
@@ -45,9 +51,12 @@ module rotaz_seq_model #(parameter int N_AZ = 8, N_AMP = 5, N_VALID = 1000) (
     endtask
 
     // bias_en = k >= 1; ph = k > N_AZ; valid = N_AZ + N_AMP < k <= N_AZ + N_AMP + N_VALID; trim 0 while off.
+    // g4: GAIN itself while off (k = 0: EN low, reset, before the first edge, or after an illegal code), so that
+    // the core rests in its mode's position in power-down; from the first edge on, GAIN as it was at that edge.
     assign bias_en = (k >= 1);
     assign ph      = (k > N_AZ);
     assign valid   = (k > N_AZ + N_AMP) && (k <= N_AZ + N_AMP + N_VALID);
     assign trim    = trim_held;
+    assign g4      = (k == 0) ? gain : g4_held;
     assign defined = !illegal;
 endmodule
