@@ -15,7 +15,7 @@ bench (`python3 flow/flow_bench.py`, bench `flow`) only reads the flow's reports
 | fast Liberty | ff_100C_1v95 | nearest to the fast corner (ff, 1.98 V, 85 C); 30 mV low, so its cells are 2 to 3% slow, which the early derate of 0.95 covers. ff_n40C_1v95 is further off: its flops and clock buffers are 6% faster, its inverters 8% slower |
 | derate | set_timing_derate -early 0.95, -late 1.05 (flow/constraint.sdc) | the specification's 5% |
 | clock | 100 ns on port clk | 10 MHz |
-| inputs | en, trim_in: max 30 ns, min 0 ns after the edge; rst_n: false path | the host's register on the same clock; min 0 makes the hold check real; rst_n is released through the two-flop synchroniser |
+| inputs | en, trim_in, gain: max 30 ns, min 0 ns after the edge; rst_n: false path | the host's register on the same clock; min 0 makes the hold check real on en and trim_in; gain reaches only the latch u_g4, which STA does not time (doc/notes/seq-gain-select.md); rst_n is released through the two-flop synchroniser |
 | outputs | max 25 ns, min 0, 25 fF | the lines to the core |
 | port buffers | buf_2 (BUFFER_PORTS_ARGS) | the stock choice was the delay cell clkdlybuf4s15_1 |
 | HOLD_SLACK_MARGIN | 0.1 ns | routing's detours leave hold positive |
