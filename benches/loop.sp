@@ -103,6 +103,109 @@ xcya y_a z_a sky130_fd_pr__cap_mim_m3_1 W=22.98 L=22.98 MF=1
 xyr1a y_a r_a 0 vdda_a 0 rotaz_tg
 rdcya y_a r_a 1G
 
+* ================= gain 4's connection of both loops (suffixes z4 and a4) =================
+* Cs in two halves: Cs_a (50 units) on B through 3 units (INP in auto-zero, INN in amplify) and R_src to the input
+* source; Cs_b (50 units) on BB held on VREF through one NMOS unit (lvt W=1 L=0.15, gate at VDDA: G4 high), on the
+* same VREF node behind its 1 kOhm source as Z's and Y's switches. BB's INP and INN units (3 + 3) are off. Each half
+* is one square MIM of the 50 units' area with the kit's dw (4.15^2 x 50 = 29.35^2, so W = L = 29.2), as Cs above
+* takes 41.3 for 100 units; the units' extra perimeter is left out as it is there. B and BB carry their wire and
+* bottom-plate estimate of the core (35 fF each). Everything else is the gain-8 connection above.
+vddz4 vddz4 0 {vdd}
+rddz4 vddz4 vdda_z4 0.5
+xbiasz4 vdda_z4 0 vdda_z4 vbn_z4 rotaz_bias
+vcmz4 cmz4 0 0.9
+rcmz4 cmz4 inp_z4 1k
+xotaz4 vdda_z4 0 inp_z4 x_z4 out_z4 vbn_z4 vdda_z4 vdda_z4 rotaz_ota
+xclz4 out_z4 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xzo1z4 z_z4 out_z4 0 vdda_z4 0 rotaz_tg
+xzo2z4 z_z4 out_z4 0 vdda_z4 0 rotaz_tg
+xzo3z4 z_z4 out_z4 0 vdda_z4 0 rotaz_tg
+xzo4z4 z_z4 out_z4 0 vdda_z4 0 rotaz_tg
+vprz4 ox_z4 out_z4 dc 0 ac 0
+iinz4 0 out_z4 dc 0 ac 0
+xsx1z4 ox_z4 x_z4 vdda_z4 vdda_z4 0 rotaz_tgx
+xsx2z4 ox_z4 x_z4 vdda_z4 vdda_z4 0 rotaz_tgx
+xsx3z4 ox_z4 x_z4 vdda_z4 vdda_z4 0 rotaz_tgx
+xsx4z4 ox_z4 x_z4 vdda_z4 vdda_z4 0 rotaz_tgx
+xdx1z4 x_z4 x_z4 0 vdda_z4 0 rotaz_tgx
+xdx2z4 x_z4 x_z4 0 vdda_z4 0 rotaz_tgx
+cwxz4 x_z4 0 20f
+* Cs_a on B: 3 units (on) and R_src to INP = 0.85 V
+xcsaz4 x_z4 b_z4 sky130_fd_pr__cap_mim_m3_1 W=29.2 L=29.2 MF=1
+xsb1z4 b_z4 s_z4 vdda_z4 vdda_z4 0 rotaz_tg
+xsb2z4 b_z4 s_z4 vdda_z4 vdda_z4 0 rotaz_tg
+xsb3z4 b_z4 s_z4 vdda_z4 vdda_z4 0 rotaz_tg
+rsrcz4 vin_z4 s_z4 {rsrc}
+vinz4 vin_z4 0 0.85
+cwbz4 b_z4 0 35f
+* Cs_b on BB: the NMOS unit to VREF (on), BB's INP units (off, to INP's side of R_src) and INN units (off, to INN)
+xcsbz4 x_z4 bb_z4 sky130_fd_pr__cap_mim_m3_1 W=29.2 L=29.2 MF=1
+xmbbz4 bb_z4 vdda_z4 r_z4 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xpb1z4 s_z4 bb_z4 0 vdda_z4 0 rotaz_tg
+xpb2z4 s_z4 bb_z4 0 vdda_z4 0 rotaz_tg
+xpb3z4 s_z4 bb_z4 0 vdda_z4 0 rotaz_tg
+xnb1z4 vin_z4 bb_z4 0 vdda_z4 0 rotaz_tg
+xnb2z4 vin_z4 bb_z4 0 vdda_z4 0 rotaz_tg
+xnb3z4 vin_z4 bb_z4 0 vdda_z4 0 rotaz_tg
+cwbbz4 bb_z4 0 35f
+xcfz4 x_z4 z_z4 sky130_fd_pr__cap_mim_m3_1 W=14.17 L=14.17 MF=1
+xzr1z4 z_z4 r_z4 vdda_z4 vdda_z4 0 rotaz_tg
+xzr2z4 z_z4 r_z4 vdda_z4 vdda_z4 0 rotaz_tg
+rrefz4 vref_z4 r_z4 1k
+vrefz4 vref_z4 0 0.4
+xcbz4 x_z4 y_z4 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xcyz4 y_z4 z_z4 sky130_fd_pr__cap_mim_m3_1 W=22.98 L=22.98 MF=1
+xyr1z4 y_z4 r_z4 vdda_z4 vdda_z4 0 rotaz_tg
+
+vdda4 vdda4 0 {vdd}
+rdda4 vdda4 vdda_a4 0.5
+xbiasa4 vdda_a4 0 vdda_a4 vbn_a4 rotaz_bias
+vcma4 cma4 0 0.9
+rcma4 cma4 inp_a4 1k
+xotaa4 vdda_a4 0 inp_a4 x_a4 out_a4 vbn_a4 vdda_a4 0 rotaz_ota
+xcla4 out_a4 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xsx1a4 out_a4 x_a4 0 vdda_a4 0 rotaz_tgx
+xsx2a4 out_a4 x_a4 0 vdda_a4 0 rotaz_tgx
+xsx3a4 out_a4 x_a4 0 vdda_a4 0 rotaz_tgx
+xsx4a4 out_a4 x_a4 0 vdda_a4 0 rotaz_tgx
+xdx1a4 x_a4 x_a4 0 vdda_a4 0 rotaz_tgx
+xdx2a4 x_a4 x_a4 0 vdda_a4 0 rotaz_tgx
+cwxa4 x_a4 0 20f
+vpra4 oz_a4 out_a4 dc 0 ac 0
+iina4 0 out_a4 dc 0 ac 0
+xzo1a4 z_a4 oz_a4 vdda_a4 vdda_a4 0 rotaz_tg
+xzo2a4 z_a4 oz_a4 vdda_a4 vdda_a4 0 rotaz_tg
+xzo3a4 z_a4 oz_a4 vdda_a4 vdda_a4 0 rotaz_tg
+xzo4a4 z_a4 oz_a4 vdda_a4 vdda_a4 0 rotaz_tg
+rdca4 oz_a4 x_a4 1G
+* Cs_a on B: 3 units (on) and R_src to INN = 0.85 V
+xcsaa4 x_a4 b_a4 sky130_fd_pr__cap_mim_m3_1 W=29.2 L=29.2 MF=1
+xsb1a4 b_a4 s_a4 vdda_a4 vdda_a4 0 rotaz_tg
+xsb2a4 b_a4 s_a4 vdda_a4 vdda_a4 0 rotaz_tg
+xsb3a4 b_a4 s_a4 vdda_a4 vdda_a4 0 rotaz_tg
+rsrca4 vin_a4 s_a4 {rsrc}
+vina4 vin_a4 0 0.85
+cwba4 b_a4 0 35f
+* Cs_b on BB: the NMOS unit to VREF (on), BB's INN units (off, to INN's side of R_src) and INP units (off, to INP)
+xcsba4 x_a4 bb_a4 sky130_fd_pr__cap_mim_m3_1 W=29.2 L=29.2 MF=1
+xmbba4 bb_a4 vdda_a4 r_a4 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnb1a4 s_a4 bb_a4 0 vdda_a4 0 rotaz_tg
+xnb2a4 s_a4 bb_a4 0 vdda_a4 0 rotaz_tg
+xnb3a4 s_a4 bb_a4 0 vdda_a4 0 rotaz_tg
+xpb1a4 vin_a4 bb_a4 0 vdda_a4 0 rotaz_tg
+xpb2a4 vin_a4 bb_a4 0 vdda_a4 0 rotaz_tg
+xpb3a4 vin_a4 bb_a4 0 vdda_a4 0 rotaz_tg
+cwbba4 bb_a4 0 35f
+xcfa4 x_a4 z_a4 sky130_fd_pr__cap_mim_m3_1 W=14.17 L=14.17 MF=1
+xzr1a4 z_a4 r_a4 0 vdda_a4 0 rotaz_tg
+xzr2a4 z_a4 r_a4 0 vdda_a4 0 rotaz_tg
+rrefa4 vref_a4 r_a4 1k
+vrefa4 vref_a4 0 0.4
+xcba4 x_a4 y_a4 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xcya4 y_a4 z_a4 sky130_fd_pr__cap_mim_m3_1 W=22.98 L=22.98 MF=1
+xyr1a4 y_a4 r_a4 0 vdda_a4 0 rotaz_tg
+rdcya4 y_a4 r_a4 1G
+
 * ================= OTA open loop (suffix o): AZ low, 1 pF MIM load =================
 * INP = 0.9 V through 1 kOhm carries the AC input; the DC level of OUT is forced by a very slow feedback
 * to INN (1 GOhm into 1 F: corner 0.16 nHz), so INN is AC-grounded.
@@ -161,23 +264,36 @@ echo "info: open-loop unity-gain crossing $&ugfol MHz"
 * Tian's (Middlebrook's double-injection) method, the loop broken at the OTA output: T = (Tv Ti - 1) /
 * (Tv + Ti + 2), Tv = -v(out)/v(load side), Ti = i(into OTA side)/i(into load side); PM = 180 deg + arg T
 * where |T| = 1. Prints pm_deg (auto-zero loop, the worse of the two R_src; the row pm_az judges it), ugf_mhz
-* (its crossover) and pm_amp_deg (amplify loop, the worse of the two R_src).
+* (its crossover) and pm_amp_deg (amplify loop, the worse of the two R_src); then the same for gain 4's
+* connection: pm_az4_deg (row pm_az4) and pm_amp4_deg. Both connections are in each AC run.
 set pmz = 360
 set pma = 360
 set ugfz = 0
+set pmz4 = 360
+set pma4 = 360
 foreach rs 1000 10
   alter rsrcz = $rs
   alter rsrca = $rs
+  alter rsrcz4 = $rs
+  alter rsrca4 = $rs
   alter @vprz[acmag] = 1
   alter @vpra[acmag] = 1
+  alter @vprz4[acmag] = 1
+  alter @vpra4[acmag] = 1
   alter @iinz[acmag] = 0
   alter @iina[acmag] = 0
+  alter @iinz4[acmag] = 0
+  alter @iina4[acmag] = 0
   ac dec 40 1k 1G
   set pv = $curplot
   alter @vprz[acmag] = 0
   alter @vpra[acmag] = 0
+  alter @vprz4[acmag] = 0
+  alter @vpra4[acmag] = 0
   alter @iinz[acmag] = 1
   alter @iina[acmag] = 1
+  alter @iinz4[acmag] = 1
+  alter @iina4[acmag] = 1
   ac dec 40 1k 1G
   let tvz = -{$pv}.v(out_z) / {$pv}.v(ox_z)
   let tva = -{$pv}.v(out_a) / {$pv}.v(oz_a)
@@ -189,8 +305,19 @@ foreach rs 1000 10
   let tadb = db(ta)
   let tzph = 180 / pi * cph(tz)
   let taph = 180 / pi * cph(ta)
+  * gain 4's connection, the same way
+  let tvz4 = -{$pv}.v(out_z4) / {$pv}.v(ox_z4)
+  let tva4 = -{$pv}.v(out_a4) / {$pv}.v(oz_a4)
+  let tiz4 = (1 + i(vprz4)) / (-i(vprz4))
+  let tia4 = (1 + i(vpra4)) / (-i(vpra4))
+  let tz4 = (tvz4 * tiz4 - 1) / (tvz4 + tiz4 + 2)
+  let ta4 = (tva4 * tia4 - 1) / (tva4 + tia4 + 2)
+  let tz4db = db(tz4)
+  let ta4db = db(ta4)
+  let tz4ph = 180 / pi * cph(tz4)
+  let ta4ph = 180 / pi * cph(ta4)
   * both loop gains at each R_src for the datasheet's plot: frequency and value pairs of |T| (dB) and the
-  * continuous phase of T (deg), auto-zero then amplify
+  * continuous phase of T (deg), auto-zero then amplify (gain 8's connection)
   if $rs = 1000
     wrdata loop_gain_1k.txt tzdb tzph tadb taph
   end
@@ -203,8 +330,14 @@ foreach rs 1000 10
   meas ac pha find taph at=fca
   meas ac f180z when tzph=-180 fall=1
   meas ac gmz find tzdb at=f180z
+  meas ac fcz4 when tz4db=0 fall=1
+  meas ac phz4 find tz4ph at=fcz4
+  meas ac fca4 when ta4db=0 fall=1
+  meas ac pha4 find ta4ph at=fca4
   let pz = 180 + phz
   let pa = 180 + pha
+  let pz4 = 180 + phz4
+  let pa4 = 180 + pha4
   * a phase margin lies within (-180, 180] deg: since the OTA's VBNF resistor went to 7 to 98 MOhm, the
   * continuous phase of the amplify loop comes out 360 deg high at ss_cold (pha 259.7 deg, pm_amp_deg 360)
   if pz > 180
@@ -213,9 +346,18 @@ foreach rs 1000 10
   if pa > 180
     let pa = pa - 360
   end
+  if pz4 > 180
+    let pz4 = pz4 - 360
+  end
+  if pa4 > 180
+    let pa4 = pa4 - 360
+  end
   let fczm = fcz / 1e6
   let fcam = fca / 1e6
+  let fcz4m = fcz4 / 1e6
+  let fca4m = fca4 / 1e6
   echo "info: R_src $rs: auto-zero PM $&pz deg at $&fczm MHz (|T| at -180 deg: $&gmz dB), amplify PM $&pa deg at $&fcam MHz"
+  echo "info: R_src $rs, gain 4: auto-zero PM $&pz4 deg at $&fcz4m MHz, amplify PM $&pa4 deg at $&fca4m MHz"
   if pz < $pmz
     set pmz = "$&pz"
     set ugfz = "$&fczm"
@@ -223,10 +365,18 @@ foreach rs 1000 10
   if pa < $pma
     set pma = "$&pa"
   end
+  if pz4 < $pmz4
+    set pmz4 = "$&pz4"
+  end
+  if pa4 < $pma4
+    set pma4 = "$&pa4"
+  end
 end
 echo "pm_deg = $pmz"
 echo "ugf_mhz = $ugfz"
 echo "pm_amp_deg = $pma"
+echo "pm_az4_deg = $pmz4"
+echo "pm_amp4_deg = $pma4"
 * CPU time of this run, for the table of each bench's CPU time
 rusage everything
 .endc
