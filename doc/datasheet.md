@@ -1,15 +1,16 @@
 # ROTAZ datasheet
 
-ROTAZ is a SKY130 hard macro: a rapid-on, auto-zeroed, trimmed switched-capacitor amplifier of fixed gain 8. You
-give it a 0 to 100 mV differential voltage (a shunt or a sense voltage) at 0.2 to 1.4 V common mode, raise EN, and
-about 1.4 us later it raises VALID with OUT = VREF + 8 (INP - INN), 0.4 to 1.2 V, driving the 1 pF input of your
+ROTAZ is a SKY130 hard macro: a rapid-on, auto-zeroed, trimmed switched-capacitor amplifier of gain 8, or gain 4
+on its GAIN pin. You give it a 0 to 100 mV differential voltage (a shunt or a sense voltage; 0 to 200 mV in gain 4,
+for over-range readings and larger shunts) at 0.2 to 1.4 V common mode, raise EN, and about 1.4 us later it raises
+VALID with OUT = VREF + 8 (INP - INN) (or VREF + 4 (INP - INN)), 0.4 to 1.2 V, driving the 1 pF input of your
 on-chip ADC. Between readings it has no static current path: it draws 0.15 uA at the fast corner and 85 C, most of
 it the clock gate's own toggling, and 0.035 uA with the clock stopped.
 
 Use it where a diagnostic voltage is polled: in a laser-driver or transimpedance chip, for instance, where an
 amplifier kept biased all the time would waste power, and one that settles slowly after wake-up would turn its
 settling into a monitoring error. Its OTA is auto-zeroed at every conversion, so its offset needs no trim; its gain
-is trimmed once per die at test, in steps of about 0.25 %, through five TRIM pins.
+is trimmed once per die at test, in steps of about 0.25 %, through five TRIM pins, and one code serves both gains.
 
 Every figure below names the run that made it (see [Runs](#runs)) and whether it comes from the schematic, from
 the macro with its OTA and bias extracted from their layout, or from the behavioural model.
@@ -19,15 +20,19 @@ the macro with its OTA and bias extracted from their layout, or from the behavio
 ```
             P1 +--------+        Cf (12 units) + trim bank (bridge Cb, groups 1..16)
  INP --o/ o----+        |      +------||------+---------- Z --o/ o-- VREF   (P1)
-               |  Cs    |  X   |               |              o/ o-- OUT    (P2)
+               |  Cs_a  |  X   |               |              o/ o-- OUT    (P2)
  INN --o/ o----+--||----+------+--o/ o--+      |
-            P2    B  (100 units)|   P1E  |      |     X switch: 4 low-Vt transmission
-                                |  OTA   |      |     gates, 2-unit dummy on X
+            P2    B (50 units)  |   P1E  |      |     X switch: 4 low-Vt transmission
+ INP --o/ o----+--||----+       |        |      |     gates, 2-unit dummy on X
+ INN --o/ o----+  Cs_b (50 units): BB switches with B in gain 8 (P1B, P2B);
+   P1B, P2B   BB       in gain 4 BB sits on VREF (G4) and Cs_a alone samples
+                                |  OTA   |      |
                          VCM ---+ +\     |      |
                                   | >----+------+--- OUT --> your ADC (1 pF)
                             X ----+ -/   Cc always; Cc_AZ added during auto-zero
- EN, CLK, RSTN --> sequencer --> BIAS_EN, PH --> phase generator --> P1E, P1, P2 (non-overlapping)
+ EN, CLK, RSTN --> sequencer --> BIAS_EN, PH --> phase generator --> P1E, P1, P2, P1B, P2B (non-overlapping)
  TRIM[4:0] ------> sequencer (sampled as a conversion starts) --> trim bank
+ GAIN -----------> sequencer (passed through in power-down, frozen through a conversion) --> G4
                                                bias (beta multiplier) --> VBN --> OTA
 ```
 
@@ -37,6 +42,7 @@ the macro with its OTA and bias extracted from their layout, or from the behavio
 | auto-zero (8 cycles) | the OTA in unity gain through the X switch stores its offset on Cs while Cs takes INP; Cf and the trim bank are reset to VREF |
 | transition | P1E opens X first (bottom-plate sampling), then P1, then P2 closes, each gap at least 1.1 ns long (the phase generator's non-overlap) |
 | amplify (5 cycles, then the read window) | Cs switches to INN: OUT = VREF + (Cs / Cf(code)) (INP - INN), the stored offset cancels |
+| gain 4 (GAIN high) | Cs_b's bottom plate BB stays on VREF through one NMOS unit for the whole conversion (and in power-down), and only Cs_a (half of Cs) switches: OUT = VREF + (Cs_a / Cf(code)) (INP - INN). Cs_b stays on X, so the loops see the capacitance of gain 8 |
 
 Every sampling, feedback and trim capacitor is the same 4 x 4 um cap_mim_m3_1 unit, so the gain does not move
 between the kit's capacitor corners.
@@ -51,11 +57,12 @@ between the kit's capacitor corners.
 | INN | analog input | connected to Cs from the end of auto-zero until EN falls: OUT follows it | the negative side |
 | VCM | analog reference | the OTA's input common mode; OUT and X rest on it in power-down | 0.9 V |
 | VREF | analog reference | the output's zero level; Cf and the trim bank are reset to it in auto-zero | 0.4 V |
-| OUT | analog output | VREF + 8 (INP - INN), valid while VALID is high | your ADC's input, 1 pF |
+| OUT | analog output | VREF + 8 (INP - INN), or VREF + 4 (INP - INN) with GAIN high; valid while VALID is high | your ADC's input, 1 pF |
 | CLK | digital input | the sequencer's clock, 10 MHz; it may stop (low) while EN is low | your 10 MHz clock |
 | RSTN | digital input | asynchronous reset, active low, released through two flops | low until VDDA and VDDD are up |
 | EN | digital input | starts a conversion when it rises, powers down when it falls; synchronous to CLK | a register clocked by CLK |
 | TRIM0..TRIM4 | digital input | the gain code, TRIM0 the least significant bit; sampled as a conversion starts | the code that the production trim procedure picked |
+| GAIN | digital input (VDDD domain) | 0: gain 8, 1: gain 4. Passed to the core while EN is low, frozen from a conversion's first clock edge to EN's fall | a register clocked by CLK, changed while EN is low |
 | VALID | digital output | high during the read window | your ADC's sample request |
 
 ## Operating conditions
@@ -67,10 +74,11 @@ These are the conditions that the sign-off benches cover; outside them nothing w
 | VDDA = VDDD | 1.62 to 1.98 V | corners tt (1.8 V), ss_cold, fs_cold and sf_hot (1.62 V), ff_hot (1.98 V); supplies through 0.5 Ohm |
 | temperature | -40 to 85 C | tt 27 C, ss_cold and fs_cold -40 C, ff_hot and sf_hot 85 C |
 | process | ss to ff, and the skewed fs and sf | ss_cold: ss devices, resistors and capacitors high; ff_hot: ff, resistors and capacitors low; fs_cold and sf_hot: the kit's fs (slow NMOS, fast PMOS) and sf (the reverse), resistors and capacitors low |
-| INP - INN | 0 to 100 mV | trim at 10 and 90 mV, function at 0 and 100 mV, wake-up at 90 mV, offset at 0 mV |
+| INP - INN | 0 to 100 mV (gain 8), 0 to 200 mV (gain 4) | trim at 10 and 90 mV, function at 0 and 100 mV, wake-up at 90 mV, offset at 0 mV; in gain 4 the gain at 20 and 180 mV, function at 0 and 200 mV, wake-up at 180 mV, offset at 0 mV |
 | input common mode | 0.2 to 1.4 V | the function rows at 0.2, 0.8 and 1.4 V; every other bench at 0.8 V |
 | source impedance of INP, INN | 1 kOhm each | every transient bench; the loop bench also at 10 Ohm |
-| VCM, VREF | 0.9 V, 0.4 V | voltage sources through 1 kOhm each |
+| VCM, VREF | 0.9 V, 0.4 V | voltage sources through 1 kOhm each; the loop bench's source-impedance study also 10 Ohm to 10 kOhm (see limits of use) |
+| GAIN | low or high; changed only while EN is low | in the benches GAIN moves only while EN is low, 100 to 200 ns before EN rises |
 | OUT load | 1 pF | a kit MIM capacitor on OUT |
 | CLK | 10 MHz, 1 ns edges | through 50 Ohm |
 | EN | rising 10 ns after a CLK rising edge | as a register clocked by CLK drives it; low for at least 300 ns between conversions |
@@ -233,6 +241,17 @@ in power-down the bank sits at code 0. A change of TRIM while EN is high takes e
 (sequencer bench). In the benches TRIM moves only while EN is low, settled 200 ns before EN rises. The code
 comes from the production trim procedure below; the gain rows show that one code, picked at 27 C and 1.8 V, holds
 the gain within 0.090 % of 8 over the five corners, and within 0.121 % over 20 mismatch samples at tt.
+
+### GAIN
+
+GAIN selects the gain: low for 8, high for 4. The sequencer passes it to the core (G4) through a latch that is
+open while the sequencer is off, so in power-down the core follows GAIN at once, with no clock edge (1.05 ns in the
+modes bench), and Cs_b's bottom plate already rests in the selected mode's position when EN rises. The latch
+closes at the conversion's first clock edge (E1) and holds the gain until EN falls: a change of GAIN while EN is
+high waits for the next conversion (sequencer bench; modes bench, GAIN rising mid auto-zero: the conversion stays in
+gain 8). Change GAIN while EN is low, as the benches do. The latch is not timed by the flow's static timing (its
+enable is a register's output, not a clock): it closes 0.52 to 1.48 ns after CLK at E1, so a GAIN change within
+about 2 ns after E1 may be taken into that conversion instead of waiting (design note *The sequencer's gain select*).
 
 ## Production trim procedure
 
