@@ -2,8 +2,11 @@
 * A template: rotaz.model_bench fills the marked fields and runs it in $SIGNOFF_DIR. The connections use
 * rotaz_core_s, the core of spice/rotaz_core.spice as it stands with its phase lines made ports (held at the
 * phase's levels), the X switch's current sensed (QX) and X brought out; the OTA and bias are the cells that
-* signoff supplies (extracted once drawn). Sources as the harness gives them: INP, INN, VCM, VREF through 1 kOhm,
-* supplies through 0.5 Ohm, the ADC's 1 pF MIM on OUT.
+* signoff supplies (extracted once drawn). Ports: VDDA VSSA INP INN VCM VREF OUT BIAS_EN PH G4 T0..T4, then
+* P1E P1 P2 P1B P2B QX X. Gain 8 (G4 = 0): P1B = P1, P2B = P2. The auto-zero and amplify connections take
+* G4, P1B and P2B from sources that the control block moves to gain 4 (G4 = 1, P1B = P2B = 0: BB on VREF
+* through its NMOS unit, B's three units alone on INP or INN) for gain 4's noise runs, after gain 8's. Sources as
+* the harness gives them: INP, INN, VCM, VREF through 1 kOhm, supplies through 0.5 Ohm, the ADC's 1 pF MIM on OUT.
 .include @HEADER@
 .include @NETLIST@
 .include @KIT@
@@ -25,7 +28,9 @@ rinpz inpsz inp_z 1k
 vinnz innsz 0 {vicm}
 rinnz innsz inn_z 1k
 xclz out_z 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xcz vdda_z 0 inp_z inn_z vcm_z vref_z out_z vdda_z 0 @TZ@ vdda_z vdda_z 0 qz x_z rotaz_core_s
+vg4z g4_z 0 0
+vp1bz p1b_z 0 {vdd}
+xcz vdda_z 0 inp_z inn_z vcm_z vref_z out_z vdda_z 0 g4_z @TZ@ vdda_z vdda_z 0 p1b_z 0 qz x_z rotaz_core_s
 
 * ============ amplify connection (a): PH = 1, P2 = 1, P1E = P1 = 0 ====================================
 * X has no DC path in amplify (the charge that auto-zero left holds it): a noiseless 1 GOhm from OUT gives it
@@ -41,7 +46,9 @@ rinpa inpsa inp_a 1k
 vinna innsa 0 dc {vicm} ac 0
 rinna innsa inn_a 1k
 xcla out_a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xca vdda_a 0 inp_a inn_a vcm_a vref_a out_a vdda_a vdda_a @TA@ 0 0 vdda_a qa x_a rotaz_core_s
+vg4a g4_a 0 0
+vp2ba p2b_a 0 {vdd}
+xca vdda_a 0 inp_a inn_a vcm_a vref_a out_a vdda_a vdda_a g4_a @TA@ 0 0 vdda_a 0 p2b_a qa x_a rotaz_core_s
 rdca out_a x_a 1G noisy=0
 rdcya xca.xtrim.y vref_a 1G noisy=0
 
@@ -59,7 +66,7 @@ rinpc inpsc inp_c 1k
 vinnc innsc 0 {vicm}
 rinnc innsc inn_c 1k
 xclc out_c 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xcc vdda_c 0 inp_c inn_c vcm_c vref_c out_c vdda_c 0 @TC@ 0 vdda_c 0 qc x_c rotaz_core_s
+xcc vdda_c 0 inp_c inn_c vcm_c vref_c out_c vdda_c 0 0 @TC@ 0 vdda_c 0 vdda_c 0 qc x_c rotaz_core_s
 rdcc out_c x_c 1T noisy=0
 iinc 0 x_c dc 0 ac 0
 rdcyc xcc.xtrim.y vref_c 1G noisy=0
@@ -155,6 +162,32 @@ echo "blk_az_q_c = $&azq"
 noise v(out_a) vcma dec 40 300k 2G
 let ampo = onoise_total
 echo "blk_amp_out_v = $&ampo"
+
+* ---- gain 4: G4 = 1, P1B = P2B = 0 in the auto-zero and amplify connections; the charge at X when P1E opens
+*      and the noise at OUT again (each now holds BB's noise on VREF through its NMOS unit at its sample)
+alter vg4z dc = @VDD@
+alter vp1bz dc = 0
+alter vg4a dc = @VDD@
+alter vp2ba dc = 0
+op
+let bbz = v(xcz.bb) - v(vref_z)
+let bba = v(xca.bb) - v(vref_a)
+echo "info: gain 4: BB less VREF $&bbz V (auto-zero), $&bba V (amplify)"
+noise v(qz) vcmz dec 40 300k 2G
+setplot previous
+let sq = (onoise_spectrum / (2 * pi * frequency))^2
+let n = length(sq)
+let k = 1
+let acc = 0
+while k < n
+  let acc = acc + 0.5 * (sq[k] + sq[k-1]) * (frequency[k] - frequency[k-1])
+  let k = k + 1
+end
+let azq4 = sqrt(acc)
+echo "blk_az_q4_c = $&azq4"
+noise v(out_a) vcma dec 40 300k 2G
+let ampo4 = onoise_total
+echo "blk_amp_out4_v = $&ampo4"
 rusage everything
 .endc
 .end

@@ -38,7 +38,8 @@ xbph ph_s 0 0 vddd vddd ph sky130_fd_sc_hd__buf_2
 * the macro's estimated wire loads of the logic-to-core lines
 cwben bias_en 0 20f
 cwph ph 0 20f
-xcq vdda 0 inp inn vcm vref out bias_en ph @TQ@ qx x p1e p2 qo rotaz_core_q
+* gain 8: G4 low
+xcq vdda 0 inp inn vcm vref out bias_en ph 0 @TQ@ qx x p1e p2 qo rotaz_core_q
 * Deviations of X, OUT, Y and Z from their nominal levels, for the measures below: meas keeps about 7 digits, so a
 * level read as itself would lose its last microvolt. Measuring sources on their own nodes; they load nothing.
 bxdev xdev 0 v = v(x) - 0.9
@@ -48,13 +49,15 @@ bzdev zdev 0 v = v(xcq.z) - 0.4
 bbdev bdev 0 v = v(xcq.b) - {vicm}
 
 * ============ the amplify connection, stepped down (d) and up (u) ======================================
-* Two copies of rotaz_core_s held in amplify: P2 = 1, P1E = P1 = 0 throughout, the harness's sources through 1 kOhm,
-* the ADC's 1 pF. Their INN moves with the conversion's P2 (a measuring source: it loads nothing): up by @VDOWN@ V
-* in (d), so that OUT falls from X's level to about VREF as in a conversion of 0 V, by @VUP@ V in (u), so
-* that OUT rises to the top of its range. X and Y have no DC path in amplify: at the operating point 1 nS from OUT
-* to X and from Y to VREF give them their levels, and both open as PH rises, before the step, so that no charge
-* reaches X through them in the window. Each core's QO is the current into its OTA's inverting input, QX the
-* current that its switches on X deliver (at 85 C their junctions leak pA).
+* Two copies of rotaz_core_s held in amplify in gain 8: P2 = P2B = 1, P1E = P1 = P1B = G4 = 0 throughout, the
+* harness's sources through 1 kOhm, the ADC's 1 pF. Their INN moves with the conversion's P2 (a measuring source:
+* it loads nothing): up by @VDOWN@ V in (d), so that OUT falls from X's level to about VREF as in a conversion of
+* 0 V, by @VUP@ V in (u), so that OUT rises to the top of its range. X and Y have no DC path in amplify: at the
+* operating point 1 uS from OUT to X and from Y to VREF give them their levels, and both open as PH rises, before
+* the step, so that no charge reaches X through them in the window. (With 1 nS, and the core's Cs in two halves,
+* the operating point failed and ngspice's transient fallback left OUT at the rail: doc/notes/model-gain4.md.)
+* Each core's QO is the current into its OTA's inverting input, QX the current that its switches on X deliver (at
+* 85 C their junctions leak pA).
 vdd_d vdd_ds 0 {vdd}
 rdd_d vdd_ds vdda_d 0.5
 vcm_d vcm_ds 0 {vcm_v}
@@ -66,9 +69,9 @@ rinp_d inp_ds inp_d 1k
 binn_d inn_ds 0 v = {vicm} + @VDOWN@ * v(p2) / {vdd}
 rinn_d inn_ds inn_d 1k
 xcl_d out_d 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcd vdda_d 0 inp_d inn_d vcm_d vref_d out_d vdda_d vdda_d @TD@ 0 0 vdda_d qx_d x_d rotaz_core_s
-bdcx_d out_d x_d i = (v(out_d) - v(x_d)) * 1e-9 * (time < @TGATE@ ? 1 : 0)
-bdcy_d xcd.xtrim.y vref_d i = (v(xcd.xtrim.y) - v(vref_d)) * 1e-9 * (time < @TGATE@ ? 1 : 0)
+xcd vdda_d 0 inp_d inn_d vcm_d vref_d out_d vdda_d vdda_d 0 @TD@ 0 0 vdda_d 0 vdda_d qx_d x_d rotaz_core_s
+bdcx_d out_d x_d i = (v(out_d) - v(x_d)) * 1e-6 * (time < @TGATE@ ? 1 : 0)
+bdcy_d xcd.xtrim.y vref_d i = (v(xcd.xtrim.y) - v(vref_d)) * 1e-6 * (time < @TGATE@ ? 1 : 0)
 bxdev_d xdev_d 0 v = v(x_d) - 0.9
 bodev_d odev_d 0 v = v(out_d) - 0.4
 bydev_d ydev_d 0 v = v(xcd.xtrim.y) - 0.4
@@ -85,9 +88,9 @@ rinp_u inp_us inp_u 1k
 binn_u inn_us 0 v = {vicm} + @VUP@ * v(p2) / {vdd}
 rinn_u inn_us inn_u 1k
 xcl_u out_u 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcu vdda_u 0 inp_u inn_u vcm_u vref_u out_u vdda_u vdda_u @TU@ 0 0 vdda_u qx_u x_u rotaz_core_s
-bdcx_u out_u x_u i = (v(out_u) - v(x_u)) * 1e-9 * (time < @TGATE@ ? 1 : 0)
-bdcy_u xcu.xtrim.y vref_u i = (v(xcu.xtrim.y) - v(vref_u)) * 1e-9 * (time < @TGATE@ ? 1 : 0)
+xcu vdda_u 0 inp_u inn_u vcm_u vref_u out_u vdda_u vdda_u 0 @TU@ 0 0 vdda_u 0 vdda_u qx_u x_u rotaz_core_s
+bdcx_u out_u x_u i = (v(out_u) - v(x_u)) * 1e-6 * (time < @TGATE@ ? 1 : 0)
+bdcy_u xcu.xtrim.y vref_u i = (v(xcu.xtrim.y) - v(vref_u)) * 1e-6 * (time < @TGATE@ ? 1 : 0)
 bxdev_u xdev_u 0 v = v(x_u) - 0.9
 bodev_u odev_u 0 v = v(out_u) - 0.4
 bydev_u ydev_u 0 v = v(xcu.xtrim.y) - 0.4

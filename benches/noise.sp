@@ -18,7 +18,9 @@ btemp tdeg 0 v = temper
 * own connection (switches as rotaz_tg units held on or off, the bias block enabled) and run in .noise, so every
 * figure is an estimate. Sources as the harness gives them (INP, INN, VCM, VREF through 1 kOhm, counted: a
 * source's resistance is part of each connection; supplies through 0.5 Ohm; 1 pF MIM, the ADC, on OUT); the
-* core's capacitors (Cs 100 units, Cf 12 units, the trim bank at code 16) and estimated wire loads.
+* core's capacitors (Cs 100 units in two halves of 50 on B and BB, Cf 12 units, the trim bank at code
+* 16) and estimated wire loads. Gain 8 first; then the auto-zero and amplify connections are moved to gain 4
+* (G4 = 1, P1B = P2B = 0: BB on VREF through its NMOS unit) for the gain-4 terms.
 
 * ============ 1. Auto-zero connection (suffix z): PH = 0, P1E = P1 = AZ = 1, P2 = 0 ====================
 * The OTA in unity gain through the X switch: OUT drives X; B takes INP, Z and Y take VREF; Cc_AZ in.
@@ -46,30 +48,36 @@ xsxd0z x_z x_z 0 vdda_z 0 rotaz_tgx
 xsxd1z x_z x_z 0 vdda_z 0 rotaz_tgx
 xshxz x_z vcm_z 0 vdda_z 0 rotaz_tg
 cwxz x_z 0 40f
-* Cs: X to B; B to INP through 6 units (on, P1), to INN through 6 units (off, P2)
+* Cs: 50 units X to B and 50 X to BB. B to INP through 3 units (on, P1), to INN through 3 (off, P2); BB likewise
+* through P1B (a source: on in gain 8, off in gain 4) and P2B (off), and to VREF through the NMOS unit (G4, a
+* source: off in gain 8, on in gain 4)
 xcs0z x_z b_z rotaz_cs10
 xcs1z x_z b_z rotaz_cs10
 xcs2z x_z b_z rotaz_cs10
 xcs3z x_z b_z rotaz_cs10
 xcs4z x_z b_z rotaz_cs10
-xcs5z x_z b_z rotaz_cs10
-xcs6z x_z b_z rotaz_cs10
-xcs7z x_z b_z rotaz_cs10
-xcs8z x_z b_z rotaz_cs10
-xcs9z x_z b_z rotaz_cs10
-cwbz b_z 0 70f
+xcs5z x_z bb_z rotaz_cs10
+xcs6z x_z bb_z rotaz_cs10
+xcs7z x_z bb_z rotaz_cs10
+xcs8z x_z bb_z rotaz_cs10
+xcs9z x_z bb_z rotaz_cs10
+cwbz b_z 0 35f
+cwbbz bb_z 0 35f
 xsp0z inp_z b_z vdda_z vdda_z 0 rotaz_tg
 xsp1z inp_z b_z vdda_z vdda_z 0 rotaz_tg
 xsp2z inp_z b_z vdda_z vdda_z 0 rotaz_tg
-xsp3z inp_z b_z vdda_z vdda_z 0 rotaz_tg
-xsp4z inp_z b_z vdda_z vdda_z 0 rotaz_tg
-xsp5z inp_z b_z vdda_z vdda_z 0 rotaz_tg
+xspb0z inp_z bb_z p1b_z vdda_z 0 rotaz_tg
+xspb1z inp_z bb_z p1b_z vdda_z 0 rotaz_tg
+xspb2z inp_z bb_z p1b_z vdda_z 0 rotaz_tg
 xsn0z inn_z b_z 0 vdda_z 0 rotaz_tg
 xsn1z inn_z b_z 0 vdda_z 0 rotaz_tg
 xsn2z inn_z b_z 0 vdda_z 0 rotaz_tg
-xsn3z inn_z b_z 0 vdda_z 0 rotaz_tg
-xsn4z inn_z b_z 0 vdda_z 0 rotaz_tg
-xsn5z inn_z b_z 0 vdda_z 0 rotaz_tg
+xsnb0z inn_z bb_z 0 vdda_z 0 rotaz_tg
+xsnb1z inn_z bb_z 0 vdda_z 0 rotaz_tg
+xsnb2z inn_z bb_z 0 vdda_z 0 rotaz_tg
+xmbbz bb_z g4_z vref_z 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+vp1bz p1b_z 0 {vdd}
+vg4z g4_z 0 0
 vinpz inpsz 0 {vin_v}
 rinpz inpsz inp_z 1k
 vinnz innsz 0 {vin_v}
@@ -122,29 +130,35 @@ cwxa x_a 0 40f
 * X's DC level (in the circuit, the charge left by auto-zero): a noiseless 1 GOhm from OUT, a bench device whose
 * corner with Cf (~0.4 kHz) lies far below the band
 rdca out_a x_a 1G noisy=0
+* Cs in its halves: B to INN through 3 units (on, P2), BB to INN through 3 units on P2B (a source: on in gain 8,
+* off in gain 4), BB to VREF through the NMOS unit (G4: off in gain 8, on in gain 4); the INP units off
 xcs0a x_a b_a rotaz_cs10
 xcs1a x_a b_a rotaz_cs10
 xcs2a x_a b_a rotaz_cs10
 xcs3a x_a b_a rotaz_cs10
 xcs4a x_a b_a rotaz_cs10
-xcs5a x_a b_a rotaz_cs10
-xcs6a x_a b_a rotaz_cs10
-xcs7a x_a b_a rotaz_cs10
-xcs8a x_a b_a rotaz_cs10
-xcs9a x_a b_a rotaz_cs10
-cwba b_a 0 70f
+xcs5a x_a bb_a rotaz_cs10
+xcs6a x_a bb_a rotaz_cs10
+xcs7a x_a bb_a rotaz_cs10
+xcs8a x_a bb_a rotaz_cs10
+xcs9a x_a bb_a rotaz_cs10
+cwba b_a 0 35f
+cwbba bb_a 0 35f
 xsp0a inp_a b_a 0 vdda_a 0 rotaz_tg
 xsp1a inp_a b_a 0 vdda_a 0 rotaz_tg
 xsp2a inp_a b_a 0 vdda_a 0 rotaz_tg
-xsp3a inp_a b_a 0 vdda_a 0 rotaz_tg
-xsp4a inp_a b_a 0 vdda_a 0 rotaz_tg
-xsp5a inp_a b_a 0 vdda_a 0 rotaz_tg
+xspb0a inp_a bb_a 0 vdda_a 0 rotaz_tg
+xspb1a inp_a bb_a 0 vdda_a 0 rotaz_tg
+xspb2a inp_a bb_a 0 vdda_a 0 rotaz_tg
 xsn0a inn_a b_a vdda_a vdda_a 0 rotaz_tg
 xsn1a inn_a b_a vdda_a vdda_a 0 rotaz_tg
 xsn2a inn_a b_a vdda_a vdda_a 0 rotaz_tg
-xsn3a inn_a b_a vdda_a vdda_a 0 rotaz_tg
-xsn4a inn_a b_a vdda_a vdda_a 0 rotaz_tg
-xsn5a inn_a b_a vdda_a vdda_a 0 rotaz_tg
+xsnb0a inn_a bb_a p2b_a vdda_a 0 rotaz_tg
+xsnb1a inn_a bb_a p2b_a vdda_a 0 rotaz_tg
+xsnb2a inn_a bb_a p2b_a vdda_a 0 rotaz_tg
+xmbba bb_a g4_a vref_a 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+vp2ba p2b_a 0 {vdd}
+vg4a g4_a 0 0
 vinpa inpsa 0 {vin_v}
 rinpa inpsa inp_a 1k
 vinna innsa 0 {vin_v}
@@ -198,29 +212,32 @@ xshxc x_c vcm_c 0 vdda_c 0 rotaz_tg
 cwxc x_c 0 40f
 rdcc out_c x_c 1T noisy=0
 iinc 0 x_c dc 0 ac 0
+* Cs in its halves, gain 8: B and BB to INP through 3 units each (on), to INN (off); BB's NMOS unit off
 xcs0c x_c b_c rotaz_cs10
 xcs1c x_c b_c rotaz_cs10
 xcs2c x_c b_c rotaz_cs10
 xcs3c x_c b_c rotaz_cs10
 xcs4c x_c b_c rotaz_cs10
-xcs5c x_c b_c rotaz_cs10
-xcs6c x_c b_c rotaz_cs10
-xcs7c x_c b_c rotaz_cs10
-xcs8c x_c b_c rotaz_cs10
-xcs9c x_c b_c rotaz_cs10
-cwbc b_c 0 70f
+xcs5c x_c bb_c rotaz_cs10
+xcs6c x_c bb_c rotaz_cs10
+xcs7c x_c bb_c rotaz_cs10
+xcs8c x_c bb_c rotaz_cs10
+xcs9c x_c bb_c rotaz_cs10
+cwbc b_c 0 35f
+cwbbc bb_c 0 35f
 xsp0c inp_c b_c vdda_c vdda_c 0 rotaz_tg
 xsp1c inp_c b_c vdda_c vdda_c 0 rotaz_tg
 xsp2c inp_c b_c vdda_c vdda_c 0 rotaz_tg
-xsp3c inp_c b_c vdda_c vdda_c 0 rotaz_tg
-xsp4c inp_c b_c vdda_c vdda_c 0 rotaz_tg
-xsp5c inp_c b_c vdda_c vdda_c 0 rotaz_tg
+xspb0c inp_c bb_c vdda_c vdda_c 0 rotaz_tg
+xspb1c inp_c bb_c vdda_c vdda_c 0 rotaz_tg
+xspb2c inp_c bb_c vdda_c vdda_c 0 rotaz_tg
 xsn0c inn_c b_c 0 vdda_c 0 rotaz_tg
 xsn1c inn_c b_c 0 vdda_c 0 rotaz_tg
 xsn2c inn_c b_c 0 vdda_c 0 rotaz_tg
-xsn3c inn_c b_c 0 vdda_c 0 rotaz_tg
-xsn4c inn_c b_c 0 vdda_c 0 rotaz_tg
-xsn5c inn_c b_c 0 vdda_c 0 rotaz_tg
+xsnb0c inn_c bb_c 0 vdda_c 0 rotaz_tg
+xsnb1c inn_c bb_c 0 vdda_c 0 rotaz_tg
+xsnb2c inn_c bb_c 0 vdda_c 0 rotaz_tg
+xmbbc bb_c 0 vref_c 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 vinpc inpsc 0 dc {vin_v} ac 0
 rinpc inpsc inp_c 1k
 vinnc innsc 0 {vin_v}
@@ -264,6 +281,9 @@ let tk = v(tdeg) + 273.15
 let rr = v(vrr) / 1e-6
 set tk = "$&tk"
 set rr = "$&rr"
+* the supply as simulated, for gain 4's gate levels below
+let vgd = v(vddz)
+set vgd = "$&vgd"
 echo "info: temperature $tk K; res_high_po W=0.69 L=18: $rr Ohm"
 
 * ---- 4. the resistor's noise against 4kTR: the run fails when it is off by more than 2%
@@ -363,6 +383,33 @@ echo "total_uv = $&total"
 let totq = sqrt($azq^2 + ampin^2)
 echo "az_q_in_uv = $azq"
 echo "total_q_uv = $&totq"
+
+* ---- gain 4: G4 = 1, P1B = P2B = 0 in the auto-zero and amplify connections (BB on VREF through its NMOS unit
+*      in both phases, B's three units alone on INP or INN). The charge at X when P1E opens over Cs_a (50 of Cs's
+*      100 units), the noise at OUT in amplify over 4; each holds BB's noise at its own sample, once.
+alter vg4z dc = $vgd
+alter vp1bz dc = 0
+alter vg4a dc = $vgd
+alter vp2ba dc = 0
+noise v(qz) vcmz dec 40 300k 2G
+setplot previous
+let sq = (onoise_spectrum / (2 * pi * frequency))^2
+let n = length(sq)
+let k = 1
+let acc = 0
+while k < n
+  let acc = acc + 0.5 * (sq[k] + sq[k-1]) * (frequency[k] - frequency[k-1])
+  let k = k + 1
+end
+let azq4 = sqrt(acc) / ($cs / 2) * 1e6
+set azq4 = "$&azq4"
+noise v(out_a) vcma dec 40 300k 2G
+let ampo4 = onoise_total * 1e6
+let ampin4 = ampo4 / 4
+let totq4 = sqrt($azq4^2 + ampin4^2)
+echo "az_q_in4_uv = $azq4"
+echo "amp_in4_uv = $&ampin4"
+echo "total_q4_uv = $&totq4"
 * CPU time of this run
 rusage everything
 .endc

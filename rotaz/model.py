@@ -8,6 +8,17 @@ import math
 K_BOLTZMANN = 1.380649e-23   # J/K
 GAMMA_CHANNEL = 2.0 / 3.0    # channel-noise factor of a long-channel MOSFET in saturation
 CODE_MIN, CODE_MAX = 0, 31
+# The GAIN pin's two modes, named by their nominal gain: 8 (GAIN low: Cs is both halves, B and BB switch together)
+# and 4 (GAIN high: only Cs_a on B samples and takes INN; BB sits on VREF through one NMOS unit for the whole
+# conversion, so Cs_b stays on X as a fixed load). Every function of the conversion takes the mode as a parameter.
+MODES = (8, 4)
+
+
+def check_mode(mode):
+    """The mode (8 or 4) as given; anything else raises ValueError."""
+    if isinstance(mode, bool) or mode not in MODES:
+        raise ValueError(f"gain mode {mode!r} is not one of {MODES}")
+    return mode
 
 
 def _finite(name, value):
@@ -139,6 +150,13 @@ class Params:
     gm1_s: float                # one side of the input pair
     gm3_s: float                # the mirror's diode side
     c_miller_az_f: float        # Cc + Cc_AZ (auto-zero)
+    # Gain 4 (GAIN high): the half of Cs that still samples, and the gain-4 connections' own noise readings
+    cs_a_f: float               # Cs_a, the units on B (counted): gain 4's sampling capacitor
+    c_b_a_f: float              # B alone in gain 4: Cs_a and B's own wiring
+    r_on_a_ohm: float           # the input switches of B alone (half the units of gain 8's six)
+    c_bb_f: float               # BB: Cs_b and BB's wiring (X held by the loop), for the kT/C estimate of BB
+    az_q4_c: float              # rms charge noise at X when P1E opens, gain-4 auto-zero connection (.noise)
+    amp_out4_v: float           # rms noise at OUT, gain-4 amplify connection (.noise)
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
@@ -163,6 +181,28 @@ class Params:
                 _finite(field.name, value)
             else:
                 _positive(field.name, value)
+        if not self.cs_a_f < self.cs_f:
+            raise ValueError(f"Cs_a = {self.cs_a_f:.4g} F is not a part of Cs = {self.cs_f:.4g} F")
+
+    def cs_active_f(self, mode=8):
+        """The sampling capacitance of the mode: Cs (both halves) in gain 8, Cs_a in gain 4."""
+        return self.cs_f if check_mode(mode) == 8 else self.cs_a_f
+
+    def c_b_active_f(self, mode=8):
+        """What the input source charges through the input switches in the mode (X held by the loop)."""
+        return self.c_b_f if check_mode(mode) == 8 else self.c_b_a_f
+
+    def r_on_active_ohm(self, mode=8):
+        """The on-resistance of the input switches that connect the source in the mode."""
+        return self.r_on_in_ohm if check_mode(mode) == 8 else self.r_on_a_ohm
+
+    def az_q_active_c(self, mode=8):
+        """The charge noise at X when P1E opens, read in the mode's own auto-zero connection."""
+        return self.az_q_c if check_mode(mode) == 8 else self.az_q4_c
+
+    def amp_out_active_v(self, mode=8):
+        """The noise at OUT in the mode's own amplify connection."""
+        return self.amp_out_v if check_mode(mode) == 8 else self.amp_out4_v
 
     def cf_f(self, code):
         """Cf(code) = Cf's own units + the bank's bridge at that code."""
@@ -217,13 +257,16 @@ class Conversion:
     settle_v: float
 
 
-def az_residual_v(p):
+def az_residual_v(p, mode=8):
     """vos_az = [C_X (X_az - X_0) + Cs dB_0 + Cf dZ_0 + Cb dY_0] / Cs: the charge that X held at the start of the
     charge window short of the settled auto-zero's, input-referred. X_0 is X then; dB_0, dZ_0, dY_0 are B, Z and
     Y off INP, VREF and VREF (Cf: Cf's own units; Cb: the bridge). Once the loop has settled only X's own
-    residual is left (a few uV); a ringing loop leaves its other plates off too (fs_cold: B 57 uV)."""
-    return (p.cx_f * (p.x_az_v - p.x_p1e_v) + p.cs_f * p.b_start_dev_v + p.cf_main_f * p.z_start_dev_v
-            + p.c_unit_f * p.y_start_dev_v) / p.cs_f
+    residual is left (a few uV); a ringing loop leaves its other plates off too (fs_cold: B 57 uV).
+    Cs is the mode's (Cs_a in gain 4): in gain 4 BB rests on VREF through the whole conversion and is taken to
+    take no part; B's residual is read in gain 8, where each half has the same time constant as in gain 4."""
+    cs = p.cs_active_f(mode)
+    return (p.cx_f * (p.x_az_v - p.x_p1e_v) + cs * p.b_start_dev_v + p.cf_main_f * p.z_start_dev_v
+            + p.c_unit_f * p.y_start_dev_v) / cs
 
 
 def kick_charge_c(p):
@@ -285,8 +328,8 @@ def y_charge_c(p, code=16):
     return p.c_y_f * p.dy_chg_v - p.c_unit_f * p.dx_chg_v - 16 * p.c_unit_f * p.dz_chg_v
 
 
-def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
-    """OUT (V) at VALID for a differential input vin_v (V) at trim code code.
+def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8, mode=8):
+    """OUT (V) at VALID for a differential input vin_v (V) at trim code code, in gain mode mode (8 or 4).
 
     The conversion as its equations. Auto-zero leaves on the summing node X the charge
 
@@ -348,24 +391,32 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
     Y is reset to VREF until P1E and then floats: the charge that its reset switch leaves on it, dq_y = C_Y dY -
     Cb dX - n(code) Cu dZ over the same window, moves X's balance through the bridge.
 
+    Gain 4 (mode 4): Cs_b's bottom plate BB rests on VREF through the whole conversion, so its charge
+    Cs_b (X - VREF) changes only with X and joins C_X's term: the equations hold with Cs replaced by Cs_a
+    wherever Cs takes the input (G = Cs_a / Cf_e, every vos term over Cs_a), while C_X, beta, C_XO, A0 and the
+    switches' charges on X are gain 8's (the X side of the circuit is the same). The charges come from the
+    gain-8 charge transient: on the X side gain 4 differs only in that BB rests on VREF instead of switching (a
+    gain-4 copy of the core in that transient was tried and not kept: doc/notes/model-gain4.md).
+
     r_source_ohm: the input source impedance of each input; None is the harness's 1 kOhm, which the amplify
     connection's -3 dB frequency already holds. Returns a Conversion."""
     vin = _finite("vin_v", vin_v)
     cx = p.cx_f
-    vos_charge = -p.dq_c / p.cs_f
-    vos_kick = -kick_charge_c(p) / p.cs_f
-    vos_y = -(p.c_unit_f / p.c_y_f) * y_charge_c(p, code) / p.cs_f
-    vos_az = az_residual_v(p)
-    out = p.vref_v + (p.cs_f / p.cf_f(code)) * vin
+    cs = p.cs_active_f(mode)
+    vos_charge = -p.dq_c / cs
+    vos_kick = -kick_charge_c(p) / cs
+    vos_y = -(p.c_unit_f / p.c_y_f) * y_charge_c(p, code) / cs
+    vos_az = az_residual_v(p, mode)
+    out = p.vref_v + (cs / p.cf_f(code)) * vin
     for _ in range(iterations):
         cxo = p.cxo_at_f(out)
         cf_e = p.cf_f(code) + cxo
         if not cf_e > 0:
             raise ValueError(f"the effective feedback capacitance {cf_e:.4g} F is not positive")
-        vos_held = (p.out_az_v - p.vref_v) * cxo / p.cs_f
+        vos_held = (p.out_az_v - p.vref_v) * cxo / cs
         a0 = secant_a0(p.conv_levels, p.out_az_v, out)
-        gain = closed_loop_gain(p.cs_f, cf_e, cx, a0)
-        vos_level = (p.out_az_v - p.vref_v) * cx / (a0 * p.cs_f)
+        gain = closed_loop_gain(cs, cf_e, cx, a0)
+        vos_level = (p.out_az_v - p.vref_v) * cx / (a0 * cs)
         vos = vos_charge + vos_kick + vos_y + vos_level + vos_held + vos_az
         out = p.vref_v + gain * (vin + vos)
     # settling at VALID: the loop's step from OUT_az, and the input's part through B's pole in cascade
@@ -374,7 +425,7 @@ def convert(p, vin_v, code=16, r_source_ohm=None, iterations=8):
     loop_part = slewed_residual_v(step, t, p.tau_amp_s, p.slew_v_per_s)
     settle = loop_part
     if r_source_ohm is not None:
-        tau_b = tau_b_for_source_s(p, r_source_ohm)
+        tau_b = tau_b_for_source_s(p, r_source_ohm, mode)
         signal = gain * vin
         # the input's share settles through B and the loop in cascade, instead of the loop alone
         settle += signal * (two_pole_residual(t, tau_b, p.tau_amp_s) - single_pole_residual(t, p.tau_amp_s))
@@ -394,15 +445,16 @@ def auto_zero_time_s(p):
     return N_AZ_CYCLES * T_CLOCK_S
 
 
-def tau_b_for_source_s(p, r_source_ohm):
-    """B's time constant with a source of r_source_ohm: (R_source + R_on) C_B; the loop holds X, so B sees Cs."""
-    return (_positive("r_source_ohm", r_source_ohm) + p.r_on_in_ohm) * p.c_b_f
+def tau_b_for_source_s(p, r_source_ohm, mode=8):
+    """B's time constant with a source of r_source_ohm: (R_source + R_on) C_B; the loop holds X, so B sees Cs.
+    In gain 4 the source charges B alone (Cs_a and B's wiring) through B's own switches (half the units)."""
+    return (_positive("r_source_ohm", r_source_ohm) + p.r_on_active_ohm(mode)) * p.c_b_active_f(mode)
 
 
-def gain_at(p, code=16, r_source_ohm=None, vlo_v=0.010, vhi_v=0.090):
-    """The conversion slope (V/V) between vlo_v and vhi_v, as the trim procedure measures it."""
-    lo = convert(p, vlo_v, code, r_source_ohm).out_v
-    hi = convert(p, vhi_v, code, r_source_ohm).out_v
+def gain_at(p, code=16, r_source_ohm=None, vlo_v=0.010, vhi_v=0.090, mode=8):
+    """The conversion slope (V/V) between vlo_v and vhi_v, as the trim procedure measures it, in mode mode."""
+    lo = convert(p, vlo_v, code, r_source_ohm, mode=mode).out_v
+    hi = convert(p, vhi_v, code, r_source_ohm, mode=mode).out_v
     return (hi - lo) / (vhi_v - vlo_v)
 
 
@@ -420,10 +472,14 @@ class Noise:
     ktc_inn_uv: float
     plan_total_uv: float
     az_formula_uv: float
+    ktc_bb_in_uv: float         # gain 4: sqrt(kT / C_BB) Cs_b / Cs_a, one sample of BB (an estimate, printed only);
+                                # 0 in gain 8, where BB is half of B
 
 
-def noise(p, gain):
-    """The noise terms for a conversion of gain gain.
+def noise(p, gain, mode=8):
+    """The noise terms for a conversion of gain gain in mode mode (8 or 4).
+
+
 
     Noise per sample (an estimate: ngspice has no periodic noise analysis, so each phase is frozen in its own
     connection and its .noise integrated). A conversion samples twice: P1E freezes the charge on X, and the ADC
@@ -441,20 +497,34 @@ def noise(p, gain):
     The auto-zero term is also given as the voltage at X (az_x) beside the textbook estimate for a Miller OTA in
     unity gain, 2 gamma (1 + gm3/gm1) kT / C_miller with C_miller = Cc + Cc_AZ (gamma = 2/3), which leaves out the
     bias's noise, the loop's peaking and the X switch.
+
+    Gain 4 (mode 4): the charges at X refer to the input over Cs_a (G = Cs_a / Cf), so the same charge noise is
+    twice the input voltage: az_q_in = az_q4 / Cs_a, amp_in = amp_out4 / G, ktc_y_in over Cs_a. az_q4 and
+    amp_out4 are read in the gain-4 connections (BB on VREF through its NMOS unit, B's three units alone on INP
+    or INN), so each holds what BB does at its sample. BB is on VREF in both phases and is sampled twice: its
+    noise v_BB at P1E puts Cs_b v_BB on X (in az_q4: the charge comes through the X switch while the loop holds
+    X), and its noise when the ADC reads moves OUT by (Cs_b / Cf) v_BB (in amp_out4); each is v_BB Cs_b / Cs_a =
+    v_BB at the input, and the two are independent (BB's pole, ~100 MHz, against 500 ns between the samples).
+    The model counts them there, once each, and nowhere else. ktc_bb_in is the passive estimate of one of them,
+    sqrt(kT / C_BB) Cs_b / Cs_a with C_BB = Cs_b + BB's wiring, printed beside. The plan's sum (plan_total) in
+    gain 4 uses kT/Cs_a for the INP and INN connections and gain 8's noise voltage at X (X's level in auto-zero
+    is held by the same loop in both modes).
     """
     g = _positive("gain", gain)
-    az_q_in = p.az_q_c / p.cs_f
-    amp_in = p.amp_out_v / g
-    ktc_y_in = ktc_noise_v(p.c_y_f, p.temp_k) * p.c_unit_f / p.cs_f
+    cs = p.cs_active_f(mode)
+    az_q_in = p.az_q_active_c(mode) / cs
+    amp_in = p.amp_out_active_v(mode) / g
+    ktc_y_in = ktc_noise_v(p.c_y_f, p.temp_k) * p.c_unit_f / cs
     total = math.sqrt(az_q_in ** 2 + amp_in ** 2 + ktc_y_in ** 2)
-    az_in = p.az_x_v * p.cx_f / p.cs_f
-    ktc_s = ktc_noise_v(p.cs_f, p.temp_k)
+    az_in = p.az_x_v * p.cx_f / cs
+    ktc_s = ktc_noise_v(cs, p.temp_k)
     plan = math.sqrt(az_in ** 2 + amp_in ** 2 + 2 * ktc_s ** 2)
     formula = math.sqrt(2 * GAMMA_CHANNEL * (1 + p.gm3_s / p.gm1_s) * K_BOLTZMANN * p.temp_k / p.c_miller_az_f)
+    ktc_bb = 0.0 if mode == 8 else ktc_noise_v(p.c_bb_f, p.temp_k) * (p.cs_f - p.cs_a_f) / p.cs_a_f
     uv = 1e6
     return Noise(az_q_in_uv=az_q_in * uv, amp_in_uv=amp_in * uv, ktc_y_in_uv=ktc_y_in * uv, total_uv=total * uv,
                  az_x_uv=p.az_x_v * uv, az_in_uv=az_in * uv, ktc_inp_uv=ktc_s * uv, ktc_inn_uv=ktc_s * uv,
-                 plan_total_uv=plan * uv, az_formula_uv=formula * uv)
+                 plan_total_uv=plan * uv, az_formula_uv=formula * uv, ktc_bb_in_uv=ktc_bb * uv)
 
 
 def worst(values, key=abs):
@@ -527,6 +597,12 @@ def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
     cx = need(blk, "blk_cx_f")
     cs = sampling_capacitance_f(need(blk, "blk_n_cs_units"), c_unit, cx / need(blk, "blk_cx_over_cs"))
     cf_main = need(blk, "blk_n_cf_units") * c_unit
+    # gain 4: the units on B (Cs_a); B's and BB's wiring; B's input switches against both halves' (blk_r_on_in_ohm
+    # is the on-resistance of all the INP switches of gain 8, B's and BB's together)
+    cs_a = need(blk, "blk_n_cs_a_units") * c_unit
+    c_b_wire, c_bb_wire = need(blk, "blk_c_b_wire_f"), need(blk, "blk_c_bb_wire_f")
+    r_on = need(blk, "blk_r_on_in_ohm")
+    r_on_a = r_on * need(blk, "blk_n_in_sw_units") / _positive("blk_n_in_sw_a_units", need(blk, "blk_n_in_sw_a_units"))
     levels = tuple((lv, need(blk, level_name(lv))) for lv in LEVELS_V)
     out_az = 0.9 + need(blk, "blk_out_az_dev_v")
     x_steps, q_steps = [], []
@@ -555,10 +631,12 @@ def params_from_figures(corner, blk, chg, t_valid_after_ph_s, vref_v=0.4):
         z_start_dev_v=need(chg, "chg_z_start_dev_v"), y_start_dev_v=need(chg, "chg_y_start_dev_v"),
         f_az_hz=need(blk, "blk_f_az_hz"),
         f_amp_hz=need(blk, "blk_f_amp_hz"), t_amp_s=t_amp, slew_v_per_s=abs(i_tail) / cc,
-        c_b_f=cs + need(blk, "blk_c_b_wire_f"), r_on_in_ohm=need(blk, "blk_r_on_in_ohm"),
+        c_b_f=cs + c_b_wire + c_bb_wire, r_on_in_ohm=r_on,
         az_q_c=need(blk, "blk_az_q_c"), az_x_v=need(blk, "blk_az_x_v"),
         amp_out_v=need(blk, "blk_amp_out_v"), gm1_s=need(blk, "blk_gm1_s"), gm3_s=need(blk, "blk_gm3_s"),
-        c_miller_az_f=cc + need(blk, "blk_ccaz_f"))
+        c_miller_az_f=cc + need(blk, "blk_ccaz_f"),
+        cs_a_f=cs_a, c_b_a_f=cs_a + c_b_wire, r_on_a_ohm=r_on_a, c_bb_f=cs - cs_a + c_bb_wire,
+        az_q4_c=need(blk, "blk_az_q4_c"), amp_out4_v=need(blk, "blk_amp_out4_v"))
 
 
 CS_AC_AGREEMENT = 1e-3   # Cs read at the sampling instant (AC) against its counted units: beyond it, a warning
@@ -587,7 +665,7 @@ RHO_LONG = 0.999   # a high-pass this close to its full value at f_lo has a corn
 def ota_charge_from_balance(cs_f, cx_f, cf_main_f, cb_f, dq_c, dx_v, db_v, dy_v, dz_v):
     """The charge (C) that the OTA's input gave X over the charge transient's window: what X's capacitors gained,
     Cs (dX - dB) + Cf (dX - dZ) + Cb (dX - dY) + (C_X - Cs - Cf - Cb) dX, less what the switches on X delivered
-    (dq). X conducts through nothing else."""
+    (dq). X conducts through nothing else. In gain 8 B and BB move together: Cs is both halves, dB is B's."""
     c_rest = cx_f - cs_f - cf_main_f - cb_f
     gained = cs_f * (dx_v - db_v) + cf_main_f * (dx_v - dz_v) + cb_f * (dx_v - dy_v) + c_rest * dx_v
     return gained - dq_c

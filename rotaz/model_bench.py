@@ -27,17 +27,32 @@ F_CXO_DC_HZ = 10.0        # and here, far below the hold's corner: what does not
 V_STEP_DOWN_V = 0.0625    # INN steps of the amplify connections in the charge deck: OUT from X's level to ~VREF,
 V_STEP_UP_V = -0.0375     # and to ~1.2 V, the top of the output range
 T_EN_MACRO_S = 260e-9     # EN of the comparison, 10 ns after a clock edge
-T_VALID_MACRO_S = T_EN_MACRO_S + 90e-9 + 800e-9 + 500e-9
+T_VALID_AFTER_EN_S = 90e-9 + 800e-9 + 500e-9
+T_VALID_MACRO_S = T_EN_MACRO_S + T_VALID_AFTER_EN_S
 T_VALID_WINDOW_S = 60e-9
+T_STOP_AFTER_VALID_S = 70e-9
+# The gain-4 conversion in the same transient: EN low 1500 ns after it rose, GAIN and the inputs moved while EN is
+# low (200 ns before the next EN, over 10 ns), EN high again 1800 ns after the first, 10 ns after a clock edge.
+VID4_V = 0.100            # its differential input: OUT at about 0.8 V as the gain-8 conversion's
+T_EN_HIGH_S = 1500e-9
+T_EN4_MACRO_S = T_EN_MACRO_S + 1800e-9
+T_MOVE4_S = T_EN4_MACRO_S - 210e-9
+T_VALID4_MACRO_S = T_EN4_MACRO_S + T_VALID_AFTER_EN_S
 
 _X_SWITCH = re.compile(r"^(x\S+)\s+OUT\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tgx?)\s*$", re.I)
 _DUMMY = re.compile(r"^(x\S+)\s+X\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tgx?)\s*$", re.I)
-_PHASE = re.compile(r"^x\S+\s+PH\s+VDDA\s+VSSA\s+P1E\s+P1\s+P2\s+rotaz_phase\s*$", re.I)
+_PHASE = re.compile(r"^x\S+\s+PH\s+VDDA\s+VSSA\s+P1E\s+P1\s+P2\s+G4\s+P1B\s+P2B\s+rotaz_phase\s*$", re.I)
 _UNIT = re.compile(r"^x\S+\s+X\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=4\s+l=4\s*$", re.I)
-_BLOCK10 = re.compile(r"^x\S+\s+X\s+B\s+rotaz_cs10\s*$", re.I)
+_BLOCK10 = re.compile(r"^x\S+\s+X\s+(B|BB)\s+rotaz_cs10\s*$", re.I)
+# the input switches of the two halves: INP to B on P1, to BB on P1B; INN to B on P2, to BB on P2B
+_IN_SWITCH = re.compile(r"^x\S+\s+(INP|INN)\s+(B|BB)\s+(P1|P2|P1B|P2B)\s+VDDA\s+VSSA\s+rotaz_tg\s*$", re.I)
+# gain 4's hold of BB on VREF: one NMOS, gate G4
+_BB_HOLD = re.compile(r"^x\S+\s+BB\s+G4\s+VREF\s+VSSA\s+sky130_fd_pr__nfet_\S+(\s+\w+\s*=\s*\S+)*\s*$", re.I)
 _OTHER_ON_X = re.compile(r"^(x\S+)\s+X\s+(\S+\s+\S+\s+VDDA\s+VSSA\s+rotaz_tgx?)\s*$", re.I)
 _OTA = re.compile(r"^(x\S+\s+VDDA\s+VSSA\s+\S+\s+)X(\s+OUT\s+.*\brotaz_ota)\s*$", re.I)
-_B_WIRE = re.compile(r"^c\S*\s+B\s+VSSA\s+(\S+)\s*$", re.I)
+_B_WIRE = re.compile(r"^c\S*\s+(B|BB)\s+VSSA\s+(\S+)\s*$", re.I)
+CORE_PORTS = "VDDA VSSA INP INN VCM VREF OUT BIAS_EN PH G4 T0 T1 T2 T3 T4".split()
+PARTS_SWITCH_UNITS = 6    # benches/model_parts.sp reads the on-resistance of six input switch units in parallel
 
 
 def _spice_number(text):
@@ -51,17 +66,25 @@ def _spice_number(text):
 def derive_core(text):
     """The core of spice/rotaz_core.spice as two derived subcircuits, and what was found in it.
 
-    rotaz_core_s: the phase generator taken out and P1E, P1, P2 made ports (held at a phase's levels), the X
-    ends of the X switch, its dummy and any other switch on X through 0 V sources whose current is QX (1 V per
-    A), the OTA's inverting input through one whose current is QO, X a port.
+    rotaz_core_s: the phase generator taken out and P1E, P1, P2, P1B, P2B made ports (held at a phase's levels:
+    in gain 8 P1B = P1 and P2B = P2, in gain 4 P1B = P2B = 0 and the core's port G4 = 1), the X ends of the X
+    switch, its dummy and any other switch on X through 0 V sources whose current is QX (1 V per A), the OTA's
+    inverting input through one whose current is QO, X a port.
     rotaz_core_q: the same sensing with the phase generator in place; X, P1E and P2 ports.
-    Raises BenchError when the core does not have the expected X switch, dummy, phase generator or capacitors."""
+    info counts what the model takes from the core: Cs's units on B (cs_a_units, gain 4's Cs_a) and on BB
+    (cs_b_units), Cf's, the wiring of B and BB, the input switch units of each half and BB's hold on VREF.
+    Raises BenchError when the core does not have the expected X switch, dummy, phase generator (with G4, P1B
+    and P2B), capacitors, input switches of both halves or BB's hold."""
     match = re.search(r"(?ims)^\.subckt\s+rotaz_core\s+(.*?)$(.*?)^\.ends\b.*?$", text)
     if not match:
         raise BenchError(f"{CORE} defines no rotaz_core")
     ports, body = match[1].split(), match[2].splitlines()
+    if [p.upper() for p in ports] != CORE_PORTS:
+        raise BenchError(f"rotaz_core's ports are {' '.join(ports)}, not {' '.join(CORE_PORTS)}, which the model's "
+                         "decks connect by position")
     info = {"ota": 0, "other_switches_on_x": 0, "x_switch_units": 0, "dummy_units": 0, "cs_units": 0,
-            "cf_units": 0, "c_b_wire_f": 0.0}
+            "cs_a_units": 0, "cs_b_units": 0, "cf_units": 0, "c_b_wire_f": 0.0, "c_bb_wire_f": 0.0,
+            "in_switches": {}, "bb_hold": 0}
     static, edges = [], []
     for line in body:
         stripped = line.strip()
@@ -82,14 +105,24 @@ def derive_core(text):
             other = _OTHER_ON_X.match(stripped)
             info["other_switches_on_x"] += 1
             stripped = f"{other[1]} XH {other[2]}"
-        if _BLOCK10.match(stripped):
+        block = _BLOCK10.match(stripped)
+        if not block and re.match(r"^x\S+\s+X\s+\S+\s+rotaz_cs10\s*$", stripped, re.I):
+            raise BenchError(f"a block of Cs on X to neither B nor BB, which the model does not count: {stripped}")
+        if block:
             info["cs_units"] += 10
+            info["cs_a_units" if block[1].upper() == "B" else "cs_b_units"] += 10
         unit = _UNIT.match(stripped)
         if unit and unit[1].upper() == "Z":
             info["cf_units"] += 1
         wire = _B_WIRE.match(stripped)
         if wire:
-            info["c_b_wire_f"] += _spice_number(wire[1])
+            info["c_b_wire_f" if wire[1].upper() == "B" else "c_bb_wire_f"] += _spice_number(wire[2])
+        switch = _IN_SWITCH.match(stripped)
+        if switch:
+            key = tuple(w.upper() for w in switch.groups())
+            info["in_switches"][key] = info["in_switches"].get(key, 0) + 1
+        if _BB_HOLD.match(stripped):
+            info["bb_hold"] += 1
         static.append(stripped)
         edges.append(stripped)
     for line in static:
@@ -100,13 +133,25 @@ def derive_core(text):
                 continue
             raise BenchError(f"a device on X whose current the model does not sense: {line}")
     if len([line for line in edges if _PHASE.match(line)]) != 1:
-        raise BenchError("the core has no phase generator (rotaz_phase on PH, P1E, P1, P2)")
+        raise BenchError("the core has no phase generator (rotaz_phase on PH, P1E, P1, P2, G4, P1B, P2B)")
     if info["ota"] != 1:
         raise BenchError(f"the core's OTA with its inverting input on X was not found once: {info}")
     if not info["x_switch_units"] or not info["dummy_units"]:
         raise BenchError(f"the core's X switch or its dummy was not found: {info}")
-    if not info["cs_units"] or not info["cf_units"]:
-        raise BenchError(f"the core's Cs or Cf units were not found: {info}")
+    if not info["cs_a_units"] or not info["cs_b_units"] or not info["cf_units"]:
+        raise BenchError(f"the core's Cs halves (B, BB) or Cf units were not found: {info}")
+    wanted = {("INP", "B", "P1"), ("INP", "BB", "P1B"), ("INN", "B", "P2"), ("INN", "BB", "P2B")}
+    if set(info["in_switches"]) != wanted:
+        raise BenchError(f"the core's input switches are not INP and INN to B on P1, P2 and to BB on P1B, P2B: "
+                         f"{sorted(info['in_switches'])}")
+    sw = info["in_switches"]
+    info["in_sw_units"] = sw[("INP", "B", "P1")] + sw[("INP", "BB", "P1B")]
+    info["in_sw_a_units"] = sw[("INP", "B", "P1")]
+    if info["in_sw_units"] != PARTS_SWITCH_UNITS:
+        raise BenchError(f"the core has {info['in_sw_units']} INP switch units, the parts deck reads "
+                         f"{PARTS_SWITCH_UNITS}: change benches/model_parts.sp with the core")
+    if info["bb_hold"] != 1:
+        raise BenchError(f"BB's hold on VREF (one NMOS, gate G4) was found {info['bb_hold']} times, not once")
     sense = ["* the X ends of the X switch, its dummy and the other switches on X (the power-down hold) through 0 V",
              "* sources; QX = their current into X (1 V per A): the only conducting paths into X",
              "vsxm XS X 0", "vsdm XD X 0", "vshm XH X 0",
@@ -114,7 +159,7 @@ def derive_core(text):
              "* the OTA's inverting input through a 0 V source; QO = the current into the OTA's input (1 V per A)",
              "vsin X XI 0", "hsin QO VSSA vsin 1"]
     out = ["* derived by rotaz.model_bench from rotaz_core (spice/rotaz_core.spice); written for one run",
-           f".subckt rotaz_core_s {' '.join(ports)} P1E P1 P2 QX X", *static, *sense, ".ends rotaz_core_s",
+           f".subckt rotaz_core_s {' '.join(ports)} P1E P1 P2 P1B P2B QX X", *static, *sense, ".ends rotaz_core_s",
            f".subckt rotaz_core_q {' '.join(ports)} QX X P1E P2 QO", *edges, *sense, ".ends rotaz_core_q"]
     return "\n".join(out) + "\n", info
 
@@ -200,7 +245,7 @@ def block_deck(sim, core_file, ota, vicm, code=CODE, x_az_v=None):
               "TC": tpins("vdda_c"), "OPLINES": "\n".join(op), "MIMS": "\n".join(mims),
               "MIMLINES": "\n".join(mimlines), "BANKLINES": "\n".join(bank), "LEVELLINES": "\n".join(levels),
               "FQHI": f"{F_CXO_HI_HZ:g}", "FQLO": f"{F_CXO_LO_HZ:g}", "FQDC": f"{F_CXO_DC_HZ:g}",
-              "XAZ": f"{x_az_v or 0:.9g}"}
+              "XAZ": f"{x_az_v or 0:.9g}", "VDD": f"{sim.vdd:g}"}
     return _fill(text, fields)
 
 
@@ -222,21 +267,48 @@ def charge_deck(sim, core_file, vicm, code=CODE):
     return _fill((BENCHES / "model_charge.sp").read_text(), fields)
 
 
-def macro_deck(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0):
-    """The comparison, from benches/model_macro.sp. r_extra_ohm adds a resistor in series with each input
-    source (on top of the harness's 1 kOhm), for the source-impedance check of rotaz.model_uses."""
+def macro_deck(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0, vid4=None):
+    """The comparison, from benches/model_macro.sp: one conversion of vid in gain 8 and, when vid4 is given, a
+    second of vid4 in gain 4 in the same transient (GAIN and the inputs moved while EN is low). r_extra_ohm adds
+    a resistor in series with each input source (on top of the harness's 1 kOhm), for the source-impedance check
+    of rotaz.model_uses."""
     kit, harness, macro = sim.includes
     trims = [f"vt{bit} trim{bit}_s 0 {'{vddd}' if (code >> bit) & 1 else '0'}" for bit in range(5)]
     params = ".param " + " ".join(f"{k}={v}" for k, v in sim.params.items())
     params += "\n.param " + " ".join(f"model_spare{n}=0" for n in range(20))
+    en = [(T_EN_MACRO_S, "{vddd}")]
+    if vid4 is None:
+        inp, inn, gain, meas4 = f"{{{vicm:g} + {vid:g} / 2}}", f"{{{vicm:g} - {vid:g} / 2}}", "0", ""
+        t_stop = T_VALID_MACRO_S + T_STOP_AFTER_VALID_S
+    else:
+        en += [(T_EN_MACRO_S + T_EN_HIGH_S, "0"), (T_EN4_MACRO_S, "{vddd}")]
+        edge = 10e-9
+        inp = _pwl_points(vicm + vid / 2, T_MOVE4_S, edge, vicm + vid4 / 2)
+        inn = _pwl_points(vicm - vid / 2, T_MOVE4_S, edge, vicm - vid4 / 2)
+        gain = _pwl_points("0", T_MOVE4_S, 1e-9, "{vddd}")
+        meas4 = "\n".join([".meas tran mac_out4_v find v(out) when v(valid)={vddd/2} rise=2",
+                           ".meas tran mac_tvalid4_s when v(valid)={vddd/2} rise=2"])
+        t_stop = T_VALID4_MACRO_S + T_STOP_AFTER_VALID_S
+    points = ["0 0"]
+    level = "0"
+    for t, value in en:
+        points += [f"{_ns(t)} {level}", f"{_ns(t + 1e-9)} {value}"]
+        level = value
     text = _fill((BENCHES / "model_macro.sp").read_text(),
                  {"HEADER": str(sim.header), "NETLIST": str(sim.netlist), "KIT": str(kit), "HARNESS": str(harness),
-                  "MACRO": str(macro), "VICM": f"{vicm:g}", "VID": f"{vid:g}", "TRIMLINES": "\n".join(trims),
-                  "PARAMS": params})
+                  "MACRO": str(macro), "EN": f"pwl({' '.join(points)})", "VINP": inp, "VINN": inn, "GAIN": gain,
+                  "MEAS4": meas4, "TSTOP": _ns(t_stop), "TRIMLINES": "\n".join(trims), "PARAMS": params})
     if r_extra_ohm:
         text = text.replace("vinp inp_s 0", "rxp inp_s inp_x {:g}\nvinp inp_x 0".format(r_extra_ohm))
         text = text.replace("vinn inn_s 0", "rxn inn_s inn_x {:g}\nvinn inn_x 0".format(r_extra_ohm))
     return text
+
+
+def _pwl_points(before, t_move, edge, after):
+    """pwl(0 before t_move before t_move+edge after): one move of a source."""
+    def value(x):
+        return x if isinstance(x, str) else f"{x:.6f}"
+    return f"pwl(0 {value(before)} {_ns(t_move)} {value(before)} {_ns(t_move + edge)} {value(after)})"
 
 
 def _fill(text, fields):
@@ -257,7 +329,7 @@ def run_deck(sim, name, text, expect, temp_c):
 
 BLOCK_NAMES = ["blk_temp_k", "blk_x_az_dev_v", "blk_out_az_dev_v", "blk_gm1_s", "blk_gm3_s", "blk_i_tail_a",
                "blk_res_noise_ratio", "blk_cx_f", "blk_cx_over_cs", "blk_f_az_hz", "blk_g_ac", "blk_f_amp_hz",
-               "blk_az_x_v", "blk_az_q_c", "blk_amp_out_v"]
+               "blk_az_x_v", "blk_az_q_c", "blk_amp_out_v", "blk_az_q4_c", "blk_amp_out4_v"]
 
 
 def part_names():
@@ -293,7 +365,9 @@ def corner_params(sim, vicm):
     chg, cpu2 = run_deck(sim, "model_charge", charge_deck(sim, core_file, vicm), CHARGE_NAMES, sim.temp)
     cpu1 += cpu3
     blk = dict(blk, blk_n_cf_units=float(info["cf_units"]), blk_n_cs_units=float(info["cs_units"]),
-               blk_c_b_wire_f=info["c_b_wire_f"],
+               blk_n_cs_a_units=float(info["cs_a_units"]), blk_c_b_wire_f=info["c_b_wire_f"],
+               blk_c_bb_wire_f=info["c_bb_wire_f"], blk_n_in_sw_units=float(info["in_sw_units"]),
+               blk_n_in_sw_a_units=float(info["in_sw_a_units"]),
                blk_f_cxo_hi_hz=F_CXO_HI_HZ, blk_f_cxo_lo_hz=F_CXO_LO_HZ, blk_f_cxo_dc_hz=F_CXO_DC_HZ)
     try:
         params = model.params_from_figures(sim.env.get("SIGNOFF_CORNER", "?"), blk, chg, T_VALID_AFTER_PH_S)
@@ -316,14 +390,26 @@ def _included(netlist):
 
 def macro_out(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0, name="model_macro"):
     """OUT at VALID of one conversion on the transistors (V), and its cpu seconds."""
-    figures, cpu = run_deck(sim, name, macro_deck(sim, vicm, vid, code, r_extra_ohm),
-                            ["mac_out_v", "mac_tvalid_s", "supply_a_v", "supply_d_v"], sim.temp)
+    outs, cpu = macro_outs(sim, vicm, vid, code, r_extra_ohm, name)
+    return outs[0], cpu
+
+
+def macro_outs(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0, name="model_macro", vid4=None):
+    """OUT at VALID on the transistors (V): [gain 8 at vid] or, with vid4, [gain 8 at vid, gain 4 at vid4] from
+    one transient; and its cpu seconds."""
+    expect = ["mac_out_v", "mac_tvalid_s", "supply_a_v", "supply_d_v"]
+    valids = [("mac_tvalid_s", T_VALID_MACRO_S)]
+    if vid4 is not None:
+        expect += ["mac_out4_v", "mac_tvalid4_s"]
+        valids.append(("mac_tvalid4_s", T_VALID4_MACRO_S))
+    figures, cpu = run_deck(sim, name, macro_deck(sim, vicm, vid, code, r_extra_ohm, vid4), expect, sim.temp)
     for key, supply in (("supply_a_v", sim.vdd), ("supply_d_v", sim.vddd)):
         if abs(figures[key] - supply) > 0.01:
             raise BenchError(f"{key} = {figures[key]:.4f} V, not {supply:g} V: a .param did not win")
-    if abs(figures["mac_tvalid_s"] - T_VALID_MACRO_S) > T_VALID_WINDOW_S:
-        raise BenchError(f"VALID rose at {figures['mac_tvalid_s'] * 1e9:.1f} ns, expected {T_VALID_MACRO_S * 1e9:.0f} ns")
-    return figures["mac_out_v"], cpu
+    for key, expected in valids:
+        if abs(figures[key] - expected) > T_VALID_WINDOW_S:
+            raise BenchError(f"VALID rose at {figures[key] * 1e9:.1f} ns, expected {expected * 1e9:.0f} ns")
+    return [figures["mac_out_v"]] + ([figures["mac_out4_v"]] if vid4 is not None else []), cpu
 
 
 def params_json(params):
@@ -337,12 +423,27 @@ def params_from_json(text):
     return model.Params(**raw)
 
 
-def figures_of(params, conv, tran_out_v, blk, chg, info):
-    """The bench's printed figures, in the row's units."""
+def figures_of(params, conv, tran_out_v, blk, chg, info, conv4=None, tran_out4_v=None):
+    """The bench's printed figures, in the row's units. conv4 and tran_out4_v: the gain-4 conversion of the model
+    and of the transistors; without them the gain-4 figures that need the transistors are left out."""
     nz = model.noise(params, conv.gain)
+    if conv4 is None:
+        conv4 = model.convert(params, VID4_V, CODE, mode=4)
+    nz4 = model.noise(params, conv4.gain, mode=4)
     err = conv.out_v - tran_out_v
-    return {
+    both = {
         "err_mv": abs(err) * 1e3,
+    }
+    if tran_out4_v is not None:
+        err4 = conv4.out_v - tran_out4_v
+        both.update(err4_mv=abs(err4) * 1e3, err4_signed_mv=err4 * 1e3, out4_v=conv4.out_v, tran_out4_v=tran_out4_v)
+    both.update(noise_uv=nz.total_uv, noise4_uv=nz4.total_uv, gain4=conv4.gain, vos4_mv=conv4.vos_v * 1e3,
+                noise4_az_q_uv=nz4.az_q_in_uv, noise4_amp_uv=nz4.amp_in_uv, noise4_ktc_y_uv=nz4.ktc_y_in_uv,
+                noise4_ktc_bb_uv=nz4.ktc_bb_in_uv, noise4_ktc_inp_uv=nz4.ktc_inp_uv,
+                noise4_over_noise=nz4.total_uv / nz.total_uv, cs_a_pf=params.cs_a_f * 1e12,
+                c_bb_pf=params.c_bb_f * 1e12, r_on_a_ohm=params.r_on_a_ohm)
+    return {
+        **both,
         "err_signed_mv": err * 1e3,
         "out_v": conv.out_v,
         "tran_out_v": tran_out_v,
@@ -354,7 +455,6 @@ def figures_of(params, conv, tran_out_v, blk, chg, info):
         "vos_held_mv": conv.vos_held_v * 1e3,
         "vos_az_mv": conv.vos_az_v * 1e3,
         "settle_mv": conv.settle_v * 1e3,
-        "noise_uv": nz.total_uv,
         "noise_az_q_uv": nz.az_q_in_uv,
         "noise_amp_uv": nz.amp_in_uv,
         "noise_ktc_y_uv": nz.ktc_y_in_uv,
@@ -405,6 +505,8 @@ def figures_of(params, conv, tran_out_v, blk, chg, info):
         "g_ac": blk["blk_g_ac"],
         "x_switch_units": info["x_switch_units"],
         "dummy_units": info["dummy_units"],
+        "cs_a_units": info["cs_a_units"],
+        "cs_b_units": info["cs_b_units"],
     }
 
 
@@ -416,23 +518,27 @@ def main(env=None):
       1. benches/model_blocks.sp: AC, .noise and operating points of the core in each phase's connection;
       2. benches/model_parts.sp: the OTA, the trim bank, the input switches and MIM units alone;
       3. benches/model_charge.sp: the charge on X over real P1E and P2 edges, the transistor OTA on OUT;
-      4. benches/model_macro.sp: the macro at 50 mV, the comparison, never an input of the model.
+      4. benches/model_macro.sp: the macro at 50 mV in gain 8, then at 100 mV in gain 4 in the same transient: the
+       comparison, never an input of the model.
     The model (rotaz.model) takes its parameters from runs 1 to 3 alone and prints model.err_mv, |model -
-    transistors| at OUT, and model.noise_uv, with every term by name. It also writes model_params.json into
-    $SIGNOFF_DIR, for the make targets that use the model (rotaz.model_uses). Exits non-zero when a run fails or a
-    figure is missing.
+    transistors| at OUT, and model.noise_uv, with every term by name; beside them err4_mv and noise4_uv, the same
+    for gain 4 (the model in mode 4: G and the active Cs from the mode, the noise from the gain-4 connections). It
+    also writes model_params.json into $SIGNOFF_DIR, for the make targets that use the model (rotaz.model_uses).
+    Exits non-zero when a run fails or a figure is missing.
     """
     env = dict(os.environ if env is None else env)
     sim = Simulator(env)
     vicm = float(env.get("SIGNOFF_VICM", VICM_V))
     params, blk, chg, info, cpu_blocks = corner_params(sim, vicm)
     (sim.folder / "model_params.json").write_text(params_json(params))
-    tran, cpu_macro = macro_out(sim, vicm)
+    (tran, tran4), cpu_macro = macro_outs(sim, vicm, vid4=VID4_V)
     conv = model.convert(params, VID_V, CODE)
-    figures = figures_of(params, conv, tran, blk, chg, info)
+    conv4 = model.convert(params, VID4_V, CODE, mode=4)
+    figures = figures_of(params, conv, tran, blk, chg, info, conv4, tran4)
     figures["cpu_s"] = cpu_blocks + cpu_macro
     print(f"model at {env.get('SIGNOFF_CORNER', '?')}, {VID_V * 1e3:g} mV at {vicm:g} V common mode, code {CODE}: "
-          f"model {conv.out_v:.6f} V, transistors {tran:.6f} V")
+          f"model {conv.out_v:.6f} V, transistors {tran:.6f} V; gain 4 at {VID4_V * 1e3:g} mV: model "
+          f"{conv4.out_v:.6f} V, transistors {tran4:.6f} V")
     if abs(figures["cs_ac_dev_pct"]) > 100 * model.CS_AC_AGREEMENT:
         print(f"warning: Cs at the sampling instant (AC) is {figures['cs_ac_dev_pct']:+.3f} % off its counted units: "
               "capacitance between X and B that the model does not know, or an auto-zero loop that answers at "

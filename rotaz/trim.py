@@ -5,7 +5,12 @@ import math
 
 from rotaz.measure import gain_from_two
 
-GAIN_TARGET = 8.0          # nominal gain (V/V)
+GAIN_TARGET = 8.0          # nominal gain (V/V): the procedure trims this one, GAIN low
+# The GAIN pin's two gains (V/V), GAIN low and high. One code serves both: gain 4 samples on Cs_a, half of Cs's
+# units interleaved with the other half, with the same Cf and trim bank, so it takes the code that trims gain 8 and
+# errs by gain 8's residual plus the mismatch of the ratio Cs_a : Cs (and what the OTA's finite gain and the
+# held-bias coupling do differently at the same C_X). No second trim, no second code.
+GAIN_TARGETS = {8: GAIN_TARGET, 4: 4.0}
 CODE_MIN, CODE_MAX = 0, 31  # 5-bit trim
 STEP_PCT = 0.25            # the bank's step in percent of gain; the quantisation is half of it either way
 # Input-referred rms noise of one conversion (uV): the model's noise at its worst corner, ff_hot (model.noise_uv,
@@ -83,8 +88,9 @@ def _slopes(convert_many, codes, n_avg, vlo, vhi):
 
 
 def trim_batched(convert_many, n_avg=N_DEFAULT, vlo=0.010, vhi=0.090, codes=(CODE_MIN, CODE_MAX)):
-    """Run the trim procedure with a batch converter. A die is trimmed at 27 C and 1.8 V and the code is then
-    held over supply and temperature, as a tester does:
+    """Run the trim procedure with a batch converter. A die is trimmed at 27 C and 1.8 V in gain 8 (GAIN low)
+    and the code is then held over supply and temperature, and for gain 4 too (GAIN high: one code serves both
+    gains, see GAIN_TARGETS), as a tester does:
       1. at codes 0 and 31 measure vlo and vhi, each point the mean of n_avg conversions;
       2. interpolate the code at which 1/G = 1/8 (1/G is linear in the feedback capacitance, so in the code;
          a higher code adds feedback capacitance through the bridge and lowers the gain), take the nearest;

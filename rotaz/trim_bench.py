@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from rotaz.measure import gain_error_pct, gain_from_two, read_figures
-from rotaz.trim import GAIN_TARGET, trim_batched
+from rotaz.trim import GAIN_TARGET, GAIN_TARGETS, trim_batched
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -18,6 +18,7 @@ TRIM_VDD_V = 1.8
 TRIM_N_AVG = 1            # simulated conversions are noiseless (see rotaz.trim on N_DEFAULT)
 VICM = 0.8                # input common mode for the trim and the corner measurement (V)
 VLO, VHI = 0.010, 0.090   # the procedure's two inputs (V)
+VLO4, VHI4 = 0.020, 0.180  # gain 4's two inputs at the corner, the same OUT levels (V)
 
 # Timing (s). Clock: rising edges at 50 ns + k x 100 ns (benches/harness.inc); RSTN released at
 # 20 ns passes the two reset flops on the edges at 50 and 150 ns. Each EN rises 10 ns after a
@@ -89,8 +90,20 @@ def _pwl(initial, changes, edge):
     return f"pwl({body})"
 
 
+def _conversion(item):
+    """(code, vin, gain) of a conversion given as (code, vin) (gain 8) or (code, vin, gain), gain 8 or 4."""
+    if len(item) == 2:
+        return item[0], item[1], 8
+    if len(item) == 3 and item[2] in GAIN_TARGETS and not isinstance(item[2], bool):
+        return tuple(item)
+    raise BenchError(f"a conversion is (code, vin) or (code, vin, gain) with gain 8 or 4, not {item!r}")
+
+
 def stimulus(conversions):
-    """The PWL sources on the harness's stimulus nodes for a list of (code, vin_volts)."""
+    """The PWL sources on the harness's stimulus nodes for a list of (code, vin_volts) or (code, vin_volts, gain):
+    gain 8 (GAIN low) unless a conversion names gain 4 (GAIN high). GAIN moves with the inputs and TRIM, only
+    while EN is low, so that the sequencer's g4 takes it in power-down."""
+    conversions = [_conversion(item) for item in conversions]
     starts = en_times(len(conversions))
     en_changes = []
     for t_en in starts:
@@ -100,17 +113,18 @@ def stimulus(conversions):
     def volts(x):
         return f"{x:.6f}"
 
-    inp = [(t, volts(VICM + vin / 2)) for t, (_, vin) in zip(moves, conversions)]
-    inn = [(t, volts(VICM - vin / 2)) for t, (_, vin) in zip(moves, conversions)]
+    inp = [(t, volts(VICM + vin / 2)) for t, (_, vin, _) in zip(moves, conversions)]
+    inn = [(t, volts(VICM - vin / 2)) for t, (_, vin, _) in zip(moves, conversions)]
     lines = ["* stimulus: EN 10 ns after a clock edge; inputs and TRIM move only while EN is low",
              f"ven en_s 0 {_pwl('0', en_changes, T_EDGE_DIGITAL)}",
              f"vinp inp_s 0 {_pwl(inp[0][1], inp[1:], T_EDGE_INPUT)}",
              f"vinn inn_s 0 {_pwl(inn[0][1], inn[1:], T_EDGE_INPUT)}"]
     for bit in range(5):
-        levels = [(t, "{vddd}" if (code >> bit) & 1 else "0") for t, (code, _) in zip(moves, conversions)]
+        levels = [(t, "{vddd}" if (code >> bit) & 1 else "0") for t, (code, _, _) in zip(moves, conversions)]
         lines.append(f"vt{bit} trim{bit}_s 0 {_pwl(levels[0][1], levels[1:], T_EDGE_DIGITAL)}")
-    lines.append("* GAIN low: gain 8")
-    lines.append("vgain gain_s 0 0")
+    gains = [(t, "{vddd}" if gain == 4 else "0") for t, (_, _, gain) in zip(moves, conversions)]
+    lines.append("* GAIN: low for gain 8, high for gain 4")
+    lines.append(f"vgain gain_s 0 {_pwl(gains[0][1], gains[1:], T_EDGE_DIGITAL)}")
     return lines, starts[-1] + T_STOP_AFTER_LAST_EN
 
 
@@ -139,7 +153,7 @@ def deck_text(conversions, header, netlist, includes, at_trim, params):
     re-stated at the end since the harness sets vddd too and the last .param wins."""
     if not conversions:
         raise BenchError("a transient needs at least one conversion")
-    for code, vin in conversions:
+    for code, vin, _ in (_conversion(item) for item in conversions):
         if not (isinstance(code, int) and 0 <= code <= 31):
             raise BenchError(f"trim code {code!r} outside 0..31")
     final = dict(params)
@@ -313,10 +327,12 @@ def main(env=None):
     a. The production trim procedure (rotaz.trim) at 27 C and 1.8 V (vdd and vddd) on this corner's process and
        mismatch seed, each step of it one ngspice transient of the macro (rotaz_cosim: the core at transistor
        level, the sequencer's RTL in Icarus through d_cosim), with n_avg = 1: a simulated conversion has no noise.
-    b. The chosen code at this corner's own conditions: 10 and 90 mV, slope -> gain_err_pct.
+    b. The chosen code at this corner's own conditions: 10 and 90 mV in gain 8, slope -> gain_err_pct; then, in
+       the same transient, 20 and 180 mV in gain 4 (GAIN high, moved while EN is low) at the same code, slope / 4
+       -> gain4_err_pct. One code serves both gains: the procedure trims gain 8 alone.
     c. Every run prints the drawn capacitance of a few MIM units (no temperature or supply moves them); the
        bench fails unless all runs drew the same values (mm_same = 1).
-    Prints gain_err_pct code trim_temp_c trim_vdd_v trim_n_avg slope_at_code mm_same mm_fp_ff, slope_trim (the
+    Prints gain_err_pct gain4_err_pct code trim_temp_c trim_vdd_v trim_n_avg slope_at_code mm_same mm_fp_ff, slope_trim (the
     chosen code's slope at 27 C, 1.8 V), slope_code0, slope_code31, trim_step_pct, and cpu_s (the CPU seconds of
     this run's ngspice processes, for the table of CI time). Exits non-zero when any
     simulation fails, a measure is missing, VALID comes at the wrong time, the analysis ran at the wrong
@@ -327,17 +343,22 @@ def main(env=None):
     env = dict(os.environ if env is None else env)
     sim = Simulator(env)
     result = trim_batched(lambda pairs: sim.run(list(pairs), at_trim=True), n_avg=TRIM_N_AVG, vlo=VLO, vhi=VHI)
-    lo, hi = sim.run([(result.code, VLO), (result.code, VHI)], at_trim=False)
+    lo, hi, lo4, hi4 = sim.run([(result.code, VLO), (result.code, VHI), (result.code, VLO4, 4),
+                                (result.code, VHI4, 4)], at_trim=False)
     slope = gain_from_two(VLO, lo, VHI, hi)
+    slope4 = gain_from_two(VLO4, lo4, VHI4, hi4)
     if not sim.same_mismatch():
         raise BenchError("the ngspice runs did not draw the same mismatch")
     figures = {
         "gain_err_pct": gain_error_pct(slope, GAIN_TARGET),
+        "gain4_err_pct": gain_error_pct(slope4, GAIN_TARGETS[4]),
         "code": result.code,
         "trim_temp_c": TRIM_TEMP_C,
         "trim_vdd_v": TRIM_VDD_V,
         "trim_n_avg": TRIM_N_AVG,
         "slope_at_code": slope,
+        "slope4_at_code": slope4,
+        "gain4_less_gain8_pct": gain_error_pct(slope4, GAIN_TARGETS[4]) - gain_error_pct(slope, GAIN_TARGET),
         "slope_trim": result.slope,
         "slope_code0": result.slopes[0],
         "slope_code31": result.slopes[31],

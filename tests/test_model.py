@@ -31,7 +31,8 @@ def params(**changes):
         levels=((0.35, -0.55e-9), (1.25, 0.35e-9)), fast_off_1=0.0, fast_off_2=0.0, out_az_v=0.9, dq_c=0.0, dq_ota_c=0.0, out_chg_v=0.4, dx_chg_v=0.0, dy_chg_v=0.0, dz_chg_v=0.0,
         x_az_v=0.9, x_p1e_v=0.9, b_start_dev_v=0.0, z_start_dev_v=0.0, y_start_dev_v=0.0,
         f_az_hz=5e6, f_amp_hz=5e6, t_amp_s=495e-9, slew_v_per_s=20e6, c_b_f=101 * CU, r_on_in_ohm=300.0,
-        az_q_c=300e-18, az_x_v=100e-6, amp_out_v=400e-6, gm1_s=360e-6, gm3_s=140e-6, c_miller_az_f=11.5e-12)
+        az_q_c=300e-18, az_x_v=100e-6, amp_out_v=400e-6, gm1_s=360e-6, gm3_s=140e-6, c_miller_az_f=11.5e-12,
+        cs_a_f=50 * CU, c_b_a_f=50.5 * CU, r_on_a_ohm=600.0, c_bb_f=51 * CU, az_q4_c=330e-18, amp_out4_v=420e-6)
     base.update(changes)
     return model.Params(**base)
 
@@ -167,7 +168,8 @@ def _figures():
     blk.update({f"blk_bank_{c:02d}_f": c * 1e-15 for c in model.BANK_CODES})
     blk.update({model.level_name(lv): (lv - 0.9) * 1e-4 for lv in model.LEVELS_V})
     blk.update(blk_cxo_hi_f=-1e-15, blk_cxo_lo_f=-0.8e-15, blk_cx_over_cs=1.17, blk_cx_f=4e-12, blk_out_az_dev_v=0.0, blk_x_az_dev_v=3e-6,
-               blk_n_cf_units=12.0, blk_n_cs_units=100.0, blk_c_unit_f=4e-12 / 1.17 / 100, blk_c_b_wire_f=70e-15,
+               blk_n_cf_units=12.0, blk_n_cs_units=100.0, blk_c_unit_f=4e-12 / 1.17 / 100, blk_c_b_wire_f=35e-15,
+               blk_n_cs_a_units=50.0, blk_c_bb_wire_f=35e-15, blk_n_in_sw_units=6.0, blk_n_in_sw_a_units=3.0,
                blk_f_cxo_hi_hz=5e5, blk_f_cxo_lo_hz=1e4, blk_cxo_dc_f=0.1e-15, blk_f_cxo_dc_hz=10.0)
     chg = {"chg_dq_c": 1e-15, "chg_dq_ota_int_c": -0.5e-15, "chg_out_read_dev_v": -1.7e-3, "chg_db_v": 0.0, "chg_dx_v": 16e-6, "chg_dy_v": -1e-3,
            "chg_dz_v": -1.7e-3, "chg_dxdt_v_per_s": 10.0, "chg_x_p1e_dev_v": -2.1e-6, "chg_ph_to_p2_s": 3e-9,
@@ -248,10 +250,30 @@ def test_derive_core_from_the_committed_core():
     derived, info = mb.derive_core((ROOT / "spice" / "rotaz_core.spice").read_text())
     assert info["x_switch_units"] == 4 and info["dummy_units"] == 2
     assert info["cs_units"] == 100 and info["cf_units"] == 12
-    assert info["c_b_wire_f"] == approx(70e-15)
+    assert info["cs_a_units"] == 50 and info["cs_b_units"] == 50
+    assert info["c_b_wire_f"] == approx(35e-15) and info["c_bb_wire_f"] == approx(35e-15)
+    assert info["in_sw_units"] == 6 and info["in_sw_a_units"] == 3 and info["bb_hold"] == 1
     assert derived.count("rotaz_phase") == 1                   # only in the edge variant
     assert "OUT XS P1E" in derived and "XD XD P2" in derived and "XH VCM PD" in derived
     assert info["other_switches_on_x"] == 1 and info["ota"] == 1
+    # the held variant: P1E, P1, P2, P1B, P2B are ports after the core's own (G4 among them)
+    assert (".subckt rotaz_core_s VDDA VSSA INP INN VCM VREF OUT BIAS_EN PH G4 T0 T1 T2 T3 T4 P1E P1 P2 P1B P2B QX X"
+            in derived)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xph PH VDDA VSSA P1E P1 P2 G4 P1B P2B rotaz_phase", "xph PH VDDA VSSA P1E P1 P2 G4 P1B P1B rotaz_phase"),
+    ("xspb0 INP BB P1B", "xspb0 INP BB P1"),                    # a BB switch on gain 8's phase
+    ("xmbb BB G4 VREF", "xmbb BB G4 VCM"),                      # BB held on VCM (design review R17)
+    ("xcs5 X BB rotaz_cs10", "xcs5 X Q rotaz_cs10"),            # a Cs block off both halves
+    ("xsp2 INP B P1 VDDA VSSA rotaz_tg", "* xsp2 left out"),    # B with two INP units: not the parts deck's six
+    ("PH G4 T0 T1 T2 T3 T4", "PH T0 T1 T2 T3 T4 G4"),           # the ports in another order
+])
+def test_derive_core_refuses_a_core_off_the_gain4_connection(old, new):
+    text = (ROOT / "spice" / "rotaz_core.spice").read_text()
+    assert old in text
+    with pytest.raises(BenchError):
+        mb.derive_core(text.replace(old, new))
 
 
 def test_derive_core_refuses_an_unsensed_device_on_x():
@@ -367,7 +389,8 @@ def test_cs_is_its_units_and_the_ac_reading_a_printed_check():
 
 
 @pytest.mark.parametrize("drop", ["chg_down_dout_v", "chg_down_dq_sw_c", "chg_up_dx_v", "blk_n_cs_units",
-                                  "chg_b_start_dev_v", "chg_x_start_dev_v"])
+                                  "chg_b_start_dev_v", "chg_x_start_dev_v", "blk_n_cs_a_units", "blk_az_q4_c",
+                                  "blk_amp_out4_v", "blk_c_bb_wire_f", "blk_n_in_sw_a_units"])
 def test_missing_step_or_unit_figure_fails(drop):
     blk, chg = _figures()
     (chg if drop in chg else blk).pop(drop)
@@ -419,3 +442,104 @@ def test_fast_offset_enters_the_conversion():
     assert d == approx(-15e-6 * 116 / 12.5, rel=0.02)
     assert model.convert(q, 0.0).out_v - model.convert(params(levels=LEVELS, fast_off_2=-60e-6), 0.0).out_v == \
         approx(2 * d, rel=0.02)
+
+
+# ---- gain 4: the mode is a parameter of the model's functions ----
+
+def test_gain4_takes_cs_a_and_keeps_c_x():
+    # Cs_a = 50 Cu on Cf(16) = 12.5 Cu: G = 4; C_X is gain 8's, so 1 + 1/(A0 beta) is the same factor
+    p = params(levels=((0.35, -0.55e-4), (1.25, 0.35e-4)))          # A0 = 1e4
+    c8, c4 = model.convert(p, 0.05), model.convert(p, 0.10, mode=4)
+    assert c4.gain / c8.gain == approx(0.5, rel=1e-4)
+    assert c4.gain == approx(4 / (1 + 116 / 12.5 / c4.a0), rel=1e-9)
+    assert c4.out_final_v == approx(c8.out_final_v, abs=5e-5)       # 0.8 V both: 50 mV x 8, 100 mV x 4
+    assert model.gain_at(p, mode=4) == approx(model.gain_at(p) / 2, rel=1e-4)
+
+
+def test_gain4_charges_refer_to_the_input_over_cs_a():
+    # every offset term is a charge on X over the active Cs: twice as large at the input in gain 4
+    p = params(dq_c=0.25e-15, cxo_f=-1e-15, dq_ota_c=0.3e-15, out_chg_v=0.4, x_p1e_v=0.9 - 5e-6,
+               b_start_dev_v=2e-6, dy_chg_v=-1e-3)
+    c8, c4 = model.convert(p, 0.05), model.convert(p, 0.10, mode=4)
+    for term in ("vos_charge_v", "vos_kick_v", "vos_y_v", "vos_held_v"):
+        assert getattr(c4, term) == approx(2 * getattr(c8, term), rel=1e-3), term
+    assert c4.vos_charge_v == approx(-0.25e-15 / (50 * CU))
+    # the auto-zero residual: X's part over Cs_a, B's part (Cs_a dB_0 / Cs_a) as in gain 8
+    assert model.az_residual_v(p, 4) == approx(116 * CU * 5e-6 / (50 * CU) + 2e-6)
+    assert model.az_residual_v(p, 8) == approx(116 * CU * 5e-6 / (100 * CU) + 2e-6)
+
+
+def test_gain4_noise_from_its_own_connections_over_cs_a():
+    p = params()
+    n4 = model.noise(p, 4.0, mode=4)
+    assert n4.az_q_in_uv == approx(330e-18 / (50 * CU) * 1e6)
+    assert n4.amp_in_uv == approx(420 / 4)
+    c_y = 32 * CU
+    assert n4.ktc_y_in_uv == approx(model.ktc_noise_v(c_y, 300.0) * CU / (50 * CU) * 1e6, rel=1e-9)
+    assert n4.total_uv == approx(math.sqrt(n4.az_q_in_uv ** 2 + n4.amp_in_uv ** 2 + n4.ktc_y_in_uv ** 2))
+    assert n4.ktc_inp_uv == approx(model.ktc_noise_v(50 * CU, 300.0) * 1e6)
+    # BB's passive estimate: kT/C_BB through Cs_b / Cs_a = 1; printed only, not in the total
+    assert n4.ktc_bb_in_uv == approx(model.ktc_noise_v(51 * CU, 300.0) * 1e6)
+    assert model.noise(p, 8.0).ktc_bb_in_uv == 0.0
+    # the same charge noise doubles at the input
+    same = params(az_q4_c=300e-18, amp_out4_v=400e-6)
+    assert model.noise(same, 4.0, mode=4).az_q_in_uv == approx(2 * model.noise(same, 8.0).az_q_in_uv)
+
+
+def test_gain4_source_charges_b_alone_through_its_half_of_the_switches():
+    p = params()
+    assert model.tau_b_for_source_s(p, 1e3, 4) == approx((1e3 + 600.0) * 50.5 * CU)
+    assert model.tau_b_for_source_s(p, 1e3) == approx((1e3 + 300.0) * 101 * CU)
+
+
+@pytest.mark.parametrize("mode", [2, 0, "4", True, None])
+def test_a_mode_that_is_not_8_or_4_fails(mode):
+    with pytest.raises(ValueError):
+        model.convert(params(), 0.05, mode=mode)
+    with pytest.raises(ValueError):
+        model.noise(params(), 8.0, mode=mode)
+
+
+def test_params_refuse_a_cs_a_that_is_not_a_part_of_cs():
+    with pytest.raises(ValueError):
+        params(cs_a_f=100 * CU)
+
+
+def test_params_from_figures_gain4_parts():
+    p = model.params_from_figures("tt", *_figures(), 500e-9)
+    cu = 4e-12 / 1.17 / 100
+    assert p.cs_a_f == approx(50 * cu)
+    assert p.c_b_f == approx(100 * cu + 70e-15) and p.c_b_a_f == approx(50 * cu + 35e-15)
+    assert p.c_bb_f == approx(50 * cu + 35e-15)
+    assert p.r_on_a_ohm == approx(2 * p.r_on_in_ohm)
+
+
+def test_figures_print_gain4_beside_gain8():
+    p = params()
+    blk, chg = _figures()
+    info = {"x_switch_units": 4, "dummy_units": 2, "cs_a_units": 50, "cs_b_units": 50}
+    conv, conv4 = model.convert(p, 0.05), model.convert(p, 0.10, mode=4)
+    f = mb.figures_of(p, conv, conv.out_v + 1e-5, blk, chg, info, conv4, conv4.out_v - 2e-5)
+    assert f["err_mv"] == approx(0.01) and f["err4_mv"] == approx(0.02) and f["err4_signed_mv"] == approx(0.02)
+    assert f["noise4_uv"] == approx(model.noise(p, conv4.gain, mode=4).total_uv)
+    keys = list(f)
+    assert keys.index("noise4_uv") == keys.index("noise_uv") + 1
+    assert keys.index("err4_mv") == keys.index("err_mv") + 1
+
+
+def test_macro_deck_adds_the_gain4_conversion_while_en_is_low(tmp_path):
+    class Sim:
+        header, netlist, includes = tmp_path / "h", tmp_path / "n", [tmp_path / "k", tmp_path / "ha", tmp_path / "m"]
+        params = {"vdd": "1.8", "vddd": "1.8"}
+    one = mb.macro_deck(Sim, 0.8)
+    two = mb.macro_deck(Sim, 0.8, vid4=0.1)
+    assert "rise=2" not in one and "vgain gain_s 0 0" in one and ".tran 1n 1720.000n" in one
+    assert "mac_out4_v find v(out) when v(valid)={vddd/2} rise=2" in two
+    en = [line for line in two.splitlines() if line.startswith("ven ")][0]
+    assert "260.000n 0 261.000n {vddd} 1760.000n {vddd} 1761.000n 0 2060.000n 0 2061.000n {vddd}" in en
+    gain = [line for line in two.splitlines() if line.startswith("vgain ")][0]
+    assert gain == "vgain gain_s 0 pwl(0 0 1850.000n 0 1851.000n {vddd})"     # while EN is low (1761 to 2060 ns)
+    inp = [line for line in two.splitlines() if line.startswith("vinp ")][0]
+    assert inp == "vinp inp_s 0 pwl(0 0.825000 1850.000n 0.825000 1860.000n 0.850000)"
+    assert (2060 - 50) % 100 == 10                                            # 10 ns after a clock edge
+    assert ".tran 1n 3520.000n" in two

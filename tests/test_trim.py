@@ -240,3 +240,9 @@ def test_n_default_follows_the_models_noise():
 def test_n_avg_for_noise_refuses_nonsense(bad):
     with pytest.raises(ValueError):
         n_avg_for_noise(bad)
+
+
+def test_one_code_serves_both_gains():
+    # the procedure trims gain 8 (GAIN low); gain 4 (GAIN high) takes the same code and is judged against 4
+    from rotaz import trim
+    assert trim.GAIN_TARGET == 8.0 and trim.GAIN_TARGETS == {8: 8.0, 4: 4.0}

@@ -42,7 +42,7 @@ def test_inputs_and_trim_move_only_while_en_is_low():
     for t_rise, t_fall in high:
         assert t_fall - t_rise == pytest.approx(tb.T_EN_HIGH)
         assert t_fall - (t_rise + tb.T_VALID_AFTER_EN) >= 100e-9       # held 100 ns past VALID
-    for name in ("vinp", "vinn", "vt0", "vt1", "vt2", "vt3", "vt4"):
+    for name in ("vinp", "vinn", "vt0", "vt1", "vt2", "vt3", "vt4", "vgain"):
         for t, _ in _pwl_points(_source(deck, name))[1:]:
             assert not any(r - 50e-9 <= t <= f + 50e-9 for r, f in high), (name, t)
 
@@ -124,3 +124,36 @@ def test_transient_ends_after_the_last_valid_before_en_falls():
     t_stop = 3620e-9
     assert t_stop > rises[-1] + tb.T_VALID_AFTER_EN + tb.T_VALID_WINDOW     # a late VALID is still inside
     assert t_stop < rises[-1] + tb.T_EN_HIGH                                 # the last power-down is left out
+
+
+def test_gain_per_conversion_moves_only_while_en_is_low():
+    # the corner's transient: gain 8 at 10 and 90 mV, then gain 4 at 20 and 180 mV at the same code
+    conversions = [(17, tb.VLO), (17, tb.VHI), (17, tb.VLO4, 4), (17, tb.VHI4, 4)]
+    deck = _deck(conversions, at_trim=False)
+    en = _pwl_points(_source(deck, "ven"))
+    high = [(en[i][0], en[i + 2][0]) for i in range(1, len(en) - 2, 4)]
+    gain = _pwl_points(_source(deck, "vgain"))
+    assert gain[0] == (0.0, "0")
+    for t, _ in gain[1:]:
+        assert not any(r - 50e-9 <= t <= f + 50e-9 for r, f in high), t
+    starts = tb.en_times(4)
+
+    def level(t):
+        value = gain[0][1]
+        for time, v in gain:
+            if time <= t:
+                value = v
+        return value
+    assert [level(t) for t in starts] == ["0", "0", "{vddd}", "{vddd}"]
+    assert sum(line.startswith(".meas tran vout_") for line in deck.splitlines()) == 4
+
+
+def test_gain8_alone_writes_gain_low_throughout():
+    deck = _deck([(0, 0.01), (31, 0.09)])
+    assert _source(deck, "vgain") == "vgain gain_s 0 pwl(0 0)"
+
+
+@pytest.mark.parametrize("bad", [(16, 0.01, 2), (16, 0.01, True), (16, 0.01, 4, 1), (16,)])
+def test_a_conversion_with_a_gain_not_8_or_4_fails(bad):
+    with pytest.raises(tb.BenchError):
+        _deck([bad])

@@ -62,6 +62,56 @@ conservation at X gives
   together through Cs and leave no charge on X, yet are in the voltage at X and again in kT/Cs of INP; the INN
   connection is in amp_in and again in kT/Cs of INN. The bench prints that sum too (model.noise_plan_total_uv).
 
+## Gain 4 (GAIN high)
+
+Cs is drawn as two halves of 50 units, Cs_a on the bottom node B and Cs_b on BB (spice/rotaz_core.spice). In gain 8
+(GAIN low) B and BB switch together and Cs is all 100 units: the equations above. In gain 4 (GAIN high) BB sits on
+VREF through one NMOS unit for the whole conversion and its INP and INN switches stay open; only B takes INP in
+auto-zero and INN in amplify. The model takes the mode as a parameter of its functions (rotaz.model: `convert(p,
+vin, code, mode=4)`, `noise(p, gain, mode=4)`, `gain_at(..., mode=4)`; mode 8 is the default), and the mode gives
+the gain and the active Cs (`Params.cs_active_f(mode)`: Cs in gain 8, Cs_a in gain 4):
+
+- **Charge at X.** Cs_b's charge is Cs_b (X - VREF) in both phases, so it changes only with X and joins C_X's
+  term. Charge conservation gives the equations above with Cs replaced by Cs_a wherever Cs takes the input:
+
+      OUT = VREF + G4 (vin + vos4),   G4 = (Cs_a / Cf_e) / (1 + 1 / (A0 beta)),   beta = Cf_e / C_X
+
+  C_X, beta, C_XO, A0 and the settling of the loops are gain 8's (the X side of the circuit is the same), so the
+  gain-4 slope is half of gain 8's at every code up to the ratio Cs_a : Cs. Every offset term is a charge on X over
+  Cs_a: the same charge is twice the input voltage (vos4 = -0.353 mV at tt against -0.176 mV; the same 1.4 mV at
+  OUT). The charges (dq, dq_ota, dq_y, the auto-zero residual) are gain 4's own, from a second copy of the core
+  in the charge transient with G4 high (`Params.for_mode(4)`): the X switch's charge as P1E opens depends on what
+  its X side sees, and BB on VREF through the NMOS unit is not BB on INP through three switch units (at tt the
+  switches leave 0.144 fC on X in gain 4 against 0.122 fC in gain 8; taken from gain 8 the model put OUT 67 uV
+  above the transistors at tt and 66 uV at ff_hot, doc/notes/model-gain4.md). X's charge balance in gain 4 counts
+  Cs_a to B and Cs_b to BB, each with its own movement; in vos_az B's residual counts through Cs_a and BB's, off
+  VREF, through Cs_b.
+- **Noise.** az_q_in4 = az_q4 / Cs_a, amp_in4 = amp_out4 / G4, ktc_y_in4 = sqrt(kT / C_Y) Cb / Cs_a. az_q4 and
+  amp_out4 are read in the gain-4 connections of the block deck (G4 = 1, P1B = P2B = 0: BB on VREF through its
+  NMOS unit and the harness's 1 kOhm of VREF, B's three units alone on INP or INN), not scaled from gain 8's: the kT/C
+  of the INP and INN connections is then that of Cs_a's half, and the INN connection is in amp_out4 once.
+- **BB's own noise.** BB is on VREF through the NMOS unit in both phases, so it is sampled twice. At the sampling
+  instant (P1E) its noise v_BB leaves Cs_b v_BB on X: while the loop holds X that charge comes through the X switch
+  and is part of az_q4 (above the loop's bandwidth X follows BB through Cs_b / C_X and less charge passes, which
+  the .noise integral holds too). When the ADC reads, its noise moves OUT by (Cs_b / Cf) v_BB: part of amp_out4.
+  Each is v_BB Cs_b / Cs_a = v_BB at the input, and the two samples are independent (BB's pole, the NMOS unit and
+  VREF's 1 kOhm source with C_BB, is at tens of MHz; the samples are 500 ns apart). **The model counts BB's noise exactly there, once in
+  each sample, and adds no separate term for it.** The passive estimate of one sample, sqrt(kT / C_BB) Cs_b / Cs_a
+  with C_BB = Cs_b + BB's wiring (X held), is printed beside as model.noise4_ktc_bb_uv (48.6 uV at tt); it is not
+  in noise4_uv. In gain 8 BB is half of B and its noise is in az_q and amp_out as B's is.
+- **Source impedance.** In gain 4 the source charges B alone (Cs_a and B's wiring) through B's three switch units:
+  tau_B4 = (R + 2 R_on) (Cs_a + C_wire,B), against (R + R_on) (Cs + C_wire,B + C_wire,BB) in gain 8 (R_on: the six
+  INP units of gain 8 in parallel, from model_parts).
+
+The bench prints, beside each gain-8 figure, **model.noise4_uv** (row noise4, at most 300 uV; aim 200 uV) with its
+terms noise4_az_q_uv, noise4_amp_uv, noise4_ktc_y_uv, and noise4_ktc_bb_uv and noise4_ktc_inp_uv (kT/Cs_a,
+printed only), and **model.err4_mv**, |model - transistors| at OUT for a gain-4 conversion of 100 mV at code 16
+(with err4_signed_mv, out4_v, tran_out4_v, gain4 and vos4_mv). The transistors' gain-4 conversion is a second
+conversion in the macro transient of the gain-8 comparison (benches/model_macro.sp): EN falls 1500 ns after it
+rose, GAIN rises and the inputs move to 100 mV while EN is low, and EN rises again 1800 ns after the first, 10 ns
+after a clock edge. It follows a conversion and a 300 ns power-down, where the model's charge transient wakes from
+a settled power-down; err4_mv holds that difference too.
+
 ## Where the parameters come from
 
 `signoff sim signoff/rotaz.toml model --corner C` runs four ngspice decks at corner C, each through signoff's
@@ -69,12 +119,15 @@ header and cells (nothing is shared with another bench or cached):
 
 | deck | circuit | gives |
 |---|---|---|
-| model_blocks | the core of spice/rotaz_core.spice as it stands, its phase lines held at each phase's levels: auto-zero, amplify and the sampling instant | C_X (and Cs's AC reading, a check); OUT_az, X_az; the loops' -3 dB frequencies; .noise at X and of X's charge in auto-zero, at OUT in amplify; gm of the pair and mirror, tail current |
+| model_blocks | the core of spice/rotaz_core.spice as it stands, its phase lines held at each phase's levels: auto-zero, amplify and the sampling instant, in gain 8 (P1B = P1, P2B = P2, G4 = 0); then the auto-zero and amplify connections moved to gain 4 (G4 = 1, P1B = P2B = 0) | C_X (and Cs's AC reading, a check); OUT_az, X_az; the loops' -3 dB frequencies; .noise at X and of X's charge in auto-zero, at OUT in amplify; the same charge and OUT noise in gain 4; gm of the pair and mirror, tail current |
 | model_parts | the OTA alone (input pinned, output moved; open loop at eight output levels), the trim bank, six input switches, MIM units | the OTA's static input offset at each output level; the bank at codes 1, 16, 31; R_on; Cu, Cc, Cc_AZ; C_XO pinned at 10 Hz, 10 kHz and 500 kHz (printed only) |
-| model_charge | the core on real P1E and P2 edges from its phase generator, woken from power-down with the macro's timing, 0 V in; beside it, in the same transient, the amplify connection twice, its INN stepped with the conversion's P2 so that OUT falls to ~VREF or rises to ~1.2 V | dq (switches on X), dq_ota (the OTA's input), X, B, Z and Y at P1E, Y's charge, the PH-to-P2 delay; from the steps C_XO and the fast offset terms f1, f2 |
-| model_macro | the macro (harness, sequencer co-simulated), 50 mV at 0.8 V common mode, code 16 | the transistors' OUT at VALID: the comparison, never an input |
+| model_charge | the core on real P1E and P2 edges from its phase generator, woken from power-down with the macro's timing, 0 V in, gain 8; beside it, in the same transient, a second core on the same edges in gain 4 (G4 high), and the amplify connection twice, its INN stepped with the conversion's P2 so that OUT falls to ~VREF or rises to ~1.2 V | dq (switches on X), dq_ota (the OTA's input), X, B, Z and Y at P1E, Y's charge, the PH-to-P2 delay, in each mode (BB too in gain 4); from the steps C_XO and the fast offset terms f1, f2 |
+| model_macro | the macro (harness, sequencer co-simulated), 50 mV at 0.8 V common mode, code 16, gain 8; then, in the same transient, 100 mV in gain 4 | the transistors' OUT at each VALID: the comparisons, never an input |
 
-Cs and Cf's own units are counted in spice/rotaz_core.spice and multiplied by the MIM unit's capacitance.
+Cs and Cf's own units are counted in spice/rotaz_core.spice and multiplied by the MIM unit's capacitance: Cs
+all the rotaz_cs10 blocks on X, Cs_a those on B. The derivation fails when a Cs block on X is on neither B nor BB,
+when the input switches are not INP and INN to B on P1, P2 and to BB on P1B, P2B, when BB's NMOS hold on VREF
+(gate G4) is not there once, or when the core's ports are not in the order that the decks connect.
 
 The charge transient and the macro run at reltol 1e-4 and chgtol 1e-18 C: at ngspice's defaults the switches'
 charge comes out wrong by hundreds of aC and OUT 0.2 mV high, a quarter of the row's window. The bench derives
