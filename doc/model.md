@@ -238,6 +238,34 @@ time, the same order): model_blocks 22 / 45 / 26 / 20 / 22 s, model_parts 9 / 10
 How the agreement was reached, attempt by attempt, with the runs: the note "Model against transistors: the
 attempts".
 
+### Gain 4 at the five corners
+
+`signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 2 --out build/sim/model_3ff`,
+2026-12-26, branch gain4-model, commit 3ff1406 (the core of b25a500: Cs in halves, BB's hold), OTA and bias
+extracted. Gain 8's figures of the same run are those of the CI run of 2066b4d to 0.01 uV in noise_uv and within
+2.3 uV in err_mv.
+
+| figure | tt | ss_cold | ff_hot | fs_cold | sf_hot | row |
+|---|---|---|---|---|---|---|
+| model.noise_uv (gain 8) | 96.78 | 65.52 | 118.96 | 91.44 | 111.67 | noise <= 150 |
+| **model.noise4_uv** | **196.0** | **136.7** | **240.7** | **187.0** | **225.8** | noise4 <= 300 (aim 200) |
+| noise4: az_q_in, charge at X over Cs_a (uV) | 171.2 | 115.3 | 210.8 | 164.8 | 194.5 | |
+| noise4: amp_in, OUT in amplify over G4 (uV) | 95.3 | 73.4 | 116.3 | 88.4 | 114.7 | |
+| noise4: ktc_y_in (uV) | 1.2 | 1.0 | 1.4 | 1.2 | 1.4 | |
+| BB's passive kT/C, one sample (printed only, uV) | 48.6 | 39.7 | 57.4 | 46.3 | 57.4 | |
+| model.err_mv (gain 8, 50 mV) | 0.021 | 0.013 | 0.042 | 0.026 | 0.020 | model <= 0.8 |
+| **model.err4_mv** (gain 4, 100 mV, second conversion) | **0.067** | **0.002** | **0.066** | **0.001** | **0.032** | printed |
+| gain4 (model, 100 mV, code 16) | 4.0105 | 4.0113 | 4.0086 | 4.0112 | 4.0137 | |
+| vos4 (model, mV at the input; gain 8's vos) | -0.353 (-0.176) | -0.395 (-0.197) | -0.047 (-0.024) | +0.066 (+0.033) | -0.422 (-0.211) | |
+| cpu_s of the bench (two runs at once) | 241 | 244 | 226 | 219 | 240 | |
+
+noise4 / noise is 2.02 to 2.09: the same charge at X over half the capacitance, and BB's noise on VREF in place
+of the INP source's on half of Cs (the charge noise at X in the gain-4 auto-zero connection is 1.9 % above gain 8's
+at tt). The aim of 200 uV is missed at ff_hot and sf_hot, as gain 8's aim of 100 uV is there. By deck at tt
+(ngspice's elapsed time): model_blocks 41 s, model_parts 8 s, model_charge 96 s, model_macro 96 s; side by side on
+one machine the block deck took 45 s without the gain-4 noise runs and 53 s with them, the macro transient 30 s
+with the gain-8 conversion alone and 80 s with the gain-4 conversion after it (doc/notes/model-gain4.md).
+
 ## What the model is for
 
 Three make targets use the model where a transient would take too long or cannot see the effect. Each makes the

@@ -2,9 +2,9 @@
 
 The model bench follows the core of b25a500 (Cs in two halves on B and BB, BB on VREF through one NMOS unit in
 gain 4, the phase generator's G4, P1B and P2B) and prints gain 4's noise and agreement beside gain 8's
-(doc/model.md, "Gain 4"). Runs: `signoff sim signoff/rotaz.toml model --corner tt` and `--corner
-ss_cold,ff_hot,fs_cold,sf_hot -j 2`, 2026-12-26, branch gain4-model (the code of the commit that adds this note),
-OTA and bias extracted, other helpers' runs on the machine at the same time.
+(doc/model.md, "Gain 4"). Runs: `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot,fs_cold,sf_hot
+-j 2`, 2026-12-26, branch gain4-model, commit 3ff1406 (the same figures, to the last digit printed, as the runs of
+the same code before it was committed), OTA and bias extracted, other helpers' runs on the machine at the same time.
 
 ## Failure 1: the charge deck's amplify copies sat at the rail
 
@@ -46,7 +46,7 @@ tree and run at tt: see "The planted fault" below.
 | **model.err4_mv** (gain 4, 100 mV) | **0.0673** | **0.0019** | **0.0660** | **0.0011** | **0.0320** | (printed) |
 | gain4 (model, 100 mV) | 4.0105 | 4.0113 | 4.0086 | 4.0112 | 4.0137 | |
 | vos4 (model, mV at the input) | -0.353 | -0.395 | -0.047 | +0.066 | -0.422 | |
-| cpu_s of the bench | 336 | | | | | |
+| cpu_s of the bench (two at once) | 241 | 244 | 226 | 219 | 240 | |
 
 Gain 8's figures are those of the CI run of 2066b4d to 0.1 uV in noise_uv; err_mv moved by at most 2.3 uV
 (sf_hot: 0.0182 to 0.0205 mV), with the core in halves and the charge deck's new conductance.
@@ -75,7 +75,16 @@ says. What the macro's gain-4 conversion has that the model lacks at tt and ff_h
 
 ## CPU
 
-The bench at tt took 336 s of ngspice CPU on a loaded machine (CI 2066b4d: 155 to 209 s a corner). Side by side
+The bench took 219 to 244 s of ngspice CPU a corner (run above; CI 2066b4d: 1045 s over five corners, 209 s a
+corner; doc/model.md: 148 to 164 s a corner two at once). Side by side
 under the same load: the block deck 45 s without the gain-4 noise runs, 53 s with them; the macro transient
 30 s with the gain-8 conversion alone, 80 s with the gain-4 conversion after it (the second conversion, after a
 power-down, costs more than the first at the deck's tolerances; a second gain-8 conversion costs the same).
+
+## The planted fault
+
+tests/faults/core_az_on_ph.patch applied to a copy of the tree (made just before commit 3ff1406, with its model,
+decks and core; build/flow left out), `signoff
+sim signoff/rotaz.toml model --corner tt`, 2026-12-26: the bench exited 0 and printed its figures; row noise
+missed, 205.2 uV (at most 150), as in the CI run of 2066b4d (205.2 uV at tt); noise4 449.8 uV and model 18.3 mV
+missed too. A catch, not an error.
