@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+from concurrent.futures import ThreadPoolExecutor
 import math
 import os
 import re
@@ -31,13 +32,14 @@ T_VALID_AFTER_EN_S = 90e-9 + 800e-9 + 500e-9
 T_VALID_MACRO_S = T_EN_MACRO_S + T_VALID_AFTER_EN_S
 T_VALID_WINDOW_S = 60e-9
 T_STOP_AFTER_VALID_S = 70e-9
-# The gain-4 conversion in the same transient: EN low 1500 ns after it rose, GAIN and the inputs moved while EN is
-# low (200 ns before the next EN, over 10 ns), EN high again 1800 ns after the first, 10 ns after a clock edge.
+# The gain-4 conversion: a transient of its own, GAIN high from the start, with the gain-8 conversion's timing. In
+# the gain-8 transient after its conversion and a 300 ns power-down it cost more: at tt the power-down alone took
+# 29 s at the deck's tolerances, the whole second conversion 50 s against 33 s from t = 0, OUT within 8 uV
+# (doc/notes/ci-time.md).
 VID4_V = 0.100            # its differential input: OUT at about 0.8 V as the gain-8 conversion's
-T_EN_HIGH_S = 1500e-9
-T_EN4_MACRO_S = T_EN_MACRO_S + 1800e-9
-T_MOVE4_S = T_EN4_MACRO_S - 210e-9
-T_VALID4_MACRO_S = T_EN4_MACRO_S + T_VALID_AFTER_EN_S
+# The bench's three independent chains of ngspice runs (blocks then parts; charge; the macro's two conversions) run
+# at once, each ngspice single-threaded (corner_params, main): a planted fault reruns this bench at five corners one
+# after the other, with one job.
 
 _X_SWITCH = re.compile(r"^(x\S+)\s+OUT\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tgx?)\s*$", re.I)
 _DUMMY = re.compile(r"^(x\S+)\s+X\s+X\s+(\S+)\s+(VDDA\s+VSSA\s+rotaz_tgx?)\s*$", re.I)
@@ -267,28 +269,18 @@ def charge_deck(sim, core_file, vicm, code=CODE):
     return _fill((BENCHES / "model_charge.sp").read_text(), fields)
 
 
-def macro_deck(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0, vid4=None):
-    """The comparison, from benches/model_macro.sp: one conversion of vid in gain 8 and, when vid4 is given, a
-    second of vid4 in gain 4 in the same transient (GAIN and the inputs moved while EN is low). r_extra_ohm adds
-    a resistor in series with each input source (on top of the harness's 1 kOhm), for the source-impedance check
-    of rotaz.model_uses."""
+def macro_deck(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0, gain4=False):
+    """The comparison, from benches/model_macro.sp: one conversion of vid, in gain 8, or in gain 4 (GAIN high from
+    the start) when gain4 is true. r_extra_ohm adds a resistor in series with each input source (on top of the
+    harness's 1 kOhm), for the source-impedance check of rotaz.model_uses."""
     kit, harness, macro = sim.includes
     trims = [f"vt{bit} trim{bit}_s 0 {'{vddd}' if (code >> bit) & 1 else '0'}" for bit in range(5)]
     params = ".param " + " ".join(f"{k}={v}" for k, v in sim.params.items())
     params += "\n.param " + " ".join(f"model_spare{n}=0" for n in range(20))
     en = [(T_EN_MACRO_S, "{vddd}")]
-    if vid4 is None:
-        inp, inn, gain, meas4 = f"{{{vicm:g} + {vid:g} / 2}}", f"{{{vicm:g} - {vid:g} / 2}}", "0", ""
-        t_stop = T_VALID_MACRO_S + T_STOP_AFTER_VALID_S
-    else:
-        en += [(T_EN_MACRO_S + T_EN_HIGH_S, "0"), (T_EN4_MACRO_S, "{vddd}")]
-        edge = 10e-9
-        inp = _pwl_points(vicm + vid / 2, T_MOVE4_S, edge, vicm + vid4 / 2)
-        inn = _pwl_points(vicm - vid / 2, T_MOVE4_S, edge, vicm - vid4 / 2)
-        gain = _pwl_points("0", T_MOVE4_S, 1e-9, "{vddd}")
-        meas4 = "\n".join([".meas tran mac_out4_v find v(out) when v(valid)={vddd/2} rise=2",
-                           ".meas tran mac_tvalid4_s when v(valid)={vddd/2} rise=2"])
-        t_stop = T_VALID4_MACRO_S + T_STOP_AFTER_VALID_S
+    inp, inn = f"{{{vicm:g} + {vid:g} / 2}}", f"{{{vicm:g} - {vid:g} / 2}}"
+    gain = "{vddd}" if gain4 else "0"
+    t_stop = T_VALID_MACRO_S + T_STOP_AFTER_VALID_S
     points = ["0 0"]
     level = "0"
     for t, value in en:
@@ -297,18 +289,11 @@ def macro_deck(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0, vid4=None):
     text = _fill((BENCHES / "model_macro.sp").read_text(),
                  {"HEADER": str(sim.header), "NETLIST": str(sim.netlist), "KIT": str(kit), "HARNESS": str(harness),
                   "MACRO": str(macro), "EN": f"pwl({' '.join(points)})", "VINP": inp, "VINN": inn, "GAIN": gain,
-                  "MEAS4": meas4, "TSTOP": _ns(t_stop), "TRIMLINES": "\n".join(trims), "PARAMS": params})
+                  "TSTOP": _ns(t_stop), "TRIMLINES": "\n".join(trims), "PARAMS": params})
     if r_extra_ohm:
         text = text.replace("vinp inp_s 0", "rxp inp_s inp_x {:g}\nvinp inp_x 0".format(r_extra_ohm))
         text = text.replace("vinn inn_s 0", "rxn inn_s inn_x {:g}\nvinn inn_x 0".format(r_extra_ohm))
     return text
-
-
-def _pwl_points(before, t_move, edge, after):
-    """pwl(0 before t_move before t_move+edge after): one move of a source."""
-    def value(x):
-        return x if isinstance(x, str) else f"{x:.6f}"
-    return f"pwl(0 {value(before)} {_ns(t_move)} {value(before)} {_ns(t_move + edge)} {value(after)})"
 
 
 def _fill(text, fields):
@@ -358,11 +343,15 @@ def corner_params(sim, vicm):
     core_file = sim.folder / "model_core.spice"
     core_file.write_text(core_text + "\n" + derived)
     ota = ota_devices(Path(sim.netlist).read_text() + "\n" + _included(sim.netlist))
-    blk, cpu1 = run_deck(sim, "model_blocks", block_deck(sim, core_file, ota, vicm), BLOCK_NAMES, sim.temp)
-    parts, cpu3 = run_deck(sim, "model_parts", block_deck(sim, core_file, ota, vicm, x_az_v=0.9 + blk["blk_x_az_dev_v"]),
-                           part_names(), sim.temp)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        # the charge transient needs nothing of the block runs: it runs beside them
+        charge = pool.submit(run_deck, sim, "model_charge", charge_deck(sim, core_file, vicm), CHARGE_NAMES, sim.temp)
+        blk, cpu1 = run_deck(sim, "model_blocks", block_deck(sim, core_file, ota, vicm), BLOCK_NAMES, sim.temp)
+        parts, cpu3 = run_deck(sim, "model_parts",
+                               block_deck(sim, core_file, ota, vicm, x_az_v=0.9 + blk["blk_x_az_dev_v"]),
+                               part_names(), sim.temp)
+        chg, cpu2 = charge.result()
     blk.update(parts)
-    chg, cpu2 = run_deck(sim, "model_charge", charge_deck(sim, core_file, vicm), CHARGE_NAMES, sim.temp)
     cpu1 += cpu3
     blk = dict(blk, blk_n_cf_units=float(info["cf_units"]), blk_n_cs_units=float(info["cs_units"]),
                blk_n_cs_a_units=float(info["cs_a_units"]), blk_c_b_wire_f=info["c_b_wire_f"],
@@ -395,21 +384,23 @@ def macro_out(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0, name="model_macr
 
 
 def macro_outs(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0, name="model_macro", vid4=None):
-    """OUT at VALID on the transistors (V): [gain 8 at vid] or, with vid4, [gain 8 at vid, gain 4 at vid4] from
-    one transient; and its cpu seconds."""
+    """OUT at VALID on the transistors (V): [gain 8 at vid] or, with vid4, [gain 8 at vid, gain 4 at vid4], each
+    from a transient of its own (the gain-4 one named NAME4), one after the other; and their cpu seconds."""
     expect = ["mac_out_v", "mac_tvalid_s", "supply_a_v", "supply_d_v"]
-    valids = [("mac_tvalid_s", T_VALID_MACRO_S)]
-    if vid4 is not None:
-        expect += ["mac_out4_v", "mac_tvalid4_s"]
-        valids.append(("mac_tvalid4_s", T_VALID4_MACRO_S))
-    figures, cpu = run_deck(sim, name, macro_deck(sim, vicm, vid, code, r_extra_ohm, vid4), expect, sim.temp)
-    for key, supply in (("supply_a_v", sim.vdd), ("supply_d_v", sim.vddd)):
-        if abs(figures[key] - supply) > 0.01:
-            raise BenchError(f"{key} = {figures[key]:.4f} V, not {supply:g} V: a .param did not win")
-    for key, expected in valids:
-        if abs(figures[key] - expected) > T_VALID_WINDOW_S:
-            raise BenchError(f"VALID rose at {figures[key] * 1e9:.1f} ns, expected {expected * 1e9:.0f} ns")
-    return [figures["mac_out_v"]] + ([figures["mac_out4_v"]] if vid4 is not None else []), cpu
+    runs = [(name, vid, False)] + ([(name + "4", vid4, True)] if vid4 is not None else [])
+    outs, cpu = [], 0.0
+    for deck, v_in, gain4 in runs:
+        figures, seconds = run_deck(sim, deck, macro_deck(sim, vicm, v_in, code, r_extra_ohm, gain4), expect,
+                                    sim.temp)
+        for key, supply in (("supply_a_v", sim.vdd), ("supply_d_v", sim.vddd)):
+            if abs(figures[key] - supply) > 0.01:
+                raise BenchError(f"{deck}: {key} = {figures[key]:.4f} V, not {supply:g} V: a .param did not win")
+        if abs(figures["mac_tvalid_s"] - T_VALID_MACRO_S) > T_VALID_WINDOW_S:
+            raise BenchError(f"{deck}: VALID rose at {figures['mac_tvalid_s'] * 1e9:.1f} ns, expected "
+                             f"{T_VALID_MACRO_S * 1e9:.0f} ns")
+        outs.append(figures["mac_out_v"])
+        cpu += seconds
+    return outs, cpu
 
 
 def params_json(params):
@@ -518,8 +509,9 @@ def main(env=None):
       1. benches/model_blocks.sp: AC, .noise and operating points of the core in each phase's connection;
       2. benches/model_parts.sp: the OTA, the trim bank, the input switches and MIM units alone;
       3. benches/model_charge.sp: the charge on X over real P1E and P2 edges, the transistor OTA on OUT;
-      4. benches/model_macro.sp: the macro at 50 mV in gain 8, then at 100 mV in gain 4 in the same transient: the
-       comparison, never an input of the model.
+      4. benches/model_macro.sp, twice: the macro at 50 mV in gain 8, and at 100 mV in gain 4 (GAIN high from the
+       start) in a transient of its own: the comparison, never an input of the model.
+    Three chains run at once, each ngspice single-threaded: 1 then 2; 3; 4 (its two transients one after the other).
     The model (rotaz.model) takes its parameters from runs 1 to 3 alone and prints model.err_mv, |model -
     transistors| at OUT, and model.noise_uv, with every term by name; beside them err4_mv and noise4_uv, the same
     for gain 4 (the model in mode 4: G and the active Cs from the mode, the noise from the gain-4 connections). It
@@ -529,9 +521,11 @@ def main(env=None):
     env = dict(os.environ if env is None else env)
     sim = Simulator(env)
     vicm = float(env.get("SIGNOFF_VICM", VICM_V))
-    params, blk, chg, info, cpu_blocks = corner_params(sim, vicm)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        macro = pool.submit(macro_outs, sim, vicm, vid4=VID4_V)     # beside the block and charge runs
+        params, blk, chg, info, cpu_blocks = corner_params(sim, vicm)
+        (tran, tran4), cpu_macro = macro.result()
     (sim.folder / "model_params.json").write_text(params_json(params))
-    (tran, tran4), cpu_macro = macro_outs(sim, vicm, vid4=VID4_V)
     conv = model.convert(params, VID_V, CODE)
     conv4 = model.convert(params, VID4_V, CODE, mode=4)
     figures = figures_of(params, conv, tran, blk, chg, info, conv4, tran4)

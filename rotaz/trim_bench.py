@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -196,11 +195,14 @@ def run_ngspice(folder, env, name, text, expect, temp_c):
     command = ["ngspice", "-b", str(deck)]
     if shutil.which("stdbuf"):  # without it a message on stderr can split a printed number
         command = ["stdbuf", "-oL", *command]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # CPU seconds of this ngspice process alone (os.wait4), which holds while other runs of the same bench go on
+    # beside it in other threads (rotaz.model_bench runs its independent decks at once)
     with open(log, "w") as out:
-        done = subprocess.run(command, cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        proc = subprocess.Popen(command, cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    done = proc
     log_text = log.read_text(errors="replace")
     where = f"see {log}"
     errors = [line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)]

@@ -527,19 +527,15 @@ def test_figures_print_gain4_beside_gain8():
     assert keys.index("err4_mv") == keys.index("err_mv") + 1
 
 
-def test_macro_deck_adds_the_gain4_conversion_while_en_is_low(tmp_path):
+def test_macro_deck_gain4_is_a_transient_of_its_own(tmp_path):
     class Sim:
         header, netlist, includes = tmp_path / "h", tmp_path / "n", [tmp_path / "k", tmp_path / "ha", tmp_path / "m"]
         params = {"vdd": "1.8", "vddd": "1.8"}
-    one = mb.macro_deck(Sim, 0.8)
-    two = mb.macro_deck(Sim, 0.8, vid4=0.1)
-    assert "rise=2" not in one and "vgain gain_s 0 0" in one and ".tran 1n 1720.000n" in one
-    assert "mac_out4_v find v(out) when v(valid)={vddd/2} rise=2" in two
-    en = [line for line in two.splitlines() if line.startswith("ven ")][0]
-    assert "260.000n 0 261.000n {vddd} 1760.000n {vddd} 1761.000n 0 2060.000n 0 2061.000n {vddd}" in en
-    gain = [line for line in two.splitlines() if line.startswith("vgain ")][0]
-    assert gain == "vgain gain_s 0 pwl(0 0 1850.000n 0 1851.000n {vddd})"     # while EN is low (1761 to 2060 ns)
-    inp = [line for line in two.splitlines() if line.startswith("vinp ")][0]
-    assert inp == "vinp inp_s 0 pwl(0 0.825000 1850.000n 0.825000 1860.000n 0.850000)"
-    assert (2060 - 50) % 100 == 10                                            # 10 ns after a clock edge
-    assert ".tran 1n 3520.000n" in two
+    eight = mb.macro_deck(Sim, 0.8)
+    four = mb.macro_deck(Sim, 0.8, vid=0.1, gain4=True)
+    for text in (eight, four):
+        assert "rise=2" not in text and ".tran 1n 1720.000n" in text and "@" not in text
+        en = [line for line in text.splitlines() if line.startswith("ven ")][0]
+        assert en == "ven en_s 0 pwl(0 0 260.000n 0 261.000n {vddd})"
+    assert "vgain gain_s 0 0" in eight and "vgain gain_s 0 {vddd}" in four
+    assert "vinp inp_s 0 {0.8 + 0.1 / 2}" in four and "vinn inn_s 0 {0.8 - 0.1 / 2}" in four

@@ -312,3 +312,28 @@ against the merged bench (20 ns cap, the new step 3; the same command at fs_cold
 | sf_hot | 0.089906 | 0.089531 | 0.0004 % | 17, 17 |
 
 Every change is within the 0.005 % tolerance; the merged bench took 59 to 60 s of CPU a run at these corners.
+
+## Gain 4 (issue 13): the CI at 2347 s, and the model bench's planted fault
+
+**Seen.** The first CI with gain 4 (`.ci/run` on a clean clone of cb3de1e beside the project, empty HOME,
+2026-12-26): SIGNOFF PASS on every configuration, but 2347 s of build and test against the 30 minutes: rotaz's spec
+phase 901 s (6904 s of ngspice: offset 1768 with its gain-4 conversion, trim 1750, model 1367, droop 648, loop
+317, pdn 286, func 239, phase 229, power 144, wake 128, bias 30), its faults 1289 s.
+
+**Cause.** signoff runs each planted fault with one job (`signoff run ... -j 1 --items=ROW`), so the fault
+core_az_on_ph (row noise) reran the model bench at the five corners one after the other: 244 to 278 s a corner
+(blocks 32, charge 106, macro 97, parts 8 s at tt), 1289 s in all, against about 160 s a corner before gain 4
+(the same fault on 88a9496 at tt: 27 + 90 + 31 + 9 s). The macro deck had grown most: its gain-4 conversion rode
+on the gain-8 transient after a 300 ns power-down, and at the deck's tolerances (reltol 1e-4, chgtol 1e-18) the
+power-down alone cost 29 s at tt (the deck to 1720 ns 27 s, to 2100 ns 56 s, to the end 77 s); the same
+gain-4 conversion from t = 0, GAIN high from the start, took 33 s, with OUT 0.79956 V against 0.79957 V after the
+gain-8 conversion (copies of the CI's tt folder run by hand).
+
+**Fix (kept).** The model bench's gain-4 conversion is a transient of its own (model_macro4), and the bench runs
+its three independent chains at once, each ngspice single-threaded: the block deck then the parts deck; the
+charge deck; the two macro transients. rotaz.trim_bench.run_ngspice takes each run's CPU from os.wait4 on its own
+process (a delta of RUSAGE_CHILDREN would count the other threads' runs). The same fault on a copy of the tree at
+tt (`signoff sim signoff/rotaz.toml model --corner tt`): 102 s of wall time (blocks 39, charge 99, macro 49 and
+43, parts 9 s of ngspice), noise 205.16 uV, still caught; the product at tt: noise_uv 96.78 uV, err_mv 0.0214 mV
+as before, err4_mv 0.0752 mV (0.0673 with the conversion after the gain-8 one). The CPU is the same or less; the
+fault's chain is now about the charge deck's length a corner.
