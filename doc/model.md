@@ -106,11 +106,10 @@ the gain and the active Cs (`Params.cs_active_f(mode)`: Cs in gain 8, Cs_a in ga
 The bench prints, beside each gain-8 figure, **model.noise4_uv** (row noise4, at most 300 uV; aim 200 uV) with its
 terms noise4_az_q_uv, noise4_amp_uv, noise4_ktc_y_uv, and noise4_ktc_bb_uv and noise4_ktc_inp_uv (kT/Cs_a,
 printed only), and **model.err4_mv**, |model - transistors| at OUT for a gain-4 conversion of 100 mV at code 16
-(with err4_signed_mv, out4_v, tran_out4_v, gain4 and vos4_mv). The transistors' gain-4 conversion is a second
-conversion in the macro transient of the gain-8 comparison (benches/model_macro.sp): EN falls 1500 ns after it
-rose, GAIN rises and the inputs move to 100 mV while EN is low, and EN rises again 1800 ns after the first, 10 ns
-after a clock edge. It follows a conversion and a 300 ns power-down, where the model's charge transient wakes from
-a settled power-down; err4_mv holds that difference too.
+(with err4_signed_mv, out4_v, tran_out4_v, gain4 and vos4_mv). The transistors' gain-4 conversion is a transient
+of its own (benches/model_macro.sp with GAIN high from the start, model_macro4), with the gain-8 comparison's
+timing: as a second conversion in the gain-8 transient, after a 300 ns power-down, it cost 50 s at tt against 33 s
+from t = 0 (doc/notes/ci-time.md, "Gain 4"); err4_mv then read 0.0673 mV at tt, now 0.0752 mV.
 
 ## Where the parameters come from
 
@@ -121,8 +120,11 @@ header and cells (nothing is shared with another bench or cached):
 |---|---|---|
 | model_blocks | the core of spice/rotaz_core.spice as it stands, its phase lines held at each phase's levels: auto-zero, amplify and the sampling instant, in gain 8 (P1B = P1, P2B = P2, G4 = 0); then the auto-zero and amplify connections moved to gain 4 (G4 = 1, P1B = P2B = 0) | C_X (and Cs's AC reading, a check); OUT_az, X_az; the loops' -3 dB frequencies; .noise at X and of X's charge in auto-zero, at OUT in amplify; the same charge and OUT noise in gain 4; gm of the pair and mirror, tail current |
 | model_parts | the OTA alone (input pinned, output moved; open loop at eight output levels), the trim bank, six input switches, MIM units | the OTA's static input offset at each output level; the bank at codes 1, 16, 31; R_on; Cu, Cc, Cc_AZ; C_XO pinned at 10 Hz, 10 kHz and 500 kHz (printed only) |
-| model_charge | the core on real P1E and P2 edges from its phase generator, woken from power-down with the macro's timing, 0 V in, gain 8; beside it, in the same transient, a second core on the same edges in gain 4 (G4 high), and the amplify connection twice, its INN stepped with the conversion's P2 so that OUT falls to ~VREF or rises to ~1.2 V | dq (switches on X), dq_ota (the OTA's input), X, B, Z and Y at P1E, Y's charge, the PH-to-P2 delay, in each mode (BB too in gain 4); from the steps C_XO and the fast offset terms f1, f2 |
-| model_macro | the macro (harness, sequencer co-simulated), 50 mV at 0.8 V common mode, code 16, gain 8; then, in the same transient, 100 mV in gain 4 | the transistors' OUT at each VALID: the comparisons, never an input |
+| model_charge | the core on real P1E and P2 edges from its phase generator, woken from power-down with the macro's timing, 0 V in, gain 8; beside it, in the same transient, the amplify connection twice, its INN stepped with the conversion's P2 so that OUT falls to ~VREF or rises to ~1.2 V | dq (switches on X), dq_ota (the OTA's input), X, B, Z and Y at P1E, Y's charge, the PH-to-P2 delay (gain 4 takes gain 8's charges: doc/notes/model-gain4.md); from the steps C_XO and the fast offset terms f1, f2 |
+| model_macro, model_macro4 | the macro (harness, sequencer co-simulated), 50 mV at 0.8 V common mode, code 16, gain 8; and in a transient of its own 100 mV in gain 4 (GAIN high from the start) | the transistors' OUT as VALID rises: the comparisons, never an input |
+
+The bench runs three chains at once, each ngspice single-threaded: model_blocks then model_parts; model_charge;
+model_macro then model_macro4.
 
 Cs and Cf's own units are counted in spice/rotaz_core.spice and multiplied by the MIM unit's capacitance: Cs
 all the rotaz_cs10 blocks on X, Cs_a those on B. The derivation fails when a Cs block on X is on neither B nor BB,
@@ -254,7 +256,7 @@ extracted. Gain 8's figures of the same run are those of the CI run of 2066b4d t
 | noise4: ktc_y_in (uV) | 1.2 | 1.0 | 1.4 | 1.2 | 1.4 | |
 | BB's passive kT/C, one sample (printed only, uV) | 48.6 | 39.7 | 57.4 | 46.3 | 57.4 | |
 | model.err_mv (gain 8, 50 mV) | 0.021 | 0.013 | 0.042 | 0.026 | 0.020 | model <= 0.8 |
-| **model.err4_mv** (gain 4, 100 mV, second conversion) | **0.067** | **0.002** | **0.066** | **0.001** | **0.032** | printed |
+| **model.err4_mv** (gain 4, 100 mV, second conversion in the gain-8 transient, 3ff1406) | **0.067** | **0.002** | **0.066** | **0.001** | **0.032** | printed |
 | gain4 (model, 100 mV, code 16) | 4.0105 | 4.0113 | 4.0086 | 4.0112 | 4.0137 | |
 | vos4 (model, mV at the input; gain 8's vos) | -0.353 (-0.176) | -0.395 (-0.197) | -0.047 (-0.024) | +0.066 (+0.033) | -0.422 (-0.211) | |
 | cpu_s of the bench (two runs at once) | 241 | 244 | 226 | 219 | 240 | |
@@ -264,7 +266,8 @@ of the INP source's on half of Cs (the charge noise at X in the gain-4 auto-zero
 at tt). The aim of 200 uV is missed at ff_hot and sf_hot, as gain 8's aim of 100 uV is there. By deck at tt
 (ngspice's elapsed time): model_blocks 41 s, model_parts 8 s, model_charge 96 s, model_macro 96 s; side by side on
 one machine the block deck took 45 s without the gain-4 noise runs and 53 s with them, the macro transient 30 s
-with the gain-8 conversion alone and 80 s with the gain-4 conversion after it (doc/notes/model-gain4.md).
+with the gain-8 conversion alone and 80 s with the gain-4 conversion after it (doc/notes/model-gain4.md); the
+gain-4 conversion is now a transient of its own (doc/notes/ci-time.md, "Gain 4").
 
 ## What the model is for
 
