@@ -64,11 +64,12 @@ layout-png: $(LAYOUTS)
 # The datasheet's plots, doc/plot_NAME.png: the wake bench at the five corners and the loop bench at tt run into
 # build/plots/ (each folder's run.txt names the commit and the day, for the plot's title), then
 # scripts/datasheet_plots.py draws them and the model's from build/model/*.csv. PLOTS picks some of
-# wake loop trim source; the benches run only for the first two. Any missing or garbled input fails the target.
-PLOTS ?= wake loop trim source
+# wake wake4 loop trim source; the benches run only for the first three (wake and wake4 are the wake bench's two
+# wake-ups, gain 8 and gain 4). Any missing or garbled input fails the target.
+PLOTS ?= wake wake4 loop trim source
 RUN_NAME = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes'), $$(date -u +%F)
 datasheet-plots: netlists seq layout
-	@if [ -n "$(filter wake,$(PLOTS))" ]; then \
+	@if [ -n "$(filter wake wake4,$(PLOTS))" ]; then \
 	    rm -rf build/plots/wake && \
 	    signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3 --out build/plots/wake && \
 	    echo "$(RUN_NAME)" >build/plots/wake/run.txt || exit 1; fi

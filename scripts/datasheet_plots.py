@@ -14,14 +14,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rotaz.wake import conversions, crossing, wake_time  # noqa: E402  (the wake bench's own measure)
+from rotaz.wake import VID4, conversions, crossing, wake_time  # noqa: E402  (the wake bench's own measure)
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")   # the lock's five (signoff/rotaz.limits.toml)
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "fs_cold": "tab:purple",
            "sf_hot": "tab:orange"}
-PLOTS = ("wake", "loop", "trim", "source")
+PLOTS = ("wake", "wake4", "loop", "trim", "source")
 VID_WAKE = 0.09          # the wake bench's input (V): the band is 0.1 % of 8 x 90 mV
 BAND_MV = 0.001 * 8 * VID_WAKE * 1e3
+# The wake bench's second wake-up, in gain 4 at rotaz.wake.VID4 (180 mV): the same 0.72 mV band.
+WAKE_PARTS = {"wake": (0, 8, VID_WAKE, "wake_us"), "wake4": (1, 4, VID4, "wake4_us")}
 LINEARITY_VICM = (0.2, 0.8, 1.4)
 PM_TOLERANCE_DEG = 0.2   # the curve's phase margin against the bench's own printed one
 WAKE_TOLERANCE_US = 1e-3
@@ -81,26 +83,29 @@ def printed(path, name):
         raise PlotInputError(f"{path}: {name} = {found[0]!r} is not a number") from None
 
 
-def wake_record(folder, corner):
+def wake_record(folder, corner, which="wake"):
     """One corner of the wake bench: times from EN (us), OUT (V), its settled value, VALID's rise and the
-    wake-up time (us), checked against the wake-up time that the bench printed."""
+    wake-up time (us), checked against the wake-up time that the bench printed. which: "wake", the record's first
+    conversion (gain 8, 90 mV), or "wake4", its second (gain 4, 180 mV), after EN's fall."""
+    part, gain, vid, printed_name = WAKE_PARTS[which]
     t, (out, en, valid) = read_pairs(folder / "wake.txt", 3)
     vddd = float(en.max())
-    if vddd > 1.0:
-        # the record's first conversion, gain 8 (the deck's second, gain 4, follows EN's fall)
-        first = conversions(t, en, vddd)[0]
-        t, out, en, valid = t[first], out[first], en[first], valid[first]
     if not vddd > 1.0:
         raise PlotInputError(f"{folder / 'wake.txt'}: EN peaks at {vddd:.3g} V, so it never rose")
+    parts = conversions(t, en, vddd)
+    if part >= len(parts):
+        raise PlotInputError(f"{folder / 'wake.txt'}: {len(parts)} conversion(s), no {which} part")
+    t, out, en, valid = t[parts[part]], out[parts[part]], en[parts[part]], valid[parts[part]]
     try:
         t_en = crossing(t, en, vddd / 2)
         t_valid = crossing(t, valid, vddd / 2)
-        wake_us = wake_time(t, out, en, vddd, VID_WAKE) * 1e6
+        wake_us = wake_time(t, out, en, vddd, vid, gain) * 1e6
     except ValueError as err:
         raise PlotInputError(f"{folder / 'wake.txt'}: {err}") from None
-    bench_us = printed(folder / "post.log", "wake_us")
+    bench_us = printed(folder / "post.log", printed_name)
     if abs(wake_us - bench_us) > WAKE_TOLERANCE_US:
-        raise PlotInputError(f"{folder}: the record gives wake-up {wake_us:.4f} us, the bench printed {bench_us:.4f} us")
+        raise PlotInputError(f"{folder}: the record gives {printed_name} {wake_us:.4f} us, the bench printed "
+                             f"{bench_us:.4f} us")
     return {"corner": corner, "t_us": (t - t_en) * 1e6, "out": out, "settled": float(out[-1]),
             "valid_us": (t_valid - t_en) * 1e6, "wake_us": wake_us}
 
@@ -265,7 +270,7 @@ def save(plt, fig, path):
     print(f"wrote {path}")
 
 
-def draw_wake(records, run, path):
+def draw_wake(records, run, path, which="wake"):
     plt, fig, (top, bottom) = figure(2, 1, sharex=True)
     for rec in records:
         colour = COLOURS[rec["corner"]]
@@ -278,7 +283,8 @@ def draw_wake(records, run, path):
     bottom.axhspan(-BAND_MV, BAND_MV, color="0.85", zorder=0, label=f"+-{BAND_MV:.2f} mV (0.1 %)")
     top.set_ylabel("OUT (V)")
     top.legend(fontsize=7, loc="lower right")
-    top.set_title(f"Wake-up, 90 mV in, code 16 (wake bench, OTA and bias extracted; {run})", fontsize=8)
+    what = "90 mV in, gain 8" if which == "wake" else "180 mV in, gain 4 (GAIN raised while EN was low)"
+    top.set_title(f"Wake-up, {what}, code 16 (wake bench, OTA and bias extracted; {run})", fontsize=8)
     bottom.set_ylabel("OUT - settled (mV)")
     bottom.set_ylim(-3 * BAND_MV, 3 * BAND_MV)
     bottom.set_xlim(-0.1, 2.6)
@@ -370,6 +376,10 @@ def main(argv=None):
             run = run_label(args.runs / "wake")
             records = [wake_record(args.runs / "wake/spec/wake" / c, c) for c in CORNERS]
             jobs.append(lambda: draw_wake(records, run, args.out / "plot_wake.png"))
+        if "wake4" in args.plots:
+            run4 = run_label(args.runs / "wake")
+            records4 = [wake_record(args.runs / "wake/spec/wake" / c, c, "wake4") for c in CORNERS]
+            jobs.append(lambda: draw_wake(records4, run4, args.out / "plot_wake4.png", "wake4"))
         if "loop" in args.plots:
             run = run_label(args.runs / "loop")
             curves = loop_record(args.runs / "loop/spec/loop/tt")

@@ -82,6 +82,24 @@ def _write_wake(folder, printed_us=None, swap=False):
     return expected_us
 
 
+def test_wake4_record_is_the_second_wake_up(tmp_path):
+    """Two wake-ups in one record, split where EN falls: the second is gain 4's, read against wake4_us."""
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    t = np.arange(0.0, 6e-6, 0.5e-9)
+    en = np.where((t >= 100e-9) & (t < 3e-6) | (t >= 3.1e-6), 1.8, 0.0)
+    valid = np.where((t >= 800e-9) & (t < 3e-6) | (t >= 3.8e-6), 1.8, 0.0)
+    out = np.where(t < 400e-9, 0.9, 1.12 - 0.22 * np.exp(-(t - 400e-9) / 50e-9))
+    second = t >= 3e-6
+    out[second] = np.where(t[second] < 3.4e-6, 0.9, 1.12 - 0.22 * np.exp(-(t[second] - 3.4e-6) / 80e-9))
+    np.savetxt(folder / "wake.txt", np.column_stack([t, out, t, en, t, valid]))
+    expected4_us = (300e-9 + 80e-9 * math.log(0.22 / 0.72e-3)) * 1e6
+    (folder / "post.log").write_text(f"wake_us = 0.5\nwake4_us = {expected4_us:.6f}\n")
+    rec = plots.wake_record(folder, "tt", "wake4")
+    assert rec["wake_us"] == pytest.approx(expected4_us, abs=2e-3)
+    assert rec["valid_us"] == pytest.approx(0.7, abs=1e-3)
+
+
 def test_wake_record_known_answer(tmp_path):
     expected = _write_wake(tmp_path / "tt")
     rec = plots.wake_record(tmp_path / "tt", "tt")
