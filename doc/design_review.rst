@@ -4,7 +4,8 @@ ROTAZ design review
 The plan of ROTAZ (the ROTAZ plan) was reviewed before design work, in one round, by reviewers who had no part
 in it and read only the ROTAZ specification, its limits and the plan. Their findings R1 to R10 were fixed in the
 plan before design work. A second reading of the plan (nothing simulated) added one more case, S1. A second round,
-by one reviewer who had the plan's section 5 and the first circuit's figures, added R11 to R15. A review of the
+by one reviewer who had the plan's section 5 and the first circuit's figures, added R11 to R15. The plan's section 6
+(gain 4) was reviewed before its design work: R16 to R20. A review of the
 signed-off design at corners beyond the lock's three added R21. The cases D1 to D13 were found in design work on
 this circuit, by its own benches; each has a note in doc/notes/.
 
@@ -151,7 +152,7 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        sensing the charge of every device on X (the bench fails if one is not sensed), read by the model.
      - The model bench at every corner: exists. Net charge left on X 0.257 / 0.226 / 0.245 fC (vos_charge
        -0.075 / -0.056 / -0.084 mV); the model's vos -0.219 / -0.220 / -0.189 mV beside the offset bench's
-       means -0.207 / -0.208 / -0.165 mV (10 samples); row model |model - transistors| 0.084 / 0.101 / 0.112
+       means -0.207 / -0.208 / -0.165 mV (10 samples); row model \|model - transistors\| 0.084 / 0.101 / 0.112
        mV against 0.8 mV (doc/model.md, doc/notes/model-agreement.md).
    * - R13
      - Power-down has no room for a clock port buffer; the pdn bench powered its own clock-stopping AND gate
@@ -172,6 +173,62 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
      - Minor
      - Restated in the plan.
      - The README's CPU table from the CI run: exists.
+   * - R16
+     - Gain 4 (architecture section 6, reviewed before design work): a g4 sampled with TRIM is cleared in
+       power-down, so BB rests on INP and swings to its gain-4 level at the first clock edge, as the hold on X
+       and OUT releases: 60 to 200 mV kicks on X and OUT, 0.08 to 0.46 mV more auto-zero residual at the gain-4
+       input at ss_cold (the review's estimate).
+     - Serious (offset4, wake4)
+     - The sequencer's g4 comes from a kit latch (dlxtn_1) open while bias_en is low: it follows GAIN in OFF with
+       no clock edge and closes at the conversion's first edge with its output equal to its input; a change while
+       EN is high waits (doc/notes/seq-gain-select.md). Static timing does not check the latch (pending:
+       seq_gain_latch_timing); the datasheet asks GAIN to change only while EN is low.
+     - Seq bench (rows seq_bench, seq_reset): g4 against the model in every comparison, GAIN changed with EN low
+       (clock running and stopped), with EN rising, mid-conversion, around illegal codes and resets; exists (0
+       failures, 0 unknown outputs, run CI-f9fa0f8). Planted fault seq_g4_cleared_in_off (the slip above): caught
+       (40742 failures). The modes bench (outside CI, routed sequencer, tt): G4 1.05 ns after GAIN in power-down,
+       BB at 0.400 V, a GAIN rise mid auto-zero waits (OUT 1.1204 V, gain 8). The func decks print the gain-4
+       offset at 0.2 and 1.4 V common mode, GAIN raised while EN is low: -0.456 to +0.041 mV on the nominal die
+       at the five corners (sf_hot the largest), and every gain-4 conversion of the offset, func and wake decks
+       follows a GAIN change in power-down: exist (run CI-f9fa0f8).
+   * - R17
+     - BB on VCM in gain 4 puts the OTA's non-inverting input inside its own loop through Cs_b and VCM's source:
+       about 4 deg less phase margin at ff_hot with 1 kOhm, 32 deg less behind 10 kOhm (the review's estimate).
+     - Serious (pm_az4)
+     - BB holds on VREF through one NMOS unit (lvt W=1 L=0.15, gate G4: 1.20 kOhm at tt, 1.44 kOhm at ss_cold,
+       tg bench); BB never goes to VCM. The datasheet states the source impedance of VCM and VREF.
+     - Loop bench in gain 4's connection (row pm_az4, every corner): exists, 69.19 deg at fs_cold the least
+       (76.39 at tt; amplify in gain 4 65.98 deg at ff_hot the least; run CI-f9fa0f8). Source-impedance study
+       (doc/notes/gain4-loops.md, outside CI, ff_hot, fs_cold, sf_hot): with BB on VREF both loops keep at least
+       65.1 deg (auto-zero) and 60.8 deg (amplify) in both gains with VCM and VREF each at 10 Ohm to 10 kOhm; BB
+       on VCM, for the record: 66.5 deg against 70.3 at ff_hot with 1 kOhm (3.8 deg lost), 51.5 deg against 68.3
+       behind 10 kOhm (16.8 deg lost, under the row).
+   * - R18
+     - The drawn macro would be checked only by its wake-up: wiring between leaves lands on X (about 1 mV at the
+       gain-4 output per fF to a phase line, 0.3 mV per fF to OUT).
+     - Serious (offset, gain)
+     - Planned for the whole macro drawn (architecture section 7): the extracted macro runs wake, offset and
+       func_tt / func4_tt at tt in CI, X's coupling listed from the extraction, a met5 shield over X and the array.
+     - Not built: the macro's top level is not drawn yet (section 7 is the next step of the plan); until then the
+       benches carry estimated wire loads on X, B, BB, Z, OUT and the phase lines.
+   * - R19
+     - VSSA and VSSD both tap the substrate, so the top's LVS would short them.
+     - Serious (LVS)
+     - Planned for the whole macro drawn (architecture section 7): the sequencer under the kit's
+       substrate-separation marker, the benches join the grounds through the substrate resistance.
+     - Not built: the macro's top level is not drawn yet.
+   * - R20
+     - Gain 4's rows as benches of their own, with the extracted macro, would take CI to about 48 minutes.
+     - Serious (CI)
+     - Gain 4 rides on transients that run anyway: a second conversion in each offset run, two in the func decks,
+       a second wake-up in the wake deck, two conversions at the picked code in the trim bench's corner transient,
+       gain 4's connection in the loop bench, gain-4 block runs in the model bench. One exception, measured: the
+       model bench's gain-4 comparison is a transient of its own, cheaper than a second conversion after a
+       power-down at its tolerances (33 s against 50 s at tt), and the bench runs its three independent chains of
+       decks at once, since signoff reruns it under a planted fault with one job at five corners in a row
+       (doc/notes/ci-time.md, "Gain 4").
+     - CI time from the run: exists. The first gain-4 CI took 2347 s (faults 1289 s); with the model bench's change,
+       1543 s of build and test (rotaz spec 909 s, faults 473 s; run CI-f9fa0f8). The README's CPU table.
    * - R21
      - The signed-off design's auto-zero loop at the skewed processes (a review of the signed-off design, OTA and
        bias extracted): pm_az 2.2 deg at fs, 1.62 V, -40 C, res and cap low (9.4 deg with them high) and 56.5
