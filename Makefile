@@ -19,7 +19,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists seq layout flow
 
 # The main job: one conversion of 50 mV at typical through the wake bench; prints OUT as VALID rises
-# (vout_valid, ideally 0.4 V + 8 x 50 mV = 0.8 V) and the wake-up time from EN (wake_us).
+# (vout_valid, ideally 0.4 V + 8 x 50 mV = 0.8 V) and the wake-up time from EN (wake_us), then the deck's second
+# wake-up, in gain 4 at 180 mV (wake4_us, vout4_valid, ideally 1.12 V).
 sim: netlists seq layout
 	signoff sim signoff/rotaz.toml wake --corner tt --at vid=0.05 --out build/sim
 

@@ -284,7 +284,7 @@ def draw_wake(records, run, path, which="wake"):
     top.set_ylabel("OUT (V)")
     top.legend(fontsize=7, loc="lower right")
     what = "90 mV in, gain 8" if which == "wake" else "180 mV in, gain 4 (GAIN raised while EN was low)"
-    top.set_title(f"Wake-up, {what}, code 16 (wake bench, OTA and bias extracted; {run})", fontsize=8)
+    top.set_title(f"Wake-up, {what}, code 16 (wake bench, OTA and bias extracted)\n{run}", fontsize=8)
     bottom.set_ylabel("OUT - settled (mV)")
     bottom.set_ylim(-3 * BAND_MV, 3 * BAND_MV)
     bottom.set_xlim(-0.1, 2.6)

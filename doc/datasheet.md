@@ -103,36 +103,67 @@ circuit that the figure comes from:
 
 | parameter | conditions | limit | worst | typical (tt) | source | run |
 |---|---|---|---|---|---|---|
-| wake-up time | EN rising to OUT within 0.1 % (0.72 mV) of its settled value, 90 mV in, 0.8 V common mode, code 16 | at most 2.5 us (stretch 1.5 us) | 1.151 us (ss_cold) | 1.075 us | extracted | CI-2066b4d |
-| EN to VALID | EN rising 10 ns after a CLK edge, 10 MHz | none: 14 CLK edges after the one that launched EN | 1.391 us (every corner) | 1.391 us | extracted | CI-2066b4d |
-| OUT as VALID rises | 90 mV in, code 16 (untrimmed; ideal 1.12 V) | none | 1.1223 V (fs_cold); 1.1204 to 1.1213 V at the others | 1.1204 V | extracted | CI-2066b4d |
-| phase margin, auto-zero loop | unity gain through the X switch, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | at least 55 deg | 67.40 deg (fs_cold) | 75.10 deg | extracted | CI-2066b4d |
-| phase margin, amplify loop | feedback factor ~0.11, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | none (designed for 55 deg) | 63.79 deg (ff_hot) | 69.35 deg | extracted | CI-2066b4d |
-| auto-zero loop crossover | as above, at the worse R_src | none | least 4.00 MHz (ss_cold), most 8.18 MHz (fs_cold) | 5.89 MHz | extracted | CI-2066b4d |
-| OTA open-loop DC gain | OUT at 0.35, 0.4 and 1.2 V, the least | none (designed for 78 dB) | 72.16 dB (sf_hot); 79.25 dB at ff_hot | 88.47 dB | extracted | CI-2066b4d |
-| OTA gain x frequency at 1 MHz | amplify, 1 pF | none (designed for 40 to 60 MHz) | 31.3 MHz (ss_cold), 60.2 MHz (ff_hot) | 43.4 MHz | extracted | CI-2066b4d |
-| residual offset, input-referred | after auto-zero, never trimmed, 0 mV at 0.8 V common mode; \|mean\| + 3 sigma of 30 mismatch samples a corner | within +-0.6 mV | 0.366 mV (sf_hot: mean -0.194, sigma 0.057 mV) | 0.322 mV (mean -0.159, sigma 0.054 mV) | extracted | CI-2066b4d |
-| gain error after trim, each corner | 10 to 90 mV slope against 8, with the code that the trim procedure picked at 27 C and 1.8 V | within +-0.5 % (stretch +-0.25 %) | +0.090 % (sf_hot) | +0.014 % | extracted | CI-2066b4d |
-| gain error after trim, mismatch | as above, 20 mismatch samples at tt, each trimmed on its own | within +-0.2 % | -0.121 % (sample 11) | -0.121 to +0.106 % (the 20 samples) | extracted | CI-2066b4d |
-| trim code picked | trim at 27 C and 1.8 V | none | 17 at every corner and for 19 of 20 samples; 18 for sample 11 | 17 | extracted | CI-2066b4d |
-| gain at codes 0 and 31 | 10 to 90 mV slope at 27 C and 1.8 V on each corner's process: the trim range | none | 8.359 and 7.735 (sf_hot); 8.350 and 7.729 (fs_cold) | 8.354 and 7.732 | extracted | CI-2066b4d |
-| trim step | gain change per code, from codes 0 and 31 | none (designed for 0.20 to 0.25 %) | 0.2493 % (ss_cold); least 0.2485 % (ff_hot, fs_cold) | 0.2488 % | extracted | CI-2066b4d |
-| gain at code 16 | 0 to 100 mV slope at 0.8 V common mode, untrimmed | 7.92 to 8.08 (tt) | | 8.0212 | extracted | CI-2066b4d |
-| gain at code 16 over common mode | 0 to 100 mV slope at 0.2 and 1.4 V common mode, untrimmed | 7.72 to 8.28 | 8.0266 (sf_hot, 1.4 V); least 8.0167 (ff_hot, 0.2 V) | 8.0212 (0.2 V), 8.0212 (1.4 V) | extracted | CI-2066b4d |
+| wake-up time | EN rising to OUT within 0.1 % (0.72 mV) of its settled value, 90 mV in, 0.8 V common mode, code 16 | at most 2.5 us (stretch 1.5 us) | 1.151 us (ss_cold) | 1.075 us | extracted | CI-f9fa0f8 |
+| EN to VALID | EN rising 10 ns after a CLK edge, 10 MHz | none: 14 CLK edges after the one that launched EN | 1.391 us (every corner) | 1.391 us | extracted | CI-f9fa0f8 |
+| OUT as VALID rises | 90 mV in, code 16 (untrimmed; ideal 1.12 V) | none | 1.1223 V (fs_cold); 1.1204 to 1.1213 V at the others | 1.1204 V | extracted | CI-f9fa0f8 |
+| phase margin, auto-zero loop | unity gain through the X switch, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | at least 55 deg | 67.40 deg (fs_cold) | 75.10 deg | extracted | CI-f9fa0f8 |
+| phase margin, amplify loop | feedback factor ~0.11, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | none (designed for 55 deg) | 63.79 deg (ff_hot) | 69.35 deg | extracted | CI-f9fa0f8 |
+| auto-zero loop crossover | as above, at the worse R_src | none | least 4.00 MHz (ss_cold), most 8.18 MHz (fs_cold) | 5.89 MHz | extracted | CI-f9fa0f8 |
+| OTA open-loop DC gain | OUT at 0.35, 0.4 and 1.2 V, the least | none (designed for 78 dB) | 72.16 dB (sf_hot); 79.25 dB at ff_hot | 88.47 dB | extracted | CI-f9fa0f8 |
+| OTA gain x frequency at 1 MHz | amplify, 1 pF | none (designed for 40 to 60 MHz) | 31.3 MHz (ss_cold), 60.2 MHz (ff_hot) | 43.4 MHz | extracted | CI-f9fa0f8 |
+| residual offset, input-referred | after auto-zero, never trimmed, 0 mV at 0.8 V common mode; \|mean\| + 3 sigma of 30 mismatch samples a corner | within +-0.6 mV | 0.378 mV (sf_hot: mean -0.206, sigma 0.057 mV) | 0.334 mV (mean -0.165, sigma 0.056 mV) | extracted | CI-f9fa0f8 |
+| gain error after trim, each corner | 10 to 90 mV slope against 8, with the code that the trim procedure picked at 27 C and 1.8 V | within +-0.5 % (stretch +-0.25 %) | +0.084 % (sf_hot) | +0.014 % | extracted | CI-f9fa0f8 |
+| gain error after trim, mismatch | as above, 20 mismatch samples at tt, each trimmed on its own | within +-0.2 % | +0.070 % (sample 14) | -0.068 to +0.070 % (the 20 samples) | extracted | CI-f9fa0f8 |
+| trim code picked | trim at 27 C and 1.8 V | none | 17 at every corner and for the 20 samples | 17 | extracted | CI-f9fa0f8 |
+| gain at codes 0 and 31 | 10 to 90 mV slope at 27 C and 1.8 V on each corner's process: the trim range | none | 8.359 and 7.735 (sf_hot); 8.350 and 7.729 (fs_cold) | 8.354 and 7.732 | extracted | CI-f9fa0f8 |
+| trim step | gain change per code, from codes 0 and 31 | none (designed for 0.20 to 0.25 %) | 0.2493 % (ss_cold); least 0.2485 % (ff_hot, fs_cold) | 0.2488 % | extracted | CI-f9fa0f8 |
+| gain at code 16 | 0 to 100 mV slope at 0.8 V common mode, untrimmed | 7.92 to 8.08 (tt) | | 8.0212 | extracted | CI-f9fa0f8 |
+| gain at code 16 over common mode | 0 to 100 mV slope at 0.2 and 1.4 V common mode, untrimmed | 7.72 to 8.28 | 8.0266 (sf_hot); least 8.0166 (ff_hot, 0.2 V) | 8.0212 (0.2 V), 8.0212 (1.4 V) | extracted | CI-f9fa0f8 |
 | linearity | OUT less its best straight line over 0 to 100 mV, at 0.2, 0.8 and 1.4 V common mode, the five corners | none | 0.119 mV at OUT, 14.9 uV at the input (sf_hot); 0.020 to 0.031 mV at the other corners | 0.024 mV at OUT | model | MODEL-65ae1a0 |
 | gain change against source impedance | INP and INN each through 3, 10 and 30 kOhm against 1 kOhm, ss_cold; 10 and 30 kOhm at fs_cold and sf_hot | none (see limits of use) | -0.0135 % at 3 kOhm, -0.358 % at 10 kOhm, -5.97 % at 30 kOhm (ss_cold); -0.004 % and -1.44 % at most at 10 and 30 kOhm at fs_cold and sf_hot | | extracted (the model misses above 3 kOhm) | MODEL-65ae1a0 |
-| noise, input-referred, per sample | an estimate: kT/C and .noise of each phase's connection, each connection counted once | at most 150 uV rms | 119.0 uV (ff_hot); 111.7 uV at sf_hot | 96.8 uV | model | CI-2066b4d |
-| model agreement | \|model - transistors\| at OUT, 50 mV in, code 16, model parameters from the corner's block runs | at most 0.8 mV | 0.041 mV (ff_hot) | 0.022 mV | model and extracted | CI-2066b4d |
-| active power | one conversion, all supply pins, sequencer included | at most 0.8 mW (tt) | | 0.2220 mW (VDDA 115.8 uA, VDDD 7.53 uA) | extracted, the routed sequencer as kit cells | CI-2066b4d |
-| power-down current | EN low, CLK running, all supply pins | at most 1 uA (ff_hot) | 0.169 uA (ff_hot: VDDA 0.040, VDDD 0.129 uA) | | extracted, the routed sequencer as kit cells | CI-2066b4d |
-| power-down current, clock stopped | EN low, CLK held low | none | 0.059 uA (ff_hot) | | extracted, the routed sequencer as kit cells | CI-2066b4d |
-| bias start-up | bias current within 1 % of its final value after EN, and after a 10 us supply ramp with EN high | at most 0.5 us | 0.350 us (tt); 0.380 us at ss_cold and 1.98 V | 0.350 us | extracted | CI-2066b4d |
-| droop over the read window | change of OUT from VALID's rise to 10 ns before its fall (100 us), 90 mV in | within +-0.72 mV | -0.496 mV (fs_cold); -0.012 mV at ff_hot | -0.488 mV | extracted | CI-2066b4d |
-| non-overlap gap of the phases | the shortest of P1E to P1, P1 to P2, P2 to P1E, each loaded by its switches | at least 1 ns | 1.415 ns (ff_hot); 1.122 ns at ss_cold and 1.98 V | 1.948 ns | schematic | CI-2066b4d |
-| sequencer against its model | self-checking bench of the RTL | 0 failures | 0 | | RTL (Icarus) | CI-2066b4d |
-| unknown outputs after reset | reset test | 0 | 0 | | RTL (Icarus) | CI-2066b4d |
-| setup slack, hold slack | the sequencer through the kit's stock OpenROAD flow, slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty, 5 % derate, 10 MHz | at least 0 ns | setup 67.966 ns, hold 0.180 ns | | routed netlist | CI-2066b4d |
-| route violations | the same flow, detailed routing | 0 | 0 | | routed netlist | CI-2066b4d |
+| noise, input-referred, per sample | an estimate: kT/C and .noise of each phase's connection, each connection counted once | at most 150 uV rms | 119.0 uV (ff_hot); 111.7 uV at sf_hot | 96.8 uV | model | CI-f9fa0f8 |
+| model agreement | \|model - transistors\| at OUT, 50 mV in, code 16, model parameters from the corner's block runs | at most 0.8 mV | 0.042 mV (ff_hot) | 0.021 mV | model and extracted | CI-f9fa0f8 |
+| active power | one conversion, all supply pins, sequencer included | at most 0.8 mW (tt) | | 0.2221 mW (VDDA 115.8 uA, VDDD 7.54 uA) | extracted, the routed sequencer as kit cells | CI-f9fa0f8 |
+| power-down current | EN low, CLK running, all supply pins | at most 1 uA (ff_hot) | 0.176 uA (ff_hot: VDDA 0.040, VDDD 0.136 uA; 0.176 uA with GAIN high, a scratch run) | | extracted, the routed sequencer as kit cells | CI-f9fa0f8 |
+| power-down current, clock stopped | EN low, CLK held low | none | 0.060 uA (ff_hot) | | extracted, the routed sequencer as kit cells | CI-f9fa0f8 |
+| bias start-up | bias current within 1 % of its final value after EN, and after a 10 us supply ramp with EN high | at most 0.5 us | 0.350 us (tt); 0.380 us at ss_cold and 1.98 V | 0.350 us | extracted | CI-f9fa0f8 |
+| droop over the read window | change of OUT from VALID's rise to 10 ns before its fall (100 us), 90 mV in | within +-0.72 mV | -0.496 mV (fs_cold); -0.012 mV at ff_hot | -0.488 mV | extracted | CI-f9fa0f8 |
+| non-overlap gap of the phases | the shortest of P1E to P1 and P1B, P1 and P1B to P2 and P2B, P2 and P2B to P1E, each loaded by its switches | at least 1 ns | 1.410 ns (ff_hot); 1.118 ns at ss_cold and 1.98 V | 1.946 ns | schematic | CI-f9fa0f8 |
+| sequencer against its model | self-checking bench of the RTL | 0 failures | 0 | | RTL (Icarus) | CI-f9fa0f8 |
+| unknown outputs after reset | reset test | 0 | 0 | | RTL (Icarus) | CI-f9fa0f8 |
+| setup slack, hold slack | the sequencer through the kit's stock OpenROAD flow, slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty, 5 % derate, 10 MHz | at least 0 ns | setup 67.933 ns, hold 0.183 ns | | routed netlist | CI-f9fa0f8 |
+| route violations | the same flow, detailed routing | 0 | 0 | | routed netlist | CI-f9fa0f8 |
+
+### Gain 4 (GAIN high)
+
+Gain 4 is the same circuit with Cs_b's bottom plate held on VREF, at the trim code that the procedure picked in gain
+8 (one code per die). Its rows are the project's own (architecture section 6), run in the same CI on the same
+transients as gain 8's: the offset runs convert a second time in gain 4, the func decks twice more, the wake deck
+wakes a second time, the trim bench's corner transient converts twice more at the picked code, the loop bench adds
+gain 4's connection, the model bench its gain-4 terms. Every gain-4 conversion follows a GAIN change made while EN
+was low.
+
+| parameter | conditions | limit | worst | typical (tt) | source | run |
+|---|---|---|---|---|---|---|
+| wake-up time, gain 4 | EN rising to OUT within 0.1 % (0.72 mV) of its settled value, 180 mV in, 0.8 V common mode, code 16 | at most 2.5 us | 1.125 us (ss_cold) | 1.071 us | extracted | CI-f9fa0f8 |
+| OUT as VALID rises, gain 4 | 180 mV in, code 16 (untrimmed; ideal 1.12 V) | none | 1.1223 V (fs_cold); 1.1204 to 1.1213 V at the others | 1.1204 V | extracted | CI-f9fa0f8 |
+| phase margin, auto-zero loop, gain 4's connection | Cs_a on INP through 3 units, Cs_b on VREF through the NMOS unit, 1 pF on OUT, R_src 1 kOhm and 10 Ohm | at least 55 deg | 69.19 deg (fs_cold) | 76.39 deg | extracted | CI-f9fa0f8 |
+| phase margin, amplify loop, gain 4's connection | as above, Cs_a on INN | none | 65.98 deg (ff_hot) | 71.15 deg | extracted | CI-f9fa0f8 |
+| residual offset, input-referred, gain 4 | after auto-zero, never trimmed, 0 mV at 0.8 V common mode; \|mean\| + 3 sigma of 30 mismatch samples a corner (the same dice as gain 8's) | within +-1.2 mV (aim +-0.6 mV) | 0.757 mV (sf_hot: mean -0.412, sigma 0.115 mV); 0.678 at tt and 0.633 at ss_cold, over the aim | 0.678 mV (mean -0.340, sigma 0.113 mV) | extracted | CI-f9fa0f8 |
+| offset at the ends of the common mode, gain 4 | 0 mV at 0.2 and 1.4 V common mode, code 16, the nominal die (design review R16) | none | -0.456 mV (sf_hot, 0.2 V); -0.396 mV at ss_cold | -0.386 mV (0.2 V), -0.382 mV (1.4 V) | extracted | CI-f9fa0f8 |
+| gain error after trim, gain 4, each corner | 20 to 180 mV slope against 4, GAIN high, with the code that the trim procedure picked in gain 8 at 27 C and 1.8 V | within +-0.5 % | +0.087 % (sf_hot) | +0.012 % | extracted | CI-f9fa0f8 |
+| gain error after trim, gain 4, mismatch | as above, 20 mismatch samples at tt, each trimmed on its own in gain 8 | within +-0.2 % | +0.078 % (sample 14) | -0.057 to +0.078 % (the 20 samples); gain 4 less gain 8 on the same die: sigma 0.011 %, -0.016 to +0.029 % | extracted | CI-f9fa0f8 |
+| gain at code 16, gain 4 | 0 to 200 mV slope at 0.8 V common mode, untrimmed | 3.96 to 4.04 (tt) | | 4.0106 | extracted | CI-f9fa0f8 |
+| gain at code 16 over common mode, gain 4 | 0 to 200 mV slope at 0.2 and 1.4 V common mode, untrimmed | 3.86 to 4.14 | 4.0131 (sf_hot, 0.2 V); least 4.0084 (ff_hot) | 4.0105 (0.2 V), 4.0106 (1.4 V) | extracted | CI-f9fa0f8 |
+| noise, input-referred, per sample, gain 4 | the model's estimate, as gain 8's: the charge at X over Cs_a, OUT in amplify over the gain, in gain 4's connections (BB on VREF) | at most 300 uV rms (aim 200 uV) | 240.7 uV (ff_hot); 225.8 uV at sf_hot, over the aim | 196.0 uV | model | CI-f9fa0f8 |
+| model agreement, gain 4 | \|model - transistors\| at OUT, 100 mV in, code 16 (printed; no row) | none | 0.075 mV (tt); 0.074 mV at sf_hot | 0.075 mV | model and extracted | CI-f9fa0f8 |
+| BB's hold on VREF | the NMOS unit's on-resistance, gate at the supply, 0.4 V | none | 1.44 kOhm (ss_cold) | 1.20 kOhm | schematic | tg bench, branch of issue 13, 2026-12-26 |
+
+In gain 4 the output's offset is gain 8's (the same charge on X, read through the same Cf), so at the input it
+doubles, as does the noise: both are the same fraction of the doubled range. The gain-4 offset's aim of 0.6 mV and
+the noise's aim of 200 uV are missed where gain 8's mean offset and noise are largest (signoff/pending: offset4_aim,
+noise4_aim). Power, power-down current, droop and the phase gaps do not depend on GAIN: they were run in gain 8
+(power-down current once with GAIN high: 0.176 uA at ff_hot, as in gain 8).
 
 The noise row comes from the model (rotaz/model.py), an estimate: ngspice has no periodic noise analysis, so each
 phase is frozen in its own connection and its .noise integrated. A conversion samples twice: P1E freezes the charge
@@ -156,7 +187,8 @@ kT/Cs of the INP and of the INN connection counts those twice: it gives 145.4 / 
 
 | run | what was run | date |
 |---|---|---|
-| CI-2066b4d | `.ci/run` on a clean clone of commit 2066b4d with an empty HOME: `make all` (with `make flow`, the stock OpenROAD flow), then `make test` (pytest, then `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml at the lock's five corners: SIGNOFF PASS on each, every row met, every planted fault caught), on an 8-core machine, 1360 s of build and test | 2026-12-26 |
+| CI-f9fa0f8 | `.ci/run` on a clean clone of commit f9fa0f8 beside the project, with an empty HOME: `make all` (with `make flow`, the stock OpenROAD flow), then `make test` (pytest, then `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml at the lock's five corners: SIGNOFF PASS on each, every row met (gain 8's and gain 4's), every planted fault caught, the lock check passed), on an 8-core machine, 1543 s of build and test | 2026-12-26 |
+| CI-2066b4d | the same on commit 2066b4d, before gain 4: SIGNOFF PASS on each configuration, 1360 s of build and test; the figures that SHEET-65ae1a0 and MODEL-65ae1a0 are compared with | 2026-12-26 |
 | SHEET-65ae1a0 | `make datasheet-plots` on commit 65ae1a0: `signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3` and `signoff sim signoff/rotaz.toml loop --corner tt`, OTA (redesigned, 9d2d72d) and bias extracted; wake-up 1.0742 / 1.1498 / 1.0395 / 1.0529 / 1.0439 us (tt / ss_cold / ff_hot / fs_cold / sf_hot), OUT as VALID rises 1.1201 / 1.1203 / 1.1200 / 1.1207 / 1.1203 V; at tt pm_deg 75.21 deg (auto-zero, 10 Ohm; 77.6 at 1 kOhm), amplify 69.33 deg (10 Ohm; 73.9 at 1 kOhm), auto-zero crossover 5.90 MHz, a0_db 88.47, gbw_mhz 43.37. Not the CI | 2026-12-26 |
 | MODES-tt | `signoff sim signoff/rotaz.toml modes --corner tt -j 1` and `signoff sim signoff/rotaz.toml ramp --corner tt -j 1`, the macro with the sequencer as the kit's cells, schematic (the design note on mode changes on the gate-level macro) | 2026-12-25 |
 | MODEL-65ae1a0 | `make model-uses` on commit 65ae1a0 (the model and benches of 8fb11f6), OTA (redesigned, 9d2d72d) and bias extracted: `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3` at 0.2, 0.8 and 1.4 V common mode (made by `make model-linearity` on the same code just before the commit, and taken as they stood), then the model's linearity and gain at each code, its gain against source impedance at ss_cold with eight transistor runs of the macro at 1, 3, 10 and 30 kOhm, and the trim procedure on 400 model dice (seed 20261226); beside it, on 8b9c6a1 with the same rotaz/model_uses.py, the transistor check at fs_cold and sf_hot at 1, 10 and 30 kOhm (doc/model.md). Not the CI | 2026-12-26 |
@@ -203,11 +235,11 @@ The droop bench reads OUT as VALID rises and 10 ns before it falls, 90 mV in:
 
 | corner | change of OUT over the window | input-referred | source | run |
 |---|---|---|---|---|
-| tt | -0.488 mV | -61.0 uV | extracted | CI-2066b4d |
-| ss_cold | -0.264 mV | -33.0 uV | extracted | CI-2066b4d |
-| ff_hot | -0.012 mV | -1.5 uV | extracted | CI-2066b4d |
-| fs_cold | -0.496 mV | -62.0 uV | extracted | CI-2066b4d |
-| sf_hot | -0.407 mV | -50.9 uV | extracted | CI-2066b4d |
+| tt | -0.488 mV | -61.0 uV | extracted | CI-f9fa0f8 |
+| ss_cold | -0.264 mV | -33.0 uV | extracted | CI-f9fa0f8 |
+| ff_hot | -0.012 mV | -1.5 uV | extracted | CI-f9fa0f8 |
+| fs_cold | -0.496 mV | -62.0 uV | extracted | CI-f9fa0f8 |
+| sf_hot | -0.407 mV | -50.9 uV | extracted | CI-f9fa0f8 |
 
 At the cold and typical corners, where nothing leaks, the OTA's internal bias hold still settles in the first 10 us
 of the window and moves OUT downwards (design note *droop: the bench read ngspice's gmin as leakage at X*); at 85 C
@@ -231,8 +263,8 @@ RSTN clears the sequencer asynchronously while it is low and is released through
 | case | what happens |
 |---|---|
 | EN high | CLK must run at 10 MHz: every time above is a count of its cycles; no other frequency was run |
-| EN low | CLK may run or stop (low). The sequencer's clock is gated, so with the reset released no flop toggles; the clock gate's own toggling costs 0.11 uA at ff_hot (0.169 uA running, 0.059 uA stopped, run CI-2066b4d) |
-| restart | with CLK stopped, EN may rise before the clock restarts; the conversion then starts with a whole auto-zero, never with a stale VALID (sequencer bench, run CI-2066b4d) |
+| EN low | CLK may run or stop (low). The sequencer's clock is gated, so with the reset released no flop toggles; the clock gate's own toggling costs 0.12 uA at ff_hot (0.176 uA running, 0.060 uA stopped, run CI-f9fa0f8) |
+| restart | with CLK stopped, EN may rise before the clock restarts; the conversion then starts with a whole auto-zero, never with a stale VALID (sequencer bench, run CI-f9fa0f8) |
 
 ### TRIM
 
@@ -240,7 +272,8 @@ The sequencer copies TRIM[4:0] at E1, the first clock edge of a conversion, and 
 in power-down the bank sits at code 0. A change of TRIM while EN is high takes effect at the next conversion
 (sequencer bench). In the benches TRIM moves only while EN is low, settled 200 ns before EN rises. The code
 comes from the production trim procedure below; the gain rows show that one code, picked at 27 C and 1.8 V, holds
-the gain within 0.090 % of 8 over the five corners, and within 0.121 % over 20 mismatch samples at tt.
+the gain within 0.084 % of 8 over the five corners, and within 0.070 % over 20 mismatch samples at tt; the same code
+holds gain 4 within 0.087 % of 4 and 0.078 % (rows gain4 and gain4_mc, run CI-f9fa0f8).
 
 ### GAIN
 
@@ -272,7 +305,7 @@ supply and temperature.
 | N, conversions averaged per measured point | 32 (rotaz.trim.N_DEFAULT): with the model's 119.0 uV per conversion (ff_hot, the worst of the five corners), 400 model dice trimmed with N = 32 kept 99.7 % of their gains within 0.133 % of 8 (0.108 % without noise) and the worst within 0.157 % (two dice one code off); N = 16 gave 0.208 % at worst, N = 1 0.515 % (run MODEL-65ae1a0, seed 20261226). On the earlier model's dice (run MODEL-2dbfdf5) under ten further noise seeds, 14 of 4000 trims at N = 32 missed the best code by one, the worst 0.197 %, against 16 and 0.192 % with the earlier step 3 (both neighbours; doc/notes/ci-time.md) |
 | conversions per die | 8 N, 2 N more for each further code of step 3 (8.7 N on average over those 4000 trims at N = 32), 6 N when step 3 stays at code 0 or 31 |
 | quantisation | +-half a step: +-0.125 % with the 0.249 % step |
-| codes picked in the sign-off runs | 17 at every corner and for 19 of 20 mismatch samples, 18 for sample 11 (run CI-2066b4d) |
+| codes picked in the sign-off runs | 17 at every corner and for the 20 mismatch samples (run CI-f9fa0f8; in the CI of 2066b4d, before Cs was split in halves, sample 11 of a different draw took 18) |
 
 In simulation a conversion has no noise, so the sign-off bench runs the procedure with one conversion a point; on
 silicon each point carries the noise of its N conversions (see the noise row).
@@ -281,11 +314,11 @@ silicon each point carries the noise of its N conversions (see the noise row).
 
 | limit | what holds | what was not run |
 |---|---|---|
-| input common mode | 0.2 to 1.4 V: the untrimmed gain at code 16 is 8.0167 to 8.0266 at 0.2 and 1.4 V over the corners, against 8.0212 at 0.8 V (run CI-2066b4d) | offset, trim, wake-up and droop only at 0.8 V |
+| input common mode | 0.2 to 1.4 V: the untrimmed gain at code 16 is 8.0166 to 8.0266 at 0.2 and 1.4 V over the corners, against 8.0212 at 0.8 V (run CI-f9fa0f8) | offset, trim, wake-up and droop only at 0.8 V |
 | differential input | 0 to 100 mV, INP above INN: OUT 0.4 to 1.2 V | negative inputs, inputs over 100 mV (OUT leaves the range where the OTA's gain was checked, 0.35 to 1.2 V) |
-| source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; at ss_cold, INP and INN each through 3, 10 and 30 kOhm, the gain moved by -0.0135, -0.358 and -5.97 % from its value at 1 kOhm (transistors, run MODEL-65ae1a0); at fs_cold and sf_hot by at most -0.004 % at 10 kOhm and -1.44 % at 30 kOhm. Keep each source at or below 3 kOhm if the gain must stay within 0.02 % of its trimmed value, and at or below 10 kOhm to keep the gain rows (+-0.5 % with the 0.090 % trimmed worst). Trim with the source you will use. The model's source term misses the transistors above 3 kOhm (at 10 kOhm it gives -0.026 %): use the transistor figures | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
+| source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; at ss_cold, INP and INN each through 3, 10 and 30 kOhm, the gain moved by -0.0135, -0.358 and -5.97 % from its value at 1 kOhm (transistors, run MODEL-65ae1a0); at fs_cold and sf_hot by at most -0.004 % at 10 kOhm and -1.44 % at 30 kOhm. Keep each source at or below 3 kOhm if the gain must stay within 0.02 % of its trimmed value, and at or below 10 kOhm to keep the gain rows (+-0.5 % with the 0.084 % trimmed worst). Trim with the source you will use. The model's source term misses the transistors above 3 kOhm (at 10 kOhm it gives -0.026 %): use the transistor figures | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
 | references | VCM and VREF from 1 kOhm | their currents were not characterised; treat them as loads that take charge at every phase change |
-| read window | 100 us from VALID's rise; OUT moves by at most 0.496 mV (fs_cold) over it at the five corners, against the 0.72 mV of the 0.1 % band (run CI-2066b4d) | OUT after VALID falls (EN still high) |
+| read window | 100 us from VALID's rise; OUT moves by at most 0.496 mV (fs_cold) over it at the five corners, against the 0.72 mV of the 0.1 % band (run CI-f9fa0f8) | OUT after VALID falls (EN still high) |
 | supply and temperature | 1.62 to 1.98 V, -40 to 85 C: the five corners, and the crossings outside CI | VDDA and VDDD at different levels; supply ramps other than 10 us at tt with RSTN low |
 | clock | 10 MHz, EN launched from a CLK register | other frequencies; EN rising at other points of the cycle in the analog benches (the sequencer bench covers 2 ns after an edge) |
 | noise | an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so every transient figure is noiseless and the noise figures come from .noise of each phase's connection and kT/C | a periodic noise analysis; noise on silicon |
@@ -329,7 +362,7 @@ scripts/datasheet_plots.py (matplotlib); a missing or garbled input fails it, an
 ## Layouts
 
 The OTA and the bias are drawn, each by a short Magic script that places the kit's device generators and wires
-them; both pass DRC and LVS (run CI-2066b4d) and every bench simulates them extracted. The pictures are drawn from
+them; both pass DRC and LVS (run CI-f9fa0f8) and every bench simulates them extracted. The pictures are drawn from
 the GDS (`make layout-png`).
 
 | block | size | wiring (extracted) | how it is drawn |
