@@ -189,13 +189,15 @@ kT/Cs of the INP and of the INN connection counts those twice: it gives 145.4 / 
 |---|---|---|
 | CI-f9fa0f8 | `.ci/run` on a clean clone of commit f9fa0f8 beside the project, with an empty HOME: `make all` (with `make flow`, the stock OpenROAD flow), then `make test` (pytest, then `signoff run` on signoff/rotaz.toml, rotaz_bias.toml and rotaz_ota.toml at the lock's five corners: SIGNOFF PASS on each, every row met (gain 8's and gain 4's), every planted fault caught, the lock check passed), on an 8-core machine, 1543 s of build and test | 2026-12-26 |
 | CI-2066b4d | the same on commit 2066b4d, before gain 4: SIGNOFF PASS on each configuration, 1360 s of build and test; the figures that SHEET-65ae1a0 and MODEL-65ae1a0 are compared with | 2026-12-26 |
+| SHEET-f261903 | `make datasheet-plots PLOTS="wake wake4 loop"` on commit f261903: `signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3` and `signoff sim signoff/rotaz.toml loop --corner tt`, OTA and bias extracted; wake-up 1.0752 / 1.1506 / 1.0414 / 1.0547 / 1.0452 us, gain 4 1.0714 / 1.1246 / 1.0392 / 1.0510 / 1.0420 us (tt / ss_cold / ff_hot / fs_cold / sf_hot), as in CI-f9fa0f8; at tt pm_deg 75.10 deg (auto-zero, 10 Ohm; 77.5 at 1 kOhm), amplify 69.35 deg (10 Ohm; 73.9 at 1 kOhm), pm_az4_deg 76.39 (10 Ohm; 77.0 at 1 kOhm), auto-zero crossover 5.89 MHz, a0_db 88.47, gbw_mhz 43.37. Not the CI | 2026-12-26 |
 | SHEET-65ae1a0 | `make datasheet-plots` on commit 65ae1a0: `signoff sim signoff/rotaz.toml wake --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3` and `signoff sim signoff/rotaz.toml loop --corner tt`, OTA (redesigned, 9d2d72d) and bias extracted; wake-up 1.0742 / 1.1498 / 1.0395 / 1.0529 / 1.0439 us (tt / ss_cold / ff_hot / fs_cold / sf_hot), OUT as VALID rises 1.1201 / 1.1203 / 1.1200 / 1.1207 / 1.1203 V; at tt pm_deg 75.21 deg (auto-zero, 10 Ohm; 77.6 at 1 kOhm), amplify 69.33 deg (10 Ohm; 73.9 at 1 kOhm), auto-zero crossover 5.90 MHz, a0_db 88.47, gbw_mhz 43.37. Not the CI | 2026-12-26 |
 | MODES-tt | `signoff sim signoff/rotaz.toml modes --corner tt -j 1` and `signoff sim signoff/rotaz.toml ramp --corner tt -j 1`, the macro with the sequencer as the kit's cells, schematic (the design note on mode changes on the gate-level macro) | 2026-12-25 |
 | MODEL-65ae1a0 | `make model-uses` on commit 65ae1a0 (the model and benches of 8fb11f6), OTA (redesigned, 9d2d72d) and bias extracted: `signoff sim signoff/rotaz.toml model --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 3` at 0.2, 0.8 and 1.4 V common mode (made by `make model-linearity` on the same code just before the commit, and taken as they stood), then the model's linearity and gain at each code, its gain against source impedance at ss_cold with eight transistor runs of the macro at 1, 3, 10 and 30 kOhm, and the trim procedure on 400 model dice (seed 20261226); beside it, on 8b9c6a1 with the same rotaz/model_uses.py, the transistor check at fs_cold and sf_hot at 1, 10 and 30 kOhm (doc/model.md). Not the CI | 2026-12-26 |
 | MODEL-2dbfdf5 | `make model-trim` on commit 2dbfdf5 (the model before 8fb11f6, the OTA before 9d2d72d; 400 model dice, seed 20261226), and the same dice under ten further noise seeds with both versions of step 3 (doc/notes/ci-time.md) | 2026-12-26 |
 
-SHEET-65ae1a0 and MODEL-65ae1a0 ran before the X switch and its dummy became units of rotaz_tgx (commit 8fa5ac6):
-the curves and the model's uses were not run again after it. The CI run's figures above are after it.
+MODEL-65ae1a0 (and SHEET-65ae1a0, whose wake and loop curves SHEET-f261903 replaced) ran before the X switch and its
+dummy became units of rotaz_tgx (commit 8fa5ac6) and before gain 4: the model's uses (the trim and source curves)
+were not run again after them. The CI run's figures above are after both.
 
 ## Timing
 
@@ -290,8 +292,13 @@ about 2 ns after E1 may be taken into that conversion instead of waiting (design
 
 The procedure is product Python (module `rotaz.trim`). It knows nothing of simulators: your tester gives it a
 function that sets TRIM and the input, makes conversions (EN up, OUT read by the ADC while VALID is high, EN down)
-and returns OUT. Run it once per die at 27 C and 1.8 V, and store the code it returns; ROTAZ then holds it over
-supply and temperature.
+and returns OUT. Run it once per die at 27 C and 1.8 V with GAIN low (gain 8), and store the code it returns; ROTAZ
+then holds it over supply and temperature, and in gain 4 too: store one code per die, not one per gain. With GAIN
+high the same code gives 4 within gain 8's trimmed error plus the mismatch of Cs_a (half of Cs's units, interleaved
+with the other half) against Cs, which no code moves: about 0.011 % sigma from the kit's MIM mismatch, and 0.011 %
+over the 20 mismatch samples of the sign-off run (gain 4 less gain 8 on the same die, -0.016 to +0.029 %). Over the
+five corners the gain-4 slope at the picked code stayed within 0.087 % of 4 (run CI-f9fa0f8; design note *Trim in
+gain 4*).
 
 | step | what the procedure does |
 |---|---|
@@ -315,9 +322,10 @@ silicon each point carries the noise of its N conversions (see the noise row).
 | limit | what holds | what was not run |
 |---|---|---|
 | input common mode | 0.2 to 1.4 V: the untrimmed gain at code 16 is 8.0166 to 8.0266 at 0.2 and 1.4 V over the corners, against 8.0212 at 0.8 V (run CI-f9fa0f8) | offset, trim, wake-up and droop only at 0.8 V |
-| differential input | 0 to 100 mV, INP above INN: OUT 0.4 to 1.2 V | negative inputs, inputs over 100 mV (OUT leaves the range where the OTA's gain was checked, 0.35 to 1.2 V) |
+| differential input | 0 to 100 mV in gain 8, 0 to 200 mV in gain 4, INP above INN: OUT 0.4 to 1.2 V | negative inputs, inputs over 100 mV (OUT leaves the range where the OTA's gain was checked, 0.35 to 1.2 V) |
 | source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; at ss_cold, INP and INN each through 3, 10 and 30 kOhm, the gain moved by -0.0135, -0.358 and -5.97 % from its value at 1 kOhm (transistors, run MODEL-65ae1a0); at fs_cold and sf_hot by at most -0.004 % at 10 kOhm and -1.44 % at 30 kOhm. Keep each source at or below 3 kOhm if the gain must stay within 0.02 % of its trimmed value, and at or below 10 kOhm to keep the gain rows (+-0.5 % with the 0.084 % trimmed worst). Trim with the source you will use. The model's source term misses the transistors above 3 kOhm (at 10 kOhm it gives -0.026 %): use the transistor figures | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
-| references | VCM and VREF from 1 kOhm | their currents were not characterised; treat them as loads that take charge at every phase change |
+| references | VCM and VREF from 1 kOhm in every transient bench: the characteristics hold there. Their source impedance sets the loops' phase margin (VCM is the OTA's input; in gain 4 VREF also holds Cs_b): with each of VCM and VREF at 10 Ohm to 10 kOhm, at ff_hot, fs_cold and sf_hot, both loops kept at least 65.1 deg (auto-zero) and 60.8 deg (amplify) in both gains (loop bench copies, design note *Gain 4: the phase generator's P1B/P2B and the loops*). Drive each from at most 10 kOhm, and from 1 kOhm or less for the figures above | their settling behind more than 1 kOhm; their currents, which were not characterised: treat them as loads that take charge at every phase change |
+| GAIN | changed only while EN is low (see Timing) | GAIN changed within 2 ns after a conversion's first clock edge (the latch is not timed: it may then take the change) |
 | read window | 100 us from VALID's rise; OUT moves by at most 0.496 mV (fs_cold) over it at the five corners, against the 0.72 mV of the 0.1 % band (run CI-f9fa0f8) | OUT after VALID falls (EN still high) |
 | supply and temperature | 1.62 to 1.98 V, -40 to 85 C: the five corners, and the crossings outside CI | VDDA and VDDD at different levels; supply ramps other than 10 us at tt with RSTN low |
 | clock | 10 MHz, EN launched from a CLK register | other frequencies; EN rising at other points of the cycle in the analog benches (the sequencer bench covers 2 ns after an edge) |
@@ -331,12 +339,19 @@ silicon each point carries the noise of its N conversions (see the noise row).
 
 *Wake-up:* OUT against the time from EN at tt, ss_cold, ff_hot, fs_cold and sf_hot, 90 mV in; below, OUT less
 its settled value with the 0.72 mV band, VALID's rise (dashed) and the last exit from the band (dotted). Run
-SHEET-65ae1a0, extracted.
+SHEET-f261903, extracted.
+
+![Wake-up in gain 4 at the five corners](plot_wake4.png)
+
+*Wake-up in gain 4:* the same wake bench's second wake-up, GAIN raised while EN was low, 180 mV in (OUT again 0.72 V
+above VREF, the same 0.72 mV band). The kick at about 0.1 us is the bias and the OTA starting, with OUT and X still
+held at VCM; the step at 0.9 us is the change to amplify. Run SHEET-f261903, extracted.
 
 ![Loop gain of both phases](plot_loop.png)
 
 *Loop gain:* magnitude and phase of the auto-zero and amplify loops at tt, the input source at 1 kOhm and at 10 Ohm,
-with each crossover and phase margin (the row takes the worse source). Run SHEET-65ae1a0, extracted.
+with each crossover and phase margin (the row takes the worse source), in gain 8's connection; gain 4's (row pm_az4)
+is printed by the same run, not drawn: 76.4 deg (10 Ohm) and 77.0 deg (1 kOhm) at tt. Run SHEET-f261903, extracted.
 
 ![Gain against trim code, and linearity](plot_trim.png)
 
