@@ -277,18 +277,13 @@ def macro_deck(sim, vicm, vid=VID_V, code=CODE, r_extra_ohm=0.0, gain4=False):
     trims = [f"vt{bit} trim{bit}_s 0 {'{vddd}' if (code >> bit) & 1 else '0'}" for bit in range(5)]
     params = ".param " + " ".join(f"{k}={v}" for k, v in sim.params.items())
     params += "\n.param " + " ".join(f"model_spare{n}=0" for n in range(20))
-    en = [(T_EN_MACRO_S, "{vddd}")]
+    en = f"pwl(0 0 {_ns(T_EN_MACRO_S)} 0 {_ns(T_EN_MACRO_S + 1e-9)} {{vddd}})"
     inp, inn = f"{{{vicm:g} + {vid:g} / 2}}", f"{{{vicm:g} - {vid:g} / 2}}"
     gain = "{vddd}" if gain4 else "0"
     t_stop = T_VALID_MACRO_S + T_STOP_AFTER_VALID_S
-    points = ["0 0"]
-    level = "0"
-    for t, value in en:
-        points += [f"{_ns(t)} {level}", f"{_ns(t + 1e-9)} {value}"]
-        level = value
     text = _fill((BENCHES / "model_macro.sp").read_text(),
                  {"HEADER": str(sim.header), "NETLIST": str(sim.netlist), "KIT": str(kit), "HARNESS": str(harness),
-                  "MACRO": str(macro), "EN": f"pwl({' '.join(points)})", "VINP": inp, "VINN": inn, "GAIN": gain,
+                  "MACRO": str(macro), "EN": en, "VINP": inp, "VINN": inn, "GAIN": gain,
                   "TSTOP": _ns(t_stop), "TRIMLINES": "\n".join(trims), "PARAMS": params})
     if r_extra_ohm:
         text = text.replace("vinp inp_s 0", "rxp inp_s inp_x {:g}\nvinp inp_x 0".format(r_extra_ohm))
