@@ -479,8 +479,6 @@ class Noise:
 def noise(p, gain, mode=8):
     """The noise terms for a conversion of gain gain in mode mode (8 or 4).
 
-
-
     Noise per sample (an estimate: ngspice has no periodic noise analysis, so each phase is frozen in its own
     connection and its .noise integrated). A conversion samples twice: P1E freezes the charge on X, and the ADC
     reads OUT in amplify. Between P1E and the ADC's sample X changes charge only through the X switch, so what

@@ -198,11 +198,10 @@ def run_ngspice(folder, env, name, text, expect, temp_c):
     # CPU seconds of this ngspice process alone (os.wait4), which holds while other runs of the same bench go on
     # beside it in other threads (rotaz.model_bench runs its independent decks at once)
     with open(log, "w") as out:
-        proc = subprocess.Popen(command, cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
+        done = subprocess.Popen(command, cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(done.pid, 0)
+        done.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    done = proc
     log_text = log.read_text(errors="replace")
     where = f"see {log}"
     errors = [line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)]
@@ -351,16 +350,17 @@ def main(env=None):
     slope4 = gain_from_two(VLO4, lo4, VHI4, hi4)
     if not sim.same_mismatch():
         raise BenchError("the ngspice runs did not draw the same mismatch")
+    err, err4 = gain_error_pct(slope, GAIN_TARGET), gain_error_pct(slope4, GAIN_TARGETS[4])
     figures = {
-        "gain_err_pct": gain_error_pct(slope, GAIN_TARGET),
-        "gain4_err_pct": gain_error_pct(slope4, GAIN_TARGETS[4]),
+        "gain_err_pct": err,
+        "gain4_err_pct": err4,
         "code": result.code,
         "trim_temp_c": TRIM_TEMP_C,
         "trim_vdd_v": TRIM_VDD_V,
         "trim_n_avg": TRIM_N_AVG,
         "slope_at_code": slope,
         "slope4_at_code": slope4,
-        "gain4_less_gain8_pct": gain_error_pct(slope4, GAIN_TARGETS[4]) - gain_error_pct(slope, GAIN_TARGET),
+        "gain4_less_gain8_pct": err4 - err,
         "slope_trim": result.slope,
         "slope_code0": result.slopes[0],
         "slope_code31": result.slopes[31],
