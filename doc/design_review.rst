@@ -6,8 +6,8 @@ in it and read only the ROTAZ specification, its limits and the plan. Their find
 plan before design work. A second reading of the plan (nothing simulated) added one more case, S1. A second round,
 by one reviewer who had the plan's section 5 and the first circuit's figures, added R11 to R15. The plan's section 6
 (gain 4) was reviewed before its design work: R16 to R20. A review of the
-signed-off design at corners beyond the lock's three added R21. The cases D1 to D13 were found in design work on
-this circuit, by its own benches; each has a note in doc/notes/.
+signed-off design at corners beyond the lock's three added R21, and one of the datasheet R22. The cases D1 to D13
+were found in design work on this circuit, by its own benches; each has a note in doc/notes/.
 
 This table keeps each case with the test or run that covers it, and whether that test exists now. Unless a row
 says otherwise, its figures come from one set of runs, on commit 306d236 (the OTA and the bias extracted,
@@ -246,6 +246,11 @@ capacitance only; the other cells schematic), 2026-12-25, with the commands of d
        five corners: exist (pm_az 67.2 deg at fs_cold, 70.4 at sf_hot, commit 9d2d72d). The crossings of the
        skewed processes at both supply and temperature ends with passives both ways, outside CI
        (doc/notes/crossings.md). The planted fault ota_cc_az_swapped, regenerated: caught (pm_az -0.48 deg).
+   * - R22
+     - A 1 pF sampler switched onto OUT after VALID, sampled 100 ns later, read outside the band (a scratch run).
+     - Minor (use)
+     - Circuit unchanged; the datasheet names a static 1 pF load, this case failing.
+     - None: track time not characterised.
    * - D1
      - Phase generator: gaps of 0.58 to 0.88 ns with two delay gates a segment; 0.90 ns at the crossing of slow
        devices, -40 C and 1.98 V with four.

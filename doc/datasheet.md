@@ -4,8 +4,8 @@ ROTAZ is a SKY130 hard macro: a rapid-on, auto-zeroed, trimmed switched-capacito
 on its GAIN pin. You give it a 0 to 100 mV differential voltage (a shunt or a sense voltage; 0 to 200 mV in gain 4,
 for over-range readings and larger shunts) at 0.2 to 1.4 V common mode, raise EN, and about 1.4 us later it raises
 VALID with OUT = VREF + 8 (INP - INN) (or VREF + 4 (INP - INN)), 0.4 to 1.2 V, driving the 1 pF input of your
-on-chip ADC. Between readings it has no static current path: it draws 0.15 uA at the fast corner and 85 C, most of
-it the clock gate's own toggling, and 0.035 uA with the clock stopped.
+on-chip ADC. Between readings it has no static current path: it draws 0.176 uA at the fast corner and 85 C, most of
+it the clock gate's own toggling, and 0.060 uA with the clock stopped (run CI-f9fa0f8).
 
 Use it where a diagnostic voltage is polled: in a laser-driver or transimpedance chip, for instance, where an
 amplifier kept biased all the time would waste power, and one that settles slowly after wake-up would turn its
@@ -57,7 +57,7 @@ between the kit's capacitor corners.
 | INN | analog input | connected to Cs from the end of auto-zero until EN falls: OUT follows it | the negative side |
 | VCM | analog reference | the OTA's input common mode; OUT and X rest on it in power-down | 0.9 V |
 | VREF | analog reference | the output's zero level; Cf and the trim bank are reset to it in auto-zero | 0.4 V |
-| OUT | analog output | VREF + 8 (INP - INN), or VREF + 4 (INP - INN) with GAIN high; valid while VALID is high | your ADC's input, 1 pF |
+| OUT | analog output | VREF + 8 (INP - INN), or VREF + 4 (INP - INN) with GAIN high; valid while VALID is high | your ADC's input, 1 pF kept on OUT (see limits of use) |
 | CLK | digital input | the sequencer's clock, 10 MHz; it may stop (low) while EN is low | your 10 MHz clock |
 | RSTN | digital input | asynchronous reset, active low, released through two flops | low until VDDA and VDDD are up |
 | EN | digital input | starts a conversion when it rises, powers down when it falls; synchronous to CLK | a register clocked by CLK |
@@ -79,7 +79,7 @@ These are the conditions that the sign-off benches cover; outside them nothing w
 | source impedance of INP, INN | 1 kOhm each | every transient bench; the loop bench also at 10 Ohm |
 | VCM, VREF | 0.9 V, 0.4 V | voltage sources through 1 kOhm each; the loop bench's source-impedance study also 10 Ohm to 10 kOhm (see limits of use) |
 | GAIN | low or high; changed only while EN is low | in the benches GAIN moves only while EN is low, 100 to 200 ns before EN rises |
-| OUT load | 1 pF | a kit MIM capacitor on OUT |
+| OUT load | 1 pF that stays on OUT through the whole conversion (a static load); the characteristics hold for that load | a kit MIM capacitor on OUT |
 | CLK | 10 MHz, 1 ns edges | through 50 Ohm |
 | EN | rising 10 ns after a CLK rising edge | as a register clocked by CLK drives it; low for at least 300 ns between conversions |
 | VALID load | 10 fF | an estimate of your flop's input and wire |
@@ -326,6 +326,7 @@ silicon each point carries the noise of its N conversions (see the noise row).
 | source impedance | 1 kOhm on each of INP and INN in every transient bench, 10 Ohm and 1 kOhm in the loop bench; at ss_cold, INP and INN each through 3, 10 and 30 kOhm, the gain moved by -0.0135, -0.358 and -5.97 % from its value at 1 kOhm (transistors, run MODEL-65ae1a0); at fs_cold and sf_hot by at most -0.004 % at 10 kOhm and -1.44 % at 30 kOhm. Keep each source at or below 3 kOhm if the gain must stay within 0.02 % of its trimmed value, and at or below 10 kOhm to keep the gain rows (+-0.5 % with the 0.084 % trimmed worst). Trim with the source you will use. The model's source term misses the transistors above 3 kOhm (at 10 kOhm it gives -0.026 %): use the transistor figures | other source impedances on transistors; a source with a capacitance of its own (INP and INN each charge Cs, 3.44 pF, at every conversion) |
 | references | VCM and VREF from 1 kOhm in every transient bench: the characteristics hold there. Their source impedance sets the loops' phase margin (VCM is the OTA's input; in gain 4 VREF also holds Cs_b): with each of VCM and VREF at 10 Ohm to 10 kOhm, at ff_hot, fs_cold and sf_hot, both loops kept at least 65.1 deg (auto-zero) and 60.8 deg (amplify) in both gains (loop bench copies, design note *Gain 4: the phase generator's P1B/P2B and the loops*). Drive each from at most 10 kOhm, and from 1 kOhm or less for the figures above | their settling behind more than 1 kOhm; their currents, which were not characterised: treat them as loads that take charge at every phase change |
 | GAIN | changed only while EN is low (see Timing) | GAIN changed within 2 ns after a conversion's first clock edge (the latch is not timed: it may then take the change) |
+| load on OUT | a 1 pF that stays on OUT, as in every bench. A sampling capacitor switched onto OUT pulls OUT away, and OUT must settle again before the sample is taken: a 1 pF, discharged to 0 V, switched onto OUT through 200 Ohm 100 ns after VALID rises and sampled 100 ns after the switch closed read outside the wake-up row's 0.72 mV band (a scratch run at tt, ss_cold and ff_hot, gain 8, 90 mV in, with 50 fF of wiring on OUT): this case fails. Keep the 1 pF on OUT, or let your sampler track OUT until OUT has settled again | the track time that a switched sampler needs: not characterised |
 | read window | 100 us from VALID's rise; OUT moves by at most 0.496 mV (fs_cold) over it at the five corners, against the 0.72 mV of the 0.1 % band (run CI-f9fa0f8) | OUT after VALID falls (EN still high) |
 | supply and temperature | 1.62 to 1.98 V, -40 to 85 C: the five corners, and the crossings outside CI | VDDA and VDDD at different levels; supply ramps other than 10 us at tt with RSTN low |
 | clock | 10 MHz, EN launched from a CLK register | other frequencies; EN rising at other points of the cycle in the analog benches (the sequencer bench covers 2 ns after an edge) |
