@@ -5,7 +5,7 @@ on its GAIN pin. You give it a 0 to 100 mV differential voltage (a shunt or a se
 for over-range readings and larger shunts) at 0.2 to 1.4 V common mode, raise EN, and about 1.4 us later it raises
 VALID with OUT = VREF + 8 (INP - INN) (or VREF + 4 (INP - INN)), 0.4 to 1.2 V, driving the 1 pF input of your
 on-chip ADC. Between readings it has no static current path: it draws 0.176 uA at the fast corner and 85 C, most of
-it the clock gate's own toggling, and 0.060 uA with the clock stopped (run CI-f9fa0f8).
+it the clock gate's own toggling, and 0.060 uA with the clock stopped (extracted, run CI-f9fa0f8).
 
 Use it where a diagnostic voltage is polled: in a laser-driver or transimpedance chip, for instance, where an
 amplifier kept biased all the time would waste power, and one that settles slowly after wake-up would turn its
